@@ -1,0 +1,31 @@
+"""The cells that signoff judges, each a primitive at one size."""
+
+from .primitives.composite import InverterPair, RingedDevice, ViaTest
+from .tech import technology
+
+
+def catalogue(tech=None):
+    """Cell name -> primitive, in the order signoff lists them."""
+    tech = tech or technology()
+    cells = [
+        ViaTest(tech, "Metal1", "Metal2", 1, 1),
+        ViaTest(tech, "Metal1", "Metal2", 3, 3),
+        ViaTest(tech, "Metal2", "Metal3", 1, 2),
+        ViaTest(tech, "Metal3", "Metal4", 2, 1),
+        ViaTest(tech, "Metal4", "Metal5", 2, 2),
+        ViaTest(tech, "Metal5", "TopMetal1", 1, 1),
+        ViaTest(tech, "Metal1", "TopMetal1", 2, 2),
+        RingedDevice(tech, "nmos", 1000, 2, 130),
+        RingedDevice(tech, "nmos", 5000, 8, 130),
+        RingedDevice(tech, "nmos", 2000, 4, 500, ring_width=500),
+        RingedDevice(tech, "pmos", 1000, 2, 130),
+        RingedDevice(tech, "pmos", 5000, 8, 130, ring_width=500),
+        InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common"),
+        InverterPair(tech, 8, 8, 5000, 5000, 130, gates="split"),
+    ]
+    table = {}
+    for cell in cells:
+        if cell.cell in table:
+            raise ValueError(f"two cells are named {cell.cell}")
+        table[cell.cell] = cell
+    return table

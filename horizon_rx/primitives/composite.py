@@ -1,0 +1,330 @@
+"""Cells composed of rows and rings on the laygo2 grids.
+
+`RingedDevice` is one MOS row inside its rings, the smallest cell that
+passes LVS, because a MOS needs its body tied.  `InverterPair` is two
+inverters A and B with interleaved fingers, the NMOS row inside the
+substrate ring and the PMOS row inside an n-well ring within it.  Fingers
+come in units of two around one drain column, so a pattern letter is one
+unit of its inverter.
+"""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect
+
+from ..layout import LayoutError, Primitive, flatten, new_design
+from ..tech import METALS, placement_grid, snap
+from .mos import MosRow, single_device, um
+from .rings import Ring
+from .via import ViaStack
+
+# clearance from a row's shapes to the inside of its ring; covers Metal1
+# space, pSD to ntap (pSD.d) and Activ space with room to spare
+RING_CLEARANCE = 400
+# NWell to the substrate ring's ptap (NW.f), with room to spare
+WELL_CLEARANCE = 600
+
+
+def _rect(design, layer, x0, y0, x1, y1):
+    xs, ys = sorted((int(x0), int(x1))), sorted((int(y0), int(y1)))
+    design.append(Rect(xy=np.array([[xs[0], ys[0]], [xs[1], ys[1]]]), layer=[layer, "drawing"]))
+
+
+def _pin(design, name, layer, x0, y0, x1, y1):
+    xs, ys = sorted((int(x0), int(x1))), sorted((int(y0), int(y1)))
+    design.append(Pin(xy=np.array([[xs[0], ys[0]], [xs[1], ys[1]]]), layer=[layer, "pin"], netname=name, name=name))
+
+
+def _place(design, tech, primitive, x, y, name):
+    """Place a primitive's instance with its origin at (x, y) on the placement grid."""
+    instance = primitive.instance(name=name)
+    grid = placement_grid(tech, getattr(primitive, "length", None))
+    pitch_x, pitch_y = grid.vgrid.range[1], grid.hgrid.range[1]
+    if x % pitch_x or y % pitch_y:
+        raise LayoutError(f"({x}, {y}) is off the placement grid of {pitch_x} by {pitch_y} nm")
+    grid.place(instance, [x // pitch_x, y // pitch_y])
+    design.append(instance)
+    return instance
+
+
+def _via(design, tech, bottom, top, x, y, name, rows=1, columns=1, fit_area=False):
+    stack = ViaStack(tech, bottom=bottom, top=top, rows=rows, columns=columns, pin=False, fit_area=fit_area)
+    instance = stack.instance(name=name)
+    instance.xy = np.array([int(x), int(y)])
+    design.append(instance)
+    return stack
+
+
+def _bar(design, net, layer, xs, y, height=200, minimum=800):
+    """A horizontal bar over the columns xs, long enough for the metal's area rule."""
+    x0, x1 = min(xs) - 200, max(xs) + 200
+    if x1 - x0 < minimum:
+        grow = (minimum - (x1 - x0)) // 2
+        x0, x1 = x0 - grow, x1 + grow
+    _rect(design, layer, x0, y - height // 2, x1, y + height // 2)
+    _pin(design, net, layer, x0, y - height // 2, x1, y + height // 2)
+
+
+def _row_extent(row):
+    """(x0, y0, x1, y1) of everything a row draws, after its mirror."""
+    shape = row.drawing.bbox()
+    return shape.left, shape.bottom, shape.right, shape.top
+
+
+class RingedDevice(Primitive):
+    """One device with a dummy finger at each end, inside its rings."""
+
+    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
+        super().__init__(tech)
+        self.ring_width = ring_width
+        self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
+        rail = "vss" if kind == "nmos" else "vdd"
+        gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name="row")
+        self.cell = name or f"{kind}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+        self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
+
+    def draw(self):
+        tech, row = self.tech, self.row
+        design = new_design(self.cell)
+        _place(design, tech, row, 0, 0, "row")
+        x0, y0, x1, y1 = _row_extent(row)
+        gate_y = row.track_y("g")
+        drain_x = row.drain_columns("d")
+        via_y = row.via_y()
+
+        # drains: Metal2 from each stub past the gate side, joined on Metal3
+        bar_y = snap(y1 + 600) if self.kind == "nmos" else snap(y0 - 600, up=False)
+        for x in drain_x:
+            _rect(design, "Metal2", x - 100, via_y, x + 100, bar_y)
+            _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{x}")
+        half = 100
+        _bar(design, "d", "Metal3", drain_x, bar_y)
+        gate_xs = row.gate_pad_x("g")
+        extra = self.gate_access(design, min(gate_xs), gate_y)
+        if extra is None:
+            _pin(design, "g", "Metal1", min(gate_xs) - 130, gate_y - 80, max(gate_xs) + 130, gate_y + 80)
+        else:
+            x0, y0, x1, y1 = min(x0, extra[0]), min(y0, extra[1]), max(x1, extra[2]), max(y1, extra[3])
+
+        inner_y0 = min(y0, bar_y - half) - RING_CLEARANCE
+        inner_y1 = max(y1, bar_y + half) + RING_CLEARANCE
+        inner = (x0 - RING_CLEARANCE, inner_y0, x1 + RING_CLEARANCE, inner_y1)
+        rail_y0, rail_y1 = row.rail_span()
+        if self.kind == "nmos":
+            ring = Ring(tech, "substrate", inner, width=self.ring_width, net="vss")
+            _place(design, tech, ring, 0, 0, "ring")
+            _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+            _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        else:
+            well = Ring(tech, "nwell", inner, width=self.ring_width, net="vdd")
+            _place(design, tech, well, 0, 0, "well")
+            _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+            extent = well.extent()
+            outer = (extent.left - WELL_CLEARANCE, extent.bottom - WELL_CLEARANCE,
+                     extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
+            ring = Ring(tech, "substrate", outer, width=self.ring_width, net="vss")
+            _place(design, tech, ring, 0, 0, "ring")
+            _pin(design, "vdd", "Metal1", *_bottom_side(well))
+            _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        return flatten(design)
+
+    def gate_access(self, design, gate_x, gate_y):
+        """Hook for cells that bring the gate out another way; returns the box they drew."""
+        return None
+
+    def subckt(self):
+        body = "vss" if self.kind == "nmos" else "vdd"
+        lines = [f".subckt {self.cell} {' '.join(self.ports)}"]
+        lines += self.row.instances("M", body)
+        lines.append(f".ends {self.cell}")
+        return "\n".join(lines) + "\n"
+
+
+class ViaTest(RingedDevice):
+    """A via stack under test, carrying the gate of a small NMOS up to a pin
+    on its top metal.
+
+    signoff's LVS needs a device in every cell, and a stack with a missing
+    cut would leave the gate pin open, so this is how a via stack is signed
+    off.  Stacks that start above Metal1 sit on helper vias, drawn at the
+    same place."""
+
+    def __init__(self, tech, bottom="Metal1", top="Metal2", rows=1, columns=1):
+        self.stack = ViaStack(tech, bottom=bottom, top=top, rows=rows, columns=columns, net="g", pin=True)
+        super().__init__(tech, "nmos", 1000, 2, 130, name="viatest_" + self.stack.cell[len("via_"):])
+
+    def gate_access(self, design, gate_x, gate_y):
+        tech, stack = self.tech, self.stack
+        footprint = stack.drawing.bbox()
+        x = snap(-self.row.activ_extension - 600 - footprint.right, up=False)
+        x -= x % 10
+        _rect(design, "Metal1", x - 145, gate_y - 80, gate_x, gate_y + 80)
+        if stack.bottom != "Metal1":
+            # helper pads between Metal2 and the stack's bottom stand alone, so they meet the area rule
+            helpers = [metal for metal in METALS[1:METALS.index(stack.bottom)]]
+            _via(design, tech, "Metal1", stack.bottom, x, gate_y, "helper", fit_area=helpers)
+        instance = stack.instance(name="stack")
+        instance.xy = np.array([x, gate_y])
+        design.append(instance)
+        layer, shape = stack.drawing.pins["g"]
+        _pin(design, "g", layer, shape.left + x, shape.bottom + gate_y, shape.right + x, shape.top + gate_y)
+        return (x + footprint.left, gate_y + footprint.bottom, x + footprint.right, gate_y + footprint.top)
+
+
+def _bottom_side(ring):
+    outer = ring.outer
+    return outer.left, outer.bottom, outer.right, outer.bottom + ring.width
+
+
+def default_pattern(units_a, units_b):
+    """Interleave the units of A and B, mirrored about the middle where the counts allow."""
+    pattern = []
+    a, b = units_a, units_b
+    while a or b:
+        if a >= b and a:
+            pattern.append("A")
+            a -= 1
+        if b:
+            pattern.append("B")
+            b -= 1
+    return "".join(pattern)
+
+
+def check_pattern(pattern, fingers_a, fingers_b):
+    if fingers_a < 2 or fingers_b < 2 or fingers_a % 2 or fingers_b % 2:
+        raise LayoutError(f"fingers of A ({fingers_a}) and B ({fingers_b}) must be even and at least 2, "
+                          "because fingers are interleaved in units of two around one drain column")
+    if pattern is None:
+        return default_pattern(fingers_a // 2, fingers_b // 2)
+    if set(pattern) - {"A", "B"}:
+        raise LayoutError(f"pattern '{pattern}' may hold only the letters A and B")
+    if pattern.count("A") * 2 != fingers_a or pattern.count("B") * 2 != fingers_b:
+        raise LayoutError(f"pattern '{pattern}' gives A {pattern.count('A') * 2} and B {pattern.count('B') * 2} fingers, "
+                          f"not {fingers_a} and {fingers_b}")
+    return pattern
+
+
+class InverterPair(Primitive):
+    """Inverters A and B, NMOS below and PMOS above, interleaved by `pattern`.
+
+    gates="common" joins each inverter's NMOS and PMOS gates (ports a, b);
+    gates="split" leaves them apart (ports an, ap, bn, bp)."""
+
+    def __init__(self, tech, fingers_a=2, fingers_b=2, width_n=1000, width_p=2000, length=130,
+                 pattern=None, gates="common", name=None):
+        super().__init__(tech)
+        if gates not in ("common", "split"):
+            raise LayoutError(f"gates must be 'common' or 'split', not '{gates}'")
+        self.pattern = check_pattern(pattern, fingers_a, fingers_b)
+        self.fingers_a, self.fingers_b = fingers_a, fingers_b
+        self.width_n, self.width_p, self.length, self.gates_mode = width_n, width_p, length, gates
+        self.cell = name or f"invpair_a{fingers_a}_b{fingers_b}_n{width_n}_p{width_p}_{gates}"
+        if gates == "common":
+            self.gate_nets = {"nmos": {"A": "a", "B": "b"}, "pmos": {"A": "a", "B": "b"}}
+            self.ports = ("a", "b", "ya", "yb", "vdd", "vss")
+        else:
+            self.gate_nets = {"nmos": {"A": "an", "B": "bn"}, "pmos": {"A": "ap", "B": "bp"}}
+            self.ports = ("an", "ap", "bn", "bp", "ya", "yb", "vdd", "vss")
+        self.rows = {kind: self._row(kind) for kind in ("nmos", "pmos")}
+
+    def _row(self, kind):
+        rail = "vss" if kind == "nmos" else "vdd"
+        nets = self.gate_nets[kind]
+        gates, columns = [None], [rail, rail]
+        for letter in self.pattern:
+            gates += [nets[letter], nets[letter]]
+            columns += ["y" + letter.lower(), rail]
+        gates.append(None)
+        columns.append(rail)
+        width = self.width_n if kind == "nmos" else self.width_p
+        return MosRow(self.tech, kind, width, self.length, gates, columns, rail=rail, name=f"row_{kind}")
+
+    def draw(self):
+        tech = self.tech
+        nrow, prow = self.rows["nmos"], self.rows["pmos"]
+        design = new_design(self.cell)
+        pitch = nrow.pitch
+        m3_pitch = 410
+
+        # NMOS row at the origin; output bars on Metal3 above its gate tracks
+        _place(design, tech, nrow, 0, 0, "nrow")
+        nx0, ny0, nx1, ny1 = _row_extent(nrow)
+        bars = {"ya": snap(ny1 + 400), "yb": snap(ny1 + 400) + m3_pitch}
+
+        # PMOS row above, inside its n-well ring
+        px0, py0, px1, py1 = _row_extent(prow)
+        well_bottom = bars["yb"] + 400 + 400
+        ring_width = 300
+        inner_y0 = well_bottom + 240 + ring_width
+        prow_y = inner_y0 + RING_CLEARANCE - py0
+        _place(design, tech, prow, 0, prow_y, "prow")
+
+        # gate straps on Metal2 at the left end, one column apart, with Via1 on adjacent tracks
+        strap_x = {"A": -pitch, "B": -2 * pitch}
+        gate_pads = {}
+        for kind, row, y_offset in (("nmos", nrow, 0), ("pmos", prow, prow_y)):
+            for letter, net in self.gate_nets[kind].items():
+                y = row.track_y(net) + y_offset
+                x = strap_x[letter]
+                xs = row.gate_pad_x(net)
+                _rect(design, "Metal1", x - 145, y - 80, max(xs), y + 80)
+                # a split gate's Metal2 landing stands alone, so it meets the area rule itself
+                _via(design, tech, "Metal1", "Metal2", x, y, f"v1g_{kind}_{letter}",
+                     fit_area=["Metal2"] if self.gates_mode == "split" else False)
+                gate_pads[(kind, letter)] = (x, y)
+        for letter in ("A", "B"):
+            (x, yn), (_, yp) = gate_pads[("nmos", letter)], gate_pads[("pmos", letter)]
+            if self.gates_mode == "common":
+                _rect(design, "Metal2", x - 100, yn - 150, x + 100, yp + 150)
+                _pin(design, self.gate_nets["nmos"][letter], "Metal2", x - 100, yn, x + 100, yn + 300)
+            else:
+                for kind, y in (("nmos", yn), ("pmos", yp)):
+                    _pin(design, self.gate_nets[kind][letter], "Metal1", x - 145, y - 80, x + 145, y + 80)
+
+        # drains: Metal2 from the NMOS stub to the PMOS stub, joined on Metal3
+        for net, bar_y in bars.items():
+            xs = nrow.drain_columns(net)
+            for x in xs:
+                _rect(design, "Metal2", x - 100, nrow.via_y(), x + 100, prow.via_y() + prow_y)
+                _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{net}_{x}")
+            _bar(design, net, "Metal3", xs, bar_y)
+
+        # n-well ring around the PMOS row; its rail runs into the ring's sides
+        left = min(nx0, px0, strap_x["B"] - 300) - RING_CLEARANCE
+        right = max(nx1, px1) + RING_CLEARANCE
+        well = Ring(tech, "nwell", (left, inner_y0, right, prow_y + py1 + RING_CLEARANCE), width=ring_width, net="vdd")
+        _place(design, tech, well, 0, 0, "well")
+        rail_y0, rail_y1 = prow.rail_span()
+        _rect(design, "Metal1", left - 10, rail_y0 + prow_y, right + 10, rail_y1 + prow_y)
+        _pin(design, "vdd", "Metal1", *_top_side(well))
+
+        # substrate ring around everything; the NMOS rail runs into its sides
+        extent = well.extent()
+        inner = (extent.left - WELL_CLEARANCE, ny0 - RING_CLEARANCE, extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
+        ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
+        _place(design, tech, ring, 0, 0, "ring")
+        rail_y0, rail_y1 = nrow.rail_span()
+        _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+        _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        self.well, self.ring = well, ring
+        return flatten(design)
+
+    def subckt(self):
+        lines = [f".subckt {self.cell} {' '.join(self.ports)}"]
+        lines += self.rows["nmos"].instances("MN", "vss")
+        lines += self.rows["pmos"].instances("MP", "vdd")
+        lines.append(f".ends {self.cell}")
+        return "\n".join(lines) + "\n"
+
+    def widths_um(self):
+        """Drawn NMOS and PMOS width of each inverter, in um."""
+        return {letter: (self.pattern.count(letter) * 2 * self.width_n / 1000, self.pattern.count(letter) * 2 * self.width_p / 1000)
+                for letter in "AB"}
+
+
+def _top_side(ring):
+    outer = ring.outer
+    return outer.left, outer.top - ring.width, outer.right, outer.top
+
+
+__all__ = ["RingedDevice", "ViaTest", "InverterPair", "default_pattern", "check_pattern", "um"]

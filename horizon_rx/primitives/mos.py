@@ -1,0 +1,258 @@
+"""MOS rows of sg13_lv_nmos and sg13_lv_pmos fingers, drawn from the layout rules.
+
+A row is a line of gates on the contacted gate pitch, with a source or drain
+column between every two gates.  Columns on the rail net run their Metal1
+into a rail beside the row.  Every other column carries one Via1 and a
+Metal2 stub that the composing cell routes.  Gates are contacted on poly
+pads under Metal1 tracks on the far side from the rail, one track for each
+gate net, so fingers of different devices can alternate in one row.  Dummy
+gates (net None) run into the rail and are contacted there, so a dummy
+finger has every terminal on the rail net and LVS drops it.
+
+The row is drawn for NMOS with the rail below.  A PMOS row is the same
+drawing mirrored about y = 0 (rail above), with pSD over it; its NWell
+belongs to the n-well ring around it.
+"""
+
+from ..layout import Drawing, LayoutError, Primitive
+from ..tech import snap
+
+# Fingers wider than this are refused, because the kit's PMOS model gives a
+# current density about 40 times too low for a single 50 um finger.
+MAX_FINGER_NM = 10_000
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def um(nm):
+    """A length in nm as a SPICE value in um, shortest exact form."""
+    return f"{nm / 1000:g}u"
+
+
+class RowGeometry:
+    """Vertical positions of a row drawn with the rail below, in nm."""
+
+    def __init__(self, tech, width, tracks):
+        self.tech = tech
+        rule = tech.rule
+        self.cont, self.cont_space = rule("Cnt_a"), rule("Cnt_b")
+        self.activ_enclosure = rule("Cnt_c")
+        self.end_enclosure = rule("M1_c1")
+        self.m1_space = rule("M1_b")
+        self.contacts = (width - 2 * self.activ_enclosure + self.cont_space) // (self.cont + self.cont_space)
+        if self.contacts < 1:
+            minimum = self.cont + 2 * self.activ_enclosure
+            raise LayoutError(f"finger width {width} nm is under {minimum} nm, the narrowest finger that holds a contact (Cnt.a, Cnt.c)")
+        span = self.contacts * self.cont + (self.contacts - 1) * self.cont_space
+        self.first_contact = snap((width - span) // 2, up=False)
+        self.contact_span = span
+        self.width = width
+        via_pad_short, via_pad_long = tech.via_pad("Via1", "Metal1")
+        self.via_pad = (via_pad_short, via_pad_long)
+        middle = snap(width // 2, up=False)
+        self.via_center = middle
+        strip_bottom = self.first_contact - self.end_enclosure
+        strip_top = self.first_contact + span + self.end_enclosure
+        self.strip = (strip_bottom, strip_top)
+        self.drain_strip = (min(strip_bottom, middle - via_pad_long // 2), max(strip_top, middle + via_pad_long // 2))
+        # rail below the row: Metal1 space to drain strips, Cnt.e for the dummy gate contacts
+        self.rail_height = self.cont + 2 * self.end_enclosure
+        gate_to_activ = rule("Cnt_e")
+        self.rail_top = snap(min(self.drain_strip[0] - self.m1_space, -(gate_to_activ + self.end_enclosure) - 30), up=False)
+        self.rail_bottom = self.rail_top - self.rail_height
+        # gate tracks above: Metal1 space to drain strips, Cnt.e to Activ, poly pads Gat.d clear of Activ
+        self.track_pitch = tech.track_pitch("Metal1")
+        pad = self.cont + 2 * rule("Cnt_d")
+        self.gate_pad = pad
+        first = max(self.drain_strip[1] + self.m1_space + (via_pad_short - self.cont) // 2,
+                    width + gate_to_activ + 30, width + rule("Gat_d") + (pad - self.cont) // 2 + 30)
+        self.track_bottoms = [snap(first) + i * self.track_pitch for i in range(tracks)]
+        self.endcap = rule("Gat_c")
+
+    def track_center(self, index):
+        return self.track_bottoms[index] + self.cont // 2
+
+    @property
+    def top(self):
+        """Highest drawn point above the row."""
+        if self.track_bottoms:
+            return self.track_bottoms[-1] + self.cont // 2 + self.gate_pad // 2
+        return self.width + self.endcap
+
+
+class MosRow(Primitive):
+    """One row of fingers.
+
+    gates: gate net of each finger, None for a dummy.
+    columns: net of each source or drain column, one more than gates.
+    rail: the net of the rail; its columns and the dummies join it.
+    """
+
+    def __init__(self, tech, kind, width, length, gates, columns, rail, body=None, name="mosrow"):
+        super().__init__(tech)
+        if kind not in DEVICES:
+            raise LayoutError(f"unknown device type '{kind}', types are {', '.join(DEVICES)}")
+        if width > MAX_FINGER_NM:
+            raise LayoutError(f"finger width {width} nm is over {MAX_FINGER_NM} nm; use more fingers")
+        if width % 5 or length % 5:
+            raise LayoutError("finger width and length must be on the 5 nm grid")
+        if length < tech.rule("Gat_a"):
+            raise LayoutError(f"gate length {length} nm is under the {tech.rule('Gat_a')} nm minimum (Gat.a)")
+        if len(columns) != len(gates) + 1:
+            raise LayoutError("a row needs one more source or drain column than gates")
+        if not gates:
+            raise LayoutError("a row needs at least one finger")
+        self.kind, self.width, self.length = kind, width, length
+        self.gates, self.columns, self.rail = list(gates), list(columns), rail
+        self.body = body or rail
+        self.cell = name
+        self.pitch = tech.gate_pitch(length)
+        self.track_nets = []
+        for net in self.gates:
+            if net is not None and net not in self.track_nets:
+                self.track_nets.append(net)
+        self.geometry = RowGeometry(tech, width, len(self.track_nets))
+        self.drain_nets = []
+        for net in self.columns:
+            if net != rail and net not in self.drain_nets:
+                self.drain_nets.append(net)
+        for index, net in enumerate(self.gates):
+            if net is None and (self.columns[index] != rail or self.columns[index + 1] != rail):
+                raise LayoutError(f"dummy finger {index} must sit between two rail columns")
+
+    # x positions
+    def column_x(self, index):
+        return index * self.pitch
+
+    def gate_x(self, index):
+        return index * self.pitch + self.pitch // 2
+
+    @property
+    def activ_extension(self):
+        return self.geometry.cont // 2 + self.geometry.activ_enclosure
+
+    def draw(self):
+        g = self.geometry
+        tech = self.tech
+        d = Drawing()
+        count = len(self.gates)
+        left, right = -self.activ_extension, self.column_x(count) + self.activ_extension
+        d.rect("Activ", left, 0, right, self.width)
+        half_cont = g.cont // 2
+
+        # source and drain columns
+        for index, net in enumerate(self.columns):
+            x = self.column_x(index)
+            for k in range(g.contacts):
+                y = g.first_contact + k * (g.cont + g.cont_space)
+                d.rect("Cont", x - half_cont, y, x + half_cont, y + g.cont)
+            if net == self.rail:
+                d.rect("Metal1", x - half_cont, g.rail_top - 5, x + half_cont, g.strip[1])
+            else:
+                d.rect("Metal1", x - half_cont, g.strip[0], x + half_cont, g.strip[1])
+                short, long = g.via_pad
+                d.rect("Metal1", x - short // 2, g.via_center - long // 2, x + short // 2, g.via_center + long // 2)
+                cut = tech.via_size("Via1")
+                d.rect("Via1", x - cut // 2, g.via_center - cut // 2, x + cut // 2, g.via_center + cut // 2)
+                m2_short, m2_long = tech.via_pad("Via1", "Metal2")
+                m2_short = max(m2_short, tech.metal_width("Metal2"))
+                d.rect("Metal2", x - m2_short // 2, g.via_center - m2_long // 2, x + m2_short // 2, g.via_center + m2_long // 2)
+
+        # rail
+        d.rect("Metal1", left - 100, g.rail_bottom, right + 100, g.rail_top)
+        d.pin(self.rail, "Metal1", d.rects[-1][1])
+
+        # gates
+        half_gate = self.length // 2
+        pad = g.gate_pad
+        for index, net in enumerate(self.gates):
+            x = self.gate_x(index)
+            if net is None:
+                center = g.rail_top - g.end_enclosure - half_cont
+                d.rect("GatPoly", x - half_gate, center - pad // 2, x + half_gate, self.width + g.endcap)
+            else:
+                center = g.track_center(self.track_nets.index(net))
+                d.rect("GatPoly", x - half_gate, -g.endcap, x + half_gate, center)
+            d.rect("GatPoly", x - pad // 2, center - pad // 2, x + pad // 2, center + pad // 2)
+            d.rect("Cont", x - half_cont, center - half_cont, x + half_cont, center + half_cont)
+
+        # gate tracks over the pads
+        for track, net in enumerate(self.track_nets):
+            xs = [self.gate_x(i) for i, gate in enumerate(self.gates) if gate == net]
+            bottom = g.track_bottoms[track]
+            shape = d.rect("Metal1", min(xs) - half_cont - g.end_enclosure, bottom,
+                           max(xs) + half_cont + g.end_enclosure, bottom + g.cont)
+            d.pin(net, "Metal1", shape)
+
+        # drain stubs as pins on Metal2
+        for net in self.drain_nets:
+            index = self.columns.index(net)
+            x = self.column_x(index)
+            for layer, shape in reversed(d.rects):
+                if layer == "Metal2" and shape.center().x == x:
+                    d.pin(net, "Metal2", shape)
+                    break
+
+        if self.kind == "pmos":
+            mirrored = Drawing()
+            mirrored.extend(d, mirror_y=True, prefix="")
+            # pSD.i: 0.30 um around the PFET gate, wider than pSD.c around the diffusion
+            margin = max(tech.rule("pSD_c"), tech.rule("pSD_i"))
+            mirrored.rect("pSD", left - margin, -self.width - margin, right + margin, margin)
+            return mirrored
+        return d
+
+    # positions after the PMOS mirror, so composers need not care
+    def _y(self, value):
+        return -value if self.kind == "pmos" else value
+
+    def track_y(self, net):
+        return self._y(self.geometry.track_center(self.track_nets.index(net)))
+
+    def rail_span(self):
+        g = self.geometry
+        ys = sorted((self._y(g.rail_bottom), self._y(g.rail_top)))
+        return ys[0], ys[1]
+
+    def via_y(self):
+        return self._y(self.geometry.via_center)
+
+    def drain_columns(self, net):
+        return [self.column_x(i) for i, column in enumerate(self.columns) if column == net]
+
+    def gate_pad_x(self, net):
+        return [self.gate_x(i) for i, gate in enumerate(self.gates) if gate == net]
+
+    def x_span(self):
+        return -self.activ_extension, self.column_x(len(self.gates)) + self.activ_extension
+
+    def instances(self, prefix, body):
+        """SPICE lines of the row's real devices, one per gate net and column pair."""
+        groups = {}
+        for index, gate in enumerate(self.gates):
+            if gate is None:
+                continue
+            pair = tuple(sorted((self.columns[index], self.columns[index + 1])))
+            groups.setdefault((gate, pair), 0)
+            groups[(gate, pair)] += 1
+        lines = []
+        for number, ((gate, (a, b)), fingers) in enumerate(groups.items()):
+            drain, source = (a, b) if b == self.rail else (b, a)
+            lines.append(f"X{prefix}{number} {drain} {gate} {source} {body} {DEVICES[self.kind]} "
+                         f"w={um(self.width * fingers)} l={um(self.length)} ng={fingers} m=1")
+        return lines
+
+
+def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s"):
+    """A row of one device with a dummy finger at each end."""
+    if fingers < 1:
+        raise LayoutError(f"a device needs at least one finger, got {fingers}")
+    gates = [None] + [gate] * fingers + [None]
+    columns = [source, source]
+    for index in range(fingers):
+        columns.append(drain if index % 2 == 0 else source)
+    columns.append(source)
+    if fingers % 2:
+        # an odd finger count ends on a drain column; the dummy needs rail on both sides
+        raise LayoutError(f"{fingers} fingers end on a drain column beside the dummy; use an even count")
+    return gates, columns

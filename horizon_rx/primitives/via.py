@@ -1,0 +1,124 @@
+"""Via stack from any metal to any metal, and a labelled pin on metal."""
+
+from ..layout import Drawing, LayoutError, Primitive, as_template
+from ..tech import METALS, VIAS, snap
+
+
+def _area_fit(tech, metal, width, height):
+    """Grow the shorter side of a pad until it meets the metal's minimum area."""
+    need = tech.metal_area(metal)
+    if width * height >= need:
+        return width, height
+    if width <= height:
+        return snap(-(-need // height)), height
+    return width, snap(-(-need // width))
+
+
+def cut_array(tech, via, rows, columns):
+    """Size (width, height) of a block of cuts and their lower-left corners."""
+    if rows < 1 or columns < 1:
+        raise LayoutError(f"a via needs at least one cut row and column, got {rows} x {columns}")
+    size = tech.via_size(via)
+    space = tech.via_space(via)
+    if via in ("Via1", "Via2", "Via3", "Via4") and rows >= 3 and columns >= 3:
+        # V1.b1 and Vn.b1: arrays of 3 x 3 cuts or more need the wider space
+        space = tech.rule("V1_b1" if via == "Via1" else "Vn_b1")
+    corners = [(c * (size + space), r * (size + space)) for r in range(rows) for c in range(columns)]
+    return (columns * size + (columns - 1) * space, rows * size + (rows - 1) * space), corners
+
+
+def pad_size(tech, via, metal, block, horizontal=True, fit_area=True):
+    """Metal pad around a block of cuts: the wide enclosure along `horizontal`."""
+    narrow, wide = tech.enclosure(via, metal)
+    width, height = block
+    if horizontal:
+        width, height = width + 2 * wide, height + 2 * narrow
+    else:
+        width, height = width + 2 * narrow, height + 2 * wide
+    width, height = max(width, tech.metal_width(metal)), max(height, tech.metal_width(metal))
+    return _area_fit(tech, metal, width, height) if fit_area else (width, height)
+
+
+class ViaStack(Primitive):
+    """Cuts from `bottom` up to `top`, centred on the origin, with every pad at
+    its minimum area (M1.d, Mn.d).  One port, `net`, labelled on the top metal.
+
+    fit_area=False leaves the pads at their enclosure size, for a via that
+    lands on wires whose merged shapes meet the area rule; a list of metals
+    fits only those pads."""
+
+    ports = ("net",)
+
+    def __init__(self, tech, bottom="Metal1", top="Metal2", rows=1, columns=1, net="net", pin=True, fit_area=True):
+        super().__init__(tech)
+        for metal in (bottom, top):
+            if metal not in METALS:
+                raise LayoutError(f"unknown metal '{metal}', metals are {', '.join(METALS)}")
+        if METALS.index(top) <= METALS.index(bottom):
+            raise LayoutError(f"a via stack goes up: {bottom} to {top} is not")
+        self.bottom, self.top, self.rows, self.columns = bottom, top, rows, columns
+        self.net, self.with_pin, self.fit_area = net, pin, fit_area
+        self.cell = f"via_{_short(bottom)}_{_short(top)}_{rows}x{columns}"
+
+    def draw(self):
+        drawing = Drawing()
+        lower = METALS.index(self.bottom)
+        upper = METALS.index(self.top)
+        pads = {}
+        for index in range(lower, upper):
+            metal, above = METALS[index], METALS[index + 1]
+            via = VIAS[metal]
+            block, corners = cut_array(self.tech, via, self.rows, self.columns)
+            x0, y0 = -(block[0] // 2), -(block[1] // 2)
+            x0, y0 = snap(x0, up=False), snap(y0, up=False)
+            for cx, cy in corners:
+                size = self.tech.via_size(via)
+                drawing.rect(via, x0 + cx, y0 + cy, x0 + cx + size, y0 + cy + size)
+            for pad_metal in (metal, above):
+                fit = self.fit_area if isinstance(self.fit_area, bool) else pad_metal in self.fit_area
+                width, height = pad_size(self.tech, via, pad_metal, block, fit_area=fit)
+                old = pads.get(pad_metal, (0, 0))
+                pads[pad_metal] = (max(old[0], width), max(old[1], height))
+        for metal, (width, height) in pads.items():
+            shape = drawing.rect(metal, -snap(width // 2 + width % 2), -snap(height // 2 + height % 2),
+                                 snap(width // 2 + width % 2), snap(height // 2 + height % 2))
+            if metal == self.top and self.with_pin:
+                drawing.pin(self.net, metal, shape)
+        return drawing
+
+    def subckt(self):
+        return f".subckt {self.cell} {self.net}\n.ends {self.cell}\n"
+
+
+def _short(metal):
+    return {"TopMetal1": "tm1"}.get(metal, "m" + metal[-1])
+
+
+def via_template(tech, bottom, top):
+    """laygo2 template of a one-cut via between two metals, for the routing grids."""
+    return as_template(lambda tech_, **params: ViaStack(tech_, bottom=bottom, top=top, pin=False, **params),
+                       tech, f"via_{_short(bottom)}_{_short(top)}")
+
+
+class PinShape(Primitive):
+    """A labelled pin shape on one metal, at least its minimum width and area."""
+
+    def __init__(self, tech, metal="Metal1", net="net", width=None, height=None):
+        super().__init__(tech)
+        if metal not in METALS:
+            raise LayoutError(f"unknown metal '{metal}'")
+        self.metal, self.net = metal, net
+        side = tech.metal_width(metal)
+        width, height = max(width or side, side), max(height or side, side)
+        self.width, self.height = _area_fit(tech, metal, snap(width), snap(height))
+        self.cell = f"pin_{_short(metal)}"
+        self.ports = (net,)
+
+    def draw(self):
+        drawing = Drawing()
+        shape = drawing.rect(self.metal, 0, 0, self.width, self.height)
+        drawing.pin(self.net, self.metal, shape)
+        return drawing
+
+    def subckt(self):
+        return f".subckt {self.cell} {self.net}\n.ends {self.cell}\n"
