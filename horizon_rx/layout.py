@@ -174,7 +174,9 @@ def _flatten_into(out, element, origin, transform, top):
             out.pin(element.netname, element.layer[0], box(*points[0], *points[1]))
         return
     if isinstance(element, Rect):
-        points = _transform_xy(element.xy, origin, transform)
+        # a laygo2 wire is its centre line, grown by its extensions
+        grow = np.array([[-element.hextension, -element.vextension], [element.hextension, element.vextension]])
+        points = _transform_xy(np.asarray(element.xy) + grow, origin, transform)
         out.rect(element.layer[0], *points[0], *points[1])
         return
     raise LayoutError(f"cannot write a {type(element).__name__} to GDS")

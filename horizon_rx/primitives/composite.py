@@ -12,7 +12,7 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect
 
 from ..layout import LayoutError, Primitive, flatten, new_design
-from ..tech import METALS, placement_grid, snap
+from ..tech import METALS, placement_grid, routing_grid, routing_pitch, snap
 from .mos import MosRow, single_device, um
 from .rings import Ring
 from .via import ViaStack
@@ -244,12 +244,13 @@ class InverterPair(Primitive):
         nrow, prow = self.rows["nmos"], self.rows["pmos"]
         design = new_design(self.cell)
         pitch = nrow.pitch
-        m3_pitch = 410
 
         # NMOS row at the origin; output bars on Metal3 above its gate tracks
         _place(design, tech, nrow, 0, 0, "nrow")
         nx0, ny0, nx1, ny1 = _row_extent(nrow)
-        bars = {"ya": snap(ny1 + 400), "yb": snap(ny1 + 400) + m3_pitch}
+        m3_pitch = routing_pitch(tech, "Metal3")
+        first = -(-(ny1 + 400) // m3_pitch) * m3_pitch
+        bars = {"ya": first, "yb": first + m3_pitch}
 
         # PMOS row above, inside its n-well ring
         px0, py0, px1, py1 = _row_extent(prow)
@@ -281,13 +282,23 @@ class InverterPair(Primitive):
                 for kind, y in (("nmos", yn), ("pmos", yp)):
                     _pin(design, self.gate_nets[kind][letter], "Metal1", x - 145, y - 80, x + 145, y + 80)
 
-        # drains: Metal2 from the NMOS stub to the PMOS stub, joined on Metal3
+        # drains: Metal2 from the NMOS stub to the PMOS stub, joined by wires on the Metal2-Metal3 grid
+        grid = routing_grid(tech, "Metal2", "Metal3")
         for net, bar_y in bars.items():
             xs = nrow.drain_columns(net)
-            for x in xs:
+            columns = [x // grid.vgrid.range[1] for x in xs]
+            track = bar_y // grid.hgrid.range[1]
+            for x, column in zip(xs, columns):
                 _rect(design, "Metal2", x - 100, nrow.via_y(), x + 100, prow.via_y() + prow_y)
-                _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{net}_{x}")
-            _bar(design, net, "Metal3", xs, bar_y)
+                via = grid.via(mn=[column, track])
+                via.name = f"v2_{net}_{column}"
+                design.append(via)
+            # one column past each end keeps a lone bar over the Metal3 area rule
+            wire = grid.route(mn=[[min(columns) - 1, track], [max(columns) + 1, track]])
+            wire.name = f"bar_{net}"
+            design.append(wire)
+            pitch_x = grid.vgrid.range[1]
+            _pin(design, net, "Metal3", (min(columns) - 1) * pitch_x, bar_y - 100, (max(columns) + 1) * pitch_x, bar_y + 100)
 
         # n-well ring around the PMOS row; its rail runs into the ring's sides
         left = min(nx0, px0, strap_x["B"] - 300) - RING_CLEARANCE

@@ -95,8 +95,10 @@ def _short(metal):
 
 
 def via_template(tech, bottom, top):
-    """laygo2 template of a one-cut via between two metals, for the routing grids."""
-    return as_template(lambda tech_, **params: ViaStack(tech_, bottom=bottom, top=top, pin=False, **params),
+    """laygo2 template of a one-cut via between two metals, for the routing grids.
+
+    Its pads keep their enclosure size, since a grid via always lands on wires."""
+    return as_template(lambda tech_, **params: ViaStack(tech_, bottom=bottom, top=top, pin=False, fit_area=False, **params),
                        tech, f"via_{_short(bottom)}_{_short(top)}")
 
 
