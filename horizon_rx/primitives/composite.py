@@ -176,18 +176,26 @@ def _bottom_side(ring):
     return outer.left, outer.bottom, outer.right, outer.bottom + ring.width
 
 
-def default_pattern(units_a, units_b):
-    """Interleave the units of A and B, mirrored about the middle where the counts allow."""
-    pattern = []
-    a, b = units_a, units_b
-    while a or b:
-        if a >= b and a:
+def _alternate(units_a, units_b):
+    """Spread the units of the smaller inverter evenly among the larger one's."""
+    total = units_a + units_b
+    pattern, placed_a = [], 0
+    for index in range(total):
+        if (index + 1) * units_a / total >= placed_a + 0.5 and placed_a < units_a:
             pattern.append("A")
-            a -= 1
-        if b:
+            placed_a += 1
+        else:
             pattern.append("B")
-            b -= 1
     return "".join(pattern)
+
+
+def default_pattern(units_a, units_b):
+    """Interleave the units of A and B, mirrored about the middle when both counts are even,
+    so that both inverters share one centroid."""
+    if units_a % 2 == 0 and units_b % 2 == 0:
+        half = _alternate(units_a // 2, units_b // 2)
+        return half + half[::-1]
+    return _alternate(units_a, units_b)
 
 
 def check_pattern(pattern, fingers_a, fingers_b):
