@@ -25,6 +25,9 @@ class LayoutError(ValueError):
 
 def box(x0, y0, x1, y1):
     """A klayout box from two corners in any order, checked against the grid."""
+    for value in (x0, y0, x1, y1):
+        if value != int(value):
+            raise LayoutError(f"coordinate {value} nm is not a whole nanometre")
     x0, x1 = sorted((int(round(x0)), int(round(x1))))
     y0, y1 = sorted((int(round(y0)), int(round(y1))))
     for value in (x0, y0, x1, y1):
@@ -119,8 +122,10 @@ class Primitive:
     def instance(self, name=None, xy=(0, 0), transform="R0"):
         elements = {f"r{i}": Rect(xy=np.array([[shape.left, shape.bottom], [shape.right, shape.top]]), layer=[layer, "drawing"])
                     for i, (layer, shape) in enumerate(self.drawing.rects)}
+        bbox = self.bbox()
         return VirtualInstance(name=name or self.cell, libname="horizon_rx", cellname=self.cell, xy=np.asarray(xy),
                                native_elements=elements, transform=transform, pins=self.pins(),
+                               unit_size=bbox[1] - bbox[0],
                                params={"polygons": list(self.drawing.polygons)})
 
 

@@ -177,28 +177,34 @@ ROUTING = {
 }
 
 
-def routing_pitch(tech, metal):
+def routing_pitch(tech, metal, length=None):
     """Pitch of a routing grid.
 
-    Vertical grids are whole multiples of the gate pitch, so a source or
-    drain column of any MOS row lands on a track.  Horizontal grids take the
-    via-landing pitch of their metal."""
+    Vertical grids are whole multiples of the gate pitch of the rows they
+    serve (the minimum gate length unless `length` says otherwise), so every
+    source or drain column of such a row lands on a track.  Horizontal grids
+    take the via-landing pitch of their metal."""
+    if metal not in ROUTING:
+        raise TechnologyError(f"unknown metal '{metal}', metals are {', '.join(METALS)}")
     own = tech.track_pitch(metal)
     if ROUTING[metal] == "vertical":
-        gate = tech.gate_pitch()
+        gate = tech.gate_pitch(length)
         return gate * -(-own // gate)
     return own
 
 
-def routing_grid(tech, lower, upper):
-    """A laygo2 routing grid for wires on two adjacent metals."""
+def routing_grid(tech, lower, upper, length=None):
+    """A laygo2 routing grid for wires on two adjacent metals, fitted to rows of gate length `length`."""
+    for metal in (lower, upper):
+        if metal not in METALS:
+            raise TechnologyError(f"unknown metal '{metal}', metals are {', '.join(METALS)}")
     if METALS.index(upper) != METALS.index(lower) + 1:
         raise TechnologyError(f"{lower} and {upper} are not adjacent metals")
     if ROUTING[lower] == "vertical":
         vmetal, hmetal = lower, upper
     else:
         vmetal, hmetal = upper, lower
-    vpitch, hpitch = routing_pitch(tech, vmetal), routing_pitch(tech, hmetal)
+    vpitch, hpitch = routing_pitch(tech, vmetal, length), routing_pitch(tech, hmetal, length)
     via = VIAS[lower]
     vwidth = max(tech.metal_width(vmetal), tech.via_pad(via, vmetal)[0])
     hwidth = max(tech.metal_width(hmetal), tech.via_pad(via, hmetal)[0])

@@ -75,6 +75,9 @@ class RingedDevice(Primitive):
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
         super().__init__(tech)
+        minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+        if ring_width is not None and ring_width < minimum:
+            raise LayoutError(f"ring width {ring_width} nm is under {minimum} nm, the narrowest that holds a contact")
         self.ring_width = ring_width
         self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
         rail = "vss" if kind == "nmos" else "vdd"

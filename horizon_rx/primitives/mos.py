@@ -94,8 +94,11 @@ class MosRow(Primitive):
             raise LayoutError(f"unknown device type '{kind}', types are {', '.join(DEVICES)}")
         if width > MAX_FINGER_NM:
             raise LayoutError(f"finger width {width} nm is over {MAX_FINGER_NM} nm; use more fingers")
-        if width % 5 or length % 5:
-            raise LayoutError("finger width and length must be on the 5 nm grid")
+        if width % 5:
+            raise LayoutError(f"finger width {width} nm is not on the 5 nm grid")
+        if length % 10:
+            # half a gate and half a gate pitch must both stay on the 5 nm grid
+            raise LayoutError(f"gate length {length} nm is not a multiple of 10 nm")
         if length < tech.rule("Gat_a"):
             raise LayoutError(f"gate length {length} nm is under the {tech.rule('Gat_a')} nm minimum (Gat.a)")
         if len(columns) != len(gates) + 1:

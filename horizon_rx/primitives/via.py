@@ -58,6 +58,7 @@ class ViaStack(Primitive):
             raise LayoutError(f"a via stack goes up: {bottom} to {top} is not")
         self.bottom, self.top, self.rows, self.columns = bottom, top, rows, columns
         self.net, self.with_pin, self.fit_area = net, pin, fit_area
+        self.ports = (net,)
         self.cell = f"via_{_short(bottom)}_{_short(top)}_{rows}x{columns}"
 
     def draw(self):
