@@ -1,6 +1,7 @@
 """The cells that signoff judges, each a primitive at one size."""
 
 from .primitives.composite import InverterPair, RingedDevice, ViaTest
+from .primitives.mirror import CurrentMirror
 from .tech import technology
 
 
@@ -22,6 +23,9 @@ def catalogue(tech=None):
         RingedDevice(tech, "pmos", 5000, 8, 130, ring_width=500),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common"),
         InverterPair(tech, 8, 8, 5000, 5000, 130, gates="split"),
+        CurrentMirror(tech, "nmos", 1000, 500, units=1, ratio=1),
+        CurrentMirror(tech, "nmos", 2000, 500, units=2, ratio=4),
+        CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2),
     ]
     table = {}
     for cell in cells:

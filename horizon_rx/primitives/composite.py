@@ -112,23 +112,7 @@ class RingedDevice(Primitive):
         inner_y0 = min(y0, bar_y - half) - RING_CLEARANCE
         inner_y1 = max(y1, bar_y + half) + RING_CLEARANCE
         inner = (x0 - RING_CLEARANCE, inner_y0, x1 + RING_CLEARANCE, inner_y1)
-        rail_y0, rail_y1 = row.rail_span()
-        if self.kind == "nmos":
-            ring = Ring(tech, "substrate", inner, width=self.ring_width, net="vss")
-            _place(design, tech, ring, 0, 0, "ring")
-            _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
-            _pin(design, "vss", "Metal1", *_bottom_side(ring))
-        else:
-            well = Ring(tech, "nwell", inner, width=self.ring_width, net="vdd")
-            _place(design, tech, well, 0, 0, "well")
-            _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
-            extent = well.extent()
-            outer = (extent.left - WELL_CLEARANCE, extent.bottom - WELL_CLEARANCE,
-                     extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
-            ring = Ring(tech, "substrate", outer, width=self.ring_width, net="vss")
-            _place(design, tech, ring, 0, 0, "ring")
-            _pin(design, "vdd", "Metal1", *_bottom_side(well))
-            _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span())
         return flatten(design)
 
     def gate_access(self, design, gate_x, gate_y):
@@ -172,6 +156,31 @@ class ViaTest(RingedDevice):
         layer, shape = stack.drawing.pins["g"]
         _pin(design, "g", layer, shape.left + x, shape.bottom + gate_y, shape.right + x, shape.top + gate_y)
         return (x + footprint.left, gate_y + footprint.bottom, x + footprint.right, gate_y + footprint.top)
+
+
+def rings_around(design, tech, kind, inner, ring_width, rail_span):
+    """The rings of a row inside `inner`, with the row's rail run into the inner ring's sides.
+
+    An NMOS row gets a substrate ring. A PMOS row gets an n-well ring on vdd,
+    and a substrate ring around that, so the cell ties the substrate too."""
+    rail_y0, rail_y1 = rail_span
+    if kind == "nmos":
+        ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
+        _place(design, tech, ring, 0, 0, "ring")
+        _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+        _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        return ring
+    well = Ring(tech, "nwell", inner, width=ring_width, net="vdd")
+    _place(design, tech, well, 0, 0, "well")
+    _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+    extent = well.extent()
+    outer = (extent.left - WELL_CLEARANCE, extent.bottom - WELL_CLEARANCE,
+             extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
+    ring = Ring(tech, "substrate", outer, width=ring_width, net="vss")
+    _place(design, tech, ring, 0, 0, "ring")
+    _pin(design, "vdd", "Metal1", *_bottom_side(well))
+    _pin(design, "vss", "Metal1", *_bottom_side(ring))
+    return ring
 
 
 def _bottom_side(ring):

@@ -1,0 +1,83 @@
+"""Current mirror: diode and output devices interleaved in one row.
+
+The row holds units of two fingers around one drain column, as in the
+inverter pair. Diode units (letter A of the pattern) have their drains on
+the gate net, joined to the gate track by a Via1 where each drain's Metal2
+crosses it. Output units (letter B) have their drains on a Metal3 bar.
+Both devices share the gate track, the rail and the end dummies.
+"""
+
+from ..layout import LayoutError, Primitive, flatten, new_design
+from ..tech import snap
+from .composite import (RING_CLEARANCE, _bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
+                        rings_around)
+from .mos import MosRow
+
+
+class CurrentMirror(Primitive):
+    """A mirror of ratio `ratio` (output units per diode unit).
+
+    units: diode units, each two fingers of `width`; the output has
+    units * ratio units. Ports ref (diode node), out, the rail, and vss for
+    a PMOS mirror's substrate ring."""
+
+    def __init__(self, tech, kind="nmos", width=2000, length=500, units=1, ratio=1, pattern=None,
+                 ring_width=None, name=None):
+        super().__init__(tech)
+        if kind not in ("nmos", "pmos"):
+            raise LayoutError(f"unknown device type '{kind}', types are nmos, pmos")
+        if units < 1:
+            raise LayoutError(f"a mirror needs at least one diode unit, got {units}")
+        if ratio < 1 or int(ratio) != ratio:
+            raise LayoutError(f"ratio {ratio} cannot be interleaved; it must be a whole number of output units per diode unit")
+        self.kind, self.width, self.length = kind, width, length
+        self.units, self.ratio, self.ring_width = units, int(ratio), ring_width
+        self.pattern = check_pattern(pattern, 2 * units, 2 * units * self.ratio)
+        self.rail = "vss" if kind == "nmos" else "vdd"
+        gates, columns = [None], [self.rail, self.rail]
+        for letter in self.pattern:
+            gates += ["ref", "ref"]
+            columns += ["ref" if letter == "A" else "out", self.rail]
+        gates.append(None)
+        columns.append(self.rail)
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name="row")
+        self.cell = name or f"mirror_{kind[0]}_w{width}_l{length}_u{units}_r{self.ratio}"
+        self.ports = ("ref", "out", "vss") if kind == "nmos" else ("ref", "out", "vdd", "vss")
+
+    def draw(self):
+        tech, row = self.tech, self.row
+        design = new_design(self.cell)
+        _place(design, tech, row, 0, 0, "row")
+        x0, y0, x1, y1 = _row_extent(row)
+        gate_y = row.track_y("ref")
+        via_y = row.via_y()
+        upward = self.kind == "nmos"
+
+        # diode drains: Metal2 up to the gate track, Via1 onto it
+        for x in row.drain_columns("ref"):
+            _rect(design, "Metal2", x - 100, via_y, x + 100, gate_y)
+            _via(design, tech, "Metal1", "Metal2", x, gate_y, f"v1_ref_{x}")
+
+        # output drains: Metal2 past the gate track, joined on Metal3
+        bar_y = snap(y1 + 600) if upward else snap(y0 - 600, up=False)
+        for x in row.drain_columns("out"):
+            _rect(design, "Metal2", x - 100, via_y, x + 100, bar_y)
+            _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_out_{x}")
+        _bar(design, "out", "Metal3", row.drain_columns("out"), bar_y)
+        gate_xs = row.gate_pad_x("ref")
+        _pin(design, "ref", "Metal1", min(gate_xs) - 130, gate_y - 80, max(gate_xs) + 130, gate_y + 80)
+
+        inner = (x0 - RING_CLEARANCE, min(y0, bar_y - 100) - RING_CLEARANCE,
+                 x1 + RING_CLEARANCE, max(y1, bar_y + 100) + RING_CLEARANCE)
+        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span())
+        return flatten(design)
+
+    def subckt(self):
+        lines = [f".subckt {self.cell} {' '.join(self.ports)}"]
+        lines += self.row.instances("M", "vss" if self.kind == "nmos" else "vdd")
+        lines.append(f".ends {self.cell}")
+        return "\n".join(lines) + "\n"
+
+    def drawn_ratio(self):
+        """Output width over diode width, as drawn."""
+        return self.pattern.count("B") / self.pattern.count("A")
