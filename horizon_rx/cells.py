@@ -2,6 +2,7 @@
 
 from .primitives.composite import InverterPair, RingedDevice, ViaTest
 from .primitives.mirror import CurrentMirror
+from .primitives.rppd import RppdArray
 from .tech import technology
 
 
@@ -26,6 +27,10 @@ def catalogue(tech=None):
         CurrentMirror(tech, "nmos", 1000, 500, units=1, ratio=1),
         CurrentMirror(tech, "nmos", 2000, 500, units=2, ratio=4),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2),
+        # the front-end's feedback resistor, about 200 ohm
+        RppdArray(tech, 1000, 2800, 4, "parallel"),
+        # a load or bias resistor of about 4.7 kohm at the minimum width
+        RppdArray(tech, 500, 2000, 4, "series"),
     ]
     table = {}
     for cell in cells:
