@@ -1,5 +1,6 @@
 """The cells that signoff judges, each a primitive at one size."""
 
+from .primitives.cmim import CmimBank
 from .primitives.composite import InverterPair, RingedDevice, ViaTest
 from .primitives.mirror import CurrentMirror
 from .primitives.rppd import RppdArray
@@ -31,6 +32,11 @@ def catalogue(tech=None):
         RppdArray(tech, 1000, 2800, 4, "parallel"),
         # a load or bias resistor of about 4.7 kohm at the minimum width
         RppdArray(tech, 500, 2000, 4, "series"),
+        # the front-end's coupling capacitor Cc, about 0.5 pF
+        CmimBank(tech, 9100, rows=2, columns=2),
+        # a bias filter bank, and one unit just over the minimum area
+        CmimBank(tech, 6000, 8000, rows=1, columns=2),
+        CmimBank(tech, 1145),
     ]
     table = {}
     for cell in cells:

@@ -8,6 +8,7 @@ import pytest
 from horizon_rx.cells import catalogue
 from horizon_rx.layout import write_gds
 from horizon_rx.primitives.composite import InverterPair
+from horizon_rx.primitives.cmim import CmimBank
 from horizon_rx.primitives.rppd import RppdArray
 
 CELL = "invpair_a8_b8_n5000_p5000_split"
@@ -106,7 +107,7 @@ def cells(tech):
     return catalogue(tech)
 
 
-@pytest.mark.parametrize("name", sorted(name for name, cell in catalogue().items() if not isinstance(cell, RppdArray)))
+@pytest.mark.parametrize("name", sorted(name for name, cell in catalogue().items() if not isinstance(cell, (RppdArray, CmimBank))))
 def test_catalogue_gates_match_netlist(cells, spice, name):
     cell = cells[name]
     drawing = cell.drawing

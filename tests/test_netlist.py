@@ -5,6 +5,7 @@ import pytest
 from horizon_rx.cells import catalogue
 from horizon_rx.primitives.composite import InverterPair, RingedDevice
 from horizon_rx.primitives.mos import um
+from horizon_rx.primitives.cmim import CmimBank
 from horizon_rx.primitives.rppd import RppdArray
 
 
@@ -65,7 +66,7 @@ def test_inverter_pair_drops_its_dummies(tech, spice):
 
 def test_every_catalogue_netlist(cells, spice):
     for name, cell in cells.items():
-        if isinstance(cell, RppdArray):
+        if isinstance(cell, (RppdArray, CmimBank)):
             continue
         netlist = spice(cell.subckt())
         assert netlist.name == name
