@@ -87,7 +87,10 @@ First review
        far side.
      - Not built yet. The extracted capacitance of ``in`` and ``n1`` in the
        datasheet and the bandwidth row after extraction
-       (``tia:spec:bandwidth``, ``plan:run:extraction_comparison``).
+       (``tia:spec:bandwidth``, ``plan:run:extraction_comparison``). The
+       cap_cmim bench (``benches/cmim_cap.sp``) shows the bottom plate
+       loading the substrate about twice as much as the top plate, so the
+       top plate will be ``in``.
    * - 6
      - Wake-up measurement. The output falls without overshoot, so one edge
        of the 1 % band is never crossed, and a measurement taking the later
@@ -116,7 +119,10 @@ First review
        would pass LVS.
      - moderate
      - The patch removes every cut at one end of Rf, so the net opens.
-     - Not built yet (``tia:faults:rf_contact_open``).
+     - Not built yet (``tia:faults:rf_contact_open``). The rppd array that
+       Rf is drawn from is built, with one contact bar on each head, so the
+       patch will remove that bar at one end. Removing one series link
+       already fails LVS of the array cell.
 
 A kit trap found on the way is covered as well. ``sg13_lv_pmos`` drawn as one
 finger wider than about 12 um gives a current density about 40 times too low

@@ -53,6 +53,9 @@ names in the code are the kit's (M1.b is `M1_b`).
 | inverter pair | `primitives/composite.py` | inverters A and B interleaved in units of two fingers, end dummies, both rows in their rings | fingers of A and B, NMOS and PMOS finger width, pattern, common or split gates |
 | substrate ring | `primitives/rings.py` | a closed ptap ring on Activ, pSD, Cont and Metal1 | inner box, width |
 | n-well ring | `primitives/rings.py` | a closed ntap ring in NWell on Activ, Cont and Metal1, with no nSD | inner box, width |
+| current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio |
+| rppd array | `primitives/rppd.py` | `rppd` units side by side with a dummy unit at each end, in series or parallel, SalBlock, pSD and EXTBlock shared, in a substrate ring | unit width, unit length, units, connection |
+| cap_cmim bank | `primitives/cmim.py` | `cap_cmim` units on one Metal5 plate under one TopMetal1 plate, Vmim cuts, a substrate ring | unit width and length, rows, columns |
 
 The contacted gate pitch is 0.51 um (a 0.13 um gate, two 0.11 um Cont to
 gate spaces and a 0.16 um contact). The Metal1 track pitch is 0.39 um,
@@ -72,16 +75,46 @@ The signed-off cells are listed in `signoff/primitives.toml` and built by
 pair, NMOS and PMOS rows at two sizes and two lengths in rings of two
 widths, and two inverter pairs. One is small with common gates. The other
 is at the front-end's size, with 8 fingers of 5 um in each device and split
-gates, because the front-end's M2 gate is AC-coupled.
+gates, because the front-end's M2 gate is AC-coupled. Three current
+mirrors (NMOS 1:1 and 1:4, PMOS 1:2, all at L = 0.5 um), two rppd arrays
+(the feedback resistor Rf, four 1 um by 2.8 um units in parallel for about
+200 ohm, and a 4.7 kohm load of four 0.5 um by 2 um units in series) and
+three cap_cmim banks (the coupling capacitor Cc, 2 by 2 units of 9.1 um for
+0.5 pF, a 1 by 2 bias filter bank and one unit just over the minimum area)
+complete the list.
+
+## Characterisation
+
+Each primitive with an electrical figure has a bench in `benches/`, run by
+signoff on the extracted netlist at the seven corners of the specification,
+with rows in `signoff/primitives.toml` whose reasons are written above them.
+
+| Bench | Cell | Figure | Limit |
+| --- | --- | --- | --- |
+| `invpair_trip.sp` | front-end inverter pair | trip point of A | 500 mV to 700 mV |
+| `invpair_trip.sp` | front-end inverter pair | sigma of A minus B trip point, 30 samples | 2.0 mV |
+| `mirror_n.sp`, `mirror_p.sp` | 1:4 NMOS and 1:2 PMOS mirror | ratio error at the front-end's output voltage | within 5 % |
+| `mirror_n.sp`, `mirror_p.sp` | the same | sigma of the ratio error, 30 samples | 2.5 % |
+| `rppd_ratio.sp` | Rf and load arrays | resistance over the kit `rppd` of the same drawn size | 99 % to 101 % (Rf), 105 % to 115 % (load) |
+| `cmim_cap.sp` | Cc bank | capacitance at 100 MHz, over the drawn area times the kit's 1.5 fF/um2, and the bottom-plate parasitic | see the rows |
+
+Each figure is also compared once with a hand calculation in the tests: the
+trip point with a square-law estimate (recorded with the bench), the mirror
+ratio with the drawn ratio (`tests/test_mirror.py`), the resistance with
+sheet resistance times squares plus heads (`tests/test_rppd.py`), and the
+capacitance with area times capacitance per area (`tests/test_cmim.py`).
+
+The bottom plate of a cap_cmim bank loads the substrate about twice as much
+as the top plate, so Cc's top plate goes on the input and its bottom plate
+on the M2 gate.
 
 ## Status
 
-The first work item is done: the technology module, via stack and pin,
-MOS row, inverter pair and both rings, clean in DRC and LVS in
-`signoff run signoff/primitives.toml`, with a trip-point bench of the
-inverter pair. The current mirror, rppd array, cap_cmim bank, the
-front-end itself and its views are not built yet. Each of them stands in
-`signoff/pending`, as does every row and planted fault of the specification.
+All eight primitives of the library are built, clean in DRC and LVS and
+characterised in `signoff run signoff/primitives.toml`, which ends in
+`SIGNOFF PASS`. The front-end itself, its sizing study, benches, layout and
+views are not built yet. Each of them stands in `signoff/pending`, as does
+every row and planted fault of the specification.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.
