@@ -36,6 +36,14 @@ def box(x0, y0, x1, y1):
     return db.Box(x0, y0, x1, y1)
 
 
+def check_size(what, value):
+    """A drawn size must be a whole number of nm on the manufacturing grid."""
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise LayoutError(f"{what} must be a whole number of nm, not {value!r}")
+    if value % MANUFACTURING_GRID:
+        raise LayoutError(f"{what} {value} nm is off the {MANUFACTURING_GRID} nm grid")
+
+
 class Drawing:
     """Shapes on kit layers, in nm, with pins."""
 

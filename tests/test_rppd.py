@@ -187,9 +187,9 @@ def test_catalogue_holds_both_sizes(tech):
     ({"count": True}, "at least one unit, got True"),
     ({"connection": "chain"}, "connection must be 'series' or 'parallel', not 'chain'"),
     ({"connection": None}, "connection must be 'series' or 'parallel', not 'None'"),
-    ({"width": 502}, "unit width 502 nm is not on the 5 nm grid"),
-    ({"length": 1000.0}, "unit length must be a whole number of nm, got 1000.0"),
-    ({"width": "1u"}, "unit width must be a whole number of nm, got '1u'"),
+    ({"width": 502}, "unit width 502 nm is off the 5 nm grid"),
+    ({"length": 1000.0}, "unit length must be a whole number of nm, not 1000.0"),
+    ({"width": "1u"}, "unit width must be a whole number of nm, not '1u'"),
 ])
 def test_bad_parameters_are_refused(tech, kwargs, message):
     with pytest.raises(LayoutError, match=re.escape(message)):

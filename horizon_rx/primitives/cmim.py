@@ -9,8 +9,8 @@ parasitics a node, so the bottom plate's load can be measured.
 import json
 import re
 
-from ..layout import LayoutError, Primitive, flatten, new_design
-from ..tech import MANUFACTURING_GRID, TechnologyError, snap
+from ..layout import LayoutError, Primitive, check_size, flatten, new_design
+from ..tech import TechnologyError, snap
 from .composite import RING_CLEARANCE, _bottom_side, _pin, _place, _rect
 from .mos import um
 from .rings import Ring
@@ -61,10 +61,7 @@ class CmimBank(Primitive):
         if rows < 1 or columns < 1:
             raise LayoutError(f"a bank needs at least one unit, got {rows} x {columns}")
         for label, value in (("width", width), ("length", length)):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise LayoutError(f"unit {label} must be a whole number of nm, not {value!r}")
-            if value % MANUFACTURING_GRID:
-                raise LayoutError(f"unit {label} {value} nm is off the {MANUFACTURING_GRID} nm grid")
+            check_size(f"unit {label}", value)
             if value < tech.rule("Mim_a"):
                 raise LayoutError(f"unit {label} {value} nm is under the kit minimum of {tech.rule('Mim_a')} nm (MIM.a)")
         area_um2 = width * length / 1e6

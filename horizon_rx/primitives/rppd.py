@@ -7,8 +7,7 @@ ring's net, so LVS sees it shorted and drops it.  The subcircuit lists one
 kit `rppd` for each real unit.
 """
 
-from ..layout import Drawing, LayoutError, Primitive, flatten, new_design
-from ..tech import MANUFACTURING_GRID
+from ..layout import Drawing, LayoutError, Primitive, check_size, flatten, new_design
 from .composite import _pin, _place, _rect
 from .mos import um
 from .rings import Ring
@@ -99,10 +98,7 @@ class RppdArray(Primitive):
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise LayoutError(f"an array needs a whole count of at least one unit, got {count!r}")
         for what, value in (("width", width), ("length", length)):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise LayoutError(f"unit {what} must be a whole number of nm, got {value!r}")
-            if value % MANUFACTURING_GRID:
-                raise LayoutError(f"unit {what} {value} nm is not on the {MANUFACTURING_GRID} nm grid")
+            check_size(f"unit {what}", value)
         if width < tech.rule("Rppd_a"):
             raise LayoutError(f"unit width {width} nm is under {tech.rule('Rppd_a')} nm, the kit minimum (Rppd.a)")
         if length < tech.rule("Rppd_e"):
