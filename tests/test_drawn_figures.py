@@ -1,4 +1,4 @@
-"""Figures of the 8 + 8 finger inverter pair, checked by hand and against extraction."""
+"""Figures of the 8 + 8 finger inverter pair against a hand calculation and against extraction."""
 
 import math
 from collections import defaultdict

@@ -111,8 +111,8 @@ on the M2 gate.
 ## Status
 
 All eight primitives of the library are built, clean in DRC and LVS and
-characterised in `signoff run signoff/primitives.toml`, which ends in
-`SIGNOFF PASS`. The front-end itself, its sizing study, benches, layout and
+characterised in `signoff run signoff/primitives.toml`, whose run on
+2026-12-22 ended in `SIGNOFF PASS` with 22 cells and 12 specification items. The front-end itself, its sizing study, benches, layout and
 views are not built yet. Each of them stands in `signoff/pending`, as does
 every row and planted fault of the specification.
 
