@@ -98,8 +98,11 @@ with rows in `signoff/primitives.toml` whose reasons are written above them.
 | `rppd_ratio.sp` | Rf and load arrays | resistance over the kit `rppd` of the same drawn size | 99 % to 101 % (Rf), 105 % to 115 % (load) |
 | `cmim_cap.sp` | Cc bank | capacitance at 100 MHz, over the drawn area times the kit's 1.5 fF/um2, and the bottom-plate parasitic | see the rows |
 
-Each figure is also compared once with a hand calculation in the tests: the
-trip point with a square-law estimate (recorded with the bench), the mirror
+Each figure is also compared once with a hand calculation. The trip point
+of A at tt is 566 mV in `signoff sim signoff/primitives.toml trip --corner tt`,
+against 571 mV from the square law with thresholds and gain factors taken
+from single-device runs of the kit models (0.422 V and 0.389 V, 30.3 and
+11.6 mA/V2 for 40 um devices). The others are in the tests: the mirror
 ratio with the drawn ratio (`tests/test_mirror.py`), the resistance with
 sheet resistance times squares plus heads (`tests/test_rppd.py`), and the
 capacitance with area times capacitance per area (`tests/test_cmim.py`).
