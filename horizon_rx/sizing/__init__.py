@@ -1,0 +1,1 @@
+"""Device data and sizing of the receiver front-end."""
