@@ -100,9 +100,14 @@ First review
      - The figure is the last time that the distance from the settled value
        exceeds 1 %, measured as one expression. A miss of the 1 mV check
        fails the figure itself.
-     - Not built yet. Tests of the wake measurement with monotonic,
-       overshooting, unsettled and missing outputs
-       (``plan:test:wake_measurement``).
+     - Built for the measurement. ``horizon_rx/measure/wake.py`` takes the
+       last time that the distance from the settled value exceeds 1 %, and
+       fails the figure when the settled value misses the operating point
+       by more than 1 mV. ``tests/test_wake.py`` holds monotonic and
+       overshooting outputs worked out by hand, a plateau just inside and
+       just outside the band, the 1 mV check on both sides, an unsettled
+       output and missing or garbled outputs. The wake bench that will run
+       it is not built yet (``tia:spec:wakeup``).
    * - 7
      - The specification plants an undersized enable switch, and the plan
        planted the wake switch instead. A minimum enable switch cuts Iref by

@@ -1,0 +1,1 @@
+"""Measurements that a bench deck cannot make by itself."""
