@@ -104,7 +104,7 @@ First review
        last time that the distance from the settled value exceeds 1 %, and
        fails the figure when the settled value misses the operating point
        by more than 1 mV. ``tests/test_wake.py`` holds monotonic and
-       overshooting outputs worked out by hand, a plateau just inside and
+       overshooting outputs with hand-calculated figures, a plateau just inside and
        just outside the band, the 1 mV check on both sides, an unsettled
        output and missing or garbled outputs. The wake bench that will run
        it is not built yet (``tia:spec:wakeup``).
