@@ -126,8 +126,10 @@ First review
      - The patch removes every cut at one end of Rf, so the net opens.
      - Not built yet (``tia:faults:rf_contact_open``). The rppd array that
        Rf is drawn from is built, with one contact bar on each head, so the
-       patch will remove that bar at one end. A one-off run with one series
-       link of the array removed failed its LVS.
+       patch will remove that bar at one end. The library's own fault
+       ``rppd_contact_open`` already removes the top bar of every unit and
+       fails LVS of the Rf array cell in ``signoff run
+       signoff/primitives.toml``.
 
 A kit trap found on the way is covered as well. ``sg13_lv_pmos`` drawn as one
 finger wider than about 12 um gives a current density about 40 times too low
