@@ -8,7 +8,7 @@ kit `rppd` for each real unit.
 """
 
 from ..layout import Drawing, LayoutError, Primitive, check_size, flatten, new_design
-from .composite import _pin, _place, _rect
+from .composite import _bottom_side, _pin, _place, _rect
 from .mos import um
 from .rings import Ring
 
@@ -152,8 +152,7 @@ class RppdArray(Primitive):
                 _rect(design, "Metal1", x0, y0, x1, y1)
             for port, (unit, end) in zip(("a", "b"), self.ends()):
                 _pin(design, port, "Metal1", *row.pad(unit, end))
-        outer = ring.outer
-        _pin(design, "vss", "Metal1", outer.left, outer.bottom, outer.right, outer.bottom + ring.width)
+        _pin(design, "vss", "Metal1", *_bottom_side(ring))
         return flatten(design)
 
     def instances(self):
