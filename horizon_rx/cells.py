@@ -1,7 +1,7 @@
 """The cells that signoff judges, each a primitive at one size."""
 
 from .primitives.cmim import CmimBank
-from .primitives.composite import InverterPair, RingedDevice, ViaTest
+from .primitives.composite import InverterPair, RingedDevice, Transistor, ViaTest
 from .primitives.mirror import CurrentMirror
 from .primitives.rppd import RppdArray
 from .tech import technology
@@ -23,6 +23,9 @@ def catalogue(tech=None):
         RingedDevice(tech, "nmos", 2000, 4, 500, ring_width=500),
         RingedDevice(tech, "pmos", 1000, 2, 130),
         RingedDevice(tech, "pmos", 5000, 8, 130, ring_width=500),
+        # devices with their own source: the front-end's follower and switches
+        Transistor(tech, "nmos", 2000, 4, 130),
+        Transistor(tech, "pmos", 1000, 2, 130),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common"),
         InverterPair(tech, 8, 8, 5000, 5000, 130, gates="split"),
         CurrentMirror(tech, "nmos", 1000, 500, units=1, ratio=1),

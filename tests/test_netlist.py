@@ -3,7 +3,7 @@
 import pytest
 
 from horizon_rx.cells import catalogue
-from horizon_rx.primitives.composite import InverterPair, RingedDevice
+from horizon_rx.primitives.composite import InverterPair, RingedDevice, Transistor
 from horizon_rx.primitives.mos import um
 from horizon_rx.primitives.cmim import CmimBank
 from horizon_rx.primitives.rppd import RppdArray
@@ -86,3 +86,19 @@ def test_garbled_netlist_fails_loudly(cases, spice):
         spice((cases / "garbled.spice").read_text())
     with pytest.raises(ValueError, match="no devices"):
         spice(".subckt empty a\n.ends empty\n")
+
+
+@pytest.mark.parametrize("kind, model, ports, body", [
+    ("nmos", "sg13_lv_nmos", ["d", "g", "s", "vss"], "vss"),
+    ("pmos", "sg13_lv_pmos", ["d", "g", "s", "vdd", "vss"], "vdd"),
+])
+def test_transistor_keeps_its_source_apart(tech, spice, kind, model, ports, body):
+    cell = Transistor(tech, kind, 2000, 4, 130)
+    netlist = spice(cell.subckt())
+    assert netlist.ports == ports == list(cell.ports)
+    [device] = netlist.devices
+    assert (device.drain, device.gate, device.source, device.body) == ("d", "g", "s", body)
+    assert device.model == model and device.params["w"] == "8u"
+    # the source pin is on the row's rail, apart from the ring's pin
+    assert set(cell.drawing.pins) == set(ports)
+    assert cell.drawing.pins["s"][1] != cell.drawing.pins["vss"][1]

@@ -112,8 +112,11 @@ class RingedDevice(Primitive):
         inner_y0 = min(y0, bar_y - half) - RING_CLEARANCE
         inner_y1 = max(y1, bar_y + half) + RING_CLEARANCE
         inner = (x0 - RING_CLEARANCE, inner_y0, x1 + RING_CLEARANCE, inner_y1)
-        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span())
+        self.rings(design, inner)
         return flatten(design)
+
+    def rings(self, design, inner):
+        rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span())
 
     def gate_access(self, design, gate_x, gate_y):
         """Hook for cells that bring the gate out another way; returns the box they drew."""
@@ -125,6 +128,28 @@ class RingedDevice(Primitive):
         lines += self.row.instances("M", body)
         lines.append(f".ends {self.cell}")
         return "\n".join(lines) + "\n"
+
+
+class Transistor(RingedDevice):
+    """One device whose source is a port of its own, for the follower, the
+    degenerated stage and the switches.
+
+    The source columns and the end dummies sit on the row's rail, which stays
+    clear of the rings and carries the source pin, so LVS drops the dummies
+    as shorted.  The body is the ring: vss for NMOS, the n-well's vdd for PMOS."""
+
+    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
+        name = name or f"{kind}s_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+        super().__init__(tech, kind, width, fingers, length, ring_width, name=name)
+        gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s")
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name="row")
+        self.ports = ("d", "g", "s", "vdd", "vss") if kind == "pmos" else ("d", "g", "s", "vss")
+
+    def rings(self, design, inner):
+        rings_around(design, self.tech, self.kind, inner, self.ring_width)
+        x0, x1 = self.row.x_span()
+        y0, y1 = self.row.rail_span()
+        _pin(design, "s", "Metal1", x0, y0, x1, y1)
 
 
 class ViaTest(RingedDevice):
@@ -158,21 +183,23 @@ class ViaTest(RingedDevice):
         return (x + footprint.left, gate_y + footprint.bottom, x + footprint.right, gate_y + footprint.top)
 
 
-def rings_around(design, tech, kind, inner, ring_width, rail_span):
+def rings_around(design, tech, kind, inner, ring_width, rail_span=None):
     """The rings of a row inside `inner`, with the row's rail run into the inner ring's sides.
 
     An NMOS row gets a substrate ring. A PMOS row gets an n-well ring on vdd,
-    and a substrate ring around that, so the cell ties the substrate too."""
-    rail_y0, rail_y1 = rail_span
+    and a substrate ring around that, so the cell ties the substrate too.
+    Without a rail span the rail stays clear of the rings."""
     if kind == "nmos":
         ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
         _place(design, tech, ring, 0, 0, "ring")
-        _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+        if rail_span:
+            _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
         _pin(design, "vss", "Metal1", *_bottom_side(ring))
         return ring
     well = Ring(tech, "nwell", inner, width=ring_width, net="vdd")
     _place(design, tech, well, 0, 0, "well")
-    _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
+    if rail_span:
+        _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
     extent = well.extent()
     outer = (extent.left - WELL_CLEARANCE, extent.bottom - WELL_CLEARANCE,
              extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
@@ -358,4 +385,4 @@ def _top_side(ring):
     return outer.left, outer.top - ring.width, outer.right, outer.top
 
 
-__all__ = ["RingedDevice", "ViaTest", "InverterPair", "default_pattern", "check_pattern", "um"]
+__all__ = ["RingedDevice", "Transistor", "ViaTest", "InverterPair", "default_pattern", "check_pattern", "um"]
