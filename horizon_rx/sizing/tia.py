@@ -1,0 +1,266 @@
+"""Sizing of the receiver front-end, before any netlist exists.
+
+The signal path (input inverter, Rf, the degenerated post-amplifier and the
+follower) started from the shunt-feedback relations of `predict` and was
+settled by a search on the schematic at the slow, fast and crossing cases.
+The bias and wake paths follow from it by the reasons written beside each
+number.
+`instances()` turns the sizing into the parameter set that the netlist writer
+and the layout generator both read: every instance as a primitive, its
+arguments and its nets.
+"""
+
+import json
+import math
+from dataclasses import asdict, dataclass, replace
+
+VDD = 1.2
+# photodiode and load of every bench
+CPD = 100e-15
+CLOAD = 50e-15
+# the M2 gate high-pass must stay below this, so long runs in a burst see the same gain
+HIGH_PASS_HZ = 10e6
+# rppd sheet resistance at bcs, its lowest corner (kit model, ohm per square)
+RPPD_SHEET_BCS = 234.0
+# cap_cmim per area at bcs, its lowest corner, in F/um2
+CMIM_BCS = 1.5e-15 * 0.9
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """rppd units of width by length nm, joined in series or parallel."""
+
+    width: int
+    length: int
+    count: int = 1
+    connection: str = "series"
+
+    def squares(self):
+        each = self.length / self.width
+        return each * self.count if self.connection == "series" else each / self.count
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """cap_cmim units of width by length nm, rows by columns."""
+
+    width: int
+    length: int
+    rows: int = 1
+    columns: int = 1
+
+    def area_um2(self):
+        return self.width * self.length * self.rows * self.columns / 1e6
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS device: fingers of `width` nm at `length` nm."""
+
+    kind: str
+    width: int
+    fingers: int
+    length: int = 130
+
+    def width_um(self):
+        return self.width * self.fingers / 1000
+
+
+@dataclass(frozen=True)
+class Sizing:
+    # "ac_coupled": M2's gate on Cc and Rb from the bias diode, the chosen
+    # stage; "self_biased": M2's gate on the input, the stage it was chosen
+    # over, kept for the study's comparison
+    input_stage: str = "ac_coupled"
+
+    # input inverter
+    # M1 runs near 56 uA/um, so its gate adds about 45 fF to the photodiode's
+    # 100 fF; its gate-source voltage sets n1 and M3's gate
+    m1: Device = Device("nmos", 4000, 8)
+    # M2 is a current source at DC and a second transconductor at signal
+    # frequencies; it copies the bias diode at 11.25 times its width
+    m2: Device = Device("pmos", 4500, 6)
+    # about 380 ohm at tt, as large as the stage's response allows at ss_hot
+    rf: Resistor = Resistor(1000, 1200, 1, "parallel")
+
+    # post-amplifier with RC source degeneration; the back end alone reaches
+    # 12 GHz or more, so it carries the gain that lets Rf stay small
+    m3: Device = Device("nmos", 4000, 8)
+    rl: Resistor = Resistor(2000, 2300, 1, "parallel")
+    rs: Resistor = Resistor(2000, 550, 1, "parallel")
+    # the degeneration zero near 5 GHz lifts the follower's roll-off
+    cs: Capacitor = Capacitor(17000, 17000)
+
+    # follower and its sink; the sink's 22 units at L 0.5 um keep 82 mV over
+    # saturation at ss_cold and 1.14 V, more than 50 mV plus 3 sigma of the
+    # output level
+    m4: Device = Device("nmos", 4000, 8)
+    sink_units: int = 22
+
+    # mirror unit: two fingers at L 0.5 um, for ratios that hold over corners
+    unit: Device = Device("nmos", 1500, 2, 500)
+    # reference: rppd from vdd through the enable switch into ref_units
+    # diode units; two units and half the resistance of one settle the
+    # reference node twice as fast at wake-up, at the same bias voltage
+    ref_units: int = 2
+    rref: Resistor = Resistor(500, 8000, 2, "series")
+    # in series with about 8 kohm; two 2 um fingers add a few percent
+    # there, which the reference's own corner spread dwarfs
+    enable: Device = Device("pmos", 2000, 2)
+    # M2's bias: pb_units of the mirror unit sink the PMOS diode, whose
+    # fingers have M2's length, so M2 copies it at the width ratio
+    pb_units: int = 5
+    diode: Device = Device("pmos", 1200, 2)
+    # high-pass of the M2 gate: Rb from the diode, Cc from the input; Rb Cc
+    # is 18 ns at bcs, over the 15.9 ns of a 10 MHz corner
+    cc: Capacitor = Capacitor(9100, 9100, 2, 2)
+    rb: Resistor = Resistor(500, 11000, 8, "series")
+
+    # wake path
+    # boost: this many copies of the pb sink and of the diode, switched at
+    # their gates, so the diode voltage is unchanged while Cc charges and
+    # Cc's 1.1 V swing is slewed in 0.4 ns to 4 ns
+    boost: int = 2
+    # wake switch across Rb, a transmission gate; four 1 um fingers bring
+    # the output into its band 9.3 ns after pd falls at ss_cold. In runs of
+    # an earlier sizing, twice the width took 1.2 % off the bandwidth at
+    # ss_hot through its capacitance on the M2 gate, and half of it left sf
+    # unsettled when the window ended
+    wake_n: Device = Device("nmos", 1000, 4)
+    wake_p: Device = Device("pmos", 1000, 4)
+    # one-shot: a full mirror unit discharges Ct from vdd, so the window
+    # scales as the reference does, 14.3 ns at ss_cold and 8.7 ns at ff_hot,
+    # past each corner's settling and under 20 ns
+    ct: Capacitor = Capacitor(10550, 10550, 2, 2)
+    # the gate selectors and the rail switches on gate nodes carry no DC
+    # current, so they are small
+    pulldown: Device = Device("nmos", 1000, 2)
+    pullup: Device = Device("pmos", 1000, 2)
+    selector_n: Device = Device("nmos", 1000, 2)
+    selector_p: Device = Device("pmos", 1000, 2)
+    # recharges Ct within a 2 ns pd pulse, so even that pulse gets the whole
+    # window; two 1 um fingers left the window at 7 ns at ss_cold
+    precharge: Device = Device("pmos", 4000, 2)
+    # inverters for pdb, the one-shot and wkb
+    logic_n: int = 1000
+    logic_p: int = 2000
+
+    # checks of the sizing's own relations
+    def rb_cc_ns(self, sheet=RPPD_SHEET_BCS, capacitance=CMIM_BCS):
+        """Rb times Cc in ns at the lowest passive corner, heads left out."""
+        return self.rb.squares() * sheet * self.cc.area_um2() * capacitance * 1e9
+
+    def check(self):
+        """Relations that every sizing must keep, as a list of broken ones."""
+        broken = []
+        if self.input_stage not in ("ac_coupled", "self_biased"):
+            broken.append(f"input stage '{self.input_stage}' is neither ac_coupled nor self_biased")
+        least = 1e9 / (2 * math.pi * HIGH_PASS_HZ)
+        if self.rb_cc_ns() < least:
+            broken.append(f"Rb Cc is {self.rb_cc_ns():.1f} ns at bcs, under {least:.1f} ns for a corner below 10 MHz")
+        if self.sink_units % self.ref_units:
+            broken.append(f"{self.sink_units} sink units are no whole multiple of {self.ref_units} reference units")
+        for name in ("m1", "m2", "m3", "m4", "diode", "enable", "wake_n", "wake_p"):
+            device = getattr(self, name)
+            if device.fingers % 2:
+                broken.append(f"{name} has {device.fingers} fingers; a row with end dummies needs an even count")
+        return broken
+
+    # the parameter set
+    def instances(self):
+        """(name, primitive, arguments, nets) of every instance of the front-end."""
+        unit, diode = self.unit, self.diode
+        rows = []
+
+        def mos(name, device, d, g, s=None):
+            rail = "vss" if device.kind == "nmos" else "vdd"
+            nets = {"d": d, "g": g}
+            if s is None or s == rail:
+                kind = "mos"
+            else:
+                kind, nets["s"] = "transistor", s
+            if device.kind == "pmos":
+                nets["vdd"] = "vdd"
+            nets["vss"] = "vss"
+            rows.append((name, kind, {"kind": device.kind, "width": device.width, "fingers": device.fingers,
+                                      "length": device.length}, nets))
+
+        def resistor(name, value, a, b):
+            rows.append((name, "rppd", asdict(value), {"a": a, "b": b, "vss": "vss"}))
+
+        def capacitor(name, value, top, bottom):
+            rows.append((name, "cmim", asdict(value), {"top": top, "bot": bottom, "vss": "vss"}))
+
+        def units(count):
+            return replace(unit, fingers=unit.fingers * count)
+
+        # signal path
+        self_biased = self.input_stage == "self_biased"
+        mos("m1", self.m1, "n1", "in")
+        mos("m2", self.m2, "n1", "in" if self_biased else "g2")
+        resistor("rf", self.rf, "n1", "in")
+        mos("m3", self.m3, "n2", "n1", "s3")
+        resistor("rl", self.rl, "vdd", "n2")
+        resistor("rs", self.rs, "s3", "vss")
+        capacitor("cs", self.cs, "s3", "vss")
+        mos("m4", self.m4, "vdd", "n2", "out")
+
+        # reference and mirrors
+        mos("enable", self.enable, "r1", "pd")
+        resistor("rref", self.rref, "r1", "nb")
+        rows.append(("sink", "mirror", {"kind": "nmos", "width": unit.width, "length": unit.length,
+                                        "units": self.ref_units, "ratio": self.sink_units // self.ref_units},
+                     {"ref": "nb", "out": "out", "vss": "vss"}))
+        mos("nb_off", self.pulldown, "nb", "pd")
+        if self_biased:
+            # the stage's own trip point sets its current, and only the follower needs a bias
+            return rows
+        capacitor("cc", self.cc, "in", "g2")
+        mos("pb_sink", units(self.pb_units), "pb", "nb")
+        mos("diode", diode, "pb", "pb")
+        mos("pb_off", self.pullup, "pb", "pdb")
+        resistor("rb", self.rb, "pb", "g2")
+
+        # boost, switched at the gates
+        mos("boost_sink", units(self.pb_units * self.boost), "pb", "gb")
+        mos("boost_diode", replace(diode, fingers=diode.fingers * self.boost), "pb", "gd")
+        mos("gb_on", self.selector_n, "nb", "wk", "gb")
+        mos("gb_off", self.pulldown, "gb", "wkb")
+        mos("gd_on_n", self.selector_n, "pb", "wk", "gd")
+        mos("gd_on_p", self.selector_p, "pb", "wkb", "gd")
+        mos("gd_off", self.pullup, "gd", "wk")
+
+        # wake switch across Rb
+        mos("wake_n", self.wake_n, "pb", "wk", "g2")
+        mos("wake_p", self.wake_p, "pb", "wkb", "g2")
+
+        # one-shot: Ct shorted in power-down, discharged by one unit after;
+        # its plate on vdd makes t rise with the supply, so it fires at power-up too
+        mos("timer", unit, "t", "nb")
+        mos("precharge", self.precharge, "t", "pdb")
+        capacitor("ct", self.ct, "t", "vdd")
+        logic = {"fingers_a": 2, "fingers_b": 2, "width_n": self.logic_n, "width_p": self.logic_p, "length": 130,
+                 "gates": "common"}
+        rows.append(("inv_pd", "inverters", logic, {"a": "pd", "b": "t", "ya": "pdb", "yb": "tb",
+                                                     "vdd": "vdd", "vss": "vss"}))
+        rows.append(("inv_wk", "inverters", logic, {"a": "tb", "b": "wk", "ya": "wk", "yb": "wkb",
+                                                     "vdd": "vdd", "vss": "vss"}))
+        return rows
+
+    def parameters(self):
+        """The parameter set as plain data."""
+        return {"sizing": asdict(self),
+                "instances": [{"name": name, "primitive": kind, "arguments": arguments, "nets": nets}
+                              for name, kind, arguments, nets in self.instances()]}
+
+
+SIZING = Sizing()
+
+
+def write(path, sizing=SIZING):
+    broken = sizing.check()
+    if broken:
+        raise ValueError("the sizing breaks its own relations:\n" + "\n".join(broken))
+    text = json.dumps(sizing.parameters(), indent=1, sort_keys=True)
+    with open(path, "w") as handle:
+        handle.write(text + "\n")
