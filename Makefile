@@ -1,4 +1,4 @@
-# Everything is built from source into build/; signoff judges what is built.
+# Everything is built from source into build/, and signoff judges what is built.
 
 PYTHON ?= python3
 VENV := .venv
@@ -20,10 +20,12 @@ layouts: $(STAMP)
 
 signoff: layouts
 	signoff run signoff/primitives.toml
+	signoff run signoff/tia.toml
 
 test: layouts
 	$(PY) -m pytest -q
 	signoff run signoff/primitives.toml
+	signoff run signoff/tia.toml
 
 clean:
 	rm -rf build spec

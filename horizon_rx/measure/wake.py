@@ -6,7 +6,14 @@ distance, so an edge of the band that the output never reaches is no
 constraint.  The settled value is the output at the end of the run, and it
 must agree with the operating point of the dc bench within 1 mV, or the
 figure fails: an output still drifting at the end would centre the band on
-the wrong level.
+the wrong level.  Such a run has not woken up within the run, so its figure
+is the whole run after pd fell, a lower bound that fails any limit shorter
+than the run.
+
+A run that starts powered up and raises pd briefly may be back inside the
+band before pd falls.  Its figure is 0, but only if the output left the band
+while pd was high.  An output that never left the band shows that the block
+was not powered down, and that run fails.
 
     python -m horizon_rx.measure.wake WAVEFORM OPERATING_POINT_V
 
@@ -51,17 +58,20 @@ def wake_ns(time, out, pd, operating_point, band=BAND, settle=SETTLE_V):
     if not math.isfinite(operating_point):
         raise MeasureError("the operating point is not a number")
 
+    start = pd_fall(time, pd)
     final = out[-1]
     if abs(final - operating_point) > settle:
-        raise MeasureError(f"the output ends at {final:.6f} V, {1e3 * abs(final - operating_point):.3f} mV from the "
-                           f"operating point {operating_point:.6f} V, more than {1e3 * settle:g} mV: it has not settled")
-    start = pd_fall(time, pd)
+        return 1e9 * (time[-1] - start)
     limit = band * abs(final)
     distance = np.abs(out - final) - limit
     after = time >= start
     outside = np.nonzero(after & (distance > 0))[0]
     if outside.size == 0:
-        raise MeasureError("the output never left the band after pd fell, so the run shows no wake-up")
+        powered_down = (pd > (np.max(pd) + np.min(pd)) / 2) & ~after
+        if np.any(powered_down & (distance > 0)):
+            return 0.0
+        raise MeasureError("the output never left the band while pd was high or after it fell, "
+                           "so the run shows no power-down")
     k = outside[-1]
     if k + 1 >= time.size:
         raise MeasureError("the output is outside the band at the end of the run")

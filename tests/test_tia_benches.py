@@ -1,0 +1,153 @@
+"""The front-end's specification decks on ideal stand-ins whose figures are worked by hand."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from horizon_rx.measure.wake import read_wrdata
+from horizon_rx.measure.wake_runs import run_figures
+
+BENCHES = Path(__file__).parent.parent / "benches"
+BOLTZMANN = 1.380649e-23
+# ngspice's default temperature, 27 C
+KELVIN = 300.15
+VDD = 1.2
+R_IN = 250
+C_PD = 100e-15
+C_LOAD = 50e-15
+G_OUT = 10e-3
+
+# The second pole is built from controlled sources, which have no noise, so
+# Rin is the only noise source and its current is the input-referred noise.
+TWO_POLE = """.subckt tia in out pd vdd vss
+Rin in vss 250
+Ebuffer x vss in vss 1
+Gdrive vss out x vss 10m
+Gload out vss out vss 10m
+.ends tia"""
+
+# in is held at 0 V, so the photodiode capacitance sees no voltage and the
+# transimpedance stays at 250 ohm at every frequency
+FLAT = """.subckt tia in out pd vdd vss
+Vsense in vss 0
+Hout out vss Vsense 250
+.ends tia"""
+
+# 1 mA through Rload while pd is low, 2 uA through Rleak always
+LOADS = """.subckt tia in out pd vdd vss
+Rload vdd x 1.2k
+Soff x vss vss pd lowon
+Rleak vdd vss 600k
+Elevel out vss vdd vss 0.25
+.model lowon sw vt=-0.6 vh=0 ron=1m roff=1e15
+.ends tia"""
+
+# out is 0.6 V powered up and 0 V powered down, through 4 kohm into 1 pF and the load
+SLOW_RC = """.subckt tia in out pd vdd vss
+Eidle x vss vdd pd 0.5
+Rout x out 4k
+Cout out vss 1p
+.ends tia"""
+
+
+def simulate(folder, deck, standin):
+    """Run a bench deck on a stand-in at 1.2 V and 27 C. Returns its printed figures, its failed measures and its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    title, *body = (BENCHES / deck).read_text().splitlines()
+    params = f".param vdd={VDD} cpd={C_PD} cload={C_LOAD}"
+    (folder / "run.sp").write_text("\n".join([title, params, standin, *body]) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=environment)
+    text = done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", text)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
+    failed = set(re.findall(r"(?m)^\s*meas\s+\w+\s+(\w+)\s.*failed!", text))
+    return figures, failed, text
+
+
+# hand values of the two-pole stand-in
+
+def transimpedance(frequency):
+    s = 2j * math.pi * frequency
+    return R_IN / ((1 + s * R_IN * C_PD) * (1 + s * C_LOAD / G_OUT))
+
+
+def group_delay(frequency):
+    omega = 2 * math.pi * frequency
+    return sum(tau / (1 + (omega * tau) ** 2) for tau in (R_IN * C_PD, C_LOAD / G_OUT))
+
+
+def decibel(frequency):
+    return 20 * math.log10(abs(transimpedance(frequency)))
+
+
+def bandwidth():
+    low, high = 1e8, 1e12
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if decibel(middle) > decibel(1e8) - 3 else (low, middle)
+    return low
+
+
+def test_hand_values_of_the_two_pole():
+    # 25 ps and 5 ps poles, 6.4 GHz and 32 GHz
+    assert decibel(1e8) == pytest.approx(20 * math.log10(250), abs=0.01)
+    assert 5.5e9 < bandwidth() < 6.4e9
+    assert group_delay(1e8) == pytest.approx(30e-12, rel=1e-3)
+
+
+def test_ac_deck_against_the_two_pole(tmp_path):
+    figures, failed, text = simulate(tmp_path, "tia_ac.sp", TWO_POLE)
+    assert not failed, text[-2000:]
+    assert figures["zt_dbohm"] == pytest.approx(decibel(1e8), abs=0.02)
+    assert figures["bw_ghz"] == pytest.approx(bandwidth() / 1e9, rel=0.005)
+    ripple = group_delay(1e8) - group_delay(bandwidth())
+    assert figures["gd_ripple_ps"] == pytest.approx(1e12 * ripple, rel=0.002)
+
+
+def test_noise_deck_against_the_input_resistor(tmp_path):
+    figures, failed, text = simulate(tmp_path, "tia_noise.sp", TWO_POLE)
+    assert not failed, text[-2000:]
+    hand = math.sqrt(4 * BOLTZMANN * KELVIN / R_IN * (bandwidth() - 1e6))
+    assert figures["irn_ua"] == pytest.approx(1e6 * hand, rel=0.02)
+
+
+@pytest.mark.parametrize("deck, lost", [("tia_ac.sp", ["bw_ghz", "gd_ripple_ps"]), ("tia_noise.sp", ["irn_ua"])])
+def test_decks_without_a_crossing_give_no_figure(tmp_path, deck, lost):
+    figures, failed, text = simulate(tmp_path, deck, FLAT)
+    assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(250), abs=0.01)
+    assert "bw_hz" in failed
+    assert not set(lost) & set(figures)
+
+
+def test_dc_deck_against_resistor_loads(tmp_path):
+    figures, failed, text = simulate(tmp_path, "tia_dc.sp", LOADS)
+    assert not failed, text[-2000:]
+    assert figures["power_mw"] == pytest.approx(1e3 * VDD * (VDD / 1.2e3 + VDD / 600e3), rel=0.01)
+    assert figures["vout_mv"] == pytest.approx(1e3 * 0.25 * VDD, rel=0.01)
+    assert figures["ipd_ua"] == pytest.approx(1e6 * VDD / 600e3, rel=0.01)
+
+
+def test_wake_deck_and_post_script_against_an_rc(tmp_path):
+    # From 0 V, or from wherever a pulse of width w left it, the output comes
+    # back to 0.6 V with tau = 4 kohm * 1.05 pF. The 100 ps edges move each
+    # figure by well under 1 ps, and 10 ps of pulse width move the 2 ns run's
+    # figure by 70 ps.
+    _, failed, text = simulate(tmp_path, "tia_wake.sp", SLOW_RC)
+    assert not failed, text[-2000:]
+    tau = 4e3 * (1e-12 + C_LOAD)
+    # each run starts from its operating point
+    for run, start in (("off", 0.0), ("pulse2", 0.6), ("pulse5", 0.6), ("pulse10", 0.6), ("pulse20", 0.6)):
+        assert read_wrdata(tmp_path / f"wake_{run}.txt")[1][0] == pytest.approx(start, abs=1e-3), run
+    runs = run_figures(tmp_path)
+    assert runs["off"] == pytest.approx(1e9 * tau * math.log(100), abs=0.01)
+    for run, width in (("pulse2", 2e-9), ("pulse5", 5e-9), ("pulse10", 10e-9), ("pulse20", 20e-9)):
+        left = 1 - math.exp(-width / tau)
+        assert runs[run] == pytest.approx(1e9 * tau * math.log(100 * left), abs=0.01), run
