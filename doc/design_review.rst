@@ -4,10 +4,11 @@ Design review
 The first plan of the receiver front-end was read by three reviewers, each
 given only the requirements and the plan. Two of them reported, with short
 ngspice runs on the kit models and the kit's rule values behind their
-findings. The third, on the budgets, was stopped before it reported, so the
-budgets have not had a second reader yet. A second reading of the plan and
-the specification sent two more cases, which were not simulated. No limit
-was eased for any finding.
+findings. The third, on the budgets, was stopped before it reported. A second
+reading of the plan and the specification sent two more cases, which were
+not simulated. A budgets review of the updated plan then found three cases,
+and a review of the parts changed after it found four more. No limit was
+eased for any finding.
 
 Each row below names the test or run that covers the finding. Where that
 test or run does not exist yet, the row says so, and the item stands in
@@ -37,10 +38,14 @@ First review
      - Keep Cc near its operating voltage through power-down, or budget a
        wake current for 1.3 V times Cc and hold the one-shot long enough at
        the slowest corner. The sizing study works the charge budget.
-     - Not built yet. The wake bench at all seven corners, the wake-switch
-       fault, and the time constants in the sizing study
-       (``tia:spec:wakeup``, ``tia:faults:wake_switch_minimum``,
-       ``plan:study:sizing``).
+     - Built on the schematic. Power-down leaves Cc with about 1.1 V across
+       it, and the boosted bias branch with a wake switch across Rb moves
+       that charge within the one-shot's window. The wake bench
+       (``benches/tia_wake.sp``) passes at all seven corners, worst 14.53 ns
+       at ss_cold, and the wake-switch fault (``wake_switch_minimum``) turns
+       it into a failure in ``signoff run signoff/tia.toml``. The sizing
+       study's wake table (``doc/sizing.md``) gives the start-up, slew and
+       time constant at every corner.
    * - 2
      - Routing grid. A 0.34 um Metal1 pitch with a 0.21 um by 0.29 um Via1
        pad leaves 0.13 um between pads against 0.18 um (M1.b). The 0.51 um
@@ -65,9 +70,10 @@ First review
      - moderate
      - Budget 4.6 mA (5.5 mW) at ff_hot. The sizing uses the real
        reference or compensates it for threshold.
-     - Not built yet. The power row at all corners and the reference current
-       at every corner and crossing (``tia:spec:power``,
-       ``plan:study:reference_current``).
+     - Built on the schematic. The power row holds at every corner, worst
+       5.50 mW at ff_hot, and the study's reference table gives Iref at every
+       corner and at the 1.14 V and 1.26 V crossings (0.79 to 1.25 times its
+       tt value) with the supply current of each branch.
    * - 4
      - DC stack at ``out``. At ss_cold the sink's headroom leaves about
        0.1 V for I3 times RL, so the post-amplifier gain is near 1, and the
@@ -76,9 +82,10 @@ First review
      - The budget is the sink staying saturated with 50 mV to spare after
        3 sigma of output spread, including the crossing. The sizing treats
        the stack as a constraint on the gain split.
-     - Not built yet. The dc bench at every corner, the output DC spread row
-       and the DC stack table of the sizing study (``tia:spec:vout_dc_spread``,
-       ``plan:study:sizing``, ``plan:run:crossings``).
+     - Built on the schematic. The dc bench prints the output level at every
+       corner, the output DC spread is 5.87 mV sigma over 30 samples, and the
+       study's DC stack table leaves the sink 55.8 mV or more after three
+       sigma, 64.5 mV at ss_cold with 1.14 V.
    * - 5
      - Floorplan. Cc was on the far side from ``in``, but one plate of Cc is
        ``in``, so the long route would add about 3.7 fF to the input.
@@ -106,8 +113,10 @@ First review
        by more than 1 mV. ``tests/test_wake.py`` holds monotonic and
        overshooting outputs with hand-calculated figures, a plateau just inside and
        just outside the band, the 1 mV check on both sides, an unsettled
-       output and missing or garbled outputs. The wake bench that will run
-       it is not built yet (``tia:spec:wakeup``).
+       output and missing or garbled outputs. An output that ends more than
+       1 mV from the operating point reads as the whole run after pd fell,
+       so the figure fails rather than going missing. The wake bench runs it
+       through ``horizon_rx/measure/wake_runs.py`` at every corner.
    * - 7
      - The specification plants an undersized enable switch, and the plan
        planted the wake switch instead. A minimum enable switch cuts Iref by
@@ -116,15 +125,19 @@ First review
      - Both faults are planted against ``spec:wakeup``. If the enable-switch
        fault does not fail on the honest design, it stays as a listed miss,
        and the design is not weakened to catch it.
-     - Not built yet (``tia:faults:enable_switch_minimum``,
-       ``tia:faults:wake_switch_minimum``).
+     - Built. Both faults are planted against ``spec:wakeup`` in
+       ``signoff/tia.toml``. The wake-switch fault fails the row (249.95 ns
+       at ss_cold). The enable-switch fault lengthens the wake-up to 18.44 ns
+       at ss_cold and passes, so it stands as a listed miss
+       (``tia:faults:enable_switch_minimum``).
    * - 8
      - One missing contact in an rppd head adds about 17 ohm and keeps Rf
        connected, and LVS does not compare resistor bodies, so that fault
        would pass LVS.
      - moderate
      - The patch removes every cut at one end of Rf, so the net opens.
-     - Not built yet (``tia:faults:rf_contact_open``). The rppd array that
+     - Not built yet, because the front-end has no layout
+       (``plan:fault:rf_contact_open``). The rppd array that
        Rf is drawn from is built, with one contact bar on each head, so the
        patch will remove that bar at one end. The library's own fault
        ``rppd_contact_open`` already removes the top bar of every unit and
@@ -140,9 +153,7 @@ Second review
 -------------
 
 These two cases came from reading the plan, without simulation. Both concern
-the bias path, which is not built yet, so neither has been run. The rule each
-one sets is written into the bias path's description below, and each stands
-in ``signoff/pending``.
+the bias path, and both are now covered by runs on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +172,11 @@ in ``signoff/pending``.
      - The one-shot arms as soon as pd rises and times out only after pd
        falls. The wake bench also starts powered up, raises pd for 2, 5, 10
        and 20 ns, and reports the worst.
-     - Not built yet (``plan:case:short_pd_pulse``).
+     - Built. The one-shot's capacitor is precharged to ``vdd`` while pd is
+       high, strongly enough that a 2 ns pulse gets the whole window. The
+       wake bench's runs from the powered-up state with pd high for 2, 5, 10
+       and 20 ns pass at every corner within 0.2 ns of the run from a
+       settled power-down.
    * - 2
      - Neither way of restoring Cc works as planned. A precharge that keeps
        the voltage across Cc cannot turn every device off, because any pair
@@ -171,17 +186,113 @@ in ``signoff/pending``.
      - No precharge. While the branch is boosted, diode width is switched in
        with the added current, so the bias voltage equals its settled value
        when the wake switch opens.
-     - Not built yet (``plan:case:cc_restore``).
+     - Built. There is no precharge. The boost switches two more copies of
+       the sink unit and of the diode at their gates, and the study's diode
+       table holds the boosted diode voltage within 0.2 mV of its settled
+       value at every corner, against about 200 mV with the sink boosted
+       alone.
 
-Bias path rules carried forward
--------------------------------
+Budgets review
+--------------
 
-The bias path will be built with these rules, which come from the two
-reviews together:
+One reviewer recomputed the budgets of the updated plan with short ngspice
+runs. Each case was taken into the sizing study, and the run that covers it is
+named in the last column.
 
-* Cc is restored by a boosted bias branch, never by a precharge from a
-  replica, and the diode width is scaled with the boost current.
-* The one-shot arms on the rising edge of pd and holds for at least five
-  fast time constants after pd falls, at the slowest corner.
-* The wake bench covers both a settled power-down and short pd pulses from
-  the powered-up state.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - With the first plan's gain split the back end must add about 5.3 dB,
+       and driven from an ideal source at ``n1`` it reached only 7.1 GHz at
+       ss_cold.
+     - serious
+     - The gain moved into the input stage, current went to the follower,
+       and M3 carries an RC source degeneration. The back end now adds 0.1
+       dB to 0.6 dB and reaches 12.8 GHz or more alone, so the input stage
+       holds the bandwidth.
+     - The study's back-end table at every corner (``python -m
+       horizon_rx.sizing.study backend``), and ``spec:bandwidth`` on the
+       schematic, 7.89 GHz at ss_hot and 8.38 GHz at ss_cold against the
+       7.8 GHz budget.
+   * - 12
+     - A mirror copy at L 0.13 um follows its drain voltage, so adding
+       currents by width ratio understated the power.
+     - serious
+     - Every mirror unit is at L 0.5 um, and the supply current is
+       predicted from each branch simulated apart at its own drain voltage
+       with the real reference.
+     - ``tests/test_sizing_predict.py`` compares the predicted total at
+       ff_hot with the operating point of the generated netlist, 4.571 mA
+       against 4.581 mA, and fails beyond 5 % either way, with cases at
+       4.9 % and 5.1 %. ``spec:power`` holds at every corner.
+   * - 13
+     - The wake budget counted ln(100), but the band is 1 % of the output
+       bias and a gate error reaches the output with a gain of about 1.5.
+     - serious
+     - The study's wake table gives start-up, slew, time constant, E0 and
+       the window at every corner, and predicts the wake-up from them.
+     - The study's wake table, whose prediction agrees with the wake bench
+       within 1 % at tt and at every other case.
+
+Review of the changed parts
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The first degenerated chain missed 7.8 GHz at ss_hot and at ss_cold
+       with 1.14 V, and 48 dBOhm at ff_hot and with ss MOS and bcs passives.
+     - serious
+     - A point is accepted only where all five cases meet their budgets on
+       the schematic. Rs is an rppd of RL's width. gm3 Rs stays 0.76 to
+       0.84, because a larger Rs would take the sink's headroom, so the gain
+       is about 8 dB under RL/Rs, and it moves 0.63 dB over the five cases.
+     - The study's degeneration table: 8.38, 7.89 and 7.96 GHz, and 48.73 and
+       48.32 dBOhm, all met.
+   * - 15
+     - Noise was worst at ff_hot, where the degenerated chain integrated
+       2.20 uA to its own bandwidth.
+     - serious
+     - Noise is budgeted at 2.0 uA at ff_hot, integrated to each corner's
+       own bandwidth and split by source.
+     - The study's noise table, 1.69 uA at ff_hot, with Rf and the input
+       pair the largest shares, and ``spec:noise`` on the schematic. The
+       sizing's noise equation agrees with ``.noise`` within 4 % at tt in
+       ``tests/test_sizing_predict.py``.
+   * - 16
+     - The wake switch's opening kicks the output past the band and leaves a
+       pedestal on the M2 gate, so the one-shot's window must be bounded on
+       both sides.
+     - moderate
+     - The window is set by Ct discharged by one mirror unit, so it follows
+       the reference, and it is drawn as transistors and MIM capacitors. The
+       kick recovers within 0.23 ns, and the pedestal is part of E0.
+     - The study's wake table at every corner and at ss_cold with 1.14 V
+       checks that the window outlasts the settling and ends before 20 ns
+       less the recovery. The wake bench's ramp run shows the one-shot
+       firing after a 10 ns supply ramp, and the dc bench's power-down
+       current (1.86 uA at ff_hot) includes the one-shot. The 1.26 V
+       crossing of the wake-up is not run.
+   * - 17
+     - Series switches or unit fingers of another width in the switched
+       diode and sink leave up to 26 mV of error.
+     - moderate
+     - The boost copies are the sink's and the diode's own unit fingers,
+       switched at their gates.
+     - ``tests/test_sizing_diode.py`` holds the boosted diode voltage within
+       0.5 mV of its settled value at every corner (worst 0.2 mV at ff_hot),
+       as does the study's diode table.

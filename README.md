@@ -51,6 +51,7 @@ names in the code are the kit's (M1.b is `M1_b`).
 | via stack and pin | `primitives/via.py` | cuts from any metal to any metal, pads grown to the minimum area, a labelled pin on the top metal | bottom and top metal, cut rows and columns |
 | MOS row | `primitives/mos.py` | `sg13_lv_nmos` or `sg13_lv_pmos` fingers on the contacted gate pitch, a rail, gate tracks, dummy fingers | type, finger width, fingers, length |
 | inverter pair | `primitives/composite.py` | inverters A and B interleaved in units of two fingers, end dummies, both rows in their rings | fingers of A and B, NMOS and PMOS finger width, pattern, common or split gates |
+| device with its own source | `primitives/composite.py` | one MOS device whose source is a port, with its end dummies on the source rail, inside its rings | type, finger width, fingers, length |
 | substrate ring | `primitives/rings.py` | a closed ptap ring on Activ, pSD, Cont and Metal1 | inner box, width |
 | n-well ring | `primitives/rings.py` | a closed ntap ring in NWell on Activ, Cont and Metal1, with no nSD | inner box, width |
 | current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio |
@@ -73,7 +74,8 @@ around the devices whose bodies they tie.
 The signed-off cells are listed in `signoff/primitives.toml` and built by
 `python -m horizon_rx.build build`. They are a via stack on every layer
 pair, NMOS and PMOS rows at two sizes and two lengths in rings of two
-widths, and two inverter pairs. One is small with common gates. The other
+widths, an NMOS and a PMOS device with their own source, and two inverter
+pairs. One is small with common gates. The other
 is at the front-end's size, with 8 fingers of 5 um in each device and split
 gates, because the front-end's M2 gate is AC-coupled. Three current
 mirrors (NMOS 1:1 and 1:4, PMOS 1:2, all at L = 0.5 um), two rppd arrays
@@ -111,13 +113,51 @@ The bottom plate of a cap_cmim bank loads the substrate about twice as much
 as the top plate, so Cc's top plate goes on the input and its bottom plate
 on the M2 gate.
 
+## The front-end
+
+The receiver front-end `tia` (ports `in`, `out`, `pd`, `vdd`, `vss`) is an
+inverter M1 and M2 with the feedback resistor Rf, a common-source
+post-amplifier M3 with RC source degeneration, and an NMOS follower M4 with a
+mirror sink. M2's gate is AC-coupled to the input and biased from an on-chip
+rppd reference, so its current does not follow the inverter's trip point. A
+high `pd` opens the reference branch, and when `pd` falls a one-shot closes
+a wake switch across M2's gate resistor and boosts the bias branch, with the
+bias diode's width switched in step, so M2's gate is back at its bias within
+the wake-up row.
+
+| Part | Code |
+| --- | --- |
+| sizing, with the reason beside each number | `horizon_rx/sizing/tia.py` |
+| the sizing's predictions from the device table | `horizon_rx/sizing/predict.py` |
+| the netlist, built from the primitives' own subcircuits | `horizon_rx/blocks/tia.py`, written to `build/spice/tia.spice` |
+| the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
+| benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp` |
+| wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
+
+`signoff/tia.toml` runs the benches at the seven corners and 30 mismatch
+samples, and plants four faults of the sizing (Rf halved, M2 at half width,
+and the enable and wake switches at the narrowest device the library draws).
+The front-end has no layout yet, so signoff judges its schematic and every
+binding row stays open in `signoff/pending` until the layout is extracted.
+
 ## Status
 
 All eight primitives of the library are built, clean in DRC and LVS and
 characterised in `signoff run signoff/primitives.toml`, whose run on
-2026-12-22 ended in `SIGNOFF PASS` with 22 cells and 12 specification items. The front-end itself, its sizing study, benches, layout and
-views are not built yet. Each of them stands in `signoff/pending`, as does
-every row and planted fault of the specification.
+2026-12-22 ended in `SIGNOFF PASS`. A device with its own source
+(`primitives/composite.py`, `Transistor`), which the front-end's follower,
+degenerated stage and switches need, joined the library with an NMOS and a
+PMOS cell, clean in DRC and LVS in that run.
+
+The front-end is sized and netlisted, and `signoff run signoff/tia.toml` on
+2026-12-22 ended in `SIGNOFF OPEN`. On the schematic every binding row holds
+at every corner and mismatch sample: worst 48.73 dBΩ (ff_hot), 7.89 GHz
+(ss_hot), 1.69 µA of noise (ff_hot), 5.50 mW (ff_hot), 14.53 ns of wake-up
+(ss_cold) and 1.86 µA powered down (ff_hot). Two planted faults, M2 at half
+width and the enable switch at its narrowest, leave those rows passing on
+the schematic and stand as listed misses. The group-delay ripple stretch row
+is missed at 33 ps to 35 ps. The layout, the views and everything else not
+yet built stand in `signoff/pending`.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.
