@@ -239,7 +239,7 @@ named in the last column.
      - The study's wake table gives start-up, slew, time constant, E0 and
        the window at every corner, and predicts the wake-up from them.
      - The study's wake table, whose prediction agrees with the wake bench
-       within 1 % at tt and at every other case.
+       within 1 % at tt and within 2 % at every other case.
 
 Review of the changed parts
 ---------------------------
@@ -281,12 +281,12 @@ Review of the changed parts
      - The window is set by Ct discharged by one mirror unit, so it follows
        the reference, and it is drawn as transistors and MIM capacitors. The
        kick recovers within 0.23 ns, and the pedestal is part of E0.
-     - The study's wake table at every corner and at ss_cold with 1.14 V
-       checks that the window outlasts the settling and ends before 20 ns
-       less the recovery. The wake bench's ramp run shows the one-shot
-       firing after a 10 ns supply ramp, and the dc bench's power-down
-       current (1.86 uA at ff_hot) includes the one-shot. The 1.26 V
-       crossing of the wake-up is not run.
+     - The study's wake table at every corner and at ss_cold and ff_hot
+       with 1.14 V and 1.26 V checks that the window outlasts the settling
+       and ends before 20 ns less the recovery, worst 15.31 ns at ss_cold
+       with 1.14 V. The wake bench's ramp run shows the one-shot firing
+       after a 10 ns supply ramp, and the dc bench's power-down current
+       (1.86 uA at ff_hot) includes the one-shot.
    * - 17
      - Series switches or unit fingers of another width in the switched
        diode and sink leave up to 26 mV of error.

@@ -666,9 +666,9 @@ def wake_figures(time, out, pd, nb, g2, wk, operating_point, vdd):
 
 
 def wake(runs, sizing=SIZING):
-    """The wake transient at every corner and at ss_cold with 1.14 V, against the wake budget's terms."""
+    """The wake transient at every corner and at the supply crossings, against the wake budget's terms."""
     block = Block(sizing)
-    cases = tuple(CORNERS) + ("ss_cold_1v14",)
+    cases = tuple(CORNERS) + ("ss_cold_1v14", "ff_hot_1v14", "ss_cold_1v26", "ff_hot_1v26")
     signals = ("v(out)", "v(pd)", "v(xdut.nb)", "v(xdut.g2)", "v(xdut.wk)")
     pulse = (f"pwl(0 {{vdd}} {PD_HIGH_NS:g}n {{vdd}} {PD_HIGH_NS + PD_EDGE_NS:g}n 0)")
     control = (f"tran {TRAN_STEP_PS:g}p {TRAN_STOP_NS:g}n 0 {TRAN_STEP_PS:g}p\nset wr_singlescale\nset wr_vecnames\n"

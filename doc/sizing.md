@@ -204,7 +204,7 @@ settling and end early enough for the switch's opening kick to recover
 within 20 ns. The kick leaves the 1 % band at every corner but recovers in
 0.13 ns to 0.23 ns, and the gate error left on Cc (E0) times the gain of
 about 1.5 to the output stays inside the band. The wake-up is therefore set
-by the window, and the prediction matches the bench to 1 %.
+by the window, and the prediction matches the bench within 2 %.
 
 `python -m horizon_rx.sizing.study wake`: pd high 50 ns then a 100 ps fall, 100 fF at in, 50 fF at out. Slew runs from the end of start-up to the M2 gate's 90 % point and is negative where the gate gets there first. Settle is start-up + slew + tau ln(1.49 |E at slew end| / band), the window rule is settle < window <= 20 ns - recovery, and the predicted wake is the larger of window and settle where the kick leaves the band
 
@@ -218,6 +218,9 @@ by the window, and the prediction matches the bench to 1 %.
 | sf | 2.90 | 5.79 | 2.89 | 837 | 0.97 | 83.7 | 11.00 | 1.26 | 9.86 | 2.85 | outside | 0.15 | 9.47 | met | 11.00 | 11.15 | 0.99 | met |
 | fs | 2.80 | 4.84 | 2.04 | 921 | 0.81 | 92.1 | 11.32 | 0.34 | 10.53 | 3.20 | outside | 0.17 | 7.88 | met | 11.32 | 11.49 | 0.99 | met |
 | ss_cold_1v14 | 3.18 | 7.90 | 4.72 | 891 | 1.34 | 89.1 | 15.08 | 1.15 | 8.61 | 2.58 | outside | 0.23 | 13.19 | met | 15.08 | 15.31 | 0.99 | met |
+| ff_hot_1v14 | 3.43 | 4.19 | 0.76 | 812 | 0.87 | 81.2 | 8.97 | 1.29 | 9.48 | 2.98 | outside | 0.14 | 7.40 | met | 8.97 | 9.12 | 0.98 | met |
+| ss_cold_1v26 | 2.95 | 6.50 | 3.55 | 935 | 0.96 | 93.5 | 13.72 | 0.33 | 10.29 | 3.13 | outside | 0.18 | 10.13 | met | 13.72 | 13.89 | 0.99 | met |
+| ff_hot_1v26 | 3.30 | 3.69 | 0.38 | 856 | 0.80 | 85.6 | 8.52 | 1.05 | 11.02 | 3.52 | outside | 0.12 | 6.58 | met | 8.52 | 8.64 | 0.99 | met |
 | worst (ss_cold_1v14) | 3.18 | 7.90 | 4.72 | 891 | 1.34 | 89.1 | 15.08 | 1.15 | 8.61 | 2.58 | outside | 0.23 | 13.19 | met | 15.08 | 15.31 | 0.99 | met |
 
 The one-shot's capacitor has its other plate on `vdd`, so its node rises with
