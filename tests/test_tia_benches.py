@@ -1,4 +1,4 @@
-"""The front-end's specification decks on ideal stand-ins whose figures are worked by hand."""
+"""The front-end's specification decks on ideal stand-ins whose figures are known in closed form."""
 
 import math
 import os

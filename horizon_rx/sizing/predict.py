@@ -254,7 +254,7 @@ def _scaled(device, count):
 
 @dataclass(frozen=True)
 class OperatingPoint:
-    """Branch currents in A and node voltages in V, by hand from the device table."""
+    """Branch currents in A and node voltages in V, from the device table's equations."""
 
     reference: float
     bias: float
@@ -490,8 +490,8 @@ def gain(sizing, point, kit):
 
 # Instances of each branch, and the nets it is given instead of the block's. Each branch
 # runs apart on its own supply. The reference is as drawn, the copies sit on its real nb,
-# and n1 and n2 are held at their hand values. The timer, boost and logic carry only
-# leakage when powered up and are left out.
+# and n1 and n2 are held at their values from the equations. The timer, boost and logic
+# carry only leakage when powered up and are left out.
 BRANCHES = {
     "reference": (("enable", "rref", "sink"), {"pd": "0"}),
     "bias": (("pb_sink", "diode"), {}),
@@ -545,7 +545,7 @@ def branch_currents(text, corner, point, folder):
     return simulate.run(branch_deck(text, corner, point), folder, expect=tuple(BRANCHES))
 
 
-# power-down current and wake-up, by hand
+# power-down current and wake-up, from the equations
 
 def off_currents(corner, folder):
     """Leakage per um of width at VGS 0 and |VDS| VDD of each swept device type and length, in A."""
@@ -703,7 +703,7 @@ ROWS = (
     ("input stage", "mA", lambda p: p.point.stage * 1e3),
     ("post-amplifier", "mA", lambda p: p.point.post * 1e3),
     ("follower", "mA", lambda p: p.point.follower * 1e3),
-    ("supply, by hand", "mA", lambda p: p.point.supply() * 1e3),
+    ("supply, from the equations", "mA", lambda p: p.point.supply() * 1e3),
     ("supply, branches", "mA", lambda p: p.supply() * 1e3),
     ("n1", "V", lambda p: p.point.n1),
     ("n2", "V", lambda p: p.point.n2),

@@ -260,9 +260,9 @@ down by about 200 mV, and that error would leave Cc through Rb.
 corner. At tt it agrees with ngspice on the generated netlist within 3 % for
 the transimpedance, 1 % for the bandwidth, 4 % for the noise and 0.3 % for
 the power, and `tests/test_sizing_predict.py` holds each within 20 %. The
-power-down current by hand is 1.83 µA at ff_hot against 1.86 µA from the dc
-bench, and the predicted wake-up is 11.2 ns at tt against 11.3 ns from the
-wake transient.
+power-down current from the equations is 1.83 µA at ff_hot against 1.86 µA
+from the dc bench, and the predicted wake-up is 11.2 ns at tt against 11.3 ns
+from the wake transient.
 
 ```
                                     tt   ss_cold    ss_hot   ff_cold    ff_hot        sf        fs
@@ -271,7 +271,7 @@ bias branch (uA)                 186.3     154.3     158.6     221.9     224.2  
 input stage (mA)                 1.789     1.438     1.501     2.182      2.24     1.768     1.812
 post-amplifier (mA)             0.8363    0.6875    0.7506    0.9642     1.042    0.8254     0.846
 follower (mA)                   0.8141    0.6781     0.699    0.9616    0.9744    0.7804    0.8472
-supply, by hand (mA)             3.705     3.026     3.177     4.421     4.572     3.633     3.777
+supply, from the equations (mA)     3.705     3.026     3.177     4.421     4.572     3.633     3.777
 supply, branches (mA)            3.694     3.004     3.142     4.422     4.571      3.61     3.768
 n1 (V)                          0.6908    0.7256    0.7014     0.672    0.6471    0.7157    0.6648
 n2 (V)                          0.9222    0.9515     0.927    0.9086    0.8838    0.9258    0.9189
