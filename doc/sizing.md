@@ -24,9 +24,9 @@ sizing through the command named above its table, run on 2026-12-22.
 
 ## Schematic figures against the specification
 
-`signoff run signoff/tia.toml` on the schematic (the layout is not drawn
-yet) gives these worst cases over the seven corners and the 30 mismatch
-samples at tt.
+`signoff run signoff/tia.toml`, run on 2026-12-22 on the schematic (the
+layout is not drawn yet), gives these worst cases over the seven corners and
+the 30 mismatch samples at tt.
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
