@@ -42,10 +42,14 @@ the 30 mismatch samples at tt.
 | transimpedance spread (stretch) | at most 0.5 dB | 0.18 dB sigma | tt |
 | group-delay ripple (stretch) | at most 10 ps | 35.5 ps, missed | ff_hot |
 
-The group delay falls from about 67 ps at 100 MHz to about 33 ps at the
-bandwidth. Below a few hundred megahertz M2's gate still sees part of the
-Rb-Cc high-pass, and the degeneration's zero and pole sit inside the band,
-so the ripple row is missed at every corner.
+At tt the group delay is 63 ps at 100 MHz, 29 ps at 500 MHz and 54 ps at
+5 GHz. The low end comes mostly from the output's coupling into the bias
+node `nb` through the sink's gate-drain capacitance, a doublet near 200 MHz:
+in trial runs at tt (exploration scripts, not kept) 20 pF on `nb` took the
+delay at 100 MHz to 40 ps, while ten times Rb took it only to 57 ps. The
+rise above 1 GHz comes from the degeneration's zero and the peaking that it
+buys. Even with `nb` decoupled the ripple stays near 22 ps, so the ripple
+row is missed at every corner.
 
 ## Budgets
 
