@@ -23,11 +23,18 @@ def catalogue(tech=None):
         RingedDevice(tech, "nmos", 2000, 4, 500, ring_width=500),
         RingedDevice(tech, "pmos", 1000, 2, 130),
         RingedDevice(tech, "pmos", 5000, 8, 130, ring_width=500),
+        # the narrowest finger, one contact, whose drain landing alone meets M1.d
+        RingedDevice(tech, "nmos", 300, 2, 130),
         # devices with their own source: the front-end's follower and switches
         Transistor(tech, "nmos", 2000, 4, 130),
         Transistor(tech, "pmos", 1000, 2, 130),
+        # the front-end's wake switch at the narrowest finger, as its planted fault draws it
+        Transistor(tech, "pmos", 300, 2, 130),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common"),
         InverterPair(tech, 8, 8, 5000, 5000, 130, gates="split"),
+        InverterPair(tech, 2, 2, 300, 300, 130, gates="common"),
+        # a long gate with unequal inverters, whose drains need the Metal2 grid on the row's own pitch
+        InverterPair(tech, 10, 4, 9160, 1240, 580, pattern="AABBAAA", gates="split"),
         CurrentMirror(tech, "nmos", 1000, 500, units=1, ratio=1),
         CurrentMirror(tech, "nmos", 2000, 500, units=2, ratio=4),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2),

@@ -44,6 +44,22 @@ def check_size(what, value):
         raise LayoutError(f"{what} {value} nm is off the {MANUFACTURING_GRID} nm grid")
 
 
+def check_count(what, value, minimum, reason):
+    """A count must be a whole number of at least `minimum`, for the `reason` given."""
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise LayoutError(f"{what} must be a whole number, not {value!r}")
+    if value < minimum:
+        raise LayoutError(f"{what} {value} is under {minimum}, because {reason}")
+
+
+def check_name(what, value, optional=False):
+    """A cell or net name of letters, digits and underscores, which SPICE and GDS both take."""
+    if value is None and optional:
+        return
+    if not isinstance(value, str) or not value or not all(c.isascii() and (c.isalnum() or c == "_") for c in value):
+        raise LayoutError(f"{what} must be a name of letters, digits and underscores, not {value!r}")
+
+
 class Drawing:
     """Shapes on kit layers, in nm, with pins."""
 

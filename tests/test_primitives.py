@@ -151,6 +151,22 @@ def test_single_device_finger_count(tech, fingers, message):
         single_device(tech, "nmos", 1000, fingers, 130)
 
 
+@pytest.mark.parametrize("width", [300, 635])
+def test_landing_of_a_single_contact_grows_to_the_area_rule(tech, width):
+    geometry = row(tech, width=width).geometry
+    short, long = geometry.via_pad
+    assert geometry.contacts == 1
+    assert (short, long) == (210, 430)
+    assert short * long >= tech.metal_area("Metal1") == 90_000
+
+
+@pytest.mark.parametrize("width", [640, 1000, 10_000])
+def test_landing_beside_two_contacts_keeps_its_size(tech, width):
+    geometry = row(tech, width=width).geometry
+    assert geometry.contacts >= 2
+    assert geometry.via_pad == tech.via_pad("Via1", "Metal1") == (210, 290)
+
+
 def test_pmos_row_is_the_nmos_row_mirrored(tech):
     nmos, pmos = row(tech, "nmos").drawing, row(tech, "pmos").drawing
     for layer in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
@@ -188,6 +204,15 @@ def test_default_pattern_counts(units_a, units_b):
 def test_default_pattern_is_mirrored_where_counts_allow(units_a, units_b):
     pattern = default_pattern(units_a, units_b)
     assert pattern == pattern[::-1]
+
+
+@pytest.mark.parametrize("length", [130, 140, 500, 580, 1000])
+def test_output_vias_land_on_their_drain_columns(tech, length):
+    pair = InverterPair(tech, 10, 4, 2000, 1000, length, pattern="AABBAAA", gates="split")
+    nrow = pair.rows["nmos"]
+    drains = nrow.drain_columns("ya") + nrow.drain_columns("yb")
+    cuts = [cut.bbox().center().x for cut in pair.drawing.region("Via2").each()]
+    assert sorted(cuts) == sorted(drains)
 
 
 def test_unknown_gate_mode_is_refused(tech):

@@ -9,11 +9,11 @@ parasitics a node, so the bottom plate's load can be measured.
 import json
 import re
 
-from ..layout import LayoutError, Primitive, check_size, flatten, new_design
+from ..layout import LayoutError, Primitive, check_name, check_size, flatten, new_design
 from ..tech import TechnologyError, snap
 from .composite import RING_CLEARANCE, _bottom_side, _pin, _place, _rect
 from .mos import um
-from .rings import Ring
+from .rings import Ring, check_ring_width
 
 # Magic rebuilds Vmim on this space and the kit's cells use it, though TV1.b alone allows 0.42 um
 VMIM_SPACE = 840
@@ -71,10 +71,15 @@ class CmimBank(Primitive):
             raise LayoutError(f"unit area {area_um2:g} um2 is under the kit minimum of {smallest:g} um2 (MIM.f)")
         if area_um2 > largest:
             raise LayoutError(f"unit area {area_um2:g} um2 is over the kit maximum of {largest:g} um2 (MIM.g)")
+        check_ring_width(tech, ring_width)
+        check_name("name", name, optional=True)
         self.width, self.length, self.rows, self.columns = width, length, rows, columns
         self.ring_width = ring_width
         self.space = tech.rule("Mim_b")
-        self.cell = name or f"cmim_w{width}_l{length}_{rows}x{columns}"
+        drawn = f"cmim_w{width}_l{length}_{rows}x{columns}"
+        if ring_width is not None:
+            drawn += f"_ring{ring_width}"
+        self.cell = name or drawn
 
     @property
     def units(self):

@@ -11,11 +11,11 @@ unit of its inverter.
 import numpy as np
 from laygo2.object.physical import Pin, Rect
 
-from ..layout import LayoutError, Primitive, flatten, new_design
+from ..layout import LayoutError, Primitive, check_name, flatten, new_design
 from ..tech import METALS, placement_grid, routing_grid, routing_pitch, snap
-from .mos import MosRow, single_device, um
-from .rings import Ring
-from .via import ViaStack
+from .mos import MosRow, check_finger, check_kind, check_length, single_device, um
+from .rings import Ring, check_ring_width
+from .via import ViaStack, short_name
 
 # clearance from a row's shapes to the inside of its ring; covers Metal1
 # space, pSD to ntap (pSD.d) and Activ space with room to spare
@@ -73,17 +73,18 @@ def _row_extent(row):
 class RingedDevice(Primitive):
     """One device with a dummy finger at each end, inside its rings."""
 
+    own_source = False
+
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
         super().__init__(tech)
-        minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-        if ring_width is not None and ring_width < minimum:
-            raise LayoutError(f"ring width {ring_width} nm is under {minimum} nm, the narrowest that holds a contact")
+        check_device(tech, kind, width, length, ring_width, name)
         self.ring_width = ring_width
         self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
         rail = "vss" if kind == "nmos" else "vdd"
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name="row")
-        self.cell = name or f"{kind}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+        kind_name = kind + ("s" if self.own_source else "")
+        self.cell = name or f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row")
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
 
     def draw(self):
@@ -138,11 +139,12 @@ class Transistor(RingedDevice):
     clear of the rings and carries the source pin, so LVS drops the dummies
     as shorted.  The body is the ring: vss for NMOS, the n-well's vdd for PMOS."""
 
+    own_source = True
+
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
-        name = name or f"{kind}s_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
         super().__init__(tech, kind, width, fingers, length, ring_width, name=name)
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s")
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name="row")
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row")
         self.ports = ("d", "g", "s", "vdd", "vss") if kind == "pmos" else ("d", "g", "s", "vss")
 
     def rings(self, design, inner):
@@ -163,7 +165,7 @@ class ViaTest(RingedDevice):
 
     def __init__(self, tech, bottom="Metal1", top="Metal2", rows=1, columns=1):
         self.stack = ViaStack(tech, bottom=bottom, top=top, rows=rows, columns=columns, net="g", pin=True)
-        super().__init__(tech, "nmos", 1000, 2, 130, name="viatest_" + self.stack.cell[len("via_"):])
+        super().__init__(tech, "nmos", 1000, 2, 130, name=f"viatest_{short_name(bottom)}_{short_name(top)}_{rows}x{columns}")
 
     def gate_access(self, design, gate_x, gate_y):
         tech, stack = self.tech, self.stack
@@ -181,6 +183,15 @@ class ViaTest(RingedDevice):
         layer, shape = stack.drawing.pins["g"]
         _pin(design, "g", layer, shape.left + x, shape.bottom + gate_y, shape.right + x, shape.top + gate_y)
         return (x + footprint.left, gate_y + footprint.bottom, x + footprint.right, gate_y + footprint.top)
+
+
+def check_device(tech, kind, width, length, ring_width, name):
+    """Checks of a device in its rings. single_device checks the finger count."""
+    check_kind(kind)
+    check_finger(tech, width)
+    check_length(tech, length)
+    check_ring_width(tech, ring_width)
+    check_name("name", name, optional=True)
 
 
 def rings_around(design, tech, kind, inner, ring_width, rail_span=None):
@@ -238,11 +249,16 @@ def default_pattern(units_a, units_b):
 
 
 def check_pattern(pattern, fingers_a, fingers_b):
-    if fingers_a < 2 or fingers_b < 2 or fingers_a % 2 or fingers_b % 2:
-        raise LayoutError(f"fingers of A ({fingers_a}) and B ({fingers_b}) must be even and at least 2, "
-                          "because fingers are interleaved in units of two around one drain column")
+    for label, fingers in (("fingers_a", fingers_a), ("fingers_b", fingers_b)):
+        if not isinstance(fingers, int) or isinstance(fingers, bool):
+            raise LayoutError(f"{label} must be a whole number, not {fingers!r}")
+        if fingers < 2 or fingers % 2:
+            raise LayoutError(f"{label} {fingers} must be even and at least 2, "
+                              "because fingers are interleaved in units of two around one drain column")
     if pattern is None:
         return default_pattern(fingers_a // 2, fingers_b // 2)
+    if not isinstance(pattern, str):
+        raise LayoutError(f"pattern must be a string of the letters A and B, not {pattern!r}")
     if set(pattern) - {"A", "B"}:
         raise LayoutError(f"pattern '{pattern}' may hold only the letters A and B")
     if pattern.count("A") * 2 != fingers_a or pattern.count("B") * 2 != fingers_b:
@@ -263,9 +279,19 @@ class InverterPair(Primitive):
         if gates not in ("common", "split"):
             raise LayoutError(f"gates must be 'common' or 'split', not '{gates}'")
         self.pattern = check_pattern(pattern, fingers_a, fingers_b)
+        check_finger(tech, width_n, "width_n")
+        check_finger(tech, width_p, "width_p")
+        check_length(tech, length)
+        check_name("name", name, optional=True)
         self.fingers_a, self.fingers_b = fingers_a, fingers_b
         self.width_n, self.width_p, self.length, self.gates_mode = width_n, width_p, length, gates
-        self.cell = name or f"invpair_a{fingers_a}_b{fingers_b}_n{width_n}_p{width_p}_{gates}"
+        # defaults stay out of the name, so the front-end's cells keep theirs
+        drawn = f"invpair_a{fingers_a}_b{fingers_b}_n{width_n}_p{width_p}"
+        if length != 130:
+            drawn += f"_l{length}"
+        if self.pattern != check_pattern(None, fingers_a, fingers_b):
+            drawn += f"_{self.pattern.lower()}"
+        self.cell = name or f"{drawn}_{gates}"
         if gates == "common":
             self.gate_nets = {"nmos": {"A": "a", "B": "b"}, "pmos": {"A": "a", "B": "b"}}
             self.ports = ("a", "b", "ya", "yb", "vdd", "vss")
@@ -284,7 +310,7 @@ class InverterPair(Primitive):
         gates.append(None)
         columns.append(rail)
         width = self.width_n if kind == "nmos" else self.width_p
-        return MosRow(self.tech, kind, width, self.length, gates, columns, rail=rail, name=f"row_{kind}")
+        return MosRow(self.tech, kind, width, self.length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}")
 
     def draw(self):
         tech = self.tech
@@ -295,7 +321,7 @@ class InverterPair(Primitive):
         # NMOS row at the origin; output bars on Metal3 above its gate tracks
         _place(design, tech, nrow, 0, 0, "nrow")
         nx0, ny0, nx1, ny1 = _row_extent(nrow)
-        m3_pitch = routing_pitch(tech, "Metal3")
+        m3_pitch = routing_pitch(tech, "Metal3", self.length)
         first = -(-(ny1 + 400) // m3_pitch) * m3_pitch
         bars = {"ya": first, "yb": first + m3_pitch}
 
@@ -330,7 +356,8 @@ class InverterPair(Primitive):
                     _pin(design, self.gate_nets[kind][letter], "Metal1", x - 145, y - 80, x + 145, y + 80)
 
         # drains: Metal2 from the NMOS stub to the PMOS stub, joined by wires on the Metal2-Metal3 grid
-        grid = routing_grid(tech, "Metal2", "Metal3")
+        # on the row's own gate pitch, so every drain column has a track
+        grid = routing_grid(tech, "Metal2", "Metal3", self.length)
         for net, bar_y in bars.items():
             xs = nrow.drain_columns(net)
             columns = [x // grid.vgrid.range[1] for x in xs]

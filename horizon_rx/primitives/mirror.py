@@ -7,11 +7,12 @@ crosses it. Output units (letter B) have their drains on a Metal3 bar.
 Both devices share the gate track, the rail and the end dummies.
 """
 
-from ..layout import LayoutError, Primitive, flatten, new_design
+from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
 from ..tech import snap
 from .composite import (RING_CLEARANCE, _bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
                         rings_around)
-from .mos import MosRow
+from .mos import MosRow, check_finger, check_kind, check_length
+from .rings import check_ring_width
 
 
 class CurrentMirror(Primitive):
@@ -24,15 +25,18 @@ class CurrentMirror(Primitive):
     def __init__(self, tech, kind="nmos", width=2000, length=500, units=1, ratio=1, pattern=None,
                  ring_width=None, name=None):
         super().__init__(tech)
-        if kind not in ("nmos", "pmos"):
-            raise LayoutError(f"unknown device type '{kind}', types are nmos, pmos")
-        if units < 1:
-            raise LayoutError(f"a mirror needs at least one diode unit, got {units}")
-        if ratio < 1 or int(ratio) != ratio:
-            raise LayoutError(f"ratio {ratio} cannot be interleaved; it must be a whole number of output units per diode unit")
+        check_kind(kind)
+        check_finger(tech, width)
+        check_length(tech, length)
+        check_count("units", units, 1, "a mirror needs at least one diode unit")
+        if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
+            raise LayoutError(f"ratio {ratio!r} cannot be interleaved, "
+                              "because it must be a whole number of output units per diode unit")
+        check_ring_width(tech, ring_width)
+        check_name("name", name, optional=True)
         self.kind, self.width, self.length = kind, width, length
-        self.units, self.ratio, self.ring_width = units, int(ratio), ring_width
-        self.pattern = check_pattern(pattern, 2 * units, 2 * units * self.ratio)
+        self.units, self.ratio, self.ring_width = units, ratio, ring_width
+        self.pattern = check_pattern(pattern, 2 * units, 2 * units * ratio)
         self.rail = "vss" if kind == "nmos" else "vdd"
         gates, columns = [None], [self.rail, self.rail]
         for letter in self.pattern:
@@ -40,8 +44,14 @@ class CurrentMirror(Primitive):
             columns += ["ref" if letter == "A" else "out", self.rail]
         gates.append(None)
         columns.append(self.rail)
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name="row")
-        self.cell = name or f"mirror_{kind[0]}_w{width}_l{length}_u{units}_r{self.ratio}"
+        # defaults stay out of the name, and the ring width is spelled out because r is the ratio
+        drawn = f"mirror_{kind[0]}_w{width}_l{length}_u{units}_r{ratio}"
+        if self.pattern != check_pattern(None, 2 * units, 2 * units * ratio):
+            drawn += f"_{self.pattern.lower()}"
+        if ring_width is not None:
+            drawn += f"_ring{ring_width}"
+        self.cell = name or drawn
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name=f"{self.cell}_row")
         self.ports = ("ref", "out", "vss") if kind == "nmos" else ("ref", "out", "vdd", "vss")
 
     def draw(self):

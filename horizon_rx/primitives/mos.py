@@ -14,8 +14,8 @@ drawing mirrored about y = 0 (rail above), with pSD over it; its NWell
 belongs to the n-well ring around it.
 """
 
-from ..layout import Drawing, LayoutError, Primitive
-from ..tech import snap
+from ..layout import Drawing, LayoutError, Primitive, check_count, check_name, check_size
+from ..tech import MANUFACTURING_GRID, snap
 
 # Fingers wider than this are refused, because the kit's PMOS model gives a
 # current density about 40 times too low for a single 50 um finger.
@@ -29,6 +29,31 @@ def um(nm):
     return f"{nm / 1000:g}u"
 
 
+def check_kind(kind):
+    if not isinstance(kind, str) or kind not in DEVICES:
+        raise LayoutError(f"unknown device type {kind!r}, types are {', '.join(DEVICES)}")
+
+
+def check_finger(tech, width, what="finger width"):
+    """A finger holds at least one contact and is at most MAX_FINGER_NM wide."""
+    check_size(what, width)
+    minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if width < minimum:
+        raise LayoutError(f"{what} {width} nm is under {minimum} nm, the narrowest finger that holds a contact (Cnt.a, Cnt.c)")
+    if width > MAX_FINGER_NM:
+        raise LayoutError(f"{what} {width} nm is over {MAX_FINGER_NM} nm, the library's widest finger, so use more fingers")
+
+
+def check_length(tech, length, what="gate length"):
+    if not isinstance(length, int) or isinstance(length, bool):
+        raise LayoutError(f"{what} must be a whole number of nm, not {length!r}")
+    if length < tech.rule("Gat_a"):
+        raise LayoutError(f"{what} {length} nm is under the {tech.rule('Gat_a')} nm minimum (Gat.a)")
+    if length % (2 * MANUFACTURING_GRID):
+        # half a gate and half a gate pitch must both stay on the 5 nm grid
+        raise LayoutError(f"{what} {length} nm is not a multiple of 10 nm, so half a gate would leave the 5 nm grid")
+
+
 class RowGeometry:
     """Vertical positions of a row drawn with the rail below, in nm."""
 
@@ -40,20 +65,22 @@ class RowGeometry:
         self.end_enclosure = rule("M1_c1")
         self.m1_space = rule("M1_b")
         self.contacts = (width - 2 * self.activ_enclosure + self.cont_space) // (self.cont + self.cont_space)
-        if self.contacts < 1:
-            minimum = self.cont + 2 * self.activ_enclosure
-            raise LayoutError(f"finger width {width} nm is under {minimum} nm, the narrowest finger that holds a contact (Cnt.a, Cnt.c)")
         span = self.contacts * self.cont + (self.contacts - 1) * self.cont_space
         self.first_contact = snap((width - span) // 2, up=False)
         self.contact_span = span
         self.width = width
-        via_pad_short, via_pad_long = tech.via_pad("Via1", "Metal1")
-        self.via_pad = (via_pad_short, via_pad_long)
-        middle = snap(width // 2, up=False)
-        self.via_center = middle
         strip_bottom = self.first_contact - self.end_enclosure
         strip_top = self.first_contact + span + self.end_enclosure
         self.strip = (strip_bottom, strip_top)
+        via_pad_short, via_pad_long = tech.via_pad("Via1", "Metal1")
+        area = tech.metal_area("Metal1")
+        if self.cont * (strip_top - strip_bottom) < area:
+            # one contact's strip and a bare Via1 landing stay under M1.d together,
+            # so the landing grows along the column to the area by itself
+            via_pad_long = max(via_pad_long, snap(-(-area // via_pad_short), 2 * MANUFACTURING_GRID))
+        self.via_pad = (via_pad_short, via_pad_long)
+        middle = snap(width // 2, up=False)
+        self.via_center = middle
         self.drain_strip = (min(strip_bottom, middle - via_pad_long // 2), max(strip_top, middle + via_pad_long // 2))
         # rail below the row: Metal1 space to drain strips, Cnt.e for the dummy gate contacts
         self.rail_height = self.cont + 2 * self.end_enclosure
@@ -90,21 +117,22 @@ class MosRow(Primitive):
 
     def __init__(self, tech, kind, width, length, gates, columns, rail, body=None, name="mosrow"):
         super().__init__(tech)
-        if kind not in DEVICES:
-            raise LayoutError(f"unknown device type '{kind}', types are {', '.join(DEVICES)}")
-        if width > MAX_FINGER_NM:
-            raise LayoutError(f"finger width {width} nm is over {MAX_FINGER_NM} nm; use more fingers")
-        if width % 5:
-            raise LayoutError(f"finger width {width} nm is not on the 5 nm grid")
-        if length % 10:
-            # half a gate and half a gate pitch must both stay on the 5 nm grid
-            raise LayoutError(f"gate length {length} nm is not a multiple of 10 nm")
-        if length < tech.rule("Gat_a"):
-            raise LayoutError(f"gate length {length} nm is under the {tech.rule('Gat_a')} nm minimum (Gat.a)")
-        if len(columns) != len(gates) + 1:
-            raise LayoutError("a row needs one more source or drain column than gates")
+        check_kind(kind)
+        check_finger(tech, width)
+        check_length(tech, length)
+        if not isinstance(gates, (list, tuple)) or not isinstance(columns, (list, tuple)):
+            raise LayoutError("gates and columns must be lists of nets")
         if not gates:
             raise LayoutError("a row needs at least one finger")
+        if len(columns) != len(gates) + 1:
+            raise LayoutError("a row needs one more source or drain column than gates")
+        for net in columns:
+            check_name("column net", net)
+        for net in gates:
+            check_name("gate net", net, optional=True)
+        check_name("rail", rail)
+        check_name("body", body, optional=True)
+        check_name("name", name)
         self.kind, self.width, self.length = kind, width, length
         self.gates, self.columns, self.rail = list(gates), list(columns), rail
         self.body = body or rail
@@ -248,14 +276,13 @@ class MosRow(Primitive):
 
 def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s"):
     """A row of one device with a dummy finger at each end."""
-    if fingers < 1:
-        raise LayoutError(f"a device needs at least one finger, got {fingers}")
+    check_count("fingers", fingers, 1, "a device needs at least one finger")
+    if fingers % 2:
+        # the dummy needs rail on both sides
+        raise LayoutError(f"fingers {fingers} is odd and ends on a drain column beside the dummy, so use an even count")
     gates = [None] + [gate] * fingers + [None]
     columns = [source, source]
     for index in range(fingers):
         columns.append(drain if index % 2 == 0 else source)
     columns.append(source)
-    if fingers % 2:
-        # an odd finger count ends on a drain column; the dummy needs rail on both sides
-        raise LayoutError(f"{fingers} fingers end on a drain column beside the dummy; use an even count")
     return gates, columns

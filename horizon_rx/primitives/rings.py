@@ -6,12 +6,28 @@ bounding box and its pin.  The n-well ring draws no nSD: n+ diffusion is
 Activ outside pSD, and nSD belongs to Rhigh only.
 """
 
+import numbers
+
 import klayout.db as db
 
-from ..layout import Drawing, LayoutError, Primitive, box
+from ..layout import Drawing, LayoutError, Primitive, box, check_name, check_size
 from ..tech import snap
 
 KINDS = ("substrate", "nwell")
+
+
+def check_ring_width(tech, width, what="ring width"):
+    """None draws the narrowest ring. Any other width is whole nm on the grid and holds a contact."""
+    if width is None:
+        return
+    check_size(what, width)
+    minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if width < minimum:
+        raise LayoutError(f"{what} {width} nm is under {minimum} nm, the narrowest that holds a contact (Cnt.a, Cnt.c)")
+
+
+def _signed(value):
+    return f"m{-value}" if value < 0 else str(value)
 
 
 class Ring(Primitive):
@@ -19,21 +35,32 @@ class Ring(Primitive):
 
     def __init__(self, tech, kind, inner, width=None, net=None):
         super().__init__(tech)
-        if kind not in KINDS:
-            raise LayoutError(f"unknown ring kind '{kind}', kinds are {', '.join(KINDS)}")
+        if not isinstance(kind, str) or kind not in KINDS:
+            raise LayoutError(f"unknown ring kind {kind!r}, kinds are {', '.join(KINDS)}")
+        check_ring_width(tech, width)
+        if (not isinstance(inner, (tuple, list)) or len(inner) != 4
+                or not all(isinstance(value, numbers.Integral) and not isinstance(value, bool) for value in inner)):
+            raise LayoutError(f"inner must be four whole nm (x0, y0, x1, y1), not {inner!r}")
+        default_net = "vss" if kind == "substrate" else "vdd"
+        check_name("net", default_net if net is None else net)
         self.kind = kind
         self.cont = tech.rule("Cnt_a")
         self.cont_space = tech.rule("Cnt_b")
         minimum = self.cont + 2 * tech.rule("Cnt_c")
         self.width = minimum if width is None else width
-        if self.width < minimum:
-            raise LayoutError(f"ring width {self.width} nm is under {minimum} nm, the narrowest that holds a contact")
-        x0, y0, x1, y1 = inner
+        x0, y0, x1, y1 = (int(value) for value in inner)
         if x1 - x0 < self.cont or y1 - y0 < self.cont:
-            raise LayoutError("the inner box of a ring must be wider and taller than a contact")
+            raise LayoutError(f"inner {tuple(inner)} is {x1 - x0} by {y1 - y0} nm, "
+                              f"and a ring's inner box must be at least a contact of {self.cont} nm (Cnt.a) each way")
         self.inner = box(snap(x0, up=False), snap(y0, up=False), snap(x1), snap(y1))
-        self.net = net or ("vss" if kind == "substrate" else "vdd")
+        self.net = net or default_net
         self.cell = f"ring_{'sub' if kind == 'substrate' else 'nw'}_{self.inner.width()}x{self.inner.height()}"
+        if (self.inner.left, self.inner.bottom) != (0, 0):
+            self.cell += f"_at_{_signed(self.inner.left)}_{_signed(self.inner.bottom)}"
+        if self.width != minimum:
+            self.cell += f"_w{self.width}"
+        if self.net != default_net:
+            self.cell += f"_net_{self.net}"
         self.ports = (self.net,)
 
     @property

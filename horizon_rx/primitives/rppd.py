@@ -7,10 +7,10 @@ ring's net, so LVS sees it shorted and drops it.  The subcircuit lists one
 kit `rppd` for each real unit.
 """
 
-from ..layout import Drawing, LayoutError, Primitive, check_size, flatten, new_design
+from ..layout import Drawing, LayoutError, Primitive, check_count, check_name, check_size, flatten, new_design
 from .composite import _bottom_side, _pin, _place, _rect
 from .mos import um
-from .rings import Ring
+from .rings import Ring, check_ring_width
 
 CONNECTIONS = ("series", "parallel")
 
@@ -27,6 +27,11 @@ class RppdRow(Primitive):
     def __init__(self, tech, width, length, units, space=None):
         super().__init__(tech)
         rule = tech.rule
+        check_size("unit width", width)
+        check_size("unit length", length)
+        check_count("units", units, 1, "a row needs at least one unit")
+        if space is not None:
+            check_size("space", space)
         self.unit_width, self.unit_length, self.units = width, length, units
         self.space = rule("Gat_b") if space is None else space
         self.cont = rule("CntB_a")
@@ -38,7 +43,7 @@ class RppdRow(Primitive):
         self.head = self.cont_to_body + self.cont + self.poly_enclosure
         self.salblock_extension = rule("Sal_c")
         self.marker_enclosure = max(rule("Rppd_b"), rule("Rppd_d"))
-        self.cell = f"rppdrow_w{width}_l{length}_u{units}"
+        self.cell = f"rppdrow_w{width}_l{length}_u{units}" + ("" if space is None else f"_s{space}")
 
     def unit_x(self, index):
         return index * (self.unit_width + self.space)
@@ -103,10 +108,15 @@ class RppdArray(Primitive):
             raise LayoutError(f"unit width {width} nm is under {tech.rule('Rppd_a')} nm, the kit minimum (Rppd.a)")
         if length < tech.rule("Rppd_e"):
             raise LayoutError(f"unit length {length} nm is under {tech.rule('Rppd_e')} nm, the kit minimum (Rppd.e)")
+        check_ring_width(tech, ring_width)
+        check_name("name", name, optional=True)
         self.width, self.length, self.count, self.connection = width, length, count, connection
         self.ring_width = ring_width
         self.row = RppdRow(tech, width, length, count + 2)
-        self.cell = name or f"rppd_{connection}_w{width}_l{length}_n{count}"
+        drawn = f"rppd_{connection}_w{width}_l{length}_n{count}"
+        if ring_width is not None:
+            drawn += f"_ring{ring_width}"
+        self.cell = name or drawn
 
     def real(self):
         """Row indices of the real units, dummies left out."""

@@ -1,6 +1,6 @@
 """Via stack from any metal to any metal, and a labelled pin on metal."""
 
-from ..layout import Drawing, LayoutError, Primitive, as_template
+from ..layout import Drawing, LayoutError, Primitive, as_template, check_count, check_name, check_size
 from ..tech import METALS, VIAS, snap
 
 
@@ -52,14 +52,34 @@ class ViaStack(Primitive):
     def __init__(self, tech, bottom="Metal1", top="Metal2", rows=1, columns=1, net="net", pin=True, fit_area=True):
         super().__init__(tech)
         for metal in (bottom, top):
-            if metal not in METALS:
-                raise LayoutError(f"unknown metal '{metal}', metals are {', '.join(METALS)}")
+            check_metal(metal)
         if METALS.index(top) <= METALS.index(bottom):
             raise LayoutError(f"a via stack goes up: {bottom} to {top} is not")
+        check_count("rows", rows, 1, "a via needs at least one row of cuts")
+        check_count("columns", columns, 1, "a via needs at least one column of cuts")
+        check_name("net", net)
+        if not isinstance(pin, bool):
+            raise LayoutError(f"pin must be True or False, not {pin!r}")
+        stack = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        if not isinstance(fit_area, bool):
+            if not isinstance(fit_area, (list, tuple)) or not all(isinstance(metal, str) and metal in stack for metal in fit_area):
+                raise LayoutError(f"fit_area must be True, False or a list of the stack's metals {', '.join(stack)}, "
+                                  f"not {fit_area!r}")
+            fitted = [metal for metal in stack if metal in fit_area]
+            fit_area = fitted if 0 < len(fitted) < len(stack) else bool(fitted)
         self.bottom, self.top, self.rows, self.columns = bottom, top, rows, columns
         self.net, self.with_pin, self.fit_area = net, pin, fit_area
         self.ports = (net,)
-        self.cell = f"via_{_short(bottom)}_{_short(top)}_{rows}x{columns}"
+        self.cell = f"via_{short_name(bottom)}_{short_name(top)}_{rows}x{columns}"
+        if fit_area is False:
+            self.cell += "_unfitted"
+        elif fit_area is not True:
+            self.cell += "_fit" + "".join(f"_{short_name(metal)}" for metal in fit_area)
+        if not pin:
+            self.cell += "_nopin"
+        # the net goes last, since a net name may hold underscores
+        if net != "net":
+            self.cell += f"_net_{net}"
 
     def draw(self):
         drawing = Drawing()
@@ -91,8 +111,13 @@ class ViaStack(Primitive):
         return f".subckt {self.cell} {self.net}\n.ends {self.cell}\n"
 
 
-def _short(metal):
+def short_name(metal):
     return {"TopMetal1": "tm1"}.get(metal, "m" + metal[-1])
+
+
+def check_metal(metal):
+    if not isinstance(metal, str) or metal not in METALS:
+        raise LayoutError(f"unknown metal {metal!r}, metals are {', '.join(METALS)}")
 
 
 def via_template(tech, bottom, top):
@@ -100,7 +125,7 @@ def via_template(tech, bottom, top):
 
     Its pads keep their enclosure size, since a grid via always lands on wires."""
     return as_template(lambda tech_, **params: ViaStack(tech_, bottom=bottom, top=top, pin=False, fit_area=False, **params),
-                       tech, f"via_{_short(bottom)}_{_short(top)}")
+                       tech, f"via_{short_name(bottom)}_{short_name(top)}")
 
 
 class PinShape(Primitive):
@@ -108,13 +133,22 @@ class PinShape(Primitive):
 
     def __init__(self, tech, metal="Metal1", net="net", width=None, height=None):
         super().__init__(tech)
-        if metal not in METALS:
-            raise LayoutError(f"unknown metal '{metal}'")
+        check_metal(metal)
+        check_name("net", net)
+        for label, value in (("width", width), ("height", height)):
+            if value is not None:
+                check_size(label, value)
+                if value <= 0:
+                    raise LayoutError(f"{label} {value} nm is not a positive size")
         self.metal, self.net = metal, net
         side = tech.metal_width(metal)
         width, height = max(width or side, side), max(height or side, side)
-        self.width, self.height = _area_fit(tech, metal, snap(width), snap(height))
-        self.cell = f"pin_{_short(metal)}"
+        self.width, self.height = _area_fit(tech, metal, width, height)
+        self.cell = f"pin_{short_name(metal)}"
+        if (self.width, self.height) != _area_fit(tech, metal, side, side):
+            self.cell += f"_{self.width}x{self.height}"
+        if net != "net":
+            self.cell += f"_net_{net}"
         self.ports = (net,)
 
     def draw(self):

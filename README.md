@@ -51,20 +51,34 @@ names in the code are the kit's (M1.b is `M1_b`).
 | via stack and pin | `primitives/via.py` | cuts from any metal to any metal, pads grown to the minimum area, a labelled pin on the top metal | bottom and top metal, cut rows and columns |
 | MOS row | `primitives/mos.py` | `sg13_lv_nmos` or `sg13_lv_pmos` fingers on the contacted gate pitch, a rail, gate tracks, dummy fingers | type, finger width, fingers, length |
 | inverter pair | `primitives/composite.py` | inverters A and B interleaved in units of two fingers, end dummies, both rows in their rings | fingers of A and B, NMOS and PMOS finger width, pattern, common or split gates |
-| device with its own source | `primitives/composite.py` | one MOS device whose source is a port, with its end dummies on the source rail, inside its rings | type, finger width, fingers, length |
+| device with its own source | `primitives/composite.py` | one MOS device whose source is a port, with its end dummies on the source rail, inside its rings | type, finger width, fingers, length, ring width |
 | substrate ring | `primitives/rings.py` | a closed ptap ring on Activ, pSD, Cont and Metal1 | inner box, width |
 | n-well ring | `primitives/rings.py` | a closed ntap ring in NWell on Activ, Cont and Metal1, with no nSD | inner box, width |
-| current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio |
-| rppd array | `primitives/rppd.py` | `rppd` units side by side with a dummy unit at each end, in series or parallel, SalBlock, pSD and EXTBlock shared, in a substrate ring | unit width, unit length, units, connection |
-| cap_cmim bank | `primitives/cmim.py` | `cap_cmim` units on one Metal5 plate under one TopMetal1 plate, Vmim cuts, a substrate ring | unit width and length, rows, columns |
+| current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio, pattern, ring width |
+| rppd array | `primitives/rppd.py` | `rppd` units side by side with a dummy unit at each end, in series or parallel, SalBlock, pSD and EXTBlock shared, in a substrate ring | unit width, unit length, units, connection, ring width |
+| cap_cmim bank | `primitives/cmim.py` | `cap_cmim` units on one Metal5 plate under one TopMetal1 plate, Vmim cuts, a substrate ring | unit width and length, rows, columns, ring width |
 
 The contacted gate pitch is 0.51 um (a 0.13 um gate, two 0.11 um Cont to
-gate spaces and a 0.16 um contact). The Metal1 track pitch is 0.39 um,
+gate spaces and a 0.16 um contact), and grows with the gate length, to
+0.96 um at 0.58 um. The Metal1 track pitch is 0.39 um,
 because a Via1 landing is 0.21 um by 0.29 um and lies along its track. The
 vertical routing grids (Metal2, Metal4, TopMetal1) are whole multiples of
-the gate pitch, so every source and drain column lands on a track.
-Fingers are at most 10 um wide, because the kit's PMOS model gives a
-current density about 40 times too low for one 50 um finger.
+the gate pitch of the row they serve, at that row's own gate length, so
+every source and drain column lands on a track.
+Fingers are 0.30 um to 10 um wide. A finger under 0.64 um holds a single
+contact, and its drain column's Metal1 (contact strip and Via1 landing)
+would stay under M1.d, so the landing grows along the column to the area
+rule by itself, 0.21 um by 0.43 um. Fingers wider than 10 um are refused,
+because the kit's PMOS model gives a current density about 40 times too
+low for one 50 um finger.
+
+Every primitive checks its parameters when it is made and raises
+`LayoutError` with the parameter, its value and the rule it breaks, so a
+size that cannot be drawn never reaches the drawing code. Sizes are whole
+nanometres on the 5 nm grid and counts are whole numbers. A cell's name
+holds every parameter that changes its drawing, leaving out those at their
+default values, so that two different cells never share a name and the
+cells at default values keep the names that the front-end's netlist uses.
 
 signoff's LVS needs a device in every cell, so a via stack is signed off in
 a `viatest_*` cell, where it carries the gate of a small NMOS up to a pin on
@@ -74,10 +88,15 @@ around the devices whose bodies they tie.
 The signed-off cells are listed in `signoff/primitives.toml` and built by
 `python -m horizon_rx.build build`. They are a via stack on every layer
 pair, NMOS and PMOS rows at two sizes and two lengths in rings of two
-widths, an NMOS and a PMOS device with their own source, and two inverter
-pairs. One is small with common gates. The other
-is at the front-end's size, with 8 fingers of 5 um in each device and split
-gates, because the front-end's M2 gate is AC-coupled. Three current
+widths, an NMOS row at the narrowest finger (two of 0.3 um), an NMOS and a
+PMOS device with their own source and a PMOS one at the narrowest finger,
+as the front-end's wake switch fault draws it, and four inverter pairs.
+One is small with common gates, and one the same at the narrowest finger.
+One is at the front-end's size, with 8 fingers of 5 um in each device and
+split gates, because the front-end's M2 gate is AC-coupled. The last has a
+gate length of 0.58 um and unequal inverters (A 10 fingers of 9.16 um
+NMOS and 1.24 um PMOS, B 4, pattern AABBAAA, split gates), whose drains
+need the Metal2 grid at the row's own gate pitch. Three current
 mirrors (NMOS 1:1 and 1:4, PMOS 1:2, all at L = 0.5 um), two rppd arrays
 (the feedback resistor Rf, four 1 um by 2.8 um units in parallel for about
 200 ohm, and a 4.7 kohm load of four 0.5 um by 2 um units in series) and
@@ -144,10 +163,12 @@ binding row stays open in `signoff/pending` until the layout is extracted.
 
 All eight primitives of the library are built, clean in DRC and LVS and
 characterised in `signoff run signoff/primitives.toml`, whose run on
-2026-12-22 ended in `SIGNOFF PASS`. A device with its own source
-(`primitives/composite.py`, `Transistor`), which the front-end's follower,
-degenerated stage and switches need, joined the library with an NMOS and a
-PMOS cell, clean in DRC and LVS in that run.
+2026-12-22 ended in `SIGNOFF PASS` with 28 cells. A device with its own
+source (`primitives/composite.py`, `Transistor`), which the front-end's
+follower, degenerated stage and switches need, joined the library with an
+NMOS and a PMOS cell. Cells at the sizes that a random parameter draw found
+broken (an inverter pair at L 0.58 um and fingers of 0.3 um in a row, a
+device with its own source and an inverter pair) are signed off there too.
 
 The front-end is sized and netlisted, and `signoff run signoff/tia.toml` on
 2026-12-22 ended in `SIGNOFF OPEN`. On the schematic every binding row holds
