@@ -10,7 +10,10 @@ not simulated. A budgets review of the updated plan then found three cases,
 and a review of the parts changed after it found four more. No limit was
 eased for any finding.
 
-Each row below names the test or run that covers the finding. Where that
+Figures quoted below come from ``signoff run signoff/tia.toml`` and from the
+sizing study's commands in ``doc/sizing.md``, all run on 2026-12-22, unless a
+row names another run. Each row below names the test or run that covers the
+finding. Where that
 test or run does not exist yet, the row says so, and the item stands in
 ``signoff/pending`` under the key given.
 

@@ -47,16 +47,18 @@ def build(tech, sizing=SIZING):
     return built
 
 
-def subckt(tech, sizing=SIZING, name="tia"):
-    """The primitives' subcircuits, then the front-end's."""
-    built = build(tech, sizing)
+def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
+    """The primitives' subcircuits, then the front-end's, or a part of it named `name`
+    with the instances that keep(instance, nets) accepts."""
+    built = [(instance, cell, nets) for instance, cell, nets in build(tech, sizing)
+             if keep is None or keep(instance, nets)]
     cells, lines = {}, []
     for _, cell, _ in built:
         text = cell.subckt()
         if cells.setdefault(cell.cell, text) != text:
             raise BlockError(f"two different subcircuits are named {cell.cell}")
     lines += [text.rstrip("\n") for text in cells.values()]
-    lines.append(f".subckt {name} {' '.join(PORTS)}")
+    lines.append(f".subckt {name} {' '.join(ports)}")
     for instance, cell, nets in built:
         lines.append(f"X{instance} {' '.join(nets[port] for port in cell.ports)} {cell.cell}")
     lines.append(f".ends {name}")

@@ -64,6 +64,19 @@ def _bar(design, net, layer, xs, y, height=200, minimum=800):
     _pin(design, net, layer, x0, y - height // 2, x1, y + height // 2)
 
 
+def _drain_bar(design, tech, row, net):
+    """Metal2 from each of the net's drain stubs past the row's gate side, joined by a
+    Metal3 bar there; returns the bar's y."""
+    _, y0, _, y1 = _row_extent(row)
+    bar_y = snap(y1 + 600) if row.kind == "nmos" else snap(y0 - 600, up=False)
+    xs = row.drain_columns(net)
+    for x in xs:
+        _rect(design, "Metal2", x - 100, row.via_y(), x + 100, bar_y)
+        _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{net}_{x}")
+    _bar(design, net, "Metal3", xs, bar_y)
+    return bar_y
+
+
 def _row_extent(row):
     """(x0, y0, x1, y1) of everything a row draws, after its mirror."""
     shape = row.drawing.bbox()
@@ -93,16 +106,8 @@ class RingedDevice(Primitive):
         _place(design, tech, row, 0, 0, "row")
         x0, y0, x1, y1 = _row_extent(row)
         gate_y = row.track_y("g")
-        drain_x = row.drain_columns("d")
-        via_y = row.via_y()
-
-        # drains: Metal2 from each stub past the gate side, joined on Metal3
-        bar_y = snap(y1 + 600) if self.kind == "nmos" else snap(y0 - 600, up=False)
-        for x in drain_x:
-            _rect(design, "Metal2", x - 100, via_y, x + 100, bar_y)
-            _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{x}")
+        bar_y = _drain_bar(design, tech, row, "d")
         half = 100
-        _bar(design, "d", "Metal3", drain_x, bar_y)
         gate_xs = row.gate_pad_x("g")
         extra = self.gate_access(design, min(gate_xs), gate_y)
         if extra is None:

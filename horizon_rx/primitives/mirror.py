@@ -8,8 +8,7 @@ Both devices share the gate track, the rail and the end dummies.
 """
 
 from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
-from ..tech import snap
-from .composite import (RING_CLEARANCE, _bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
+from .composite import (RING_CLEARANCE, _drain_bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
                         rings_around)
 from .mos import MosRow, check_finger, check_kind, check_length
 from .rings import check_ring_width
@@ -61,7 +60,6 @@ class CurrentMirror(Primitive):
         x0, y0, x1, y1 = _row_extent(row)
         gate_y = row.track_y("ref")
         via_y = row.via_y()
-        upward = self.kind == "nmos"
 
         # diode drains: Metal2 up to the gate track, Via1 onto it
         for x in row.drain_columns("ref"):
@@ -69,11 +67,7 @@ class CurrentMirror(Primitive):
             _via(design, tech, "Metal1", "Metal2", x, gate_y, f"v1_ref_{x}")
 
         # output drains: Metal2 past the gate track, joined on Metal3
-        bar_y = snap(y1 + 600) if upward else snap(y0 - 600, up=False)
-        for x in row.drain_columns("out"):
-            _rect(design, "Metal2", x - 100, via_y, x + 100, bar_y)
-            _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_out_{x}")
-        _bar(design, "out", "Metal3", row.drain_columns("out"), bar_y)
+        bar_y = _drain_bar(design, tech, row, "out")
         gate_xs = row.gate_pad_x("ref")
         _pin(design, "ref", "Metal1", min(gate_xs) - 130, gate_y - 80, max(gate_xs) + 130, gate_y + 80)
 

@@ -304,15 +304,7 @@ class Block:
 
     def part(self, name, ports, keep):
         """A subcircuit of the instances that keep(instance, nets) accepts."""
-        chosen = [(instance, cell, nets) for instance, cell, nets in self.built if keep(instance, nets)]
-        cells = {}
-        for _, cell, _ in chosen:
-            cells.setdefault(cell.cell, cell.subckt().rstrip("\n"))
-        lines = list(cells.values()) + [f".subckt {name} {' '.join(ports)}"]
-        lines += [f"X{instance} {' '.join(nets[port] for port in cell.ports)} {cell.cell}"
-                  for instance, cell, nets in chosen]
-        lines.append(f".ends {name}")
-        return "\n".join(lines) + "\n"
+        return subckt(self.tech, self.sizing, name, tuple(ports), keep)
 
     def has(self, instance):
         return any(name == instance for name, _, _ in self.built)
