@@ -13,9 +13,8 @@ eased for any finding.
 Figures quoted below come from ``signoff run signoff/tia.toml`` and from the
 sizing study's commands in ``doc/sizing.md``, all run on 2026-12-22, unless a
 row names another run. Each row below names the test or run that covers the
-finding. Where that
-test or run does not exist yet, the row says so, and the item stands in
-``signoff/pending`` under the key given.
+finding. Where that test or run does not exist yet, the row says so, and the
+item stands in ``signoff/pending`` under the key given.
 
 First review
 ------------
