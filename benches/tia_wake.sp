@@ -21,10 +21,13 @@ op
 let vout_op = v(out)
 print vout_op > wake_op.txt
 
+* The step is held under 100 ps. Under 20 ps the figure at ss_cold on the
+* extracted netlist moved by 14 ps, and the corner took about three times as long.
+
 * powered down from the start, released at 50 ns
 alterparam pd_before=1
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 wrdata wake_off.txt v(out) v(pd)
 
 * powered up from the start, pd raised at 50 ns
@@ -32,22 +35,22 @@ alterparam pd_before=0
 alterparam pd_during=1
 alterparam pd_width=2n
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 wrdata wake_pulse2.txt v(out) v(pd)
 
 alterparam pd_width=5n
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 wrdata wake_pulse5.txt v(out) v(pd)
 
 alterparam pd_width=10n
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 wrdata wake_pulse10.txt v(out) v(pd)
 
 alterparam pd_width=20n
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 wrdata wake_pulse20.txt v(out) v(pd)
 
 * supply ramp with pd low: the one-shot's capacitor lifts its node with the
@@ -56,7 +59,7 @@ wrdata wake_pulse20.txt v(out) v(pd)
 alterparam pd_during=0
 alterparam supply_before=0
 reset
-tran 20p 300n 0 20p
+tran 100p 300n 0 100p
 let supply_down = v(vdd)[length(v(vdd)) - 1] - v(vdd)
 wrdata wake_ramp.txt v(out) supply_down
 .endc

@@ -94,12 +94,14 @@ First review
      - moderate
      - Cc sits beside the inverter pair. Only Rb and the bias path go to the
        far side.
-     - Not built yet. The extracted capacitance of ``in`` and ``n1`` in the
-       datasheet and the bandwidth row after extraction
-       (``tia:spec:bandwidth``, ``plan:run:extraction_comparison``). The
-       cap_cmim bench (``benches/cmim_cap.sp``) shows the bottom plate
-       loading the substrate about twice as much as the top plate, so the
-       top plate will be ``in``.
+     - Built. Cc is the leftmost instance of the signal tier, beside the
+       input inverter, with its top plate on ``in`` and a via stack beside
+       the bank down to M1's gate. In ``signoff run signoff/tia.toml`` on
+       2026-12-22, ``in`` carries 11.6 fF and ``n1`` 11.2 fF of extracted
+       wiring, each within a factor of 2 of an estimate from its traced
+       shapes (``make capacitance``), and the bandwidth after extraction is
+       7.19 GHz at ss_hot. ``doc/tia_layout.md`` gives each net's share of
+       the bandwidth lost to wiring.
    * - 6
      - Wake-up measurement. The output falls without overshoot, so one edge
        of the 1 % band is never crossed, and a measurement taking the later
@@ -128,23 +130,23 @@ First review
        fault does not fail on the honest design, it stays as a listed miss,
        and the design is not weakened to catch it.
      - Built. Both faults are planted against ``spec:wakeup`` in
-       ``signoff/tia.toml``. The wake-switch fault fails the row (249.95 ns
-       at ss_cold). The enable-switch fault lengthens the wake-up to 18.44 ns
-       at ss_cold and passes, so it stands as a listed miss
-       (``tia:faults:enable_switch_minimum``).
+       ``signoff/tia.toml``. On the extracted netlist in ``signoff run
+       signoff/tia.toml`` on 2026-12-22 the wake-switch fault fails the row
+       (249.95 ns at ss_cold) and so does the enable-switch fault (22.92 ns
+       at ss_hot). On the schematic the enable-switch fault had passed at
+       18.44 ns and stood as a listed miss.
    * - 8
      - One missing contact in an rppd head adds about 17 ohm and keeps Rf
        connected, and LVS does not compare resistor bodies, so that fault
        would pass LVS.
      - moderate
      - The patch removes every cut at one end of Rf, so the net opens.
-     - Not built yet, because the front-end has no layout
-       (``plan:fault:rf_contact_open``). The rppd array that
-       Rf is drawn from is built, with one contact bar on each head, so the
-       patch will remove that bar at one end. The library's own fault
-       ``rppd_contact_open`` already removes the top bar of every unit and
-       fails LVS of the Rf array cell in ``signoff run
-       signoff/primitives.toml``.
+     - Built. The fault ``rf_contact_open`` in ``signoff/tia.toml`` drops
+       every contact cut under Rf's head on ``n1`` from the block's layout,
+       and LVS of ``tia`` fails with 20 nets in the layout against 19 in
+       the schematic. The library's own fault ``rppd_contact_open`` removes
+       the top bar of every unit and fails LVS of the Rf array cell in
+       ``signoff run signoff/primitives.toml``.
 
 A kit trap found on the way is covered as well. ``sg13_lv_pmos`` drawn as one
 finger wider than about 12 um gives a current density about 40 times too low

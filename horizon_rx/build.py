@@ -3,6 +3,7 @@
     python -m horizon_rx.build OUTPUT_FOLDER [CELL ...]
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -35,6 +36,9 @@ def build(folder, names=None):
         sizing.write(folder / "tia.json")
         (spice / "tia.spice").write_text(HEADER.replace("primitive's parameters", "sizing's parameter set")
                                          + tia.subckt(tech))
+        drawing, floor = tia.layout(tech)
+        write_gds(drawing, tech, "tia", gds / "tia.gds")
+        (gds / "tia_wires.json").write_text(json.dumps(tia.wires(floor)) + "\n")
     return sorted(cells) + ["tia"] if not names else names
 
 

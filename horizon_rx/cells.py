@@ -1,7 +1,7 @@
 """The cells that signoff judges, each a primitive at one size."""
 
 from .primitives.cmim import CmimBank
-from .primitives.composite import InverterPair, RingedDevice, Transistor, ViaTest
+from .primitives.composite import Inverter, InverterPair, RingedDevice, Transistor, ViaTest
 from .primitives.mirror import CurrentMirror
 from .primitives.rppd import RppdArray
 from .tech import technology
@@ -28,6 +28,8 @@ def catalogue(tech=None):
         # devices with their own source: the front-end's follower and switches
         Transistor(tech, "nmos", 2000, 4, 130),
         Transistor(tech, "pmos", 1000, 2, 130),
+        # the front-end's post-amplifier and follower, whose gates are reached from the side
+        Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left"),
         # the front-end's wake switch at the narrowest finger, as its planted fault draws it
         Transistor(tech, "pmos", 300, 2, 130),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common"),
@@ -35,6 +37,9 @@ def catalogue(tech=None):
         InverterPair(tech, 2, 2, 300, 300, 130, gates="common"),
         # a long gate with unequal inverters, whose drains need the Metal2 grid on the row's own pitch
         InverterPair(tech, 10, 4, 9160, 1240, 580, pattern="AABBAAA", gates="split"),
+        # the front-end's input stage, and the smallest inverter of its kind
+        Inverter(tech, 4000, 8, 4500, 6, 130),
+        Inverter(tech, 300, 2, 300, 2, 130),
         CurrentMirror(tech, "nmos", 1000, 500, units=1, ratio=1),
         CurrentMirror(tech, "nmos", 2000, 500, units=2, ratio=4),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2),

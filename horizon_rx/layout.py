@@ -9,6 +9,8 @@ and its own wires into one GDS cell through klayout.db, because laygo2's own
 writer needs gdspy.
 """
 
+from pathlib import Path
+
 import numpy as np
 import klayout.db as db
 from laygo2.object.database import Design
@@ -221,6 +223,24 @@ def _db_trans(matrix, xy):
     if key not in codes:
         raise LayoutError(f"unsupported transform {matrix.tolist()}")
     return db.Trans(codes[key], db.Vector(int(xy[0]), int(xy[1])))
+
+
+def read_gds(path, error=LayoutError):
+    """A GDS file's layout and its one top cell; `error` is raised for a missing or
+    unreadable file or any other count of top cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path} cannot be read: {problem}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise error(f"{path.name} has {len(tops)} top cells ({names}), not one")
+    return layout, tops[0]
 
 
 def write_gds(drawing, tech, cell_name, path, boundary=True):

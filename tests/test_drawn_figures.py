@@ -7,7 +7,7 @@ import pytest
 
 from horizon_rx.cells import catalogue
 from horizon_rx.layout import write_gds
-from horizon_rx.primitives.composite import InverterPair
+from horizon_rx.primitives.composite import Inverter, InverterPair, Transistor
 from horizon_rx.primitives.cmim import CmimBank
 from horizon_rx.primitives.rppd import RppdArray
 
@@ -113,9 +113,10 @@ def test_catalogue_gates_match_netlist(cells, spice, name):
     drawing = cell.drawing
     gates = [gate.bbox() for gate in (drawing.region("GatPoly") & drawing.region("Activ")).each()]
     devices = spice(cell.subckt()).devices
-    rows = 2 if isinstance(cell, InverterPair) else 1
-    # one dummy at each end of a row
-    assert len(gates) == sum(int(device.params["ng"]) for device in devices) + 2 * rows
+    rows = 2 if isinstance(cell, (InverterPair, Inverter)) else 1
+    # one dummy at each end of a row, except in a device with its own source
+    dummies = 0 if isinstance(cell, Transistor) else 2 * rows
+    assert len(gates) == sum(int(device.params["ng"]) for device in devices) + dummies
     assert {gate.width() / 1000 for gate in gates} == {device.um("l") for device in devices}
     finger_widths = {round(1000 * device.um("w") / int(device.params["ng"])) for device in devices}
     assert {gate.height() for gate in gates} == finger_widths

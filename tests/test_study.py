@@ -193,7 +193,7 @@ def test_predicted_wake():
 
 # noise split
 
-SOURCES = {"n.xdut.xrf.xr0.nr1": 0.6e-6, "n.xdut.xm1.xm0.nsg13_lv_nmos": 0.4e-6,
+SOURCES = {"n.xdut.xrf.xr0.nr1": 0.6e-6, "n.xdut.xinput.xmn0.nsg13_lv_nmos": 0.4e-6,
            "n.xdut.xsink.xm0.nsg13_lv_nmos": 0.3e-6, "n.xdut.xsink.xm1.nsg13_lv_nmos": 0.2e-6,
            "n.xdut.xgb_off.xm0.nsg13_lv_nmos": 0.01e-6}
 

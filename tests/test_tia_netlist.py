@@ -38,8 +38,7 @@ def test_every_instance_is_a_primitive_defined_once_without_m(text):
 def test_nets_follow_the_parameter_set(tech):
     instances = {name: nets for name, _, nets in build(tech)}
     # input inverter and Rf around it, Cc from the input to M2's gate
-    assert instances["m1"] == {"d": "n1", "g": "in", "vss": "vss"}
-    assert instances["m2"]["g"] == "g2" and instances["m2"]["d"] == "n1"
+    assert instances["input"] == {"gn": "in", "gp": "g2", "y": "n1", "vdd": "vdd", "vss": "vss"}
     assert {instances["rf"]["a"], instances["rf"]["b"]} == {"n1", "in"}
     assert (instances["cc"]["top"], instances["cc"]["bot"]) == ("in", "g2")
     # follower with its own source on the output
@@ -52,7 +51,7 @@ def test_nets_follow_the_parameter_set(tech):
 
 def test_self_biased_stage_ties_m2_to_the_input(tech):
     instances = {name: nets for name, _, nets in build(tech, replace(SIZING, input_stage="self_biased"))}
-    assert instances["m2"]["g"] == "in"
+    assert instances["input"]["gp"] == "in"
     assert "cc" not in instances and "wake_n" not in instances
 
 
@@ -61,11 +60,12 @@ def test_parameter_set_is_plain_data(tmp_path):
     sizing_module.write(path)
     data = json.loads(path.read_text())
     assert {row["name"] for row in data["instances"]} == {name for name, *_ in SIZING.instances()}
-    assert data["sizing"]["rf"] == {"width": 1000, "length": 1200, "count": 1, "connection": "parallel"}
+    assert data["sizing"]["rf"] == {"width": 1000, "length": 1100, "count": 1, "connection": "parallel"}
 
 
 @pytest.mark.parametrize("change, message", [
     ({"m2": Device("pmos", 4500, 5)}, "even count"),
+    ({"m2": Device("pmos", 4500, 6, 260)}, "must agree"),
     ({"sink_units": 21}, "whole multiple"),
     ({"input_stage": "nokit"}, "neither"),
 ])

@@ -1,15 +1,21 @@
-"""The receiver front-end's subcircuit, written from the sizing's parameter set.
+"""The receiver front-end's subcircuit and layout, both from the sizing's parameter set.
 
-Each instance is one of the library's primitives, and the front-end's
-netlist holds every primitive's own subcircuit once, followed by the `tia`
-subcircuit that instantiates them by name.
+Each instance is one of the library's primitives. The netlist holds every
+primitive's own subcircuit once, followed by the `tia` subcircuit that
+instantiates them by name. The layout places the same instances in tiers,
+draws in, n1 and n2 on fixed paths along the signal tier, and routes the rest
+through the channels between the tiers (see floor.py).
 """
 
+from ..layout import box as db_box
 from ..primitives.cmim import CmimBank
-from ..primitives.composite import InverterPair, RingedDevice, Transistor
+from ..primitives.composite import Inverter, InverterPair, RingedDevice, Transistor
 from ..primitives.mirror import CurrentMirror
 from ..primitives.rppd import RppdArray
 from ..sizing.tia import SIZING
+from ..tech import snap
+from . import floor as floor_module
+from .floor import GAP, RISER_WIDTH, STRAP_SPACE, STRAP_WIDTH, SUPPLIES, TOP_WIDTH, Floor, Placed
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
 
@@ -17,6 +23,7 @@ PRIMITIVES = {
     "mos": RingedDevice,
     "transistor": Transistor,
     "mirror": CurrentMirror,
+    "inverter": Inverter,
     "inverters": InverterPair,
     "rppd": RppdArray,
     "cmim": CmimBank,
@@ -63,3 +70,219 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
         lines.append(f"X{instance} {' '.join(nets[port] for port in cell.ports)} {cell.cell}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+# layout
+
+# tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2
+TIERS = (
+    (("rb", True), ("wake_n", True), ("wake_p", False), ("cs", False), ("rs", True), ("ct", False)),
+    (("cc", False), ("input", False), ("rf", True), ("m3", False), ("rl", False), ("m4", True)),
+    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True)),
+    (("pb_sink", False), ("diode", False), ("pb_off", False), ("boost_sink", False), ("boost_diode", False),
+     ("timer", False)),
+    (("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False), ("gd_off", False),
+     ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
+)
+SIGNAL_TIER = 1
+# pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
+FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
+           ("rl", "b"), ("m4", "g")}
+
+
+def _pin_after(cell, port, mirror):
+    layer, shape = cell.drawing.pins[port]
+    if mirror:
+        shape = db_box(shape.left, -shape.top, shape.right, -shape.bottom)
+    return layer, shape
+
+
+def _signal_offsets(built):
+    """y of each signal-tier instance's origin, so that n1 and n2 each run on one straight line."""
+    def centre(name, port):
+        mirror = dict(TIERS[SIGNAL_TIER])[name]
+        return _pin_after(built[name][0], port, mirror)[1].center().y
+
+    n1 = centre("input", "y")
+    offsets = {"input": 0, "rf": n1 - centre("rf", "a"), "m3": n1 - centre("m3", "g")}
+    n2 = offsets["m3"] + centre("m3", "d")
+    offsets["rl"] = n2 - centre("rl", "b")
+    offsets["m4"] = n2 - centre("m4", "g")
+    input_bottom = built["input"][0].drawing.bbox().bottom
+    offsets["cc"] = input_bottom - built["cc"][0].drawing.bbox().bottom
+    return offsets
+
+
+def layout(tech, sizing=SIZING):
+    """The front-end's Drawing and its Floor, from the same parameter set as its netlist."""
+    built = {name: (cell, nets) for name, cell, nets in build(tech, sizing)}
+    placed = {name for tier in TIERS for name, _ in tier}
+    if placed != set(built):
+        raise BlockError(f"the floorplan places {', '.join(sorted(placed ^ set(built)))} wrongly")
+    heights = [2 * floor_module.STACK_MARGIN + 4000] * (len(TIERS) + 1)
+    # channel heights follow the tracks they hold, which depend a little on where the tiers end up
+    for attempt in range(8):
+        floor, needed = _draw(tech, built, heights)
+        if needed == heights or (attempt >= 4 and all(need <= have for need, have in zip(needed, heights))):
+            return floor.drawing, floor
+        heights = needed if attempt < 4 else [max(need, have) for need, have in zip(needed, heights)]
+    raise BlockError("the channels did not settle")
+
+
+def _draw(tech, built, heights):
+    floor = Floor(tech)
+    offsets = _signal_offsets(built)
+    items, tiers, y = {}, [], 0
+    channels = {}
+    for index, tier in enumerate(TIERS):
+        channel_bottom = y
+        y += heights[index]
+        channels[index] = (channel_bottom, y)
+        row, x = [], 0
+        for name, mirror in tier:
+            cell, nets = built[name]
+            item = Placed(name, cell, nets, index, mirror)
+            outline = item.moved_bbox()
+            dy = offsets.get(name, 0) if index == SIGNAL_TIER else 0
+            item.x, item.y = x - outline.left, dy - outline.bottom if index != SIGNAL_TIER else dy
+            x = item.x + outline.right + GAP
+            row.append(item)
+        bottom = min(item.y + item.moved_bbox().bottom for item in row)
+        for item in row:
+            item.y += y - bottom
+            floor.place(item)
+            items[item.name] = item
+        y = max(item.bbox().top for item in row)
+        tiers.append(row)
+    channels[len(TIERS)] = (y, y + heights[-1])
+    right = max(item.bbox().right for item in items.values())
+    strap_x = {"vss": right + STRAP_SPACE + STRAP_WIDTH // 2,
+               "vdd": right + 2 * STRAP_SPACE + STRAP_WIDTH + STRAP_WIDTH // 2}
+    channels["width"] = right
+    floor.channels = channels
+    margins = floor.margins(items.values(), len(TIERS), FIXED_PATHS)
+    for channel in range(len(TIERS) + 1):
+        bottom, top = channels[channel]
+        floor.zones[channel] = (bottom + margins[channel][0], top - margins[channel][1])
+
+    _fixed_paths(floor, items)
+    for row in tiers:
+        for left, right_item in zip(row, row[1:]):
+            floor.bridge(left, right_item)
+
+    # signals, then supplies; a ring bridged to its neighbours needs no exit of its own
+    for supply in (False, True):
+        for row in tiers:
+            for item in row:
+                for port, net in item.nets.items():
+                    if (item.name, port) in FIXED_PATHS or (net in SUPPLIES) != supply or port == "vss":
+                        continue
+                    floor.exit(item, port)
+    for row in tiers:
+        for item in row:
+            floor.exit(item, "vss", optional=True)
+
+    risers = floor.risers(channels)
+    needed = []
+    for channel in range(len(TIERS) + 1):
+        rows, height = floor.pack(channel, risers, strap_x)
+        needed.append(height + sum(margins[channel]))
+        low = floor.zones[channel][0]
+        for centre, width, members in rows:
+            for net, x0, x1 in members:
+                floor.tracks[(channel, net)] = (low + centre, width, x0, x1)
+    _draw_tracks(floor, risers, strap_x, channels)
+    _draw_pins(floor, items, strap_x, channels)
+    return floor, needed
+
+
+def _fixed_paths(floor, items):
+    cc, inv, rf, m3, rl, m4 = (items[name] for name in ("cc", "input", "rf", "m3", "rl", "m4"))
+
+    # in: Cc's top plate on TopMetal1 down to Metal2 beside the pair, to M1's gate and under the pair to Rf
+    plate = cc.pin("top")[1]
+    gate = inv.pin("gn")[1]
+    metal5 = max(shape.right for layer, shape in cc.drawing.rects if layer == "Metal5")
+    x_stack = snap(metal5 + 1000)
+    y_gate = gate.center().y
+    floor.add("TopMetal1", plate.right - 200, y_gate - TOP_WIDTH // 2, x_stack + TOP_WIDTH // 2,
+              y_gate + TOP_WIDTH // 2, "in")
+    floor.via("Metal2", "TopMetal1", x_stack, y_gate, "in", fit=["Metal3", "Metal4", "Metal5"])
+    floor.add("Metal2", x_stack - 100, y_gate - 100, gate.right, y_gate + 100, "in")
+    x_gate = gate.center().x
+    y_line = min(item.bbox().bottom for item in (cc, inv, rf, m3, rl, m4)) - 800
+    floor.add("Metal2", x_gate - 100, y_line - 100, x_gate + 100, gate.bottom, "in")
+    bar = rf.pin("b")[1]
+    x_rf = bar.center().x
+    floor.add("Metal2", x_gate - 100, y_line - 100, x_rf + 100, y_line + 100, "in")
+    floor.via("Metal1", "Metal2", x_rf, bar.center().y, "in")
+    floor.add("Metal2", x_rf - 100, y_line - 100, x_rf + 100, bar.center().y, "in")
+
+    # n1: the pair's output bar straight over Rf's end to M3's gate
+    output = inv.pin("y")[1]
+    y_n1 = output.center().y
+    pad = m3.pin("g")[1]
+    floor.add("Metal2", output.left, y_n1 - 100, pad.center().x, y_n1 + 100, "n1")
+    end = rf.pin("a")[1]
+    floor.via("Metal1", "Metal2", end.center().x, y_n1, "n1")
+
+    # n2: M3's drain bar on Metal3 over RL's end to M4's gate
+    drain = m3.pin("d")[1]
+    y_n2 = drain.center().y
+    pad4 = m4.pin("g")[1]
+    floor.add("Metal3", drain.left, y_n2 - 100, pad4.center().x + 145, y_n2 + 100, "n2")
+    floor.via("Metal1", "Metal3", rl.pin("b")[1].center().x, y_n2, "n2", fit=["Metal2"])
+    floor.via("Metal2", "Metal3", pad4.center().x, y_n2, "n2")
+
+    floor.forbidden.append((x_stack - 1000, pad.right + 500))
+    floor.pin("in", "TopMetal1", db_box(plate.left, y_gate - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_gate + TOP_WIDTH // 2))
+
+
+def _draw_tracks(floor, risers, strap_x, channels):
+    for (channel, net), (y, width, x0, x1) in floor.tracks.items():
+        x0, x1 = min(x0, x1) - 145, max(x0, x1) + 145
+        floor.add("Metal3", x0, y - width // 2, x1, y + width // 2, net)
+    for found in floor.exits:
+        y, width, _, _ = floor.tracks[(found.channel, found.net)]
+        low, high = sorted((found.y, y))
+        floor.add("Metal2", found.x - 100, low, found.x + 100, high, found.net)
+        floor.via("Metal2", "Metal3", found.x, y, found.net)
+    for net, x in risers.items():
+        ys = [y for (channel, name), (y, *_rest) in floor.tracks.items() if name == net]
+        floor.add("Metal4", x - RISER_WIDTH // 2, min(ys) - 150, x + RISER_WIDTH // 2, max(ys) + 150, net)
+        for y in ys:
+            floor.via("Metal3", "Metal4", x, y, net)
+    # the vdd tracks pass under the vss strap to reach their own
+    bottom, top = channels[0][0], channels[len(TIERS)][1]
+    for net, x in strap_x.items():
+        floor.add("Metal4", x - STRAP_WIDTH // 2, bottom, x + STRAP_WIDTH // 2, top, net)
+        for (channel, name), (y, *_rest) in floor.tracks.items():
+            if name == net:
+                floor.via("Metal3", "Metal4", x, y, net, rows=2, columns=4)
+
+
+def _draw_pins(floor, items, strap_x, channels):
+    bottom, top = channels[0][0], channels[len(TIERS)][1]
+    for net, x in strap_x.items():
+        floor.pin(net, "Metal4", db_box(x - STRAP_WIDTH // 2, bottom, x + STRAP_WIDTH // 2, bottom + STRAP_WIDTH))
+    for net in ("out", "pd"):
+        found = [(key, value) for key, value in floor.tracks.items() if key[1] == net]
+        if not found:
+            raise BlockError(f"the port {net} has no track")
+        (channel, _), (y, width, x0, x1) = found[0]
+        x0 = min(x0, x1)
+        floor.pin(net, "Metal3", db_box(x0 - 145, y - width // 2, x0 + 145, y + width // 2))
+
+
+def wires(floor):
+    """Shapes of each net as plain data (layer and box in nm): those the block drew, under
+    "routed", and the instances' pin shapes, under "pins"."""
+    record = {}
+    for layer, shape, net in floor.drawn:
+        record.setdefault(net, {"routed": [], "pins": []})["routed"].append(
+            [layer, shape.left, shape.bottom, shape.right, shape.top])
+    for item in floor.placed:
+        for port, (layer, shape) in item.drawing.pins.items():
+            record.setdefault(item.nets[port], {"routed": [], "pins": []})["pins"].append(
+                [layer, shape.left, shape.bottom, shape.right, shape.top, f"{item.name}.{port}"])
+    return {net: {kind: sorted(items) for kind, items in value.items()} for net, value in sorted(record.items())}

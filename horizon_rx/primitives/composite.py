@@ -22,6 +22,8 @@ from .via import ViaStack, short_name
 RING_CLEARANCE = 400
 # NWell to the substrate ring's ptap (NW.f), with room to spare
 WELL_CLEARANCE = 600
+# where a device's gate pin sits: on its Metal1 track, or on a Metal2 pad past the row's left end
+GATE_PINS = ("track", "left")
 
 
 def _rect(design, layer, x0, y0, x1, y1):
@@ -88,15 +90,19 @@ class RingedDevice(Primitive):
 
     own_source = False
 
-    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
+    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
+                 gate_pin="track"):
         super().__init__(tech)
         check_device(tech, kind, width, length, ring_width, name)
-        self.ring_width = ring_width
+        if gate_pin not in GATE_PINS:
+            raise LayoutError(f"gate_pin must be one of {', '.join(GATE_PINS)}, not {gate_pin!r}")
+        self.ring_width, self.gate_pin = ring_width, gate_pin
         self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
         rail = "vss" if kind == "nmos" else "vdd"
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
         kind_name = kind + ("s" if self.own_source else "")
-        self.cell = name or f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+        self.cell = name or (f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
+                             + ("_gl" if gate_pin == "left" else ""))
         self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row")
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
 
@@ -125,8 +131,19 @@ class RingedDevice(Primitive):
         rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span())
 
     def gate_access(self, design, gate_x, gate_y):
-        """Hook for cells that bring the gate out another way; returns the box they drew."""
-        return None
+        """Bring the gate out another way and return the box drawn, or None for a pin on the track.
+
+        gate_pin="left" runs the track past the end dummy to a Metal2 pad one
+        column beyond, so a wire can reach the gate from the side without
+        crossing the drains' Metal2."""
+        if self.gate_pin != "left":
+            return None
+        x = -self.row.pitch
+        _rect(design, "Metal1", x - 145, gate_y - 80, gate_x, gate_y + 80)
+        stack = _via(design, self.tech, "Metal1", "Metal2", x, gate_y, "v1_gate", fit_area=["Metal2"])
+        pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
+        _pin(design, "g", "Metal2", x + pad.left, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
+        return (x + pad.left - 300, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
 
     def subckt(self):
         body = "vss" if self.kind == "nmos" else "vdd"
@@ -140,15 +157,19 @@ class Transistor(RingedDevice):
     """One device whose source is a port of its own, for the follower, the
     degenerated stage and the switches.
 
-    The source columns and the end dummies sit on the row's rail, which stays
-    clear of the rings and carries the source pin, so LVS drops the dummies
-    as shorted.  The body is the ring: vss for NMOS, the n-well's vdd for PMOS."""
+    The row has no end dummies, because a dummy beside the source would hang
+    its gate and diffusion on the source net, which is a signal here (the
+    follower's output). The source columns sit on the row's rail, which stays
+    clear of the rings and carries the source pin. The body is the ring: vss
+    for NMOS, the n-well's vdd for PMOS."""
 
     own_source = True
 
-    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None):
-        super().__init__(tech, kind, width, fingers, length, ring_width, name=name)
-        gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s")
+    def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
+                 gate_pin="track"):
+        super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin)
+        gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s",
+                                       dummies=False)
         self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row")
         self.ports = ("d", "g", "s", "vdd", "vss") if kind == "pmos" else ("d", "g", "s", "vss")
 
@@ -379,32 +400,13 @@ class InverterPair(Primitive):
             pitch_x = grid.vgrid.range[1]
             _pin(design, net, "Metal3", (min(columns) - 1) * pitch_x, bar_y - 100, (max(columns) + 1) * pitch_x, bar_y + 100)
 
-        # n-well ring around the PMOS row; its rail runs into the ring's sides
         left = min(nx0, px0, strap_x["B"] - 300) - RING_CLEARANCE
-        right = max(nx1, px1) + RING_CLEARANCE
-        well = Ring(tech, "nwell", (left, inner_y0, right, prow_y + py1 + RING_CLEARANCE), width=ring_width, net="vdd")
-        _place(design, tech, well, 0, 0, "well")
-        rail_y0, rail_y1 = prow.rail_span()
-        _rect(design, "Metal1", left - 10, rail_y0 + prow_y, right + 10, rail_y1 + prow_y)
-        _pin(design, "vdd", "Metal1", *_top_side(well))
-
-        # substrate ring around everything; the NMOS rail runs into its sides
-        extent = well.extent()
-        inner = (extent.left - WELL_CLEARANCE, ny0 - RING_CLEARANCE, extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
-        ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
-        _place(design, tech, ring, 0, 0, "ring")
-        rail_y0, rail_y1 = nrow.rail_span()
-        _rect(design, "Metal1", inner[0] - 10, rail_y0, inner[2] + 10, rail_y1)
-        _pin(design, "vss", "Metal1", *_bottom_side(ring))
-        self.well, self.ring = well, ring
+        self.well, self.ring = _two_row_rings(design, tech, nrow, prow, prow_y, (left, inner_y0, max(nx1, px1) + RING_CLEARANCE,
+                                                                            prow_y + py1 + RING_CLEARANCE), ring_width)
         return flatten(design)
 
     def subckt(self):
-        lines = [f".subckt {self.cell} {' '.join(self.ports)}"]
-        lines += self.rows["nmos"].instances("MN", "vss")
-        lines += self.rows["pmos"].instances("MP", "vdd")
-        lines.append(f".ends {self.cell}")
-        return "\n".join(lines) + "\n"
+        return _two_row_subckt(self)
 
     def widths_um(self):
         """Drawn NMOS and PMOS width of each inverter, in um."""
@@ -412,9 +414,111 @@ class InverterPair(Primitive):
                 for letter in "AB"}
 
 
+class Inverter(Primitive):
+    """One inverter with its own NMOS and PMOS fingers and split gates, for the
+    front-end's input stage, whose PMOS gate is AC-coupled.
+
+    The rows are centred on each other. The drains join on Metal2 alone, a
+    comb from every drain stub to a bar between the rows, so the output
+    stays on Metal1 and Metal2. Both gates leave at the left end on Metal2
+    pads. The NMOS row sits in the substrate ring, the PMOS row in an n-well
+    ring within it."""
+
+    ports = ("gn", "gp", "y", "vdd", "vss")
+
+    def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None):
+        super().__init__(tech)
+        check_finger(tech, width_n, "width_n")
+        check_finger(tech, width_p, "width_p")
+        check_length(tech, length)
+        check_name("name", name, optional=True)
+        self.width_n, self.width_p, self.length = width_n, width_p, length
+        self.fingers_n, self.fingers_p = fingers_n, fingers_p
+        self.cell = name or f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
+        self.rows = {}
+        for kind, width, fingers, gate, rail in (("nmos", width_n, fingers_n, "gn", "vss"),
+                                                 ("pmos", width_p, fingers_p, "gp", "vdd")):
+            gates, columns = single_device(tech, kind, width, fingers, length, drain="y", gate=gate, source=rail)
+            self.rows[kind] = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}")
+
+    def draw(self):
+        tech = self.tech
+        nrow, prow = self.rows["nmos"], self.rows["pmos"]
+        design = new_design(self.cell)
+        pitch = nrow.pitch
+        _place(design, tech, nrow, 0, 0, "nrow")
+        nx0, ny0, nx1, ny1 = _row_extent(nrow)
+
+        # the output bar on Metal2 above the NMOS gate track, then the n-well ring's bottom
+        bar_y = snap(ny1 + 400)
+        well_bottom = bar_y + 100 + 400
+        ring_width = 300
+        inner_y0 = well_bottom + 240 + ring_width
+        px0, py0, px1, py1 = _row_extent(prow)
+        prow_y = snap(inner_y0 + RING_CLEARANCE - py0)
+        offset = (self.fingers_n - self.fingers_p) // 2 * pitch
+        _place(design, tech, prow, offset, prow_y, "prow")
+        px0, px1 = px0 + offset, px1 + offset
+
+        # drain comb
+        columns = [(x, nrow.via_y()) for x in nrow.drain_columns("y")]
+        columns += [(x + offset, prow.via_y() + prow_y) for x in prow.drain_columns("y")]
+        for x, y in columns:
+            _rect(design, "Metal2", x - 100, y, x + 100, bar_y)
+        xs = [x for x, _ in columns]
+        _rect(design, "Metal2", min(xs) - 100, bar_y - 100, max(xs) + 100, bar_y + 100)
+        _pin(design, "y", "Metal2", min(xs) - 100, bar_y - 100, max(xs) + 100, bar_y + 100)
+
+        # gates out at the left end, one column past the end dummy
+        strap_x = -pitch if offset >= 0 else offset - pitch
+        for row, net, dx, dy in ((nrow, "gn", 0, 0), (prow, "gp", offset, prow_y)):
+            y = row.track_y(net) + dy
+            gate_xs = [x + dx for x in row.gate_pad_x(net)]
+            _rect(design, "Metal1", strap_x - 145, y - 80, max(gate_xs), y + 80)
+            stack = _via(design, tech, "Metal1", "Metal2", strap_x, y, f"v1_{net}", fit_area=["Metal2"])
+            pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
+            _pin(design, net, "Metal2", strap_x + pad.left, y + pad.bottom, strap_x + pad.right, y + pad.top)
+
+        left = min(nx0, px0, strap_x - 300) - RING_CLEARANCE
+        self.well, self.ring = _two_row_rings(design, tech, nrow, prow, prow_y, (left, inner_y0, max(nx1, px1) + RING_CLEARANCE,
+                                                                            prow_y + py1 + RING_CLEARANCE), ring_width)
+        return flatten(design)
+
+    def subckt(self):
+        return _two_row_subckt(self)
+
+
+def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
+    """An n-well ring with the inner box `inner` around the PMOS row, and a substrate ring
+    around it and the NMOS row below; each row's rail runs into its ring's sides."""
+    well = Ring(tech, "nwell", inner, width=ring_width, net="vdd")
+    _place(design, tech, well, 0, 0, "well")
+    rail_y0, rail_y1 = prow.rail_span()
+    _rect(design, "Metal1", inner[0] - 10, rail_y0 + prow_y, inner[2] + 10, rail_y1 + prow_y)
+    _pin(design, "vdd", "Metal1", *_top_side(well))
+
+    extent = well.extent()
+    _, ny0, _, _ = _row_extent(nrow)
+    outer = (extent.left - WELL_CLEARANCE, ny0 - RING_CLEARANCE, extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
+    ring = Ring(tech, "substrate", outer, width=ring_width, net="vss")
+    _place(design, tech, ring, 0, 0, "ring")
+    rail_y0, rail_y1 = nrow.rail_span()
+    _rect(design, "Metal1", outer[0] - 10, rail_y0, outer[2] + 10, rail_y1)
+    _pin(design, "vss", "Metal1", *_bottom_side(ring))
+    return well, ring
+
+
+def _two_row_subckt(cell):
+    lines = [f".subckt {cell.cell} {' '.join(cell.ports)}"]
+    lines += cell.rows["nmos"].instances("MN", "vss")
+    lines += cell.rows["pmos"].instances("MP", "vdd")
+    lines.append(f".ends {cell.cell}")
+    return "\n".join(lines) + "\n"
+
+
 def _top_side(ring):
     outer = ring.outer
     return outer.left, outer.top - ring.width, outer.right, outer.top
 
 
-__all__ = ["RingedDevice", "Transistor", "ViaTest", "InverterPair", "default_pattern", "check_pattern", "um"]
+__all__ = ["RingedDevice", "Transistor", "ViaTest", "InverterPair", "Inverter", "default_pattern", "check_pattern", "um"]

@@ -274,15 +274,17 @@ class MosRow(Primitive):
         return lines
 
 
-def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s"):
-    """A row of one device with a dummy finger at each end."""
+def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s", dummies=True):
+    """A row of one device, with a dummy finger at each end unless `dummies` is False."""
     check_count("fingers", fingers, 1, "a device needs at least one finger")
     if fingers % 2:
-        # the dummy needs rail on both sides
+        # the row must end on source columns, beside a dummy or at the row's end
         raise LayoutError(f"fingers {fingers} is odd and ends on a drain column beside the dummy, so use an even count")
-    gates = [None] + [gate] * fingers + [None]
-    columns = [source, source]
+    gates = [gate] * fingers
+    columns = [source]
     for index in range(fingers):
         columns.append(drain if index % 2 == 0 else source)
-    columns.append(source)
+    if dummies:
+        gates = [None] + gates + [None]
+        columns = [source] + columns + [source]
     return gates, columns

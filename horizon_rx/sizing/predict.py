@@ -495,7 +495,7 @@ def gain(sizing, point, kit):
 BRANCHES = {
     "reference": (("enable", "rref", "sink"), {"pd": "0"}),
     "bias": (("pb_sink", "diode"), {}),
-    "stage": (("m2", "m1"), {"g2": "pb", "in": "n1_held", "n1": "n1_held"}),
+    "stage": (("input",), {"g2": "pb", "in": "n1_held", "n1": "n1_held"}),
     "post": (("rl", "m3", "rs"), {"n1": "n1_held"}),
     "follower": (("m4",), {"n2": "n2_held"}),
 }

@@ -72,7 +72,7 @@ BACKEND_NETS = {"n1", "n2", "s3", "out", "nb", "r1", "pd", "vdd", "vss"}
 # the sink mirror's output device is the sink group, and its diode goes with the reference
 NOISE_GROUPS = (
     ("Rf", {"rf"}),
-    ("M1 and M2", {"m1", "m2"}),
+    ("M1 and M2", {"input"}),
     ("Rb and bias diode", {"rb", "diode"}),
     ("Rs", {"rs"}),
     ("M3", {"m3"}),
@@ -320,14 +320,16 @@ class Block:
                 devices.append(Device(fields[0].lower(), fields[1], fields[-1]))
         return devices
 
-    def device(self, instance, drain=None):
-        devices = [device for device in self.devices(instance) if drain is None or device.drain == drain]
+    def device(self, instance, drain=None, model=None):
+        devices = [device for device in self.devices(instance)
+                   if (drain is None or device.drain == drain) and (model is None or device.model == model)]
         if len(devices) != 1:
-            raise StudyError(f"instance {instance} has {len(devices)} MOS devices with drain {drain or 'any'}, not one")
+            raise StudyError(f"instance {instance} has {len(devices)} MOS devices with drain {drain or 'any'} "
+                             f"and model {model or 'any'}, not one")
         return devices[0]
 
-    def path(self, instance, parameter, drain=None):
-        device = self.device(instance, drain)
+    def path(self, instance, parameter, drain=None, model=None):
+        device = self.device(instance, drain, model)
         return f"@n.xdut.x{instance}.{device.name}.n{device.model}[{parameter}]"
 
 
@@ -373,12 +375,12 @@ def operating_figures(block):
     """Node voltages, supply current and the devices' figures at the operating point."""
     figures = {"op_n1": "v(xdut.n1)", "op_n2": "v(xdut.n2)", "op_s3": "v(xdut.s3)", "op_out": "v(out)",
                "op_idd": "-i(vdd)"}
-    currents = {"id_reference": ("enable", None), "id_m2": ("m2", None),
-                "id_m3": ("m3", None), "id_sink": ("sink", "out"), "id_pb": ("pb_sink", None),
-                "id_boost": ("boost_sink", None)}
-    for name, (instance, drain) in currents.items():
+    currents = {"id_reference": ("enable", None, None), "id_m2": ("input", None, "sg13_lv_pmos"),
+                "id_m3": ("m3", None, None), "id_sink": ("sink", "out", None), "id_pb": ("pb_sink", None, None),
+                "id_boost": ("boost_sink", None, None)}
+    for name, (instance, drain, model) in currents.items():
         if block.has(instance):
-            figures[name] = block.path(instance, "ids", drain)
+            figures[name] = block.path(instance, "ids", drain, model)
     figures["gm_m3"] = block.path("m3", "gm")
     figures["sink_vds"] = block.path("sink", "vds", "out")
     figures["sink_vdsat"] = block.path("sink", "vdss", "out")

@@ -80,16 +80,20 @@ class Sizing:
     # M2 is a current source at DC and a second transconductor at signal
     # frequencies; it copies the bias diode at 11.25 times its width
     m2: Device = Device("pmos", 4500, 6)
-    # about 380 ohm at tt, as large as the stage's response allows at ss_hot
-    rf: Resistor = Resistor(1000, 1200, 1, "parallel")
+    # about 350 ohm at tt; 1.2 um (380 ohm) met the bandwidth on the schematic,
+    # and 0.1 um was given back for the bandwidth that the layout takes
+    rf: Resistor = Resistor(1000, 1100, 1, "parallel")
 
     # post-amplifier with RC source degeneration; the back end alone reaches
     # 12 GHz or more, so it carries the gain that lets Rf stay small
     m3: Device = Device("nmos", 4000, 8)
-    rl: Resistor = Resistor(2000, 2300, 1, "parallel")
+    # RL was 2.3 um on the schematic; 2.1 um moves the pole at n2 up against
+    # the extracted wiring, for 0.6 dB of gain
+    rl: Resistor = Resistor(2000, 2100, 1, "parallel")
     rs: Resistor = Resistor(2000, 550, 1, "parallel")
-    # the degeneration zero near 5 GHz lifts the follower's roll-off
-    cs: Capacitor = Capacitor(17000, 17000)
+    # the degeneration zero near 4 GHz lifts the follower's roll-off; 20 um
+    # squares (17 um on the schematic) lift it under the extracted load
+    cs: Capacitor = Capacitor(20000, 20000)
 
     # follower and its sink; the sink's 22 units at L 0.5 um keep 82 mV over
     # saturation at ss_cold and 1.14 V, more than 50 mV plus 3 sigma of the
@@ -160,6 +164,8 @@ class Sizing:
             broken.append(f"Rb Cc is {self.rb_cc_ns():.1f} ns at bcs, under {least:.1f} ns for a corner below 10 MHz")
         if self.sink_units % self.ref_units:
             broken.append(f"{self.sink_units} sink units are no whole multiple of {self.ref_units} reference units")
+        if self.m1.length != self.m2.length:
+            broken.append(f"M1 and M2 are one inverter, so their gate lengths {self.m1.length} and {self.m2.length} nm must agree")
         for name in ("m1", "m2", "m3", "m4", "diode", "enable", "wake_n", "wake_p"):
             device = getattr(self, name)
             if device.fingers % 2:
@@ -172,7 +178,7 @@ class Sizing:
         unit, diode = self.unit, self.diode
         rows = []
 
-        def mos(name, device, d, g, s=None):
+        def mos(name, device, d, g, s=None, gate_pin="track"):
             rail = "vss" if device.kind == "nmos" else "vdd"
             nets = {"d": d, "g": g}
             if s is None or s == rail:
@@ -182,8 +188,10 @@ class Sizing:
             if device.kind == "pmos":
                 nets["vdd"] = "vdd"
             nets["vss"] = "vss"
-            rows.append((name, kind, {"kind": device.kind, "width": device.width, "fingers": device.fingers,
-                                      "length": device.length}, nets))
+            arguments = {"kind": device.kind, "width": device.width, "fingers": device.fingers, "length": device.length}
+            if gate_pin != "track":
+                arguments["gate_pin"] = gate_pin
+            rows.append((name, kind, arguments, nets))
 
         def resistor(name, value, a, b):
             rows.append((name, "rppd", asdict(value), {"a": a, "b": b, "vss": "vss"}))
@@ -196,14 +204,17 @@ class Sizing:
 
         # signal path
         self_biased = self.input_stage == "self_biased"
-        mos("m1", self.m1, "n1", "in")
-        mos("m2", self.m2, "n1", "in" if self_biased else "g2")
+        rows.append(("input", "inverter", {"width_n": self.m1.width, "fingers_n": self.m1.fingers,
+                                           "width_p": self.m2.width, "fingers_p": self.m2.fingers,
+                                           "length": self.m1.length},
+                     {"gn": "in", "gp": "in" if self_biased else "g2", "y": "n1", "vdd": "vdd", "vss": "vss"}))
         resistor("rf", self.rf, "n1", "in")
-        mos("m3", self.m3, "n2", "n1", "s3")
+        # the gates of M3 and M4 are reached from the side, so n1 and n2 cross no drain wiring
+        mos("m3", self.m3, "n2", "n1", "s3", gate_pin="left")
         resistor("rl", self.rl, "vdd", "n2")
         resistor("rs", self.rs, "s3", "vss")
         capacitor("cs", self.cs, "s3", "vss")
-        mos("m4", self.m4, "vdd", "n2", "out")
+        mos("m4", self.m4, "vdd", "n2", "out", gate_pin="left")
 
         # reference and mirrors
         mos("enable", self.enable, "r1", "pd")

@@ -1,0 +1,512 @@
+"""Extracted net capacitance against a hand estimate from the traced shapes.
+
+The extracted figure is the sum of every capacitor on a net in a flat SPICE
+netlist, so it holds coupling to other nets as well as to the substrate.  The
+estimate traces each net through the layout from its routed shapes, merges
+the shapes per layer and prices area and perimeter with the kit's own
+substrate coefficients from its Magic technology file.
+
+    python -m horizon_rx.measure.capacitance NETLIST WIRES GDS NET [NET ...] [--within FACTOR]
+
+WIRES maps each net to {"routed": [[layer, x0, y0, x1, y1], ...], ...} with
+coordinates in nm.  The kit is found under PDK_ROOT.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from collections import defaultdict, namedtuple
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ..layout import read_gds
+from ..tech import TechnologyError, technology
+
+
+class CapacitanceError(ValueError):
+    pass
+
+
+# SPICE values
+
+SCALES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+
+# Unit letters after the scale (3.5fF) are refused, though SPICE would ignore
+# them, so that a value with trailing junk is caught rather than read short.
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
+
+
+def spice_value(text):
+    """A SPICE number such as 3.5f or 1.40885e-14 as a float in SI units."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise CapacitanceError(f"'{text}' is not a SPICE number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise CapacitanceError(f"'{text}' is out of range")
+    return value
+
+
+@dataclass
+class Capacitors:
+    """Capacitor totals in farads, per net and per pair of nets."""
+
+    nets: dict
+    pairs: dict
+
+    def total(self, net):
+        return self.nets.get(net.lower())
+
+
+def logical_lines(text, source):
+    """(line number, text) of each statement, with comments removed and continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CapacitanceError(f"{source} line {number} continues a statement that does not exist")
+            start, previous = lines[-1]
+            lines[-1] = (start, previous + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_capacitors(path):
+    """Per-net and per-pair capacitor totals of a flat SPICE netlist, in farads.
+
+    Net names are folded to lower case, as SPICE does.  A pair is keyed by
+    its two names in sorted order.  A capacitor with both ends on one net is
+    kept in the pairs but adds nothing to that net's total, as it can hold no
+    charge."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"cannot read the netlist {path}: {error}") from None
+
+    statements = logical_lines(text, path.name)
+    heads = [line for _, line in statements if line.lower().startswith(".subckt")]
+    if len(heads) > 1:
+        raise CapacitanceError(f"{path.name} defines {len(heads)} subcircuits, so it is not flat "
+                               "and its net names are not unique")
+
+    nets = defaultdict(float)
+    pairs = defaultdict(float)
+    for number, line in statements:
+        if line[0] not in "Cc":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise CapacitanceError(f"{path.name} line {number}: capacitor '{line}' has "
+                                   f"{len(fields)} fields, not name, two nets and value")
+        if len(fields) > 4:
+            # a multiplier or model after the value would change it
+            raise CapacitanceError(f"{path.name} line {number}: capacitor '{line}' has fields "
+                                   "after its value, which are not applied here")
+        try:
+            value = spice_value(fields[3])
+        except CapacitanceError as error:
+            raise CapacitanceError(f"{path.name} line {number}: {error}") from None
+        first, second = sorted((fields[1].lower(), fields[2].lower()))
+        pairs[first, second] += value
+        if first != second:
+            nets[first] += value
+            nets[second] += value
+    return Capacitors(nets=dict(nets), pairs=dict(pairs))
+
+
+# kit coefficients
+
+LayerCap = namedtuple("LayerCap", "area perimeter")
+LayerCap.__doc__ = "Capacitance to substrate in aF/um2 of area and aF/um of perimeter."
+
+# The kit's lef section maps these Magic type groups to drawn layers
+# (m6 is TopMetal1).
+MAGIC_LAYERS = {
+    "allm1": "Metal1", "allm2": "Metal2", "allm3": "Metal3", "allm4": "Metal4",
+    "allm5": "Metal5", "allm6": "TopMetal1", "allpoly": "GatPoly",
+}
+REQUIRED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2.tech"
+
+
+def expand_includes(path, depth=0):
+    """A Magic technology file's lines with its top-level include statements replaced by the files they name."""
+    if depth > 4:
+        raise CapacitanceError(f"includes nest too deep at {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"cannot read the Magic technology file {path}: {error}") from None
+    expanded = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] == "include" and not line[0].isspace():
+            name = words[1] if words[1].endswith(".tech") else words[1] + ".tech"
+            expanded += expand_includes(path.parent / name, depth + 1)
+        else:
+            expanded.append(line)
+    return expanded
+
+
+def extract_statements(lines, source):
+    """Statements of the first extract style that apply to its nominal variant, as word lists."""
+    joined = []
+    carry = ""
+    for line in lines:
+        if line.rstrip().endswith("\\"):
+            carry += line.rstrip()[:-1] + " "
+            continue
+        joined.append(carry + line)
+        carry = ""
+
+    starts = [i for i, line in enumerate(joined) if line.strip() == "extract"]
+    if not starts:
+        raise CapacitanceError(f"{source} has no extract section")
+    statements = []
+    nominal = True
+    styles = 0
+    for line in joined[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words == ["end"]:
+            return statements
+        if words[0] == "style":
+            styles += 1
+            # the first style is the one Magic extracts with by default
+            if styles > 1:
+                break
+            continue
+        if words[0] == "variants":
+            # "()" is the nominal variant and "*" names them all
+            names = "".join(words[1:]).split(",")
+            nominal = "*" in names or "()" in names
+            continue
+        if nominal:
+            statements.append(words)
+    else:
+        raise CapacitanceError(f"the extract section of {source} has no end")
+    return statements
+
+
+def read_magic_capacitance(lines, source):
+    """Substrate area and perimeter capacitance per drawn layer from a Magic extract section.
+
+    The values are the defaultareacap and defaultperimeter statements of the
+    nominal variant, keyed by Magic type group and mapped to drawn layers."""
+    statements = extract_statements(lines, source)
+    settings = {words[0]: words[1:] for words in statements if words[0] in ("units", "cscale")}
+
+    # The kit states "units microns" and "cscale 1", and its own notes give the
+    # values in aF/um^2 (area) and aF/um (perimeter). Other settings would
+    # scale them by lambda or by cscale, so they are refused.
+    if settings.get("units") != ["microns"]:
+        raise CapacitanceError(f"the extract section of {source} does not state 'units microns', "
+                               "so its capacitance values are not per micron")
+    if settings.get("cscale") != ["1"]:
+        raise CapacitanceError(f"the extract section of {source} does not state 'cscale 1', "
+                               "so its capacitance values are not in attofarads")
+
+    found = {"defaultareacap": {}, "defaultperimeter": {}}
+    for words in statements:
+        if words[0] not in found or len(words) < 2 or words[1] not in MAGIC_LAYERS:
+            continue
+        if len(words) != 4:
+            raise CapacitanceError(f"{source}: '{' '.join(words)}' is not 'keyword types plane value'")
+        layer = MAGIC_LAYERS[words[1]]
+        if layer in found[words[0]]:
+            raise CapacitanceError(f"{source} sets {words[0]} for {words[1]} twice in its nominal variant")
+        try:
+            found[words[0]][layer] = float(words[3])
+        except ValueError:
+            raise CapacitanceError(f"{source}: '{words[3]}' in '{' '.join(words)}' is not a number") from None
+
+    area, perimeter = found["defaultareacap"], found["defaultperimeter"]
+    for layer in REQUIRED:
+        if layer not in area or layer not in perimeter:
+            raise CapacitanceError(f"{source} has no defaultareacap and defaultperimeter "
+                                   f"for {layer} in its nominal variant")
+    return {layer: LayerCap(area[layer], perimeter[layer]) for layer in area if layer in perimeter}
+
+
+def kit_capacitance(tech_root=None):
+    """Substrate capacitance per layer of the kit in tech_root (the folder holding libs.tech).
+
+    The values come from the defaultareacap (aF/um2) and defaultperimeter
+    (aF/um) statements of the nominal variant in the extract section of
+    ihp-sg13g2.tech, which pulls that section in from ihp-sg13g2-extract.tech.
+    Without tech_root the kit is looked up under PDK_ROOT."""
+    if tech_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CapacitanceError("PDK_ROOT is not set, so the kit's Magic extraction rules cannot be found")
+        tech_root = Path(pdk_root) / "ihp-sg13g2"
+    path = Path(tech_root) / TECH_FILE
+    if not path.is_file():
+        raise CapacitanceError(f"no Magic technology file at {path}")
+    return read_magic_capacitance(expand_includes(path), path.name)
+
+
+# hand estimate
+
+# cuts, and the MIM top plate, which lies wholly over its own bottom plate
+UNPRICED = re.compile(r"Via\d+|TopVia\d+|Cont|Vmim|MIM")
+
+
+def box_regions(boxes):
+    """Boxes [layer, x0, y0, x1, y1] in nm as one region per layer."""
+    regions = defaultdict(db.Region)
+    for box in boxes:
+        if not isinstance(box, (list, tuple)) or len(box) != 5:
+            raise CapacitanceError(f"{box!r} is not [layer, x0, y0, x1, y1]")
+        layer, *corners = box
+        if not isinstance(layer, str) or not all(isinstance(value, int) and not isinstance(value, bool)
+                                                 for value in corners):
+            raise CapacitanceError(f"{box!r} is not a layer name and four integer coordinates in nm")
+        x0, y0, x1, y1 = corners
+        if x1 <= x0 or y1 <= y0:
+            raise CapacitanceError(f"{box!r} is empty or has its corners swapped")
+        regions[layer].insert(db.Box(x0, y0, x1, y1))
+    return dict(regions)
+
+
+def hand_estimate(regions, table):
+    """Capacitance to substrate of one net's shapes, in farads.
+
+    Shapes are regions by layer name in nm.  They are merged per layer, so
+    an overlap counts once, and each layer adds its area times its area
+    coefficient and its perimeter times its perimeter coefficient.  Cuts
+    and the MIM top plate are skipped.  There is no coupling to other nets
+    and no shielding by metal below, so a wire over other metal or beside
+    another net is priced as if it stood alone over the substrate."""
+    attofarads = 0.0
+    for layer, region in regions.items():
+        if UNPRICED.fullmatch(layer):
+            continue
+        if layer not in table:
+            raise CapacitanceError(f"layer {layer} has no capacitance coefficients")
+        merged = region.merged()
+        area_um2 = merged.area() / 1e6
+        perimeter_um = merged.perimeter() / 1e3
+        attofarads += area_um2 * table[layer].area + perimeter_um * table[layer].perimeter
+    return attofarads * 1e-18
+
+
+# tracing
+
+CONDUCTORS = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "MIM")
+CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim")
+RESISTOR_MARKERS = ("PolyRes", "RES")
+
+
+class NetTracer:
+    """Merged shapes of the one top cell of a GDS file, traced net by net.
+
+    Cont joins GatPoly to Metal1 only, so a contact on Activ ends the net
+    there and diffusion never joins two nets.  Metal5 under a MIM is the
+    bottom plate.  The MIM top plate reaches TopMetal1 through Vmim and
+    never Metal5, as the capacitor's plates are separate nets."""
+
+    def __init__(self, gds_path):
+        path = Path(gds_path)
+        layout, top = read_gds(path, CapacitanceError)
+        # the wires give nm, so the layout has to as well
+        if not math.isclose(layout.dbu, 0.001):
+            raise CapacitanceError(f"{path.name} has a database unit of {layout.dbu} um, not 1 nm")
+
+        try:
+            tech = technology()
+            numbers = {name: tech.layer(name) for name in CONDUCTORS + CUTS + RESISTOR_MARKERS + ("Activ",)}
+        except TechnologyError as error:
+            raise CapacitanceError(str(error)) from None
+        shapes = {}
+        for name, (number, datatype) in numbers.items():
+            index = layout.find_layer(number, datatype)
+            region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+            shapes[name] = region.merged()
+
+        # resistor bodies
+        markers = db.Region()
+        for name in RESISTOR_MARKERS:
+            markers += shapes[name]
+        self.conductors = {name: shapes[name] for name in CONDUCTORS}
+        self.conductors["GatPoly"] = shapes["GatPoly"] - markers
+        self.activ = shapes["Activ"]
+
+        # The kit's LVS takes a TopVia1 over MIM as a cut to the top plate, like Vmim.
+        over_mim = shapes["TopVia1"].overlapping(shapes["MIM"])
+        self.joins = [
+            ("Cont", shapes["Cont"], "GatPoly", "Metal1"),
+            ("Via1", shapes["Via1"], "Metal1", "Metal2"),
+            ("Via2", shapes["Via2"], "Metal2", "Metal3"),
+            ("Via3", shapes["Via3"], "Metal3", "Metal4"),
+            ("Via4", shapes["Via4"], "Metal4", "Metal5"),
+            ("TopVia1", shapes["TopVia1"] - over_mim, "Metal5", "TopMetal1"),
+            ("TopVia1", over_mim, "MIM", "TopMetal1"),
+            ("Vmim", shapes["Vmim"], "MIM", "TopMetal1"),
+        ]
+
+    def seed(self, box):
+        """(conductor shapes, cuts) by layer name that one seed box overlaps."""
+        layer = box[0]
+        region = db.Region(db.Box(*box[1:]))
+        reached = defaultdict(db.Region)
+        cuts = defaultdict(db.Region)
+        if layer in self.conductors:
+            reached[layer] = self.conductors[layer].overlapping(region)
+        elif layer in CUTS:
+            for cut, shapes, lower, upper in self.joins:
+                if cut == layer:
+                    hit = shapes.overlapping(region)
+                    cuts[cut] += hit
+                    reached[lower] += self.conductors[lower].overlapping(hit)
+                    reached[upper] += self.conductors[upper].overlapping(hit)
+        else:
+            raise CapacitanceError(f"seed {box!r} is on {layer}, which is not traced")
+        if all(shapes.is_empty() for shapes in (*reached.values(), *cuts.values())):
+            raise CapacitanceError(f"seed {box!r} touches no {layer} shape")
+        return reached, cuts
+
+    def trace(self, seeds):
+        """Shapes by layer name of the net that the seed boxes [layer, x0, y0, x1, y1] lie on."""
+        if not seeds:
+            raise CapacitanceError("there are no seed shapes to trace from")
+
+        # check the boxes
+        box_regions(seeds)
+
+        net = defaultdict(db.Region)
+        reached = defaultdict(db.Region)
+        for box in seeds:
+            found, cuts = self.seed(box)
+            for name, shapes in found.items():
+                reached[name] += shapes
+            for name, shapes in cuts.items():
+                net[name] += shapes
+
+        # flood fill through the cuts
+        while any(not shapes.is_empty() for shapes in reached.values()):
+            for name, shapes in reached.items():
+                net[name] += shapes
+            step = defaultdict(db.Region)
+            for cut, shapes, lower, upper in self.joins:
+                for near, far in ((lower, upper), (upper, lower)):
+                    if reached[near].is_empty():
+                        continue
+                    through = shapes.overlapping(reached[near])
+                    net[cut] += through
+                    step[far] += self.conductors[far].overlapping(through)
+            reached = defaultdict(db.Region, {name: shapes.not_in(net[name]) for name, shapes in step.items()})
+
+        order = CONDUCTORS + CUTS
+        return {name: net[name].merged() for name in sorted(net, key=order.index) if not net[name].is_empty()}
+
+
+def trace(gds_path, seeds):
+    """Shapes by layer name of the net that the seed boxes lie on, in the one top cell of a GDS file."""
+    return NetTracer(gds_path).trace(seeds)
+
+
+# command line
+
+def read_wires(path):
+    path = Path(path)
+    try:
+        wires = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"cannot read the wires {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise CapacitanceError(f"{path.name} is not JSON: {error}") from None
+    if not isinstance(wires, dict):
+        raise CapacitanceError(f"{path.name} is not an object of nets")
+    return wires
+
+
+def routed_shapes(wires, net, source):
+    if net not in wires:
+        raise CapacitanceError(f"net {net} is not in {source}")
+    entry = wires[net]
+    if not isinstance(entry, dict) or not isinstance(entry.get("routed"), list):
+        raise CapacitanceError(f"net {net} in {source} does not hold a 'routed' list")
+    return entry["routed"]
+
+
+def compare(netlist, wires_path, gds_path, nets, table):
+    """(net, extracted fF, estimate fF, ratio) for each net."""
+    capacitors = read_capacitors(netlist)
+    wires = read_wires(wires_path)
+    tracer = NetTracer(gds_path)
+    source = Path(wires_path).name
+    rows = []
+    for net in nets:
+        extracted = capacitors.total(net)
+        if extracted is None:
+            raise CapacitanceError(f"net {net} has no capacitor in {Path(netlist).name}")
+        try:
+            shapes = tracer.trace(routed_shapes(wires, net, source))
+            # The gate over Activ is the transistor's own capacitance, which its model carries.
+            if "GatPoly" in shapes:
+                shapes["GatPoly"] -= tracer.activ
+            estimate = hand_estimate(shapes, table)
+        except CapacitanceError as error:
+            raise CapacitanceError(f"net {net} in {source}: {error}") from None
+        if estimate <= 0:
+            raise CapacitanceError(f"net {net} in {source} has no metal shapes to estimate from")
+        rows.append((net, extracted * 1e15, estimate * 1e15, extracted / estimate))
+    return rows
+
+
+def factor(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a factor of 1 or more")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m horizon_rx.measure.capacitance",
+                                     description="Extracted net capacitance against a substrate-only hand estimate.")
+    parser.add_argument("netlist", help="flat SPICE netlist with the extracted capacitors")
+    parser.add_argument("wires", help="JSON of each net's routed boxes in nm, the seeds of the trace")
+    parser.add_argument("gds", help="GDS of the layout the netlist was extracted from")
+    parser.add_argument("nets", nargs="+", metavar="net")
+    parser.add_argument("--within", type=factor, metavar="FACTOR",
+                        help="fail when a net's extracted over estimate is outside [1/FACTOR, FACTOR]")
+    arguments = parser.parse_args(argv)
+    try:
+        rows = compare(arguments.netlist, arguments.wires, arguments.gds, arguments.nets, kit_capacitance())
+    except CapacitanceError as error:
+        print(f"capacitance comparison failed: {error}", file=sys.stderr)
+        return 1
+    for net, extracted, estimate, ratio in rows:
+        print(f"{net}  extracted {extracted:.3f} fF  estimate {estimate:.3f} fF  ratio {ratio:.2f}")
+
+    if arguments.within is None:
+        return 0
+    low, high = 1 / arguments.within, arguments.within
+    outside = [(net, ratio) for net, _, _, ratio in rows if not low <= ratio <= high]
+    for net, ratio in outside:
+        print(f"net {net}: extracted over estimate {ratio:.3f} is outside [{low:.3f}, {high:.3f}]",
+              file=sys.stderr)
+    return 1 if outside else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

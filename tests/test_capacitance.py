@@ -1,0 +1,272 @@
+"""Capacitor totals, the kit's substrate coefficients, net tracing and the hand estimate against worked cases."""
+
+import json
+import re
+
+import klayout.db as db
+import pytest
+
+from horizon_rx.measure.capacitance import (
+    REQUIRED, CapacitanceError, LayerCap, box_regions, expand_includes, hand_estimate, kit_capacitance, main,
+    read_capacitors, read_magic_capacitance, spice_value, trace,
+)
+
+FEMTO = 1e-15
+
+
+@pytest.fixture(scope="module")
+def table():
+    return kit_capacitance()
+
+
+def write_gds(path, boxes, tech, cells=("top",)):
+    """Boxes [layer, x0, y0, x1, y1] in nm drawn into the first of `cells`, the others left empty."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cells[0])
+    for name in cells[1:]:
+        layout.create_cell(name)
+    for layer, *corners in boxes:
+        top.shapes(layout.layer(*tech.layer(layer))).insert(db.Box(*corners))
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def tiny_gds(cases, tech, tmp_path_factory):
+    wires = json.loads((cases / "caps_tiny_wires.json").read_text())
+    boxes = [box for entry in wires.values() for box in entry["routed"]]
+    return write_gds(tmp_path_factory.mktemp("tiny") / "tiny.gds", boxes, tech)
+
+
+# SPICE values
+
+@pytest.mark.parametrize("text, farads", [
+    ("1.40885e-14", 1.40885e-14), ("3.5f", 3.5e-15), ("3.5F", 3.5e-15), ("120a", 120e-18),
+    ("0.2p", 0.2e-12), ("2n", 2e-9), ("4u", 4e-6), ("5m", 5e-3), ("6k", 6e3), ("7meg", 7e6),
+    ("7MEG", 7e6), ("1g", 1e9), ("1t", 1e12), ("2mil", 50.8e-6), (".5", 0.5),
+])
+def test_spice_value(text, farads):
+    assert spice_value(text) == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["3.5x", "1e", "f", "3.5fF", "", "1..2", "1e999"])
+def test_spice_value_refuses_garble(text):
+    with pytest.raises(CapacitanceError):
+        spice_value(text)
+
+
+# netlist totals
+
+def test_totals_and_pairs(cases):
+    capacitors = read_capacitors(cases / "caps_tiny.spice")
+    # a: C1 2f + c2 0.5f + C4 1.5f
+    # b: c2 0.5f + C3 120a + C4 1.5f + C5 1f
+    # vss: C1 2f + C3 120a + C5 1f, and C6 from vss to itself adds nothing
+    assert capacitors.nets.keys() == {"a", "b", "vss"}
+    assert capacitors.nets["a"] == pytest.approx(4.0 * FEMTO)
+    assert capacitors.nets["b"] == pytest.approx(3.12 * FEMTO)
+    assert capacitors.nets["vss"] == pytest.approx(3.12 * FEMTO)
+    # c2 runs from B to A and C4 from a to b, both land on one pair
+    assert capacitors.pairs == pytest.approx({
+        ("a", "vss"): 2.0 * FEMTO, ("a", "b"): 2.0 * FEMTO,
+        ("b", "vss"): 1.12 * FEMTO, ("vss", "vss"): 3.0 * FEMTO,
+    })
+    assert capacitors.total("A") == capacitors.nets["a"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="cannot read the netlist"):
+        read_capacitors(tmp_path / "absent.spice")
+
+
+def test_short_capacitor_line_fails(cases):
+    with pytest.raises(CapacitanceError, match="line 4.*3 fields"):
+        read_capacitors(cases / "caps_garbled.spice")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C1 a vss 2x", "not a SPICE number"),
+    ("C1 a vss 2f m=2", "fields after its value"),
+])
+def test_bad_capacitor_value_fails(tmp_path, line, message):
+    path = tmp_path / "bad.spice"
+    path.write_text(f"* one bad line\n{line}\n")
+    with pytest.raises(CapacitanceError, match=message):
+        read_capacitors(path)
+
+
+# kit coefficients
+
+def test_nominal_variant_is_read_between_corners(cases):
+    # the corners around it set Metal2 higher (30, 50) and lower (10, 30)
+    lines = (cases / "magic_extract.tech").read_text().splitlines()
+    table = read_magic_capacitance(lines, "magic_extract.tech")
+    assert table["Metal2"] == LayerCap(20.0, 40.0)
+    assert table["TopMetal1"] == LayerCap(5.5, 37.0)
+    assert table["GatPoly"] == LayerCap(80.0, 40.0)
+
+
+def test_missing_layer_fails(cases):
+    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "allm5" not in line]
+    with pytest.raises(CapacitanceError, match="Metal5"):
+        read_magic_capacitance(lines, "magic_extract.tech")
+
+
+def test_other_units_fail(cases):
+    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "units" not in line]
+    with pytest.raises(CapacitanceError, match="units microns"):
+        read_magic_capacitance(lines, "magic_extract.tech")
+
+
+def test_missing_tech_file_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="no Magic technology file"):
+        kit_capacitance(tmp_path)
+    with pytest.raises(CapacitanceError, match="cannot read"):
+        expand_includes(tmp_path / "absent.tech")
+
+
+def test_kit_has_every_layer(table):
+    assert set(REQUIRED) <= table.keys()
+    assert all(value.area > 0 and value.perimeter > 0 for value in table.values())
+
+
+# hand estimate
+
+def test_metal2_wire(table):
+    # 10 um x 0.2 um: 2 um2 of area and 20.4 um of perimeter, in aF
+    metal2 = table["Metal2"]
+    expected = (10 * 0.2 * metal2.area + 2 * (10 + 0.2) * metal2.perimeter) * 1e-18
+    estimate = hand_estimate(box_regions([["Metal2", 0, 0, 10000, 200]]), table)
+    assert estimate == pytest.approx(expected, rel=1e-12)
+
+
+def test_overlap_counts_once(table):
+    wire = ["Metal2", 0, 0, 10000, 200]
+    overlapping = [wire, ["Metal2", 5000, 0, 10000, 200], ["Via2", 0, 0, 190, 190], ["MIM", 0, 0, 1000, 1000]]
+    assert hand_estimate(box_regions(overlapping), table) == \
+        pytest.approx(hand_estimate(box_regions([wire]), table), rel=1e-12)
+
+
+@pytest.mark.parametrize("shape", [["TopMetal2", 0, 0, 1000, 1000], ["Metal9", 0, 0, 1000, 1000]])
+def test_unknown_layer_fails(table, shape):
+    with pytest.raises(CapacitanceError, match="no capacitance coefficients"):
+        hand_estimate(box_regions([shape]), table)
+
+
+@pytest.mark.parametrize("box", [["Metal2", 0, 0, 0, 200], ["Metal2", 0, 0, 10.5, 200], ["Metal2", 0, 0, 100]])
+def test_bad_box_fails(box):
+    with pytest.raises(CapacitanceError):
+        box_regions([box])
+
+
+# tracing
+
+def test_via_joins_two_metal1_boxes(tmp_path, tech):
+    left, right = ["Metal1", 0, 0, 1000, 300], ["Metal1", 3000, 0, 4000, 300]
+    stray = ["Metal1", 0, 1000, 4000, 1300]
+    path = write_gds(tmp_path / "via.gds", [
+        left, right, stray, ["Metal2", 0, 0, 4000, 300],
+        ["Via1", 50, 50, 240, 240], ["Via1", 3050, 50, 3240, 240],
+    ], tech)
+    shapes = trace(path, [left])
+    assert shapes.keys() == {"Metal1", "Via1", "Metal2"}
+    assert shapes["Metal1"].area() == 2 * 1000 * 300
+    assert shapes["Metal1"].count() == 2
+    assert shapes["Via1"].count() == 2
+    assert shapes["Metal2"].area() == 4000 * 300
+
+
+# Each layout joins two Metal1 boxes through a contact at either end of a
+# strip. Only gate poly carries the net, and a poly resistor body cuts it.
+@pytest.mark.parametrize("strip, joined", [
+    ([["Activ", 0, 0, 4000, 300]], False),
+    ([["GatPoly", 0, 0, 4000, 300]], True),
+    ([["GatPoly", 0, 0, 4000, 300], ["PolyRes", 1500, -100, 2500, 400]], False),
+])
+def test_only_gate_poly_joins_contacts(tmp_path, tech, strip, joined):
+    left, right = ["Metal1", 0, 0, 1000, 300], ["Metal1", 3000, 0, 4000, 300]
+    path = write_gds(tmp_path / "strip.gds", strip + [
+        left, right, ["Cont", 400, 70, 560, 230], ["Cont", 3400, 70, 3560, 230],
+    ], tech)
+    shapes = trace(path, [left])
+    assert shapes["Metal1"].count() == (2 if joined else 1)
+    assert shapes["Cont"].count() == (2 if joined else 1)
+    assert "Activ" not in shapes
+
+
+def test_mim_plates_stay_apart(tmp_path, tech):
+    bottom, top = ["Metal5", 0, 0, 10000, 10000], ["TopMetal1", 500, 500, 9500, 9500]
+    path = write_gds(tmp_path / "mim.gds", [
+        bottom, top, ["MIM", 1000, 1000, 9000, 9000],
+        ["Vmim", 2000, 2000, 2420, 2420], ["TopVia1", 3000, 3000, 3420, 3420],
+    ], tech)
+    assert trace(path, [bottom]).keys() == {"Metal5"}
+    assert trace(path, [top]).keys() == {"TopMetal1", "MIM", "Vmim", "TopVia1"}
+
+
+@pytest.mark.parametrize("seed, message", [
+    (["Metal1", 5000, 5000, 6000, 6000], "touches no Metal1 shape"),
+    (["Via1", 5000, 5000, 5190, 5190], "touches no Via1 shape"),
+    (["Activ", 0, 0, 1000, 300], "not traced"),
+])
+def test_seed_touching_nothing_fails(tmp_path, tech, seed, message):
+    path = write_gds(tmp_path / "one.gds", [["Metal1", 0, 0, 1000, 300]], tech)
+    with pytest.raises(CapacitanceError, match=message):
+        trace(path, [["Metal1", 0, 0, 1000, 300], seed])
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="does not exist"):
+        trace(tmp_path / "absent.gds", [["Metal1", 0, 0, 1000, 300]])
+
+
+def test_garbled_gds_fails(cases):
+    with pytest.raises(CapacitanceError, match="cannot be read"):
+        trace(cases / "garbled.gds", [["Metal1", 0, 0, 1000, 300]])
+
+
+def test_two_top_cells_fail(tmp_path, tech):
+    path = write_gds(tmp_path / "two.gds", [["Metal1", 0, 0, 1000, 300]], tech, cells=("top", "stray"))
+    with pytest.raises(CapacitanceError, match="2 top cells"):
+        trace(path, [["Metal1", 0, 0, 1000, 300]])
+
+
+# command line
+
+def test_command_line(cases, tiny_gds, table, capsys):
+    code = main([str(cases / "caps_tiny.spice"), str(cases / "caps_tiny_wires.json"), str(tiny_gds), "a"])
+    assert code == 0
+    # the Metal2 wire above plus a 0.2 um square of Metal1, the via adds nothing
+    metal1, metal2 = table["Metal1"], table["Metal2"]
+    estimate = (10 * 0.2 * metal2.area + 20.4 * metal2.perimeter
+                + 0.2 * 0.2 * metal1.area + 0.8 * metal1.perimeter) / 1000
+    line = capsys.readouterr().out.strip()
+    numbers = [float(value) for value in re.findall(r"\d+\.\d+", line)]
+    assert line.startswith("a ")
+    assert numbers == pytest.approx([4.0, estimate, 4.0 / estimate], abs=0.005)
+
+
+@pytest.mark.parametrize("net, message", [("c", "no capacitor"), ("b", "not in caps_tiny_wires.json")])
+def test_command_line_missing_net_fails(cases, tiny_gds, capsys, net, message):
+    code = main([str(cases / "caps_tiny.spice"), str(cases / "caps_tiny_wires.json"), str(tiny_gds), net])
+    assert code != 0
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.99, True), (2.01, False), (1 / 1.99, True), (1 / 2.01, False)])
+def test_within_factor(cases, tiny_gds, table, tmp_path, capsys, ratio, passes):
+    wires = cases / "caps_tiny_wires.json"
+    estimate = hand_estimate(box_regions(json.loads(wires.read_text())["a"]["routed"]), table)
+    netlist = tmp_path / "ratio.spice"
+    netlist.write_text(f"* net a at {ratio} times its estimate\nC1 a vss {estimate * ratio:.9e}\n")
+    code = main([str(netlist), str(wires), str(tiny_gds), "a", "--within", "2"])
+    assert (code == 0) == passes
+    assert ("net a:" in capsys.readouterr().err) == (not passes)
+
+
+@pytest.mark.parametrize("factor", ["0.5", "nan", "two"])
+def test_within_needs_a_factor_of_one_or_more(cases, tiny_gds, factor):
+    with pytest.raises(SystemExit):
+        main([str(cases / "caps_tiny.spice"), str(cases / "caps_tiny_wires.json"), str(tiny_gds), "a",
+              "--within", factor])

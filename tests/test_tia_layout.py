@@ -1,0 +1,63 @@
+import pytest
+
+from horizon_rx.blocks import tia
+from horizon_rx.blocks.floor import Floor
+from horizon_rx.layout import box
+
+
+@pytest.fixture(scope="module")
+def floor(tech):
+    return tia.layout(tech)[1]
+
+
+def test_every_instance_is_placed_once_and_apart(floor):
+    names = [item.name for item in floor.placed]
+    assert sorted(names) == sorted(name for name, *_ in tia.SIZING.instances())
+    boxes = [item.bbox() for item in floor.placed]
+    for index, one in enumerate(boxes):
+        for other in boxes[index + 1:]:
+            assert not one.overlaps(other)
+
+
+def test_ports_are_labelled_on_metal(floor):
+    pins = {name: layer for name, (layer, _) in floor.drawing.pins.items()}
+    assert pins == {"in": "TopMetal1", "out": "Metal3", "pd": "Metal3", "vdd": "Metal4", "vss": "Metal4"}
+
+
+def test_n1_stays_on_metal1_and_metal2(floor):
+    layers = {layer for layer, _, net in floor.drawn if net == "n1"}
+    assert layers <= {"Metal1", "Via1", "Metal2"}
+
+
+def test_in_leaves_metal2_only_for_the_coupling_capacitor(floor):
+    above = [shape for layer, shape, net in floor.drawn
+             if net == "in" and layer not in ("Metal1", "Via1", "Metal2")]
+    cc = next(item for item in floor.placed if item.name == "cc").bbox()
+    # the stack down from Cc's top plate stands beside the bank
+    assert above and all(shape.left < cc.right + 3000 for shape in above)
+
+
+@pytest.mark.parametrize("net", ["in", "n1"])
+def test_nothing_the_block_routes_crosses_in_or_n1(floor, net):
+    wires = [shape for layer, shape, name in floor.drawn if name == net and layer == "Metal2"]
+    others = [(layer, shape, name) for layer, shape, name in floor.drawn
+              if name != net and layer.startswith(("Metal", "TopMetal"))]
+    crossing = [(layer, name) for layer, shape, name in others for wire in wires if shape.overlaps(wire)]
+    assert crossing == []
+
+
+def test_clear_keeps_other_nets_apart(tech):
+    floor = Floor(tech)
+    floor.add("Metal2", 0, 0, 200, 2000, "a")
+    assert not floor.clear("Metal2", box(350, 0, 550, 2000), "b", 210)
+    assert floor.clear("Metal2", box(410, 0, 610, 2000), "b", 210)
+    # a shape of the same net must merge with it, not stand just apart
+    assert not floor.clear("Metal2", box(300, 0, 500, 2000), "a", 210)
+    assert floor.clear("Metal2", box(200, 0, 400, 2000), "a", 210)
+
+
+def test_cuts_coincide_or_keep_apart(tech):
+    floor = Floor(tech)
+    floor.add("Via1", 0, 0, 190, 190, "a")
+    assert floor.clear("Via1", box(0, 0, 190, 190), "a", 220)
+    assert not floor.clear("Via1", box(20, 0, 210, 190), "a", 220)

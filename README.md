@@ -149,36 +149,40 @@ the wake-up row.
 | sizing, with the reason beside each number | `horizon_rx/sizing/tia.py` |
 | the sizing's predictions from the device table | `horizon_rx/sizing/predict.py` |
 | the netlist, built from the primitives' own subcircuits | `horizon_rx/blocks/tia.py`, written to `build/spice/tia.spice` |
+| the layout, the primitives placed in tiers and routed through channels | `horizon_rx/blocks/tia.py` and `floor.py`, written to `build/gds/tia.gds`, described in `doc/tia_layout.md` |
+| bandwidth lost to each net's wiring, extracted capacitance against a traced estimate | `horizon_rx/measure/wiring.py`, `capacitance.py` (`make capacitance`) |
+| floorplan picture and the table of rows on both netlists | `horizon_rx/views/picture.py` (`make pictures`), `rows.py` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
 | benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 
-`signoff/tia.toml` runs the benches at the seven corners and 30 mismatch
-samples, and plants four faults of the sizing (Rf halved, M2 at half width,
-and the enable and wake switches at the narrowest device the library draws).
-The front-end has no layout yet, so signoff judges its schematic and every
-binding row stays open in `signoff/pending` until the layout is extracted.
+`signoff/tia.toml` runs DRC and LVS of the layout, extracts it, and runs the
+benches on the extracted netlist at the seven corners and 30 mismatch
+samples. It plants five faults: Rf halved, M2 at half width, the enable and
+wake switches at the narrowest device the library draws, and every contact
+cut at one end of Rf removed from the layout.
 
 ## Status
 
 All eight primitives of the library are built, clean in DRC and LVS and
 characterised in `signoff run signoff/primitives.toml`, whose run on
-2026-12-22 ended in `SIGNOFF PASS` with 28 cells. A device with its own
-source (`primitives/composite.py`, `Transistor`), which the front-end's
-follower, degenerated stage and switches need, joined the library with an
-NMOS and a PMOS cell. Cells at the sizes that a random parameter draw found
-broken (an inverter pair at L 0.58 um and fingers of 0.3 um in a row, a
-device with its own source and an inverter pair) are signed off there too.
+2026-12-22 ended in `SIGNOFF PASS` with 31 cells. A device with its own
+source (`Transistor`) serves the front-end's follower, degenerated stage and
+switches, without end dummies because a dummy would load its source. It can
+bring its gate out on a Metal2 pad at the row's end (`gate_pin="left"`). A
+single inverter with unequal rows and split gates (`Inverter`) draws the
+input stage inside a substrate ring and an n-well ring.
 
-The front-end is sized and netlisted, and `signoff run signoff/tia.toml` on
-2026-12-22 ended in `SIGNOFF OPEN`. On the schematic every binding row holds
-at every corner and mismatch sample: worst 48.73 dBΩ (ff_hot), 7.89 GHz
-(ss_hot), 1.69 µA of noise (ff_hot), 5.50 mW (ff_hot), 14.53 ns of wake-up
-(ss_cold) and 1.86 µA powered down (ff_hot). Two planted faults, M2 at half
-width and the enable switch at its narrowest, leave those rows passing on
-the schematic and stand as listed misses. The group-delay ripple stretch row
-is missed at 33 ps to 35 ps. The layout, the views and everything else not
-yet built stand in `signoff/pending`.
+The front-end is drawn from these primitives, clean in DRC and LVS, and every
+binding row holds after extraction at every corner and mismatch sample in
+`signoff run signoff/tia.toml` on 2026-12-22: worst 47.38 dBΩ (ff_hot),
+7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot), 5.51 mW (ff_hot), 18.10 ns of
+wake-up (ss_cold) and 1.86 µA powered down (ff_hot). All five planted faults
+fail. To meet the bandwidth after extraction, Rf, RL and Cs were resized
+against the extracted netlist, as `doc/tia_layout.md` records. The
+group-delay ripple (33.5 ps to 42.8 ps) and the area (10,802 µm²) miss their
+stretch rows. The views, the ring continuity check and the remaining runs
+stand in `signoff/pending`.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.

@@ -24,9 +24,10 @@ sizing through the command named above its table, run on 2026-12-22.
 
 ## Schematic figures against the specification
 
-`signoff run signoff/tia.toml`, run on 2026-12-22 on the schematic (the
-layout is not drawn yet), gives these worst cases over the seven corners and
-the 30 mismatch samples at tt.
+`signoff run signoff/tia.toml`, run on 2026-12-22 on the schematic before
+the layout was drawn, gave these worst cases over the seven corners and the
+30 mismatch samples at tt. They belong to the sizing before the trade that
+the layout forced (see the last section).
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
@@ -294,3 +295,16 @@ wake time constant (ns)         0.6776    0.7835    0.8588    0.5459    0.6039  
 one-shot window (ns)             8.925     11.63     11.59     6.792     6.864     8.709     9.142
 wake-up (ns)                     11.21     14.33     14.18     8.767      8.78     11.09     11.33
 ```
+
+## After layout
+
+The extracted layout lost 13.5 % of the bandwidth to wiring at the slow
+corners, more than the 10 % that the front above left for it, and missed
+the bandwidth row at ss_hot. Three values were moved against the extracted
+netlist. RL went from 2.3 µm to 2.1 µm and Cs from 17 µm to 20 µm squares,
+and Rf from 1.2 µm to 1.1 µm (about 380 Ω to 350 Ω at tt). Together they
+trade 1.3 dB of transimpedance at ff_hot for 0.6 GHz at ss_hot. The study's
+tables above were made before this trade and are not repeated for it.
+`doc/tia_layout.md` gives each step with its run and the rows on both
+netlists.
+

@@ -1,0 +1,173 @@
+# Layout of the receiver front-end
+
+The front-end `tia` is drawn entirely from the library's primitives by
+`horizon_rx/blocks/tia.py`, from the same parameter set that writes its
+netlist. The block places the primitives in five tiers with a routing
+channel below and above each tier (`horizon_rx/blocks/floor.py`). The
+nets that set the bandwidth (`in`, `n1` and `n2`) are drawn on fixed paths inside
+the signal tier. Every other pin leaves its instance straight up or down on
+Metal2 into the nearer channel. There each net runs on a Metal3 track of
+the Metal2-Metal3 routing grid, and a net that reaches more than one
+channel is joined by a Metal4 riser. The supplies run on wide Metal3 tracks
+in every channel and end on two Metal4 straps at the right edge, where
+`vdd` and `vss` are labelled.
+
+![Floorplan of tia](tia_floorplan.png)
+
+The picture is drawn from the built GDS by `make pictures`
+(`horizon_rx/views/picture.py`, KLayout with the kit's layer colours).
+
+## Floorplan
+
+| Tier | Instances, left to right | Why there |
+| --- | --- | --- |
+| 4 (top) | selector and pull switches of the boost, precharge, the two logic inverter pairs | the one-shot and the boost's gates, far from `in` |
+| 3 | bias sink, bias diode, its pull-up, boost sink and diode, timer | the bias branch and its boost, beside the reference |
+| 2 | pull-down of nb, Rref, enable switch, output sink | the reference, with the sink over the follower so that `out` stays short |
+| 1 (signal) | Cc, input inverter, Rf, M3, RL, M4 | the signal path from `in` at the left to `out` |
+| 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct | Rb and the wake switch beside Cc's bottom plate, Cs and Rs under M3 |
+
+The input inverter is one primitive (`Inverter`): the NMOS row in the
+substrate ring, the PMOS row in an n-well ring within it, the drains joined
+by a comb on Metal2 only and both gates brought out on Metal2 pads at the
+left end. Cc's top plate is `in`. A TopMetal1 stub from that plate drops on
+a via stack beside the bank to a Metal2 wire into M1's gate pad, and from
+the pad under the inverter to the end of Rf. `n1` is one straight Metal2
+wire from the inverter's drain bar over Rf's other end into M3's gate pad,
+which the post-amplifier brings out at its left end (`gate_pin="left"`) so
+that the wire crosses no drain wiring. `n2` runs on Metal3 from M3's drain
+bar over RL's end into M4's gate pad. No riser may cross the part of the
+tier that holds `in` and `n1`, and no other routed shape crosses their
+Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
+joined by Metal1 bridges wherever their sides face with nothing between.
+
+The block's bounding box is 80.9 µm by 133.5 µm, or 10,802 µm², over the
+10,000 µm² of the stretch row. The channels take about 40 % of the height,
+because every net gets its own track in each channel it reaches.
+
+## Rows on the schematic and after extraction
+
+The schematic figures come from `signoff sim signoff/tia.toml BENCH
+--schematic` for the benches ac, noise, dc and wake, and the extracted ones
+from `signoff run signoff/tia.toml`, both run on 2026-12-22 on the sizing
+committed with this document. The table is written by
+`python -m horizon_rx.views.rows signoff/tia.limits.toml` from the runs'
+`spec/values.csv`.
+
+| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| transimpedance | at least 46 dBohm | schematic | 48.47 | 49.39 | 48.73 | 48.03 | 47.42 | 48.49 | 48.56 |
+| transimpedance | at least 46 dBohm | extracted | 48.43 | 49.35 | 48.68 | 47.99 | 47.38 | 48.45 | 48.52 |
+| bandwidth | at least 7 GHz | schematic | 9.718 | 9.054 | 8.557 | 10.89 | 10.34 | 9.666 | 9.831 |
+| bandwidth | at least 7 GHz | extracted | 8.265 | 7.651 | 7.192 | 9.369 | 8.835 | 8.207 | 8.377 |
+| noise | at most 2.5 uA | schematic | 1.573 | 1.38 | 1.619 | 1.608 | 1.884 | 1.568 | 1.571 |
+| noise | at most 2.5 uA | extracted | 1.445 | 1.266 | 1.483 | 1.487 | 1.738 | 1.441 | 1.445 |
+| power | at most 6 mW | schematic | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
+| power | at most 6 mW | extracted | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
+| wakeup | at most 20 ns | schematic | 11.3 | 14.52 | 14.33 | 8.819 | 8.857 | 11.14 | 11.48 |
+| wakeup | at most 20 ns | extracted | 14.35 | 18.1 | 17.99 | 11.38 | 11.45 | 14.24 | 14.45 |
+| pd_current | at most 5 uA | schematic | 0.03583 | 0.001126 | 0.09007 | 0.05554 | 1.862 | 0.02811 | 0.06797 |
+| pd_current | at most 5 uA | extracted | 0.03567 | 0.001093 | 0.09 | 0.05508 | 1.861 | 0.02793 | 0.06777 |
+| transimpedance_mc | at least 46 dBohm | schematic | 48.11 (worst of 30) |  |  |  |  |  |  |
+| transimpedance_mc | at least 46 dBohm | extracted | 47.93 (worst of 30) |  |  |  |  |  |  |
+| bandwidth_mc | at least 7 GHz | schematic | 9.514 (worst of 30) |  |  |  |  |  |  |
+| bandwidth_mc | at least 7 GHz | extracted | 8.05 (worst of 30) |  |  |  |  |  |  |
+| vout_dc_spread | at most 15 mV | schematic | 5.554 |  |  |  |  |  |  |
+| vout_dc_spread | at most 15 mV | extracted | 6.068 |  |  |  |  |  |  |
+| transimpedance_spread | at most 0.5 dBohm | schematic | 0.1845 |  |  |  |  |  |  |
+| transimpedance_spread | at most 0.5 dBohm | extracted | 0.2624 |  |  |  |  |  |  |
+| group_delay_ripple | at most 10 ps | schematic | 35.28 | 41.24 | 39.52 | 32.29 | 34.52 | 35.27 | 35.61 |
+| group_delay_ripple | at most 10 ps | extracted | 36.35 | 42.78 | 40.64 | 33.54 | 34.22 | 36.34 | 36.74 |
+
+Every binding row holds after extraction. The bandwidth at ss_hot has 2.7 %
+to spare and the wake-up at ss_cold 1.9 ns. The wake-up is 3.6 ns slower
+after extraction, because the bias nodes pb and nb and the M2 gate each
+carry 30 fF to 100 fF of wiring that the boost must charge. The noise reads
+lower after extraction only because it is integrated to each corner's own,
+lower bandwidth.
+
+## Bandwidth lost to wiring
+
+`python -m horizon_rx.measure.wiring` runs one corner's ac bench of the
+signoff run again on copies of the extracted netlist, with the capacitors
+of one net left out, and once with every capacitor left out. A net's share
+is what leaving its capacitors out gains, over what leaving them all out
+gains. A test checks the script against a single pole of 1 kΩ whose
+bandwidth halves with 100 fF of wiring beside 100 fF of device.
+
+| Corner | Schematic | Extracted, no wiring capacitance | Extracted | Lost to wiring | `in` | `n1` | `n2` | `out` | M2 gate (g2) | `s3` |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_hot | 8.56 GHz | 8.35 GHz | 7.19 GHz | 1.15 GHz (13.8 %) | 11 % | 12 % | 23 % | 23 % | 30 % | 7 % |
+| ss_cold | 9.05 GHz | 8.85 GHz | 7.65 GHz | 1.20 GHz (13.5 %) | 11 % | 13 % | 25 % | 22 % | 30 % | 8 % |
+
+The sizing front left about 10 % for wiring, and the floorplan takes about
+13.5 %. The M2 gate costs most, because its wiring (31.6 fF, of which
+5.4 fF is Cc's own bottom plate) sits in series with Cc and divides M2's
+share of the input signal. `n2` and `out` come next. Most of `out`'s
+20.1 fF is the sink mirror's own output bar and drain comb, 42 µm long over
+its gate line (3.7 fF to nb). The remaining 0.2 GHz between the schematic
+and the extracted netlist without wiring capacitance comes from the
+devices: signoff's extraction lists every finger as its own device with
+`ng=1`, and the kit's model gives eight such fingers about 30 % more gate
+capacitance than one device of eight fingers with the same junction areas
+(36.2 fF against 25.0 fF at 1 GHz for 32 µm of NMOS at ss_hot, an
+operating-point run of the kit models).
+
+## Extracted capacitance against a hand estimate
+
+`make capacitance` traces each net through the built GDS (from the block's
+own wires of that net, through poly, the metals and their cuts, but not
+through diffusion, resistor bodies or a MIM dielectric) and prices every
+traced shape with the kit's area and perimeter capacitance to substrate
+from its Magic extraction rules. It fails when the extracted total is not
+within a factor of 2 of that estimate.
+
+| Net | Extracted (signoff's netlist) | Estimate from the traced shapes | Ratio |
+| --- | --- | --- | --- |
+| `in` | 11.63 fF | 8.91 fF | 1.31 |
+| `n1` | 11.23 fF | 6.86 fF | 1.64 |
+| M2 gate (g2) | 31.56 fF | 18.09 fF | 1.75 |
+| `n2` | 7.86 fF | 5.27 fF | 1.49 |
+| `out` | 20.11 fF | 14.00 fF | 1.44 |
+
+The estimate leaves out coupling to other nets, which is 41 % to 63 % of
+each extracted total (for example 3.9 fF from `in` to g2 across Cc's
+plates, and 3.3 fF from `n1` to `vdd` where the drain comb crosses the
+n-well ring). It also prices every wire over bare substrate, with no
+shielding by the metal below, which puts it above the extracted part to
+`vss` for four of the five nets.
+
+## Attempts to meet the bandwidth after extraction
+
+The first layout missed the bandwidth at ss_hot by 11 %. Each step below
+was judged by the ac bench at ss_hot on the netlist that signoff extracted.
+
+| Step | What changed | Bandwidth at ss_hot | Worst transimpedance | Run |
+| --- | --- | --- | --- | --- |
+| 1 | first floorplan: sink in the tier above the follower's channel, wake switches in the top tier | 6.21 GHz | 48.68 dBΩ | `signoff run signoff/tia.toml` |
+| 2 | wake switches beside Rb and Cc, follower and sink mirrored to face one channel | 6.29 GHz | 48.68 dBΩ | `signoff run signoff/tia.toml` |
+| 3 | devices with their own source drawn without end dummies, which hung gate and junction capacitance on `out`, `s3` and the M2 gate | 6.60 GHz | 50.06 dBΩ (ss_hot only) | `signoff sim signoff/tia.toml ac --corner ss_hot` |
+| 4 | Cs from 17 µm to 20 µm squares and RL from 2.3 µm to 2.1 µm, which lift the post-amplifier's zero and its output pole | 7.03 GHz | 48.08 dBΩ | `signoff run signoff/tia.toml` |
+| 5 | Rf from 1.2 µm to 1.1 µm (about 380 Ω to 350 Ω at tt), trading 0.7 dB for margin | 7.19 GHz | 47.38 dBΩ | `signoff run signoff/tia.toml` |
+
+All were run on 2026-12-22. Steps 4 and 5 trade transimpedance and group-delay
+ripple for bandwidth: the larger Cs raises the ripple from about 33 ps to
+about 43 ps at ss_cold. The ripple is a stretch row and was missed before.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, which
+it then builds with `make layouts` and judges on the netlist it extracts.
+The figures are from the faults of the same run as the table above.
+
+| Fault | Must fail | Result after extraction |
+| --- | --- | --- |
+| Rf halved (two units in parallel) | transimpedance | fails, 39.68 dBΩ at ff_hot |
+| M2 in 2.25 µm fingers | bandwidth | fails, 6.33 GHz at ss_hot |
+| reference enable switch at two 300 nm fingers | wake-up | fails, 22.92 ns at ss_hot |
+| wake switch at two 300 nm fingers | wake-up | fails, 249.95 ns at ss_cold |
+| every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 20 nets in the layout against 19 |
+
+On the schematic, M2 at half width (7.24 GHz) and the narrow enable switch
+(18.44 ns) passed their rows and stood as listed misses. After extraction
+the margins they hid are gone and both fail.
