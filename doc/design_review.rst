@@ -132,7 +132,7 @@ First review
      - Built. Both faults are planted against ``spec:wakeup`` in
        ``signoff/tia.toml``. On the extracted netlist in ``signoff run
        signoff/tia.toml`` on 2026-12-22 the wake-switch fault fails the row
-       (249.95 ns at ss_cold) and so does the enable-switch fault (22.92 ns
+       (249.95 ns at ss_cold) and so does the enable-switch fault (22.90 ns
        at ss_hot). On the schematic the enable-switch fault had passed at
        18.44 ns and stood as a listed miss.
    * - 8

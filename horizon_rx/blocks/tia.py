@@ -286,3 +286,10 @@ def wires(floor):
             record.setdefault(item.nets[port], {"routed": [], "pins": []})["pins"].append(
                 [layer, shape.left, shape.bottom, shape.right, shape.top, f"{item.name}.{port}"])
     return {net: {kind: sorted(items) for kind, items in value.items()} for net, value in sorted(record.items())}
+
+
+def places(floor):
+    """Where the block placed each instance, as plain data (nm): its cell, mirror and outline."""
+    return {item.name: {"cell": item.cell.cell, "mirror": item.mirror, "tier": item.tier,
+                        "box": [item.bbox().left, item.bbox().bottom, item.bbox().right, item.bbox().top]}
+            for item in floor.placed}

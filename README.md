@@ -175,8 +175,9 @@ input stage inside a substrate ring and an n-well ring.
 
 The front-end is drawn from these primitives, clean in DRC and LVS, and every
 binding row holds after extraction at every corner and mismatch sample in
-`signoff run signoff/tia.toml` on 2026-12-22: worst 47.38 dBΩ (ff_hot),
-7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot), 5.51 mW (ff_hot), 18.10 ns of
+`signoff run signoff/tia.toml` on 2026-12-22, which ended in `SIGNOFF PASS`:
+worst 47.38 dBΩ (ff_hot),
+7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot), 5.51 mW (ff_hot), 18.08 ns of
 wake-up (ss_cold) and 1.86 µA powered down (ff_hot). All five planted faults
 fail. To meet the bandwidth after extraction, Rf, RL and Cs were resized
 against the extracted netlist, as `doc/tia_layout.md` records. The

@@ -49,8 +49,9 @@ because every net gets its own track in each channel it reaches.
 
 The schematic figures come from `signoff sim signoff/tia.toml BENCH
 --schematic` for the benches ac, noise, dc and wake, and the extracted ones
-from `signoff run signoff/tia.toml`, both run on 2026-12-22 on the sizing
-committed with this document. The table is written by
+from `signoff run signoff/tia.toml` in `.ci/run` on a clean clone, both run
+on 2026-12-22 on the layout and sizing committed with this document. The
+same run ended in `SIGNOFF PASS` for `tia`. The table is written by
 `python -m horizon_rx.views.rows signoff/tia.limits.toml` from the runs'
 `spec/values.csv`.
 
@@ -64,8 +65,8 @@ committed with this document. The table is written by
 | noise | at most 2.5 uA | extracted | 1.445 | 1.266 | 1.483 | 1.487 | 1.738 | 1.441 | 1.445 |
 | power | at most 6 mW | schematic | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
 | power | at most 6 mW | extracted | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
-| wakeup | at most 20 ns | schematic | 11.3 | 14.52 | 14.33 | 8.819 | 8.857 | 11.14 | 11.48 |
-| wakeup | at most 20 ns | extracted | 14.35 | 18.1 | 17.99 | 11.38 | 11.45 | 14.24 | 14.45 |
+| wakeup | at most 20 ns | schematic | 11.33 | 14.55 | 14.36 | 8.897 | 8.916 | 11.2 | 11.55 |
+| wakeup | at most 20 ns | extracted | 14.35 | 18.08 | 17.97 | 11.37 | 11.44 | 14.23 | 14.42 |
 | pd_current | at most 5 uA | schematic | 0.03583 | 0.001126 | 0.09007 | 0.05554 | 1.862 | 0.02811 | 0.06797 |
 | pd_current | at most 5 uA | extracted | 0.03567 | 0.001093 | 0.09 | 0.05508 | 1.861 | 0.02793 | 0.06777 |
 | transimpedance_mc | at least 46 dBohm | schematic | 48.11 (worst of 30) |  |  |  |  |  |  |
@@ -80,7 +81,7 @@ committed with this document. The table is written by
 | group_delay_ripple | at most 10 ps | extracted | 36.35 | 42.78 | 40.64 | 33.54 | 34.22 | 36.34 | 36.74 |
 
 Every binding row holds after extraction. The bandwidth at ss_hot has 2.7 %
-to spare and the wake-up at ss_cold 1.9 ns. The wake-up is 3.6 ns slower
+to spare and the wake-up at ss_cold 1.9 ns. The wake-up is 3.5 ns slower
 after extraction, because the bias nodes pb and nb and the M2 gate each
 carry 30 fF to 100 fF of wiring that the boost must charge. The noise reads
 lower after extraction only because it is integrated to each corner's own,
@@ -164,7 +165,7 @@ The figures are from the faults of the same run as the table above.
 | --- | --- | --- |
 | Rf halved (two units in parallel) | transimpedance | fails, 39.68 dBΩ at ff_hot |
 | M2 in 2.25 µm fingers | bandwidth | fails, 6.33 GHz at ss_hot |
-| reference enable switch at two 300 nm fingers | wake-up | fails, 22.92 ns at ss_hot |
+| reference enable switch at two 300 nm fingers | wake-up | fails, 22.90 ns at ss_hot |
 | wake switch at two 300 nm fingers | wake-up | fails, 249.95 ns at ss_cold |
 | every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 20 nets in the layout against 19 |
 
