@@ -27,7 +27,9 @@ The project needs these tools on the machine:
 | Tool | Used for |
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification benches |
-| ngspice, KLayout, Magic, netgen | run by `signoff` |
+| ngspice, KLayout, Magic, netgen | run by `signoff`, and Magic by `make lef` for the front-end's LEF |
+| xschem | netlists the front-end's testbench in the tests |
+| OpenVAF | compiles the front-end's Verilog-A model in the tests |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, rule values, device models |
 | Python 3.11 or newer | the library and its tests |
 
@@ -152,15 +154,23 @@ the wake-up row.
 | the layout, the primitives placed in tiers and routed through channels | `horizon_rx/blocks/tia.py` and `floor.py`, written to `build/gds/tia.gds`, described in `doc/tia_layout.md` |
 | bandwidth lost to each net's wiring, extracted capacitance against a traced estimate | `horizon_rx/measure/wiring.py`, `capacitance.py` (`make capacitance`) |
 | floorplan picture and the table of rows on both netlists | `horizon_rx/views/picture.py` (`make pictures`), `rows.py` |
+| LEF abstract, written by Magic from the built GDS and checked against it | `lef/tia_lef.tcl` and `horizon_rx/measure/lef.py` (`make lef`, also run by `make layouts`), committed as `lef/tia.lef` |
+| xschem symbol from the netlist writer's ports, and a testbench | `horizon_rx/views/symbol.py` (`make symbol`), committed as `xschem/tia.sym`, `xschem/tia_tb.sch` |
+| ring continuity around the input pair | `horizon_rx/checks/rings.py` (`make rings`) |
+| Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
+| datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
 | benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 
 `signoff/tia.toml` runs DRC and LVS of the layout, extracts it, and runs the
 benches on the extracted netlist at the seven corners and 30 mismatch
-samples. It plants five faults: Rf halved, M2 at half width, the enable and
-wake switches at the narrowest device the library draws, and every contact
-cut at one end of Rf removed from the layout.
+samples. It judges the committed LEF against the layout and compares the
+committed LEF and symbol with the ones that `make layouts` writes. It plants
+six faults: Rf halved, M2 at half width, the enable and wake switches at the
+narrowest device the library draws, every contact cut at one end of Rf
+removed from the layout, and the substrate ring around the input pair left
+out, which the ring continuity check must catch.
 
 ## Status
 

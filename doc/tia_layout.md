@@ -168,7 +168,26 @@ The figures are from the faults of the same run as the table above.
 | reference enable switch at two 300 nm fingers | wake-up | fails, 22.90 ns at ss_hot |
 | wake switch at two 300 nm fingers | wake-up | fails, 249.95 ns at ss_cold |
 | every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 20 nets in the layout against 19 |
+| the substrate ring around the input pair left out | ring continuity check | see below |
 
 On the schematic, M2 at half width (7.24 GHz) and the narrow enable switch
 (18.44 ns) passed their rows and stood as listed misses. After extraction
 the margins they hid are gone and both fail.
+
+## Rings around the input pair
+
+An extraction cannot see a missing guard ring, so `make rings`
+(`horizon_rx/checks/rings.py`) reads the built GDS, finds the gates of M1
+and M2 inside the input inverter's placed outline, and finds the substrate
+ring around both and the n-well ring around M2. A ring counts only where
+its diffusion and its Metal1 each close into one loop around the devices,
+with contacts along every side. On the built layout it prints:
+
+```
+substrate closed, box 23.600 41.480 32.840 55.560 um
+nwell     closed, box 24.740 48.220 31.700 54.420 um
+```
+
+Both boxes equal the rings' inner boxes that the generator placed, which a
+test checks. The planted fault `guard_ring_removed` leaves the substrate
+ring out, and the check then reports `substrate missing` and fails.
