@@ -41,9 +41,16 @@ tier that holds `in` and `n1`, and no other routed shape crosses their
 Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
 joined by Metal1 bridges wherever their sides face with nothing between.
 
-The block's bounding box is 80.9 µm by 133.5 µm, or 10,802 µm², over the
-10,000 µm² of the stretch row. The channels take about 40 % of the height,
-because every net gets its own track in each channel it reaches.
+The block's bounding box is 87.8 µm by 123.0 µm, or 10,802 µm², over the
+10,000 µm² of the stretch row (`tia.area_um2`). The channels take about 40 %
+of the height, because every net gets its own track in each channel it
+reaches.
+
+A whole `.ci/run` on a clean clone, limited to two cores with `taskset -c
+0,1` and an empty HOME, took 11 min 55 s on 2026-12-22 at the commit that
+named the runs of this document, against the 60-minute limit. It builds
+every cell, runs the tests and both signoff configurations with all their
+faults.
 
 ## Rows on the schematic and after extraction
 
