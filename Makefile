@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet test clean
+.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean
 
 all: layouts signoff
 
@@ -55,6 +55,13 @@ veriloga:
 
 datasheet:
 	$(PY) -m horizon_rx.views.datasheet build/signoff/tia signoff/tia.limits.toml doc/tia_datasheet.md --name "$(RUN)"
+
+# the eye at tt and at the corner of the least bandwidth, from the same run,
+# or at the corner that SLOWEST names for a run without the ac bench
+EYE_RUN ?= build/signoff/tia
+SLOWEST ?=
+eye:
+	$(PY) -m horizon_rx.views.eye $(EYE_RUN) doc/datasheet $(if $(SLOWEST),--slowest $(SLOWEST))
 
 # the floorplan picture of the layout document, committed
 pictures: layouts

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from horizon_rx.measure import eye
 from horizon_rx.measure.wake import read_wrdata
 from horizon_rx.measure.wake_runs import run_figures
 
@@ -151,3 +152,16 @@ def test_wake_deck_and_post_script_against_an_rc(tmp_path):
     for run, width in (("pulse2", 2e-9), ("pulse5", 5e-9), ("pulse10", 10e-9), ("pulse20", 20e-9)):
         left = 1 - math.exp(-width / tau)
         assert runs[run] == pytest.approx(1e9 * tau * math.log(100 * left), abs=0.01), run
+
+
+def test_eye_deck_and_post_script_against_a_flat_transimpedance(tmp_path):
+    # out is 250 ohm times the input current with no bandwidth limit, so the
+    # noiseless eye is open over the whole bit between edges, and the noise
+    # at the output is the input noise times 250 ohm
+    _, _, text = simulate(tmp_path, "tia_eye.sp", FLAT)
+    clean, noisy = eye.read_wrdata(tmp_path / eye.CLEAN), eye.read_wrdata(tmp_path / eye.NOISY)
+    figures = eye.measure(clean, noisy)
+    assert figures["swing_mv"] == pytest.approx(25, rel=1e-4), text[-2000:]
+    assert figures["clean_pct"] == pytest.approx(100, abs=0.01)
+    # the noise is a fresh trnoise draw on every run, so only its range is checked
+    assert 0 <= figures["height_pct"] <= 100

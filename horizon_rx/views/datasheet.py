@@ -226,6 +226,10 @@ def generate(run_folder, limits, output, name, work, plots=True):
         plot_noise(run_folder, pictures / "noise.png", work)
         plot_wake(run_folder, sorted({"tt", slowest}), pictures / "wake.png")
     spread = {row: values[row][0][1] for row in ("vout_dc_spread", "transimpedance_spread") if row in values}
+    eyes = "".join(f"![Eye at 10 Gb/s, {path.stem[4:]}](datasheet/{path.name})\n\n"
+                   for path in sorted(pictures.glob("eye_*.png")))
+    if eyes:
+        eyes = "## Eye at 10 Gb/s\n\nThe second PRBS7 period with the input noise, folded over two bits.\n\n" + eyes
     ports = "\n".join(f"| `{port}` | {DIRECTIONS[port][0]} | {DIRECTIONS[port][1]} |" for port in PORTS)
     text = f"""# Receiver front-end tia
 
@@ -268,7 +272,7 @@ The output after `pd` falls at 50 ns, at tt and at the slowest corner ({slowest}
 
 ![Wake-up transient](datasheet/wake.png)
 
-## Layout
+{eyes}## Layout
 
 ![Floorplan](tia_floorplan.png)
 """

@@ -160,8 +160,9 @@ the wake-up row.
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
 | datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
-| benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp` |
+| benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp`, and `tia_eye.sp`, written by `horizon_rx/measure/eye.py` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
+| eye opening at 10 Gb/s, and its pictures at tt and the slowest corner | `horizon_rx/measure/eye.py`, `horizon_rx/views/eye.py` (`make eye`), committed as `doc/datasheet/eye_*.png` |
 
 `signoff/tia.toml` runs DRC and LVS of the layout, extracts it, and runs the
 benches on the extracted netlist at the seven corners and 30 mismatch
@@ -186,14 +187,17 @@ input stage inside a substrate ring and an n-well ring.
 The front-end is drawn from these primitives, clean in DRC and LVS, and every
 binding row holds after extraction at every corner and mismatch sample in
 `signoff run signoff/tia.toml` on 2026-12-22, which ended in `SIGNOFF PASS`:
-worst 47.38 dBΩ (ff_hot),
-7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot), 5.51 mW (ff_hot), 18.08 ns of
-wake-up (ss_cold) and 1.86 µA powered down (ff_hot). All five planted faults
-fail. To meet the bandwidth after extraction, Rf, RL and Cs were resized
-against the extracted netlist, as `doc/tia_layout.md` records. The
-group-delay ripple (33.5 ps to 42.8 ps) and the area (10,802 µm²) miss their
-stretch rows. The views, the ring continuity check and the remaining runs
-stand in `signoff/pending`.
+worst 47.38 dBΩ (ff_hot), 7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot),
+5.51 mW (ff_hot), 18.08 ns of wake-up (ss_cold) and 1.86 µA powered down
+(ff_hot). All six planted faults fail. To meet the bandwidth after
+extraction, Rf, RL and Cs were resized against the extracted netlist, as
+`doc/tia_layout.md` records. The rows also hold at the four crossings of
+supply, temperature and passives (`doc/crossings.md`), and 60 mismatch
+samples are summarised in `doc/monte_carlo.md`. The LEF, the xschem symbol,
+the Verilog-A model and the datasheet (`doc/tia_datasheet.md`) are committed
+with their generators. The group-delay ripple (33.5 ps to 42.8 ps) and the
+area (10,802 µm²) miss their stretch rows. What is not met or not built
+stands in `signoff/pending`.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.
