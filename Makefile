@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean
+.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean \
+	kpex kpex-rerun kpex-rerun-tt kpex-compare
 
 all: layouts signoff
 
@@ -73,6 +74,45 @@ test: layouts
 	signoff run signoff/tia.toml
 	$(MAKE) capacitance
 	$(MAKE) rings
+
+# KLayout-PEX needs Python 3.12 or newer, so it has its own environment
+# beside the project's.
+PEX_PYTHON ?= /usr/bin/python3.13
+PEX_VENV := .venv-pex
+PEX_STAMP := $(PEX_VENV)/.installed
+KPEX_VERSION := 0.6.12
+SIGNOFF_RUN ?= build/signoff/tia
+
+$(PEX_STAMP):
+	$(PEX_PYTHON) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install --quiet klayout-pex==$(KPEX_VERSION)
+	touch $(PEX_STAMP)
+
+# the front-end extracted with R and C by the 2.5D engine of KLayout-PEX, with
+# the MIM capacitors kept as kit devices, from a copy of the layout that names
+# every routed net
+build/kpex/tia.spice: build/gds/tia.gds build/gds/tia_wires.json $(PEX_STAMP)
+	$(PY) -m horizon_rx.measure.kpex_label build/gds/tia.gds build/gds/tia_wires.json build/kpex/tia_labelled.gds
+	rm -rf build/kpex/run
+	cd build/kpex && PDK=ihp-sg13g2 ../../$(PEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --gds tia_labelled.gds \
+		--cell tia --2.5D --mode RC --blackbox true --threads 2 --out-dir run --out-netlist tia_kpex.spice
+	$(PY) -m horizon_rx.measure.kpex netlist build/kpex/tia_kpex.spice build/kpex/tia.spice
+
+kpex: build/kpex/tia.spice
+
+# signoff's decks of ac, noise, dc and wake run again on the KLayout netlist
+kpex-rerun: kpex
+	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun
+
+# the part that fits in CI, as the wake bench runs for more than 15 minutes
+# on the netlist with resistors
+kpex-rerun-tt: kpex
+	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun_tt \
+		--benches ac noise dc --corners tt
+
+kpex-compare: kpex
+	$(PY) -m horizon_rx.measure.compare_extraction $(SIGNOFF_RUN)/netlists/tia.spice build/kpex/tia.spice \
+		--labels magic klayout
 
 clean:
 	rm -rf build spec

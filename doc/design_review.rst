@@ -101,7 +101,9 @@ First review
        wiring, each within a factor of 2 of an estimate from its traced
        shapes (``make capacitance``), and the bandwidth after extraction is
        7.19 GHz at ss_hot. ``doc/tia_layout.md`` gives each net's share of
-       the bandwidth lost to wiring.
+       the bandwidth lost to wiring. That extraction has capacitance only.
+       With the wiring's resistance the bandwidth at ss_hot falls to
+       5.44 GHz, which stands open (``plan:check:rc_extraction``).
    * - 6
      - Wake-up measurement. The output falls without overshoot, so one edge
        of the 1 % band is never crossed, and a measurement taking the later

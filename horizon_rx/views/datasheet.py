@@ -240,7 +240,10 @@ optical link, in the 1.2 V CMOS devices of IHP SG13G2. It is a shunt-feedback
 inverter with an AC-coupled PMOS gate, a degenerated post-amplifier and an
 NMOS follower, with a power-down pin and a bias path that wakes within the
 wake-up row. Every figure below is measured on the netlist extracted from
-the layout, with 100 fF from `in` and 50 fF from `out` to `vss`.
+the layout, with 100 fF from `in` and 50 fF from `out` to `vss`. That
+extraction holds the wiring's capacitance but not its resistance, which
+lowers the bandwidth further, as the extraction comparison of the front-end
+shows.
 
 ## Ports
 

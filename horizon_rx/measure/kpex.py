@@ -1,0 +1,255 @@
+"""KLayout-PEX netlist of the front-end, and signoff's benches run again on it.
+
+`netlist` turns the SPICE netlist that KLayout-PEX writes into one that the
+benches can include in place of signoff's cells.spice: the ports in signoff's
+order, node names that ngspice reads, and the transistors marked as laid out
+like Magic's.  `rerun` copies signoff's decks of the chosen benches and
+corners, runs each with the new netlist on one ngspice thread, and prints every
+figure next to the same figure from signoff's run.
+
+    python -m horizon_rx.measure.kpex netlist KPEX_NETLIST OUTPUT [--ports in out pd vdd vss]
+    python -m horizon_rx.measure.kpex rerun SIGNOFF_CELL_FOLDER NETLIST OUTPUT_FOLDER
+        [--benches ac noise dc wake] [--corners tt ss_cold ff_hot] [--jobs N]
+"""
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .wake import MeasureError
+from .wake_runs import RUNS, run_figures
+
+PORTS = ("in", "out", "pd", "vdd", "vss")
+BENCHES = ("ac", "noise", "dc", "wake")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LOADS = "cload_50f_cpd_100f"
+LOADS_WHERE = "cload=50f cpd=100f"
+KIT = "ihp-sg13g2"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+# netlist
+
+def node_name(text):
+    """A KLayout-PEX node name as ngspice reads it.
+
+    KLayout names an unlabelled net $12 and writes it as \\$12, and ngspice
+    takes a '$' after a blank as the start of a comment.  The leading '$' of
+    a net becomes 'net' and any later '$' an 'x', so \\$12.$3.Metal1 reads
+    net12.x3.Metal1.  The net stays the part before the first dot."""
+    text = text.replace("\\", "")
+    if text.startswith("$"):
+        text = "net" + text[1:]
+    return text.replace("$", "x")
+
+
+def statements(text):
+    """Lines of a SPICE netlist with continuations joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise ExtractionError("the netlist opens with a continuation line")
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def convert(text, ports=PORTS, source="netlist"):
+    """signoff's form of a flat KLayout-PEX netlist: the text of one subcircuit with `ports` in order."""
+    lines = statements(text)
+    heads = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise ExtractionError(f"{source} holds {len(heads)} subcircuits, not one flat one")
+    name, *found = heads[0].split()[1:]
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise ExtractionError(f"{source} has no port {', '.join(missing)} on subcircuit {name}")
+
+    body = []
+    for line in lines:
+        lowered = line.lower()
+        if lowered.startswith((".subckt", ".ends", ".end")):
+            continue
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind in "RC":
+            if len(fields) != 4:
+                raise ExtractionError(f"{source}: '{line}' is not name, two nodes and a value")
+            body.append(" ".join([fields[0], node_name(fields[1]), node_name(fields[2]), fields[3]]))
+        elif kind == "X":
+            parameters = [field for field in fields[1:] if "=" in field]
+            words = [field for field in fields[1:] if "=" not in field]
+            if len(words) < 3:
+                raise ExtractionError(f"{source}: '{line}' has no nodes and model")
+            *nodes, model = words
+            # Magic marks every laid-out transistor so, and the kit's models expect it.
+            if model in MOS_MODELS:
+                parameters.append("pre_layout=0")
+            instance = "X" + fields[0][1:].replace("$", "")
+            body.append(" ".join([instance, *map(node_name, nodes), model, *parameters]))
+        else:
+            raise ExtractionError(f"{source}: '{line}' is not a resistor, capacitor or subcircuit")
+    return "\n".join([f"* {name}, extracted by KLayout-PEX", f".subckt {name} {' '.join(ports)}",
+                      *body, f".ends {name}", ""])
+
+
+def write_netlist(source, output, ports=PORTS):
+    source = Path(source)
+    try:
+        text = source.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"cannot read {source}: {error}") from None
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(convert(text, ports, source.name))
+
+
+# benches
+
+def spec_rows(limits):
+    """(row, bench, figure) of each corner row of the limits file, in its order."""
+    rows = []
+    for spec in tomllib.loads(Path(limits).read_text()).get("spec", []):
+        if "samples" in spec or "." not in spec.get("figure", ""):
+            continue
+        bench, figure = spec["figure"].split(".", 1)
+        rows.append((spec["name"], bench, figure))
+    return rows
+
+
+def signoff_values(cell_folder):
+    """{(row, where): value} of signoff's values.csv."""
+    path = Path(cell_folder) / "spec" / "values.csv"
+    try:
+        with path.open(newline="") as handle:
+            return {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(handle)}
+    except (OSError, KeyError, ValueError) as error:
+        raise ExtractionError(f"cannot read signoff's figures {path}: {error}") from None
+
+
+def spiceinit(pdk_root=None):
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
+    path = root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise ExtractionError(f"no {KIT} .spiceinit under PDK_ROOT ({root})")
+    return path.read_text() + "set num_threads=1\n"
+
+
+def run_bench(deck_folder, folder, bench, netlist, init):
+    """Figures of one bench at one corner, run in `folder` with `netlist` as its cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(deck_folder / "run.sp", folder / "run.sp")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n" + netlist)
+    (folder / ".spiceinit").write_text(init)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environment)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    if bench == "wake":
+        try:
+            wake = run_figures(folder)
+        except MeasureError as error:
+            raise ExtractionError(f"{folder}: {error}") from None
+        figures["wake_ns"] = max(wake[run] for run in RUNS)
+    return figures, time.monotonic() - start
+
+
+def rerun(cell_folder, netlist_path, output, benches=BENCHES, corners=CORNERS, jobs=4,
+          limits="signoff/tia.limits.toml"):
+    """(row, corner, signoff's figure, this run's figure) for every row, and the seconds of each run."""
+    cell_folder, output = Path(cell_folder), Path(output)
+    netlist = Path(netlist_path).read_text()
+    init = spiceinit()
+    values = signoff_values(cell_folder)
+    runs = {}
+    for bench in benches:
+        for corner in corners:
+            deck = cell_folder / "spec" / bench / f"{corner}_{LOADS}"
+            if not (deck / "run.sp").is_file():
+                raise ExtractionError(f"signoff's run has no deck {deck / 'run.sp'}")
+            runs[bench, corner] = deck
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(run_bench, deck, output / key[0] / f"{key[1]}_{LOADS}", key[0], netlist, init)
+                   for key, deck in runs.items()}
+        results = {key: future.result() for key, future in futures.items()}
+
+    rows = []
+    for row, bench, figure in spec_rows(limits):
+        if bench not in benches:
+            continue
+        for corner in corners:
+            before = values.get((row, f"{corner} {LOADS_WHERE}"))
+            after = results[bench, corner][0].get(figure)
+            rows.append((row, corner, before, after))
+    seconds = {key: result[1] for key, result in results.items()}
+    return rows, seconds
+
+
+def number(value):
+    return "missing" if value is None else f"{value:.4g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m horizon_rx.measure.kpex", description=__doc__.split("\n\n")[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    convert_parser = commands.add_parser("netlist", help="signoff's form of a KLayout-PEX netlist")
+    convert_parser.add_argument("source")
+    convert_parser.add_argument("output")
+    convert_parser.add_argument("--ports", nargs="+", default=list(PORTS))
+    rerun_parser = commands.add_parser("rerun", help="signoff's benches on another netlist")
+    rerun_parser.add_argument("cell_folder", help="signoff's run folder of the cell, holding spec/")
+    rerun_parser.add_argument("netlist")
+    rerun_parser.add_argument("output")
+    rerun_parser.add_argument("--benches", nargs="+", default=list(BENCHES))
+    rerun_parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    rerun_parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "netlist":
+            write_netlist(arguments.source, arguments.output, arguments.ports)
+            return 0
+        rows, seconds = rerun(arguments.cell_folder, arguments.netlist, arguments.output,
+                              arguments.benches, arguments.corners, arguments.jobs)
+    except ExtractionError as error:
+        print(f"kpex: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'row':<20} {'corner':<8} {'signoff':>10} {'klayout':>10} {'change':>8}")
+    failed = False
+    for row, corner, before, after in rows:
+        change = f"{100 * (after - before) / before:+.1f} %" if before and after is not None else ""
+        failed |= after is None
+        print(f"{row:<20} {corner:<8} {number(before):>10} {number(after):>10} {change:>8}")
+    for (bench, corner), spent in sorted(seconds.items()):
+        print(f"run {bench} {corner}: {spent:.0f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -33,6 +33,13 @@ The project needs these tools on the machine:
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, rule values, device models |
 | Python 3.11 or newer | the library and its tests |
 
+The second extraction, with wiring resistance as well as capacitance, uses
+KLayout-PEX 0.6.12, which requires Python 3.12 or newer. It therefore lives
+in its own environment, `.venv-pex`, which `make kpex` creates with the
+machine's Python 3.13 (`PEX_PYTHON`) and fills from PyPI. The technology
+description of SG13G2 comes with KLayout-PEX itself, as the kit ships none.
+The comparison of the two extractions is in `doc/extraction_comparison.md`.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the list of
 open items in `signoff/pending`, which CI prints on every run.
@@ -160,6 +167,7 @@ the wake-up row.
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
 | datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
+| extraction with R and C by KLayout-PEX, signoff's benches run again on it, and the two extractions compared | `horizon_rx/measure/kpex_label.py`, `kpex.py`, `compare_extraction.py` (`make kpex`, `kpex-rerun`, `kpex-rerun-tt`, `kpex-compare`) |
 | benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp`, and `tia_eye.sp`, written by `horizon_rx/measure/eye.py` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 | eye opening at 10 Gb/s, and its pictures at tt and the slowest corner | `horizon_rx/measure/eye.py`, `horizon_rx/views/eye.py` (`make eye`), committed as `doc/datasheet/eye_*.png` |
@@ -196,7 +204,12 @@ supply, temperature and passives (`doc/crossings.md`), and 60 mismatch
 samples are summarised in `doc/monte_carlo.md`. The LEF, the xschem symbol,
 the Verilog-A model and the datasheet (`doc/tia_datasheet.md`) are committed
 with their generators. The group-delay ripple (33.5 ps to 42.8 ps) and the
-area (10,802 µm²) miss their stretch rows. What is not met or not built
+area (10,802 µm²) miss their stretch rows. The sign-off extracts
+capacitance only. With the wiring's resistance as well, which both Magic and
+KLayout-PEX extract, the bandwidth at ss_hot falls to about 5.5 GHz and the
+power by 17 %, mostly through the supply exits and the wires of `in` and
+`out` (`doc/extraction_comparison.md`). That is the front-end's main open
+item. What is not met or not built
 stands in `signoff/pending`.
 
 `doc/design_review.rst` holds the design review findings and the test or run

@@ -7,7 +7,10 @@ optical link, in the 1.2 V CMOS devices of IHP SG13G2. It is a shunt-feedback
 inverter with an AC-coupled PMOS gate, a degenerated post-amplifier and an
 NMOS follower, with a power-down pin and a bias path that wakes within the
 wake-up row. Every figure below is measured on the netlist extracted from
-the layout, with 100 fF from `in` and 50 fF from `out` to `vss`.
+the layout, with 100 fF from `in` and 50 fF from `out` to `vss`. That
+extraction holds the wiring's capacitance but not its resistance, which
+lowers the bandwidth further, as the extraction comparison of the front-end
+shows.
 
 ## Ports
 
@@ -37,7 +40,7 @@ where the row holds. Stretch rows gate nothing.
 | vout_dc_spread | sigma of the output DC level under mismatch | at most 15 mV | 6.068 mV | tt cload=50f cpd=100f, sigma of 30 samples | +8.93 mV (+60 %) | met (stretch) |
 | transimpedance_spread | sigma of the transimpedance under mismatch | at most 0.5 dBohm | 0.2624 dBohm | tt cload=50f cpd=100f, sigma of 30 samples | +0.238 dBohm (+48 %) | met (stretch) |
 | group_delay_ripple | peak-to-peak group delay from 100 MHz to the bandwidth | at most 10 ps | 42.78 ps | ss_cold cload=50f cpd=100f | -32.8 ps (-328 %) | missed (stretch) |
-| eye_opening | 10 Gb/s PRBS7, 100 uA peak-to-peak with trnoise; vertical opening over the noiseless swing | at least 50 % | | | | not measured (stretch) |
+| eye_opening | 10 Gb/s PRBS7, 100 uA peak-to-peak with trnoise; vertical opening over the noiseless swing | at least 50 % | 76.94 % | fs cload=50f cpd=100f | +26.9 % (+54 %) | met (stretch) |
 | area | layout bounding box | at most 10000 um2 | 1.08e+04 um2 | the bounding box of tia | -802 um2 (-8 %) | missed (stretch) |
 
 Figures from signoff run signoff/tia.toml in .ci/run on a clean clone, 2026-12-22.
@@ -59,6 +62,14 @@ Over 30 mismatch samples at tt, the output DC level has a sigma of
 The output after `pd` falls at 50 ns, at tt and at the slowest corner (ss_cold).
 
 ![Wake-up transient](datasheet/wake.png)
+
+## Eye at 10 Gb/s
+
+The second PRBS7 period with the input noise, folded over two bits.
+
+![Eye at 10 Gb/s, ss_hot](datasheet/eye_ss_hot.png)
+
+![Eye at 10 Gb/s, tt](datasheet/eye_tt.png)
 
 ## Layout
 

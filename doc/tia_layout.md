@@ -94,6 +94,18 @@ carry 30 fF to 100 fF of wiring that the boost must charge. The noise reads
 lower after extraction only because it is integrated to each corner's own,
 lower bandwidth.
 
+## Eye opening
+
+The eye bench (`benches/tia_eye.sp`, written by `python -m
+horizon_rx.measure.eye --bench`) drives 2.5 periods of PRBS7 at 10 Gb/s and
+folds the second period, once without and once with the input noise. The
+noise is a trnoise source of 6.325 µA rms updated every 5 ps, which is
+20 pA/√Hz below the source's own bandwidth. ngspice draws trnoise afresh on
+every run even with a fixed seed, so the figure is a score that moves
+between runs. Five runs of the same netlist at tt gave 77.3 % to 78.8 %,
+against at least 50 % for the stretch row. Pictures of the eye at tt and at
+the corner of the least bandwidth are in `doc/datasheet/`.
+
 ## Bandwidth lost to wiring
 
 `python -m horizon_rx.measure.wiring` runs one corner's ac bench of the
@@ -109,7 +121,9 @@ bandwidth halves with 100 fF of wiring beside 100 fF of device.
 | ss_cold | 9.05 GHz | 8.85 GHz | 7.65 GHz | 1.20 GHz (13.5 %) | 11 % | 13 % | 25 % | 22 % | 30 % | 8 % |
 
 The sizing front left about 10 % for wiring, and the floorplan takes about
-13.5 %. The M2 gate costs most, because its wiring (31.6 fF, of which
+13.5 %. That is the capacitance alone, which is what signoff extracts. The
+wiring's resistance costs far more (5.44 GHz at ss_hot with Magic's RC
+extraction), as `doc/extraction_comparison.md` shows, and stands open. The M2 gate costs most, because its wiring (31.6 fF, of which
 5.4 fF is Cc's own bottom plate) sits in series with Cc and divides M2's
 share of the input signal. `n2` and `out` come next. Most of `out`'s
 20.1 fF is the sink mirror's own output bar and drain comb, 42 µm long over
@@ -120,6 +134,16 @@ devices: signoff's extraction lists every finger as its own device with
 capacitance than one device of eight fingers with the same junction areas
 (36.2 fF against 25.0 fF at 1 GHz for 32 µm of NMOS at ss_hot, an
 operating-point run of the kit models).
+
+## Group delay against the phase slope
+
+The group-delay ripple row takes the group delay as the derivative of the
+phase. As a hand check, the tt ac deck of the same signoff run was run again
+with 400 points a decade (`python -m horizon_rx.views.veriloga`, which the
+model fit uses). Its phase is -0.21034 rad at 0.98855 GHz and -0.21527 rad
+at 1.01158 GHz, so the slope over 2π gives 34.05 ps, the same as the
+derivative's 34.05 ps at 1 GHz. A second-order response with a known ripple
+is measured by the ac deck in tests/test_tia_benches.py.
 
 ## Extracted capacitance against a hand estimate
 
