@@ -36,6 +36,7 @@ signoff: layouts
 	signoff run signoff/tia.toml
 	$(MAKE) capacitance
 	$(MAKE) rings
+	$(MAKE) kpex-compare kpex-rerun-tt
 
 # the extracted capacitance of the nets that set the bandwidth, against an
 # estimate from their traced shapes, within a factor of 2
@@ -74,10 +75,11 @@ test: layouts
 	signoff run signoff/tia.toml
 	$(MAKE) capacitance
 	$(MAKE) rings
+	$(MAKE) kpex-compare kpex-rerun-tt
 
 # KLayout-PEX needs Python 3.12 or newer, so it has its own environment
 # beside the project's.
-PEX_PYTHON ?= /usr/bin/python3.13
+PEX_PYTHON ?= python3.13
 PEX_VENV := .venv-pex
 PEX_STAMP := $(PEX_VENV)/.installed
 KPEX_VERSION := 0.6.12

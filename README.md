@@ -39,6 +39,9 @@ in its own environment, `.venv-pex`, which `make kpex` creates with the
 machine's Python 3.13 (`PEX_PYTHON`) and fills from PyPI. The technology
 description of SG13G2 comes with KLayout-PEX itself, as the kit ships none.
 The comparison of the two extractions is in `doc/extraction_comparison.md`.
+`make` and `make test` extract the front-end this way after signoff and run
+its ac, noise and dc benches at tt on that netlist, which reports figures
+and gates nothing.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the list of

@@ -102,20 +102,24 @@ the same deck with the KLayout netlist as its cells (`make kpex-rerun`).
 | current powered down, µA | tt | 0.0357 | 0.0357 | 0.0 % |
 | | ss_cold | 0.00109 | 0.00109 | 0.0 % |
 | | ff_hot | 1.861 | 1.861 | 0.0 % |
+| wake-up, ns | tt | 14.35 | 13.10 | −8.7 % |
+| | ss_cold | 18.08 | 16.62 | −8.1 % |
+| | ff_hot | 11.44 | 10.42 | −8.9 % |
 
-The wake-up row is not in this table. On the KLayout netlist, with about
-4400 resistors, each corner of the wake bench runs for more than 15 minutes,
-and its runs had not finished when this note was written.
+The wake-up figures come from `python -m horizon_rx.measure.kpex rerun
+... --benches wake --corners tt ss_cold ff_hot`, run once on 2026-12-22. On
+the KLayout netlist, with about 4400 resistors, each corner of the wake
+bench took about 12 minutes, so CI runs only ac, noise and dc at tt on it
+(`make kpex-rerun-tt`, about 2 minutes).
 
 With resistance, the front-end misses the bandwidth row (7 GHz) at every
 corner and the transimpedance row (46 dBΩ) at ff_hot. The supply power falls
 by about 17 % at once, so the resistors change the bias, and not only the
-signal path. Where this comes from is not yet found. The candidates are the
-resistance of the supply and ground wiring of the input inverter and the
-output stage, and resistance that the engine adds at the heads of the
-polysilicon resistors, which the kit's resistor model may already count.
-Until that is settled, the KLayout figures with resistance are not a basis
-for sign-off.
+signal path. The next section shows that signoff's own extraction agrees
+once it extracts resistance, and finds most of the loss in the supply exits
+and in the wires of `in` and `out`. Whether the engine also counts the
+resistance of the polysilicon resistors' heads twice (the kit's resistor
+model holds a contact term) was not checked.
 
 ## Magic with resistance, and where the resistance costs
 
@@ -164,7 +168,7 @@ which has capacitance only, and misses the bandwidth with resistance.
 | --- | --- | --- |
 | `make kpex` | creates `.venv-pex`, labels the layout and extracts `build/kpex/tia.spice` | about 90 s, plus the first install |
 | `make kpex-compare` | the capacitance table and Rf's wiring | about 1 s |
-| `make kpex-rerun-tt` | ac, noise and dc at tt, for CI | about 2 minutes, mostly noise |
+| `make kpex-rerun-tt` | ac, noise and dc at tt, run by `make` and `make test` after signoff | about 2 minutes, mostly noise |
 | `make kpex-rerun` | the four benches at tt, ss_cold and ff_hot | as above, three corners at a time |
 
 `SIGNOFF_RUN` names signoff's run folder of the front-end, by default
