@@ -19,6 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .wake import MeasureError, load_columns
+
 PATTERN_BITS = 127
 SEED = 0b1111111
 UNIT_INTERVAL = 100e-12
@@ -47,9 +49,6 @@ DELAY_BITS = 8
 CLEAN = "eye_clean.txt"
 NOISY = "eye_noisy.txt"
 
-
-class MeasureError(ValueError):
-    pass
 
 
 # the pattern
@@ -147,12 +146,7 @@ wrdata {NOISY} v(out)
 
 def read_wrdata(path):
     """Time and v(out) of one run, as ngspice's wrdata writes them."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read the waveform {path}: {error}") from None
-    if data.shape[1] != 2:
-        raise MeasureError(f"the waveform {path} has {data.shape[1]} columns, not time and v(out)")
+    data = load_columns(path, 2, "time and v(out)")
     if data.shape[0] < 3 or not np.all(np.isfinite(data)):
         raise MeasureError(f"the waveform {path} is empty or holds a value that is not a number")
     if np.any(np.diff(data[:, 0]) <= 0):

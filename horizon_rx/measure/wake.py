@@ -80,13 +80,19 @@ def wake_ns(time, out, pd, operating_point, band=BAND, settle=SETTLE_V):
     return 1e9 * (crossing - start)
 
 
-def read_wrdata(path):
+def load_columns(path, columns, names):
+    """An ngspice wrdata table with exactly `columns` columns, described as `names`."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read the waveform {path}: {error}") from None
-    if data.shape[1] != 4:
-        raise MeasureError(f"the waveform {path} has {data.shape[1]} columns, not time, v(out), time, v(pd)")
+    if data.shape[1] != columns:
+        raise MeasureError(f"the waveform {path} has {data.shape[1]} columns, not {names}")
+    return data
+
+
+def read_wrdata(path):
+    data = load_columns(path, 4, "time, v(out), time, v(pd)")
     if not np.array_equal(data[:, 0], data[:, 2]):
         raise MeasureError(f"the waveform {path} has two different time columns")
     return data[:, 0], data[:, 1], data[:, 3]

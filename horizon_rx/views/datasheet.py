@@ -10,7 +10,6 @@ written out (noise), or from the waveforms the run left (wake).
 """
 
 import argparse
-import csv
 import math
 import sys
 import tomllib
@@ -20,6 +19,7 @@ import numpy as np
 
 from ..blocks.tia import PORTS
 from ..sizing.simulate import SimulationError, run
+from .rows import records
 from .veriloga import ModelError, group_delay, simulate_response
 
 DIRECTIONS = {"in": ("input", "photodiode current, DC-coupled"),
@@ -27,7 +27,6 @@ DIRECTIONS = {"in": ("input", "photodiode current, DC-coupled"),
               "pd": ("input", "power-down, asserted high, CMOS levels"),
               "vdd": ("supply", "1.2 V"),
               "vss": ("supply", "ground and substrate")}
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
 class DatasheetError(ValueError):
@@ -48,27 +47,13 @@ def read_limits(path):
 
 def read_values(path):
     """row -> [(where, value, unit)] of the extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} does not exist")
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != COLUMNS:
-            raise DatasheetError(f"{path} does not start with the columns {', '.join(COLUMNS)}")
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise DatasheetError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
-            row, where, value, unit, netlist = fields
-            if netlist != "layout" or value == "":
-                continue
-            if not unit:
-                raise DatasheetError(f"{path} line {number} gives {row} without its unit")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise DatasheetError(f"{path} line {number}: '{value}' is not a number") from None
-            values.setdefault(row, []).append((where, number_value, unit))
+    for row, where, value, unit, netlist in records(path, DatasheetError):
+        if netlist != "layout" or value is None:
+            continue
+        if not unit:
+            raise DatasheetError(f"{path} gives {row} at {where} without its unit")
+        values.setdefault(row, []).append((where, value, unit))
     return values
 
 

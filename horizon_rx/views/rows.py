@@ -36,38 +36,47 @@ def read_limits(path):
     return corners, specs
 
 
-def read_values(path):
-    """(row, corner, sample or None, netlist) -> (value, unit)."""
+def records(path, error=RowsError):
+    """Every line of signoff's spec/values.csv as (row, where, value or None, unit, netlist);
+    `error` is raised for a missing file, a wrong header, or a garbled line."""
     path = Path(path)
     if not path.is_file():
-        raise RowsError(f"{path} does not exist")
-    values = {}
+        raise error(f"{path} does not exist")
+    found = []
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         if header is None or tuple(header) != COLUMNS:
-            raise RowsError(f"{path} does not start with the columns {', '.join(COLUMNS)}")
+            raise error(f"{path} does not start with the columns {', '.join(COLUMNS)}")
         for number, fields in enumerate(reader, start=2):
             if len(fields) != len(COLUMNS):
-                raise RowsError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
+                raise error(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
             row, where, value, unit, netlist = fields
             if netlist not in NETLISTS:
-                raise RowsError(f"{path} line {number}: unknown netlist '{netlist}'")
-            words = where.split()
-            if not words:
-                raise RowsError(f"{path} line {number} names no corner")
-            sample = None
-            if "sample" in words:
-                index = words.index("sample")
-                try:
-                    sample = int(words[index + 1])
-                except (IndexError, ValueError):
-                    raise RowsError(f"{path} line {number}: no sample number in '{where}'") from None
+                raise error(f"{path} line {number}: unknown netlist '{netlist}'")
+            if not where.split():
+                raise error(f"{path} line {number} names no corner")
             try:
                 number_value = float(value) if value else None
             except ValueError:
-                raise RowsError(f"{path} line {number}: '{value}' is not a number") from None
-            values[(row, words[0], sample, netlist)] = (number_value, unit)
+                raise error(f"{path} line {number}: '{value}' is not a number") from None
+            found.append((row, where, number_value, unit, netlist))
+    return found
+
+
+def read_values(path):
+    """(row, corner, sample or None, netlist) -> (value, unit)."""
+    values = {}
+    for row, where, value, unit, netlist in records(path):
+        words = where.split()
+        sample = None
+        if "sample" in words:
+            index = words.index("sample")
+            try:
+                sample = int(words[index + 1])
+            except (IndexError, ValueError):
+                raise RowsError(f"{path}: no sample number in '{where}'") from None
+        values[(row, words[0], sample, netlist)] = (value, unit)
     if not values:
         raise RowsError(f"{path} holds no figure")
     return values

@@ -16,7 +16,6 @@ SIGNOFF_RUN is signoff's output folder of `signoff run signoff/tia.toml`
 """
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -28,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from ..sizing.simulate import SimulationError, run
+from .rows import records
 
 CORNER = "tt_cload_50f_cpd_100f"
 SPOT_HZ = 100e6
@@ -180,31 +180,18 @@ def simulate_response(ac_folder, work):
 
 
 def read_figures(values_path):
-    """The tt figures of each row, and every figure name, from signoff's spec/values.csv."""
-    path = Path(values_path)
-    if not path.is_file():
-        raise ModelError(f"{path} does not exist")
+    """The figure of each row at tt on the extracted netlist, from signoff's spec/values.csv."""
     figures = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
-            raise ModelError(f"{path} does not start with signoff's columns")
-        for fields in reader:
-            if len(fields) != 5:
-                raise ModelError(f"{path} has a line of {len(fields)} fields")
-            row, where, value, unit, netlist = fields
-            if where.split()[:1] == ["tt"] and "sample" not in where and netlist == "layout" and value:
-                try:
-                    figures[row] = (float(value), unit)
-                except ValueError:
-                    raise ModelError(f"{path}: '{value}' is not a number") from None
+    for row, where, value, unit, netlist in records(values_path, ModelError):
+        if where.split()[0] == "tt" and "sample" not in where and netlist == "layout" and value is not None:
+            figures[row] = (value, unit)
     needed = {"transimpedance": "dBohm", "bandwidth": "GHz", "noise": "uA", "power": "mW",
               "wakeup": "ns", "pd_current": "uA"}
     for row, unit in needed.items():
         if row not in figures:
-            raise ModelError(f"{path} has no figure of {row} at tt on the extracted netlist")
+            raise ModelError(f"{values_path} has no figure of {row} at tt on the extracted netlist")
         if figures[row][1] != unit:
-            raise ModelError(f"{path} gives {row} in '{figures[row][1]}', not {unit}")
+            raise ModelError(f"{values_path} gives {row} in '{figures[row][1]}', not {unit}")
     return {row: value for row, (value, _) in figures.items()}
 
 

@@ -123,14 +123,14 @@ model holds a contact term) was not checked.
 
 ## Magic with resistance, and where the resistance costs
 
-Signoff's own extraction gives the same picture once it extracts resistance
-too. With `parasitics = "rc"` in a copy of `signoff/tia.toml`, `signoff sim
+Signoff's own extraction gives the same picture once it extracts resistance,
+as runs on 2026-12-22 show. With `parasitics = "rc"` in a copy of `signoff/tia.toml`, `signoff sim
 ... dc --corner tt --samples 0` gives 3.68 mW at tt (KLayout 3.71 mW,
 capacitance only 4.46 mW), and the ac bench at ss_hot gives 5.44 GHz and
 47.15 dBΩ. Two extractors agreeing makes the loss a property of the layout,
 not of one tool.
 
-An operating point of the KLayout netlist at tt shows where the current goes.
+An operating point of the KLayout netlist at tt, run on 2026-12-22, shows where the current goes.
 The supply reaches the PMOS sources at 1.144 V, 56 mV under the pin, and
 ground rises by up to 18 mV at the NMOS sources. Every supply pin of an
 instance leaves on one 200 nm Metal2 wire with a single cut, so the input
@@ -139,7 +139,7 @@ pair's and the follower's currents cross a few tens of ohms.
 Shorting the wiring resistance of one net at a time in the KLayout netlist
 (resistors whose two ends lie on that net) gives each net's share at ss_hot,
 where the bandwidth is 5.49 GHz with all resistance and 7.36 GHz with none.
-These runs used the ac deck of signoff's CI run at ss_hot.
+These runs used the ac deck of signoff's CI run at ss_hot, on 2026-12-22.
 
 | Net shorted | Bandwidth at ss_hot | Gain |
 | --- | --- | --- |
