@@ -40,6 +40,7 @@ def build(folder, names=None):
         write_gds(drawing, tech, "tia", gds / "tia.gds")
         (gds / "tia_wires.json").write_text(json.dumps(tia.wires(floor)) + "\n")
         (gds / "tia_places.json").write_text(json.dumps(tia.places(floor), indent=1) + "\n")
+        (gds / "tia_terminals.json").write_text(json.dumps(tia.terminals(floor), indent=1) + "\n")
     return sorted(cells) + ["tia"] if not names else names
 
 

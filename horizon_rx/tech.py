@@ -24,8 +24,41 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 
+# Largest DC current a cut or a wire may carry, from the SG13G2 Process
+# Specification, section Maximum Current Densities, in mA
+CUT_CURRENT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+# (flat limit below the wide width, nm; wide width; mA per um above it)
+WIRE_CURRENT = {
+    "Metal1": (0.36, 360, 1.0),
+    "Metal2": (0.6, 300, 2.0),
+    "Metal3": (0.6, 300, 2.0),
+    "Metal4": (0.6, 300, 2.0),
+    "Metal5": (0.6, 300, 2.0),
+    "TopMetal1": (0.0, 0, 15.0),
+}
+
+
 class TechnologyError(ValueError):
     pass
+
+
+def wire_current_ma(metal, width):
+    """Largest DC current in mA of a wire `width` nm wide on `metal`: a flat limit
+    up to the wide width, then a limit in proportion to the width."""
+    if metal not in WIRE_CURRENT:
+        raise TechnologyError(f"no current limit for '{metal}', metals are {', '.join(WIRE_CURRENT)}")
+    if width <= 0:
+        raise TechnologyError(f"a wire {width} nm wide carries no current")
+    flat, wide, per_um = WIRE_CURRENT[metal]
+    if width <= wide:
+        return flat
+    return max(flat, per_um * width / 1000)
+
+
+def cut_current_ma(cut):
+    if cut not in CUT_CURRENT_MA:
+        raise TechnologyError(f"no current limit for '{cut}', cuts are {', '.join(CUT_CURRENT_MA)}")
+    return CUT_CURRENT_MA[cut]
 
 
 def snap(value, grid=MANUFACTURING_GRID, up=True):

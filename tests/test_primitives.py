@@ -66,10 +66,12 @@ def test_pads_enclose_cuts(tech, bottom, top):
                 assert min(sides[0], sides[2]) >= wide or min(sides[1], sides[3]) >= wide, where
 
 
-def test_large_cut_arrays_take_the_wider_space(tech):
-    cuts = sorted(ViaStack(tech, "Metal1", "Metal2", 3, 3).drawing.region("Via1").each(), key=lambda c: c.bbox().left)
-    # V1.b1 for 3 x 3 and more
-    assert cuts[3].bbox().left - cuts[0].bbox().right == tech.rule("V1_b1") == 290
+@pytest.mark.parametrize("rows, columns, space", [(3, 3, 220), (3, 4, 220), (4, 3, 220), (4, 4, 290)])
+def test_cut_arrays_of_more_than_three_by_three_take_the_wider_space(tech, rows, columns, space):
+    # V1.b1 binds only for more than three rows and more than three columns
+    cuts = sorted(ViaStack(tech, "Metal1", "Metal2", rows, columns).drawing.region("Via1").each(),
+                  key=lambda c: (c.bbox().bottom, c.bbox().left))
+    assert cuts[1].bbox().left - cuts[0].bbox().right == space
 
 
 @pytest.mark.parametrize("bottom, top", [("Metal3", "Metal2"), ("Metal2", "Metal2"), ("TopMetal1", "Metal1")])

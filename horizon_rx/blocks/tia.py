@@ -288,6 +288,32 @@ def wires(floor):
     return {net: {kind: sorted(items) for kind, items in value.items()} for net, value in sorted(record.items())}
 
 
+def terminals(floor):
+    """Where the DC current of every device enters the block's wiring, as plain data (nm):
+    each MOS column beside a real finger, with the device's name in the netlist
+    (instance.device), its terminal and net and the share of the device's fingers
+    that the column serves, and each resistor's two pins."""
+    found = []
+    for item in floor.placed:
+        cell = item.cell
+        if hasattr(cell, "row_places"):
+            for row, prefix, dx, dy in cell.row_places():
+                for entry in row.terminals(prefix):
+                    x0, y0, x1, y1 = entry["box"]
+                    shape = db_box(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+                    if item.mirror:
+                        shape = db_box(shape.left, -shape.top, shape.right, -shape.bottom)
+                    shape = shape.moved(item.x, item.y)
+                    found.append({**entry, "device": f"{item.name}.{entry['device']}", "net": item.nets[entry["net"]],
+                                  "box": [shape.left, shape.bottom, shape.right, shape.top]})
+        elif isinstance(cell, RppdArray):
+            for port in ("a", "b"):
+                layer, shape = item.pin(port)
+                found.append({"device": item.name, "terminal": port, "net": item.nets[port], "fingers": 1, "of": 1,
+                              "layer": layer, "box": [shape.left, shape.bottom, shape.right, shape.top]})
+    return found
+
+
 def places(floor):
     """Where the block placed each instance, as plain data (nm): its cell, mirror and outline."""
     return {item.name: {"cell": item.cell.cell, "mirror": item.mirror, "tier": item.tier,

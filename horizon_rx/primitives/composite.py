@@ -13,7 +13,7 @@ from laygo2.object.physical import Pin, Rect
 
 from ..layout import LayoutError, Primitive, check_name, flatten, new_design
 from ..tech import METALS, placement_grid, routing_grid, routing_pitch, snap
-from .mos import MosRow, check_finger, check_kind, check_length, single_device, um
+from .mos import MosRow, check_finger, check_kind, check_length, check_straps, single_device, um
 from .rings import Ring, check_ring_width
 from .via import ViaStack, short_name
 
@@ -91,9 +91,11 @@ class RingedDevice(Primitive):
     own_source = False
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track"):
+                 gate_pin="track", straps=False, rail_width=None):
         super().__init__(tech)
         check_device(tech, kind, width, length, ring_width, name)
+        check_straps(tech, straps, rail_width)
+        self.straps, self.rail_width = straps, rail_width
         if gate_pin not in GATE_PINS:
             raise LayoutError(f"gate_pin must be one of {', '.join(GATE_PINS)}, not {gate_pin!r}")
         self.ring_width, self.gate_pin = ring_width, gate_pin
@@ -102,8 +104,9 @@ class RingedDevice(Primitive):
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
         kind_name = kind + ("s" if self.own_source else "")
         self.cell = name or (f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
-                             + ("_gl" if gate_pin == "left" else ""))
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row")
+                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width))
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row",
+                          straps=straps, rail_width=rail_width)
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
 
     def draw(self):
@@ -128,7 +131,11 @@ class RingedDevice(Primitive):
         return flatten(design)
 
     def rings(self, design, inner):
-        rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span())
+        rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span(), self.straps)
+
+    def row_places(self):
+        """(row, device prefix, x, y) of every MOS row in the cell."""
+        return [(self.row, "M", 0, 0)]
 
     def gate_access(self, design, gate_x, gate_y):
         """Bring the gate out another way and return the box drawn, or None for a pin on the track.
@@ -166,18 +173,20 @@ class Transistor(RingedDevice):
     own_source = True
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track"):
-        super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin)
+                 gate_pin="track", straps=False, rail_width=None):
+        super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin,
+                         straps=straps, rail_width=rail_width)
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s",
                                        dummies=False)
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row")
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row",
+                          straps=straps, rail_width=rail_width)
         self.ports = ("d", "g", "s", "vdd", "vss") if kind == "pmos" else ("d", "g", "s", "vss")
 
     def rings(self, design, inner):
         rings_around(design, self.tech, self.kind, inner, self.ring_width)
         x0, x1 = self.row.x_span()
         y0, y1 = self.row.rail_span()
-        _pin(design, "s", "Metal1", x0, y0, x1, y1)
+        _pin(design, "s", "Metal2" if self.straps else "Metal1", x0, y0, x1, y1)
 
 
 class ViaTest(RingedDevice):
@@ -220,31 +229,41 @@ def check_device(tech, kind, width, length, ring_width, name):
     check_name("name", name, optional=True)
 
 
-def rings_around(design, tech, kind, inner, ring_width, rail_span=None):
+def rings_around(design, tech, kind, inner, ring_width, rail_span=None, straps=False):
     """The rings of a row inside `inner`, with the row's rail run into the inner ring's sides.
 
     An NMOS row gets a substrate ring. A PMOS row gets an n-well ring on vdd,
     and a substrate ring around that, so the cell ties the substrate too.
-    Without a rail span the rail stays clear of the rings."""
+    Without a rail span the rail stays clear of the rings. A strapped row's
+    rail also runs on Metal2 across the ring's inside, and it is the pin of
+    its net, because its current leaves there and not through the ring."""
+    rail_net = "vss" if kind == "nmos" else "vdd"
+    rail_pin = None
+    if rail_span:
+        _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
+        if straps:
+            rail_pin = (inner[0], rail_span[0], inner[2], rail_span[1])
+            _rect(design, "Metal2", *rail_pin)
     if kind == "nmos":
         ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
         _place(design, tech, ring, 0, 0, "ring")
-        if rail_span:
-            _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
-        _pin(design, "vss", "Metal1", *_bottom_side(ring))
+        _pin(design, "vss", "Metal2" if rail_pin else "Metal1", *(rail_pin or _bottom_side(ring)))
         return ring
     well = Ring(tech, "nwell", inner, width=ring_width, net="vdd")
     _place(design, tech, well, 0, 0, "well")
-    if rail_span:
-        _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
     extent = well.extent()
     outer = (extent.left - WELL_CLEARANCE, extent.bottom - WELL_CLEARANCE,
              extent.right + WELL_CLEARANCE, extent.top + WELL_CLEARANCE)
     ring = Ring(tech, "substrate", outer, width=ring_width, net="vss")
     _place(design, tech, ring, 0, 0, "ring")
-    _pin(design, "vdd", "Metal1", *_bottom_side(well))
+    _pin(design, rail_net, "Metal2" if rail_pin else "Metal1", *(rail_pin or _bottom_side(well)))
     _pin(design, "vss", "Metal1", *_bottom_side(ring))
     return ring
+
+
+def strap_suffix(straps, rail_width):
+    """The part of a cell's name that strapped columns and a rail width add."""
+    return ("_st" if straps else "") + (f"_rw{rail_width}" if rail_width is not None else "")
 
 
 def _bottom_side(ring):
@@ -300,8 +319,10 @@ class InverterPair(Primitive):
     gates="split" leaves them apart (ports an, ap, bn, bp)."""
 
     def __init__(self, tech, fingers_a=2, fingers_b=2, width_n=1000, width_p=2000, length=130,
-                 pattern=None, gates="common", name=None):
+                 pattern=None, gates="common", name=None, straps=False, rail_width=None):
         super().__init__(tech)
+        check_straps(tech, straps, rail_width)
+        self.straps, self.rail_width = straps, rail_width
         if gates not in ("common", "split"):
             raise LayoutError(f"gates must be 'common' or 'split', not '{gates}'")
         self.pattern = check_pattern(pattern, fingers_a, fingers_b)
@@ -317,7 +338,7 @@ class InverterPair(Primitive):
             drawn += f"_l{length}"
         if self.pattern != check_pattern(None, fingers_a, fingers_b):
             drawn += f"_{self.pattern.lower()}"
-        self.cell = name or f"{drawn}_{gates}"
+        self.cell = name or f"{drawn}_{gates}" + strap_suffix(straps, rail_width)
         if gates == "common":
             self.gate_nets = {"nmos": {"A": "a", "B": "b"}, "pmos": {"A": "a", "B": "b"}}
             self.ports = ("a", "b", "ya", "yb", "vdd", "vss")
@@ -336,7 +357,8 @@ class InverterPair(Primitive):
         gates.append(None)
         columns.append(rail)
         width = self.width_n if kind == "nmos" else self.width_p
-        return MosRow(self.tech, kind, width, self.length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}")
+        return MosRow(self.tech, kind, width, self.length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}",
+                      straps=self.straps, rail_width=self.rail_width)
 
     def draw(self):
         tech = self.tech
@@ -358,6 +380,7 @@ class InverterPair(Primitive):
         inner_y0 = well_bottom + 240 + ring_width
         prow_y = inner_y0 + RING_CLEARANCE - py0
         _place(design, tech, prow, 0, prow_y, "prow")
+        self.places = [(nrow, "MN", 0, 0), (prow, "MP", 0, prow_y)]
 
         # gate straps on Metal2 at the left end, one column apart, with Via1 on adjacent tracks
         strap_x = {"A": -pitch, "B": -2 * pitch}
@@ -408,6 +431,9 @@ class InverterPair(Primitive):
     def subckt(self):
         return _two_row_subckt(self)
 
+    def row_places(self):
+        return _row_places(self)
+
     def widths_um(self):
         """Drawn NMOS and PMOS width of each inverter, in um."""
         return {letter: (self.pattern.count(letter) * 2 * self.width_n / 1000, self.pattern.count(letter) * 2 * self.width_p / 1000)
@@ -426,20 +452,25 @@ class Inverter(Primitive):
 
     ports = ("gn", "gp", "y", "vdd", "vss")
 
-    def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None):
+    def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None,
+                 straps=False, rail_width=None):
         super().__init__(tech)
+        check_straps(tech, straps, rail_width)
+        self.straps, self.rail_width = straps, rail_width
         check_finger(tech, width_n, "width_n")
         check_finger(tech, width_p, "width_p")
         check_length(tech, length)
         check_name("name", name, optional=True)
         self.width_n, self.width_p, self.length = width_n, width_p, length
         self.fingers_n, self.fingers_p = fingers_n, fingers_p
-        self.cell = name or f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
+        self.cell = name or (f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
+                             + strap_suffix(straps, rail_width))
         self.rows = {}
         for kind, width, fingers, gate, rail in (("nmos", width_n, fingers_n, "gn", "vss"),
                                                  ("pmos", width_p, fingers_p, "gp", "vdd")):
             gates, columns = single_device(tech, kind, width, fingers, length, drain="y", gate=gate, source=rail)
-            self.rows[kind] = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}")
+            self.rows[kind] = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}",
+                                     straps=straps, rail_width=rail_width)
 
     def draw(self):
         tech = self.tech
@@ -458,6 +489,7 @@ class Inverter(Primitive):
         prow_y = snap(inner_y0 + RING_CLEARANCE - py0)
         offset = (self.fingers_n - self.fingers_p) // 2 * pitch
         _place(design, tech, prow, offset, prow_y, "prow")
+        self.places = [(nrow, "MN", 0, 0), (prow, "MP", offset, prow_y)]
         px0, px1 = px0 + offset, px1 + offset
 
         # drain comb
@@ -487,6 +519,14 @@ class Inverter(Primitive):
     def subckt(self):
         return _two_row_subckt(self)
 
+    def row_places(self):
+        return _row_places(self)
+
+
+def _row_places(cell):
+    cell.drawing
+    return cell.places
+
 
 def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
     """An n-well ring with the inner box `inner` around the PMOS row, and a substrate ring
@@ -495,7 +535,13 @@ def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
     _place(design, tech, well, 0, 0, "well")
     rail_y0, rail_y1 = prow.rail_span()
     _rect(design, "Metal1", inner[0] - 10, rail_y0 + prow_y, inner[2] + 10, rail_y1 + prow_y)
-    _pin(design, "vdd", "Metal1", *_top_side(well))
+    if prow.straps:
+        # a strapped rail carries the current, so it is the pin
+        rail = (inner[0], rail_y0 + prow_y, inner[2], rail_y1 + prow_y)
+        _rect(design, "Metal2", *rail)
+        _pin(design, "vdd", "Metal2", *rail)
+    else:
+        _pin(design, "vdd", "Metal1", *_top_side(well))
 
     extent = well.extent()
     _, ny0, _, _ = _row_extent(nrow)
@@ -504,7 +550,12 @@ def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
     _place(design, tech, ring, 0, 0, "ring")
     rail_y0, rail_y1 = nrow.rail_span()
     _rect(design, "Metal1", outer[0] - 10, rail_y0, outer[2] + 10, rail_y1)
-    _pin(design, "vss", "Metal1", *_bottom_side(ring))
+    if nrow.straps:
+        rail = (outer[0], rail_y0, outer[2], rail_y1)
+        _rect(design, "Metal2", *rail)
+        _pin(design, "vss", "Metal2", *rail)
+    else:
+        _pin(design, "vss", "Metal1", *_bottom_side(ring))
     return well, ring
 
 

@@ -9,8 +9,8 @@ Both devices share the gate track, the rail and the end dummies.
 
 from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
 from .composite import (RING_CLEARANCE, _drain_bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
-                        rings_around)
-from .mos import MosRow, check_finger, check_kind, check_length
+                        rings_around, strap_suffix)
+from .mos import MosRow, check_finger, check_kind, check_length, check_straps
 from .rings import check_ring_width
 
 
@@ -22,8 +22,10 @@ class CurrentMirror(Primitive):
     a PMOS mirror's substrate ring."""
 
     def __init__(self, tech, kind="nmos", width=2000, length=500, units=1, ratio=1, pattern=None,
-                 ring_width=None, name=None):
+                 ring_width=None, name=None, straps=False, rail_width=None):
         super().__init__(tech)
+        check_straps(tech, straps, rail_width)
+        self.straps, self.rail_width = straps, rail_width
         check_kind(kind)
         check_finger(tech, width)
         check_length(tech, length)
@@ -49,8 +51,9 @@ class CurrentMirror(Primitive):
             drawn += f"_{self.pattern.lower()}"
         if ring_width is not None:
             drawn += f"_ring{ring_width}"
-        self.cell = name or drawn
-        self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name=f"{self.cell}_row")
+        self.cell = name or drawn + strap_suffix(straps, rail_width)
+        self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name=f"{self.cell}_row",
+                          straps=straps, rail_width=rail_width)
         self.ports = ("ref", "out", "vss") if kind == "nmos" else ("ref", "out", "vdd", "vss")
 
     def draw(self):
@@ -73,7 +76,7 @@ class CurrentMirror(Primitive):
 
         inner = (x0 - RING_CLEARANCE, min(y0, bar_y - 100) - RING_CLEARANCE,
                  x1 + RING_CLEARANCE, max(y1, bar_y + 100) + RING_CLEARANCE)
-        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span())
+        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span(), self.straps)
         return flatten(design)
 
     def subckt(self):
@@ -81,6 +84,9 @@ class CurrentMirror(Primitive):
         lines += self.row.instances("M", "vss" if self.kind == "nmos" else "vdd")
         lines.append(f".ends {self.cell}")
         return "\n".join(lines) + "\n"
+
+    def row_places(self):
+        return [(self.row, "M", 0, 0)]
 
     def drawn_ratio(self):
         """Output width over diode width, as drawn."""

@@ -55,9 +55,13 @@ def check_length(tech, length, what="gate length"):
 
 
 class RowGeometry:
-    """Vertical positions of a row drawn with the rail below, in nm."""
+    """Vertical positions of a row drawn with the rail below, in nm.
 
-    def __init__(self, tech, width, tracks):
+    With straps, every column is a Metal1 strip as wide as a Via1 landing with
+    Via1 cuts along it under a Metal2 strip, so a column carries its current on
+    both metals, and the rail is Metal1 and Metal2 joined by cuts."""
+
+    def __init__(self, tech, width, tracks, straps=False, rail_width=None):
         self.tech = tech
         rule = tech.rule
         self.cont, self.cont_space = rule("Cnt_a"), rule("Cnt_b")
@@ -82,10 +86,16 @@ class RowGeometry:
         middle = snap(width // 2, up=False)
         self.via_center = middle
         self.drain_strip = (min(strip_bottom, middle - via_pad_long // 2), max(strip_top, middle + via_pad_long // 2))
+        self.straps = straps
+        rail_space = self.m1_space
+        if straps:
+            self._straps(tech, strip_bottom, strip_top, middle)
+            # a rail wider than 0.3 um keeps the wide-line spaces (M1.e, Mn.e) from the columns
+            rail_space = max(rule("M1_e"), rule("Mn_e"), rule("Mn_b"))
         # rail below the row: Metal1 space to drain strips, Cnt.e for the dummy gate contacts
-        self.rail_height = self.cont + 2 * self.end_enclosure
+        self.rail_height = self.cont + 2 * self.end_enclosure if rail_width is None else rail_width
         gate_to_activ = rule("Cnt_e")
-        self.rail_top = snap(min(self.drain_strip[0] - self.m1_space, -(gate_to_activ + self.end_enclosure) - 30), up=False)
+        self.rail_top = snap(min(self.drain_strip[0] - rail_space, -(gate_to_activ + self.end_enclosure) - 30), up=False)
         self.rail_bottom = self.rail_top - self.rail_height
         # gate tracks above: Metal1 space to drain strips, Cnt.e to Activ, poly pads Gat.d clear of Activ
         self.track_pitch = tech.track_pitch("Metal1")
@@ -95,6 +105,26 @@ class RowGeometry:
                     width + gate_to_activ + 30, width + rule("Gat_d") + (pad - self.cont) // 2 + 30)
         self.track_bottoms = [snap(first) + i * self.track_pitch for i in range(tracks)]
         self.endcap = rule("Gat_c")
+
+    def _straps(self, tech, strip_bottom, strip_top, middle):
+        """Cuts along a strapped column: as many Via1 as its Metal1 strip holds, at least one."""
+        cut, space = tech.via_size("Via1"), tech.via_space("Via1")
+        end = tech.enclosure("Via1", "Metal1")[1]
+        # a lone drain strip meets the Metal1 area rule by itself
+        least = max(cut + 2 * end, snap(-(-tech.metal_area("Metal1") // (cut + 2 * tech.enclosure("Via1", "Metal1")[0])),
+                                        2 * MANUFACTURING_GRID))
+        if strip_top - strip_bottom < least:
+            strip_bottom = snap(middle - least // 2, up=False)
+            strip_top = strip_bottom + least
+        count = (strip_top - strip_bottom - 2 * end + space) // (cut + space)
+        span = count * cut + (count - 1) * space
+        first = snap(strip_bottom + (strip_top - strip_bottom - span) // 2, up=False)
+        self.strap_cuts = [first + k * (cut + space) for k in range(count)]
+        self.strap_width = max(cut + 2 * tech.enclosure("Via1", "Metal2")[0], tech.metal_width("Metal2"))
+        self.strap_metal1 = snap(cut + 2 * tech.enclosure("Via1", "Metal1")[0])
+        self.strap_span = (first - end, first + span + end)
+        self.strip = (min(strip_bottom, self.strap_span[0]), max(strip_top, self.strap_span[1]))
+        self.drain_strip = self.strip
 
     def track_center(self, index):
         return self.track_bottoms[index] + self.cont // 2
@@ -115,7 +145,8 @@ class MosRow(Primitive):
     rail: the net of the rail; its columns and the dummies join it.
     """
 
-    def __init__(self, tech, kind, width, length, gates, columns, rail, body=None, name="mosrow"):
+    def __init__(self, tech, kind, width, length, gates, columns, rail, body=None, name="mosrow", straps=False,
+                 rail_width=None):
         super().__init__(tech)
         check_kind(kind)
         check_finger(tech, width)
@@ -133,6 +164,8 @@ class MosRow(Primitive):
         check_name("rail", rail)
         check_name("body", body, optional=True)
         check_name("name", name)
+        check_straps(tech, straps, rail_width)
+        self.straps, self.rail_width = straps, rail_width
         self.kind, self.width, self.length = kind, width, length
         self.gates, self.columns, self.rail = list(gates), list(columns), rail
         self.body = body or rail
@@ -142,7 +175,7 @@ class MosRow(Primitive):
         for net in self.gates:
             if net is not None and net not in self.track_nets:
                 self.track_nets.append(net)
-        self.geometry = RowGeometry(tech, width, len(self.track_nets))
+        self.geometry = RowGeometry(tech, width, len(self.track_nets), straps, rail_width)
         self.drain_nets = []
         for net in self.columns:
             if net != rail and net not in self.drain_nets:
@@ -177,7 +210,9 @@ class MosRow(Primitive):
             for k in range(g.contacts):
                 y = g.first_contact + k * (g.cont + g.cont_space)
                 d.rect("Cont", x - half_cont, y, x + half_cont, y + g.cont)
-            if net == self.rail:
+            if self.straps:
+                self._strap(d, x, net == self.rail)
+            elif net == self.rail:
                 d.rect("Metal1", x - half_cont, g.rail_top - 5, x + half_cont, g.strip[1])
             else:
                 d.rect("Metal1", x - half_cont, g.strip[0], x + half_cont, g.strip[1])
@@ -191,7 +226,12 @@ class MosRow(Primitive):
 
         # rail
         d.rect("Metal1", left - 100, g.rail_bottom, right + 100, g.rail_top)
-        d.pin(self.rail, "Metal1", d.rects[-1][1])
+        if self.straps:
+            rail = d.rect("Metal2", left - 100, g.rail_bottom, right + 100, g.rail_top)
+            self._rail_cuts(d, left - 100, right + 100)
+            d.pin(self.rail, "Metal2", rail)
+        else:
+            d.pin(self.rail, "Metal1", d.rects[-1][1])
 
         # gates
         half_gate = self.length // 2
@@ -233,6 +273,41 @@ class MosRow(Primitive):
             return mirrored
         return d
 
+    def _strap(self, d, x, on_rail):
+        """A strapped column at x: Metal1 and Metal2 along it, joined by its cuts."""
+        g, tech = self.geometry, self.tech
+        half1, half2 = g.strap_metal1 // 2, g.strap_width // 2
+        bottom = g.rail_top - 5 if on_rail else g.strip[0]
+        d.rect("Metal1", x - half1, bottom, x + half1, g.strip[1])
+        d.rect("Metal2", x - half2, g.rail_top - 5 if on_rail else g.strap_span[0], x + half2, g.strap_span[1])
+        cut = tech.via_size("Via1")
+        for y in g.strap_cuts:
+            d.rect("Via1", x - cut // 2, y, x + cut // 2, y + cut)
+
+    def _rail_cuts(self, d, x0, x1):
+        """Via1 cuts over the whole rail, clear of the dummy gates' contacts under it."""
+        g, tech = self.geometry, self.tech
+        cut, space = tech.via_size("Via1"), tech.via_space("Via1")
+        enclosure = max(max(tech.enclosure("Via1", "Metal1")), max(tech.enclosure("Via1", "Metal2")))
+        # three rows at most, so V1.b1 never binds along the rail
+        rows = min(3, (g.rail_height - 2 * enclosure + space) // (cut + space))
+        if rows < 1:
+            return
+        span = rows * cut + (rows - 1) * space
+        y0 = snap(g.rail_bottom + (g.rail_height - span) // 2, up=False)
+        keep_out = [self.gate_x(i) for i, gate in enumerate(self.gates) if gate is None]
+        clearance = g.gate_pad // 2 + tech.rule("V1_b") + cut // 2
+        x = x0 + enclosure
+        while x + cut <= x1 - enclosure:
+            centre = x + cut // 2
+            if all(abs(centre - gate) >= clearance for gate in keep_out):
+                for k in range(rows):
+                    y = y0 + k * (cut + space)
+                    d.rect("Via1", x, y, x + cut, y + cut)
+                x += cut + space
+            else:
+                x += MANUFACTURING_GRID
+
     # positions after the PMOS mirror, so composers need not care
     def _y(self, value):
         return -value if self.kind == "pmos" else value
@@ -257,21 +332,58 @@ class MosRow(Primitive):
     def x_span(self):
         return -self.activ_extension, self.column_x(len(self.gates)) + self.activ_extension
 
-    def instances(self, prefix, body):
-        """SPICE lines of the row's real devices, one per gate net and column pair."""
+    def _groups(self):
+        """{(gate, (net, net)): [finger index, ...]} of the real devices, in netlist order."""
         groups = {}
         for index, gate in enumerate(self.gates):
             if gate is None:
                 continue
             pair = tuple(sorted((self.columns[index], self.columns[index + 1])))
-            groups.setdefault((gate, pair), 0)
-            groups[(gate, pair)] += 1
+            groups.setdefault((gate, pair), []).append(index)
+        return groups
+
+    def terminals(self, prefix):
+        """Where each real device's drain and source current enters the wiring: the
+        contact strip of every column beside one of its fingers, in the row's own
+        coordinates, with the count of its fingers that the column serves."""
+        g = self.geometry
+        half = g.cont // 2
+        y0, y1 = sorted((self._y(g.first_contact), self._y(g.first_contact + g.contact_span)))
+        found = []
+        for number, ((gate, (a, b)), fingers) in enumerate(self._groups().items()):
+            drain, source = (a, b) if b == self.rail else (b, a)
+            served = {}
+            for index in fingers:
+                for column in (index, index + 1):
+                    served[column] = served.get(column, 0) + 1
+            for column, count in sorted(served.items()):
+                net = self.columns[column]
+                x = self.column_x(column)
+                found.append({"device": f"X{prefix}{number}", "terminal": "s" if net == source else "d", "net": net,
+                              "fingers": count, "of": len(fingers), "box": [x - half, y0, x + half, y1]})
+        return found
+
+    def instances(self, prefix, body):
+        """SPICE lines of the row's real devices, one per gate net and column pair."""
+        groups = {key: len(fingers) for key, fingers in self._groups().items()}
         lines = []
         for number, ((gate, (a, b)), fingers) in enumerate(groups.items()):
             drain, source = (a, b) if b == self.rail else (b, a)
             lines.append(f"X{prefix}{number} {drain} {gate} {source} {body} {DEVICES[self.kind]} "
                          f"w={um(self.width * fingers)} l={um(self.length)} ng={fingers} m=1")
         return lines
+
+
+def check_straps(tech, straps, rail_width):
+    if not isinstance(straps, bool):
+        raise LayoutError(f"straps must be True or False, not {straps!r}")
+    if rail_width is None:
+        return
+    check_size("rail_width", rail_width)
+    least = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1")
+    if rail_width < least:
+        raise LayoutError(f"rail_width {rail_width} nm is under {least} nm, the Metal1 that holds a dummy gate's "
+                          "contact (Cnt.a, M1.c1)")
 
 
 def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s", dummies=True):

@@ -1,7 +1,9 @@
 """Via stack from any metal to any metal, and a labelled pin on metal."""
 
+import math
+
 from ..layout import Drawing, LayoutError, Primitive, as_template, check_count, check_name, check_size
-from ..tech import METALS, VIAS, snap
+from ..tech import METALS, VIAS, cut_current_ma, snap
 
 
 def _area_fit(tech, metal, width, height):
@@ -14,15 +16,20 @@ def _area_fit(tech, metal, width, height):
     return width, snap(-(-need // width))
 
 
+def array_space(tech, via, rows, columns):
+    """Space between the cuts of an array: V1.b1 and Vn.b1 widen it for more than
+    three rows and more than three columns."""
+    if via in ("Via1", "Via2", "Via3", "Via4") and rows > 3 and columns > 3:
+        return tech.rule("V1_b1" if via == "Via1" else "Vn_b1")
+    return tech.via_space(via)
+
+
 def cut_array(tech, via, rows, columns):
     """Size (width, height) of a block of cuts and their lower-left corners."""
     if rows < 1 or columns < 1:
         raise LayoutError(f"a via needs at least one cut row and column, got {rows} x {columns}")
     size = tech.via_size(via)
-    space = tech.via_space(via)
-    if via in ("Via1", "Via2", "Via3", "Via4") and rows >= 3 and columns >= 3:
-        # V1.b1 and Vn.b1: arrays of 3 x 3 cuts or more need the wider space
-        space = tech.rule("V1_b1" if via == "Via1" else "Vn_b1")
+    space = array_space(tech, via, rows, columns)
     corners = [(c * (size + space), r * (size + space)) for r in range(rows) for c in range(columns)]
     return (columns * size + (columns - 1) * space, rows * size + (rows - 1) * space), corners
 
@@ -126,6 +133,128 @@ def via_template(tech, bottom, top):
     Its pads keep their enclosure size, since a grid via always lands on wires."""
     return as_template(lambda tech_, **params: ViaStack(tech_, bottom=bottom, top=top, pin=False, fit_area=False, **params),
                        tech, f"via_{short_name(bottom)}_{short_name(top)}")
+
+
+def array_enclosure(tech, via):
+    """Enclosure of an array's cuts on every side by both its metals: the wider one
+    of each pair, so a pad of any shape holds the array."""
+    below = next(metal for metal, cut in VIAS.items() if cut == via)
+    above = METALS[METALS.index(below) + 1]
+    return max(max(tech.enclosure(via, below)), max(tech.enclosure(via, above)))
+
+
+def fit_cuts(tech, via, width, height):
+    """(columns, rows) of the most cuts of `via` that a pad of width by height nm holds."""
+    size, enclosure = tech.via_size(via), array_enclosure(tech, via)
+
+    def count(extent, space):
+        return max(0, (extent - 2 * enclosure + space) // (size + space))
+
+    narrow = tech.via_space(via)
+    columns, rows = count(width, narrow), count(height, narrow)
+    if array_space(tech, via, rows, columns) == narrow:
+        return columns, rows
+    wide = array_space(tech, via, rows, columns)
+    options = [(count(width, wide), count(height, wide)), (columns, min(rows, 3)), (min(columns, 3), rows)]
+    options = [(c, r) for c, r in options if array_space(tech, via, r, c) == (wide if c > 3 and r > 3 else narrow)]
+    return max(options, key=lambda pair: (pair[0] * pair[1], pair[0]))
+
+
+def cuts_for_current(cut, current):
+    """Cuts that carry `current` mA at the kit's limit per cut."""
+    if not isinstance(current, (int, float)) or isinstance(current, bool) or not current > 0:
+        raise LayoutError(f"current must be a positive number of mA, not {current!r}")
+    return max(1, math.ceil(current / cut_current_ma(cut) - 1e-9))
+
+
+class ViaArray(Primitive):
+    """Cuts from `bottom` up to `top` inside one rectangle of width by height nm,
+    centred on the origin, every metal of the stack drawn over the whole rectangle.
+
+    cuts asks for that many cuts at every level and current (mA) for as many as
+    the kit's limit per cut needs, each refused where the rectangle holds fewer.
+    With neither, every level holds as many cuts as fit. The array at each level
+    is as wide as the rectangle allows, and a short last row is centred."""
+
+    def __init__(self, tech, bottom="Metal1", top="Metal2", width=1000, height=1000, cuts=None, current=None,
+                 net="net", pin=True):
+        super().__init__(tech)
+        for metal in (bottom, top):
+            check_metal(metal)
+        if METALS.index(top) <= METALS.index(bottom):
+            raise LayoutError(f"a via array goes up: {bottom} to {top} is not")
+        check_size("width", width)
+        check_size("height", height)
+        check_name("net", net)
+        if cuts is not None and current is not None:
+            raise LayoutError("give cuts or current, not both")
+        if cuts is not None:
+            check_count("cuts", cuts, 1, "an array needs at least one cut")
+        self.bottom, self.top, self.width, self.height = bottom, top, width, height
+        self.net, self.with_pin = net, pin
+        self.levels = [VIAS[metal] for metal in METALS[METALS.index(bottom):METALS.index(top)]]
+        for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            least = tech.metal_width(metal)
+            if min(width, height) < least:
+                raise LayoutError(f"a {width} by {height} nm pad is under the {least} nm width of {metal} "
+                                  f"({'TM1.a' if metal == 'TopMetal1' else 'M1.a' if metal == 'Metal1' else 'Mn.a'})")
+            if width * height < tech.metal_area(metal):
+                raise LayoutError(f"a {width} by {height} nm pad is under the minimum area of {metal} (M1.d, Mn.d)")
+        self.wanted = {}
+        for via in self.levels:
+            columns, rows = fit_cuts(tech, via, width, height)
+            room = columns * rows
+            need = cuts if cuts is not None else cuts_for_current(via, current) if current is not None else room
+            if need > room:
+                asked = f"{cuts} cuts" if cuts is not None else f"{current} mA"
+                raise LayoutError(f"{asked} need {need} cuts of {via}, and a {width} by {height} nm pad holds "
+                                  f"{room} ({via} size, space and enclosure rules)")
+            self.wanted[via] = need
+        self.ports = (net,)
+        self.cell = f"viaarray_{short_name(bottom)}_{short_name(top)}_{width}x{height}"
+        if cuts is not None:
+            self.cell += f"_c{cuts}"
+        elif current is not None:
+            self.cell += f"_i{str(current).replace('.', 'p')}"
+        if not pin:
+            self.cell += "_nopin"
+        if net != "net":
+            self.cell += f"_net_{net}"
+
+    def layout_of(self, via):
+        """(columns, rows, space) of the cuts drawn at one level."""
+        columns, rows = fit_cuts(self.tech, via, self.width, self.height)
+        need = self.wanted[via]
+        columns = min(columns, need)
+        rows = -(-need // columns)
+        return columns, rows, array_space(self.tech, via, rows, columns)
+
+    def cut_count(self, via):
+        return self.wanted[via]
+
+    def draw(self):
+        drawing = Drawing()
+        half_w, half_h = self.width // 2, self.height // 2
+        for metal in METALS[METALS.index(self.bottom):METALS.index(self.top) + 1]:
+            shape = drawing.rect(metal, -half_w, -half_h, self.width - half_w, self.height - half_h)
+            if metal == self.top and self.with_pin:
+                drawing.pin(self.net, metal, shape)
+        for via in self.levels:
+            columns, rows, space = self.layout_of(via)
+            size, pitch = self.tech.via_size(via), self.tech.via_size(via) + space
+            left_over = self.wanted[via]
+            y = snap(-(rows * size + (rows - 1) * space) // 2, up=False)
+            for _ in range(rows):
+                here = min(columns, left_over)
+                x = snap(-(here * size + (here - 1) * space) // 2, up=False)
+                for k in range(here):
+                    drawing.rect(via, x + k * pitch, y, x + k * pitch + size, y + size)
+                left_over -= here
+                y += pitch
+        return drawing
+
+    def subckt(self):
+        return f".subckt {self.cell} {self.net}\n.ends {self.cell}\n"
 
 
 class PinShape(Primitive):
