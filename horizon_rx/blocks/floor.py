@@ -14,7 +14,7 @@ obstacles like any other.
 from dataclasses import dataclass
 
 from ..layout import Drawing, LayoutError, box
-from ..primitives.via import ViaStack
+from ..primitives.via import ViaArray, ViaStack
 from ..tech import METALS, VIAS, routing_grid, snap
 
 GAP = 1000               # between neighbours in a tier
@@ -102,6 +102,18 @@ class Floor:
         stack = ViaStack(self.tech, bottom=bottom, top=top, rows=rows, columns=columns, pin=False, fit_area=fit)
         for layer, shape in stack.drawing.rects:
             moved = shape.moved(x, y)
+            self.drawing.rects.append((layer, moved))
+            self.shapes.setdefault(layer, []).append((moved, net))
+            self.drawn.append((layer, moved, net))
+        return stack
+
+    def array(self, bottom, top, shape, net, cuts=None):
+        """A via array filling `shape` from `bottom` up to `top`, every metal over the whole box."""
+        width, height = shape.width() - shape.width() % 10, shape.height() - shape.height() % 10
+        stack = ViaArray(self.tech, bottom=bottom, top=top, width=width, height=height, cuts=cuts, pin=False)
+        x, y = shape.left + width // 2, shape.bottom + height // 2
+        for layer, part in stack.drawing.rects:
+            moved = part.moved(x, y)
             self.drawing.rects.append((layer, moved))
             self.shapes.setdefault(layer, []).append((moved, net))
             self.drawn.append((layer, moved, net))

@@ -15,6 +15,7 @@ from ..primitives.rppd import RppdArray
 from ..sizing.tia import SIZING
 from ..tech import snap
 from . import floor as floor_module
+from . import mesh
 from .floor import GAP, RISER_WIDTH, STRAP_SPACE, STRAP_WIDTH, SUPPLIES, TOP_WIDTH, Floor, Placed
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
@@ -192,6 +193,9 @@ def _draw(tech, built, heights):
             for net, x0, x1 in members:
                 floor.tracks[(channel, net)] = (low + centre, width, x0, x1)
     _draw_tracks(floor, risers, strap_x, channels)
+    left = -mesh.SPINE_WIDTH - STRAP_SPACE
+    right = strap_x["vdd"] + STRAP_WIDTH // 2 + STRAP_SPACE + mesh.SPINE_WIDTH
+    floor.rail_straps = mesh.draw(floor, left, right, channels[0][0], channels[len(TIERS)][1])
     _draw_pins(floor, items, strap_x, channels)
     return floor, needed
 
@@ -262,9 +266,12 @@ def _draw_tracks(floor, risers, strap_x, channels):
 
 
 def _draw_pins(floor, items, strap_x, channels):
-    bottom, top = channels[0][0], channels[len(TIERS)][1]
-    for net, x in strap_x.items():
-        floor.pin(net, "Metal4", db_box(x - STRAP_WIDTH // 2, bottom, x + STRAP_WIDTH // 2, bottom + STRAP_WIDTH))
+    # the supply pins sit on the rail straps of the input stage, which draws most current
+    for net in SUPPLIES:
+        found = [shape for item, name, shape in floor.rail_straps if item.name == "input" and name == net]
+        if not found:
+            raise BlockError(f"the input stage has no {net} rail strap for the pin")
+        floor.pin(net, "Metal5", max(found, key=lambda shape: shape.width()))
     for net in ("out", "pd"):
         found = [(key, value) for key, value in floor.tracks.items() if key[1] == net]
         if not found:

@@ -131,7 +131,8 @@ class RingedDevice(Primitive):
         return flatten(design)
 
     def rings(self, design, inner):
-        rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span(), self.straps)
+        rings_around(design, self.tech, self.kind, inner, self.ring_width, self.row.rail_span(),
+                     rail_x(self.row))
 
     def row_places(self):
         """(row, device prefix, x, y) of every MOS row in the cell."""
@@ -234,16 +235,15 @@ def rings_around(design, tech, kind, inner, ring_width, rail_span=None, straps=F
 
     An NMOS row gets a substrate ring. A PMOS row gets an n-well ring on vdd,
     and a substrate ring around that, so the cell ties the substrate too.
-    Without a rail span the rail stays clear of the rings. A strapped row's
-    rail also runs on Metal2 across the ring's inside, and it is the pin of
-    its net, because its current leaves there and not through the ring."""
+    Without a rail span the rail stays clear of the rings. For a strapped row,
+    `straps` is the x span of its Metal2 rail, which is the pin of its net,
+    because its current leaves there and not through the ring."""
     rail_net = "vss" if kind == "nmos" else "vdd"
     rail_pin = None
     if rail_span:
         _rect(design, "Metal1", inner[0] - 10, rail_span[0], inner[2] + 10, rail_span[1])
         if straps:
-            rail_pin = (inner[0], rail_span[0], inner[2], rail_span[1])
-            _rect(design, "Metal2", *rail_pin)
+            rail_pin = (straps[0], rail_span[0], straps[1], rail_span[1])
     if kind == "nmos":
         ring = Ring(tech, "substrate", inner, width=ring_width, net="vss")
         _place(design, tech, ring, 0, 0, "ring")
@@ -259,6 +259,14 @@ def rings_around(design, tech, kind, inner, ring_width, rail_span=None, straps=F
     _pin(design, rail_net, "Metal2" if rail_pin else "Metal1", *(rail_pin or _bottom_side(well)))
     _pin(design, "vss", "Metal1", *_bottom_side(ring))
     return ring
+
+
+def rail_x(row, dx=0):
+    """x span of a strapped row's Metal2 rail, or None for a row without straps."""
+    if not row.straps:
+        return None
+    shape = row.drawing.pins[row.rail][1]
+    return shape.left + dx, shape.right + dx
 
 
 def strap_suffix(straps, rail_width):
@@ -513,7 +521,8 @@ class Inverter(Primitive):
 
         left = min(nx0, px0, strap_x - 300) - RING_CLEARANCE
         self.well, self.ring = _two_row_rings(design, tech, nrow, prow, prow_y, (left, inner_y0, max(nx1, px1) + RING_CLEARANCE,
-                                                                            prow_y + py1 + RING_CLEARANCE), ring_width)
+                                                                            prow_y + py1 + RING_CLEARANCE), ring_width,
+                                              offset)
         return flatten(design)
 
     def subckt(self):
@@ -528,7 +537,7 @@ def _row_places(cell):
     return cell.places
 
 
-def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
+def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width, prow_dx=0):
     """An n-well ring with the inner box `inner` around the PMOS row, and a substrate ring
     around it and the NMOS row below; each row's rail runs into its ring's sides."""
     well = Ring(tech, "nwell", inner, width=ring_width, net="vdd")
@@ -537,9 +546,8 @@ def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
     _rect(design, "Metal1", inner[0] - 10, rail_y0 + prow_y, inner[2] + 10, rail_y1 + prow_y)
     if prow.straps:
         # a strapped rail carries the current, so it is the pin
-        rail = (inner[0], rail_y0 + prow_y, inner[2], rail_y1 + prow_y)
-        _rect(design, "Metal2", *rail)
-        _pin(design, "vdd", "Metal2", *rail)
+        x0, x1 = rail_x(prow, prow_dx)
+        _pin(design, "vdd", "Metal2", x0, rail_y0 + prow_y, x1, rail_y1 + prow_y)
     else:
         _pin(design, "vdd", "Metal1", *_top_side(well))
 
@@ -551,9 +559,8 @@ def _two_row_rings(design, tech, nrow, prow, prow_y, inner, ring_width):
     rail_y0, rail_y1 = nrow.rail_span()
     _rect(design, "Metal1", outer[0] - 10, rail_y0, outer[2] + 10, rail_y1)
     if nrow.straps:
-        rail = (outer[0], rail_y0, outer[2], rail_y1)
-        _rect(design, "Metal2", *rail)
-        _pin(design, "vss", "Metal2", *rail)
+        x0, x1 = rail_x(nrow)
+        _pin(design, "vss", "Metal2", x0, rail_y0, x1, rail_y1)
     else:
         _pin(design, "vss", "Metal1", *_bottom_side(ring))
     return well, ring

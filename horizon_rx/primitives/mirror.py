@@ -9,7 +9,7 @@ Both devices share the gate track, the rail and the end dummies.
 
 from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
 from .composite import (RING_CLEARANCE, _drain_bar, _pin, _place, _rect, _row_extent, _via, check_pattern,
-                        rings_around, strap_suffix)
+                        rail_x, rings_around, strap_suffix)
 from .mos import MosRow, check_finger, check_kind, check_length, check_straps
 from .rings import check_ring_width
 
@@ -76,7 +76,7 @@ class CurrentMirror(Primitive):
 
         inner = (x0 - RING_CLEARANCE, min(y0, bar_y - 100) - RING_CLEARANCE,
                  x1 + RING_CLEARANCE, max(y1, bar_y + 100) + RING_CLEARANCE)
-        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span(), self.straps)
+        rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span(), rail_x(row))
         return flatten(design)
 
     def subckt(self):

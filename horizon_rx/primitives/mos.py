@@ -227,8 +227,9 @@ class MosRow(Primitive):
         # rail
         d.rect("Metal1", left - 100, g.rail_bottom, right + 100, g.rail_top)
         if self.straps:
-            rail = d.rect("Metal2", left - 100, g.rail_bottom, right + 100, g.rail_top)
-            self._rail_cuts(d, left - 100, right + 100)
+            # Metal2 stops at the diffusion's ends, so a wire beside the row passes the rail
+            rail = d.rect("Metal2", left, g.rail_bottom, right, g.rail_top)
+            self._rail_cuts(d, left, right)
             d.pin(self.rail, "Metal2", rail)
         else:
             d.pin(self.rail, "Metal1", d.rects[-1][1])

@@ -204,6 +204,8 @@ class ViaArray(Primitive):
         for via in self.levels:
             columns, rows = fit_cuts(tech, via, width, height)
             room = columns * rows
+            if room == 0:
+                raise LayoutError(f"a {width} by {height} nm pad holds no cut of {via} ({via} size and enclosure rules)")
             need = cuts if cuts is not None else cuts_for_current(via, current) if current is not None else room
             if need > room:
                 asked = f"{cuts} cuts" if cuts is not None else f"{current} mA"

@@ -149,6 +149,13 @@ class Sizing:
     logic_n: int = 1000
     logic_p: int = 2000
 
+    # wiring: every device's columns carry Metal1 and Metal2 with a Via1 cut at
+    # every column, and the devices that carry the signal path's or the bias's
+    # DC current get a rail that holds three rows of Via1 to Via4 cuts along
+    # its length, so the rail reaches the supply mesh through tens of cuts
+    straps: bool = True
+    rail_width: int = 1110
+
     # checks of the sizing's own relations
     def rb_cc_ns(self, sheet=RPPD_SHEET_BCS, capacitance=CMIM_BCS):
         """Rb times Cc in ns at the lowest passive corner, heads left out."""
@@ -178,6 +185,14 @@ class Sizing:
         unit, diode = self.unit, self.diode
         rows = []
 
+        wide = {"input", "m3", "m4", "sink", "pb_sink", "diode", "boost_sink", "boost_diode"}
+
+        def wiring(name):
+            found = {"straps": True} if self.straps else {}
+            if self.straps and name in wide:
+                found["rail_width"] = self.rail_width
+            return found
+
         def mos(name, device, d, g, s=None, gate_pin="track"):
             rail = "vss" if device.kind == "nmos" else "vdd"
             nets = {"d": d, "g": g}
@@ -191,7 +206,7 @@ class Sizing:
             arguments = {"kind": device.kind, "width": device.width, "fingers": device.fingers, "length": device.length}
             if gate_pin != "track":
                 arguments["gate_pin"] = gate_pin
-            rows.append((name, kind, arguments, nets))
+            rows.append((name, kind, {**arguments, **wiring(name)}, nets))
 
         def resistor(name, value, a, b):
             rows.append((name, "rppd", asdict(value), {"a": a, "b": b, "vss": "vss"}))
@@ -206,7 +221,7 @@ class Sizing:
         self_biased = self.input_stage == "self_biased"
         rows.append(("input", "inverter", {"width_n": self.m1.width, "fingers_n": self.m1.fingers,
                                            "width_p": self.m2.width, "fingers_p": self.m2.fingers,
-                                           "length": self.m1.length},
+                                           "length": self.m1.length, **wiring("input")},
                      {"gn": "in", "gp": "in" if self_biased else "g2", "y": "n1", "vdd": "vdd", "vss": "vss"}))
         resistor("rf", self.rf, "n1", "in")
         # the gates of M3 and M4 are reached from the side, so n1 and n2 cross no drain wiring
@@ -220,7 +235,8 @@ class Sizing:
         mos("enable", self.enable, "r1", "pd")
         resistor("rref", self.rref, "r1", "nb")
         rows.append(("sink", "mirror", {"kind": "nmos", "width": unit.width, "length": unit.length,
-                                        "units": self.ref_units, "ratio": self.sink_units // self.ref_units},
+                                        "units": self.ref_units, "ratio": self.sink_units // self.ref_units,
+                                        **wiring("sink")},
                      {"ref": "nb", "out": "out", "vss": "vss"}))
         mos("nb_off", self.pulldown, "nb", "pd")
         if self_biased:
@@ -251,7 +267,7 @@ class Sizing:
         mos("precharge", self.precharge, "t", "pdb")
         capacitor("ct", self.ct, "t", "vdd")
         logic = {"fingers_a": 2, "fingers_b": 2, "width_n": self.logic_n, "width_p": self.logic_p, "length": 130,
-                 "gates": "common"}
+                 "gates": "common", **wiring("logic")}
         rows.append(("inv_pd", "inverters", logic, {"a": "pd", "b": "t", "ya": "pdb", "yb": "tb",
                                                      "vdd": "vdd", "vss": "vss"}))
         rows.append(("inv_wk", "inverters", logic, {"a": "tb", "b": "wk", "ya": "wk", "yb": "wkb",
