@@ -6,8 +6,8 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean \
-	kpex kpex-rerun kpex-rerun-tt kpex-compare
+.PHONY: all layouts lef symbol signoff capacitance rings source-wiring ir-drop pictures veriloga datasheet eye \
+	test clean kpex kpex-rerun kpex-rerun-tt kpex-compare
 
 all: layouts signoff
 
@@ -37,6 +37,7 @@ signoff: layouts
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) kpex-compare kpex-rerun-tt
+	$(MAKE) source-wiring ir-drop
 
 # the extracted capacitance of the nets that set the bandwidth, against an
 # estimate from their traced shapes, within a factor of 2
@@ -48,6 +49,18 @@ capacitance:
 # its diffusion and Metal1 and contacted along every side
 rings:
 	$(PY) -m horizon_rx.checks.rings build/gds/tia.gds build/gds/tia_places.json --instance input
+
+# the effective resistance of the supply and source wiring in signoff's
+# extracted netlist, with each device's fingers joined
+source-wiring:
+	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.source_wiring $(SIGNOFF_RUN)/netlists/tia.spice
+
+# the IR drop from the pins to every supply terminal, at most 5 mV, and gm·R of
+# the source wiring, at most 0.02, from the operating point of signoff's dc
+# deck at tt run again on a copy
+DC_TT ?= $(SIGNOFF_RUN)/spec/dc/tt_cload_50f_cpd_100f
+ir-drop:
+	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.ir_drop $(DC_TT) build/ir_drop
 
 # the Verilog-A model and the datasheet, committed, each made from the last
 # signoff run of the front-end, which RUN names in the files
@@ -76,6 +89,7 @@ test: layouts
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) kpex-compare kpex-rerun-tt
+	$(MAKE) source-wiring ir-drop
 
 # KLayout-PEX needs Python 3.12 or newer, so it has its own environment
 # beside the project's.
