@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean \
-	kpex kpex-rerun kpex-rerun-tt kpex-compare
+	kpex kpex-rerun kpex-rerun-tt kpex-compare interconnect
 
 all: layouts signoff
 
@@ -37,6 +37,7 @@ signoff: layouts
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) kpex-compare kpex-rerun-tt
+	$(MAKE) interconnect
 
 # the extracted capacitance of the nets that set the bandwidth, against an
 # estimate from their traced shapes, within a factor of 2
@@ -48,6 +49,13 @@ capacitance:
 # its diffusion and Metal1 and contacted along every side
 rings:
 	$(PY) -m horizon_rx.checks.rings build/gds/tia.gds build/gds/tia_places.json --instance input
+
+# the rows at the interconnect corners: signoff's figures moved by the change
+# that the project's own extraction shows from the typical variant to the high
+# one at 85 C (ss_hot, ss_cold) and the low one at 85 C (ff_hot); a missed row
+# is printed, and only a run that cannot measure fails
+interconnect:
+	$(PY) -m horizon_rx.measure.interconnect $(SIGNOFF_RUN) build/interconnect --gds build/gds/tia.gds
 
 # the Verilog-A model and the datasheet, committed, each made from the last
 # signoff run of the front-end, which RUN names in the files
@@ -70,12 +78,14 @@ pictures: layouts
 	$(PY) -m horizon_rx.views.picture build/gds/tia.gds doc/tia_floorplan.png --width 800
 
 test: layouts
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -m "not signoff_run"
 	signoff run signoff/primitives.toml
 	signoff run signoff/tia.toml
+	$(PY) -m pytest -q -m signoff_run
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) kpex-compare kpex-rerun-tt
+	$(MAKE) interconnect
 
 # KLayout-PEX needs Python 3.12 or newer, so it has its own environment
 # beside the project's.

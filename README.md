@@ -27,7 +27,7 @@ The project needs these tools on the machine:
 | Tool | Used for |
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification benches |
-| ngspice, KLayout, Magic, netgen | run by `signoff`, and Magic by `make lef` for the front-end's LEF |
+| ngspice, KLayout, Magic, netgen | run by `signoff`, Magic by `make lef` for the front-end's LEF, and Magic and ngspice by `make interconnect` |
 | xschem | netlists the front-end's testbench in the tests |
 | OpenVAF | compiles the front-end's Verilog-A model in the tests |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, rule values, device models |
@@ -42,6 +42,15 @@ The comparison of the two extractions is in `doc/extraction_comparison.md`.
 `make` and `make test` extract the front-end this way after signoff and run
 its ac, noise and dc benches at tt on that netlist, which reports figures
 and gates nothing.
+
+Signoff extracts the wiring at the kit's typical interconnect values only.
+`make interconnect` extracts the front-end with the project's own Magic flow
+at the typical variant and at the kit's high and low variants with the wiring
+at 85 °C, runs signoff's ac, noise and dc decks of ss_hot, ss_cold and ff_hot on
+both, and prints signoff's figures moved by the difference, each as met or
+missed. `make` and `make test` run it after signoff, and it fails only when it
+cannot measure. Its method, choices and first figures are in the document
+Interconnect corners of the front-end.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the list of
