@@ -32,7 +32,8 @@ layout) carry no capacitance, so keeping them changes no value. Eliminating ever
 node but the device terminals, the pins and the capacitor nodes gives 38,366
 resistors in place of 2,818 and the same figures to the fourth digit (5.461 GHz
 at ss_hot, 3.674 mW at tt), while one ac run at ss_hot takes 184 s in place
-of 7 s.
+of 7 s. These figures come from one-off runs of signoff's ac and dc decks on
+both netlists, with the project's ngspice runner, on 2026-12-23.
 
 The device lines take the form of signoff's netlist. Transistors get
 `pre_layout=0`, `rppd` gets `postsim=1` because the extracted wiring holds its
@@ -68,7 +69,7 @@ and neither do the kit's ITF file and Magic rules.
 
 We give each cut the coefficient of the metal above it, the larger of the two it
 joins. A cut held at its 27 °C value would make a hot corner look better than its
-wires allow, and the plugs are metal too. The effect of this choice is measured
+wires allow, and the cuts are metal as well. The effect of this choice is measured
 below. The factor is 1 + TC × (T − 27 °C), since only the linear term is given,
 so the wiring at 85 °C is 1.197 to 1.215 times its 27 °C value.
 
@@ -111,7 +112,8 @@ them within 0.5 %. They agreed to the third decimal on 2026-12-23.
 ## The typical variant against signoff's netlist
 
 The own flow at the typical variant reproduces signoff's figures. A test holds
-the bandwidth at `ss_hot` and the power at `tt` within 2 %.
+the bandwidth at `ss_hot` and the power at `tt` within 2 %. The power at `tt`
+comes from the one-off run above, the others from `make interconnect`.
 
 | Row | Corner | Signoff | Own flow | Difference |
 | --- | --- | --- | --- | --- |
@@ -176,3 +178,14 @@ reproduction test.
 | `make interconnect` on two workers, twice | 141 s and 147 s |
 | the reproduction test, one extraction and two runs | about 15 s |
 | the hand-calculation test, ten extractions of one transistor | about 7 s |
+
+`make test` grows by about two and a half minutes on two cores. The two-core
+time of a whole CI run with this check was not measured.
+
+## Not covered
+
+The check runs the ac, noise and dc decks only. The wake-up, eye and mismatch
+benches were not run at any variant, nor were `tt`, `sf`, `fs` and `ff_cold`.
+The wiring at 0 °C, which would belong to `ss_cold` and `ff_cold`, was not run.
+No whole `signoff run` of the layout was made for these figures, and they will
+change with the supply mesh.
