@@ -12,6 +12,7 @@ layers, a rail reaches its strap without crossing the other net.
 
 from ..layout import box
 from ..primitives.via import fit_cuts
+from ..tech import METALS
 from ..primitives.mesh import SPINE_WIDTH, STRAP_HEIGHT, top_vias  # noqa: F401
 from .floor import SPACES, SUPPLIES, FloorError
 
@@ -25,19 +26,31 @@ TAP_LENGTH, TAP_PITCH = 2000, 4000
 JOG_WIDTH = 3000
 
 
+def stacked(floor, item, port):
+    """Whether a pin of a placed instance is a supply rail that the mesh reaches on via arrays."""
+    layer, shape = item.drawing.pins[port]
+    if item.nets[port] not in SUPPLIES or layer not in ("Metal1", "Metal2", "Metal3"):
+        return False
+    via = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}[layer]
+    columns, rows = fit_cuts(floor.tech, via, shape.width(), shape.height())
+    return columns >= 1 and rows >= 2
+
+
 def rails(floor):
-    """(item, net, box) of every Metal2 supply rail that a placed instance brings out as a pin."""
-    found = []
-    for item in floor.placed:
-        for port, (layer, shape) in item.drawing.pins.items():
-            net = item.nets[port]
-            if net in SUPPLIES and layer == "Metal2":
-                found.append((item, net, shape))
-    return found
+    """(item, net, layer, box) of every supply pin of a placed instance that holds two rows of
+    cuts: the wide rails of strapped devices, drain bars on a supply and the grown ends of
+    resistors. Rings and narrow rails carry almost no current and leave by their exits."""
+    return [(item, item.nets[port], layer, shape) for item in floor.placed
+            for port, (layer, shape) in item.drawing.pins.items() if stacked(floor, item, port)]
 
 
 def clear_runs(floor, net, layers, x0, x1, y0, y1, step=100):
-    """Maximal x runs inside [x0, x1] where a box from y0 to y1 is clear on every layer."""
+    """Maximal x runs inside [x0, x1] where a box from y0 to y1 is clear on every layer.
+
+    The whole box is tried first, because a same-net wire that it would swallow
+    stands too close to a narrow probe."""
+    if all(floor.clear(layer, box(x0, y0, x1, y1), net, SPACES[layer]) for layer in layers):
+        return [(x0, x1)]
     runs, start = [], None
     x = x0
     while x + step <= x1:
@@ -57,11 +70,9 @@ def rail_straps(floor):
     """Metal3 to Metal5 over every supply rail on via arrays, in runs clear of other nets.
     Returns [(item, net, Metal5 box)]."""
     straps = []
-    for item, net, rail in rails(floor):
-        if min(fit_cuts(floor.tech, "Via2", rail.width(), rail.height())) < 1:
-            # a narrow rail of a device that carries almost no current leaves by its ring's exits
-            continue
-        runs = clear_runs(floor, net, ("Metal3", "Metal4", "Metal5"), rail.left, rail.right, rail.bottom, rail.top)
+    for item, net, layer, rail in rails(floor):
+        above = METALS[METALS.index(layer) + 1:METALS.index("Metal5") + 1]
+        runs = clear_runs(floor, net, above, rail.left, rail.right, rail.bottom, rail.top)
         for x0, x1 in runs:
             # keep clear of the neighbours the run stopped at
             x0, x1 = (x0 + 250 if x0 > rail.left else x0), (x1 - 250 if x1 < rail.right else x1)
@@ -69,7 +80,7 @@ def rail_straps(floor):
             if x1 - x0 < SHORTEST:
                 continue
             shape = box(x0, rail.bottom, x1, rail.top)
-            floor.array("Metal2", "Metal5", shape, net)
+            floor.array(layer, "Metal5", shape, net)
             straps.append((item, net, shape))
     return straps
 
@@ -137,6 +148,8 @@ def jogs(floor, rail_straps_, channel_straps_):
         targets = channel_straps_.get((channel, net), [])
         layer = STRAP_LAYER[net]
         width = min(shape.width(), JOG_WIDTH)
+        if net == "vdd":
+            width = max(width, floor.tech.metal_width("TopMetal1"))
         if shape.width() >= 2 * JOG_WIDTH + 2000:
             spots = [shape.left, shape.right - width]
         else:
@@ -144,11 +157,15 @@ def jogs(floor, rail_straps_, channel_straps_):
         done = 0
         for x in spots:
             x -= x % 10
+            if x + width > shape.right:
+                x = max(shape.left, shape.right - width) if width <= shape.width() else shape.center().x - width // 2
+                x -= x % 10
             for target in targets:
                 if target.left > x or target.right < x + width:
                     continue
+                cuts = box(max(x, shape.left), shape.bottom, min(x + width, shape.right), shape.top)
                 if net == "vdd":
-                    reach = top_vias(floor, box(x, shape.bottom, x + width, shape.top), net, dry=True)
+                    reach = top_vias(floor, cuts, net, dry=True)
                     y_from = reach.bottom if up else reach.top
                 else:
                     y_from = shape.bottom if up else shape.top
@@ -156,7 +173,7 @@ def jogs(floor, rail_straps_, channel_straps_):
                 jog = box(x, min(y_from, y_to), x + width, max(y_from, y_to))
                 if floor.clear(layer, jog, net, SPACES[layer]):
                     if net == "vdd":
-                        top_vias(floor, box(x, shape.bottom, x + width, shape.top), net)
+                        top_vias(floor, cuts, net)
                     floor.add(layer, jog.left, jog.bottom, jog.right, jog.top, net)
                     done += 1
                     break
@@ -172,9 +189,9 @@ def spines(floor, left, right, bottom, top):
             floor.add(STRAP_LAYER[net], x, bottom, x + SPINE_WIDTH, top, net)
 
 
-def draw(floor, left, right, bottom, top):
-    """The whole mesh; raises FloorError where a rail strap cannot reach its channel strap."""
-    straps = rail_straps(floor)
+def draw(floor, straps, left, right, bottom, top):
+    """The mesh over the rail straps drawn before the channels were routed; raises
+    FloorError where a rail strap cannot reach its channel strap."""
     channel = channel_straps(floor, left, right)
     spines(floor, left, right, bottom, top)
     # jogs first, so the vdd taps' Metal5 pads keep out of the vss jogs' way

@@ -16,6 +16,7 @@ from ..sizing.tia import SIZING
 from ..tech import snap
 from . import floor as floor_module
 from . import mesh
+from ..primitives.mesh import top_vias
 from .floor import GAP, RISER_WIDTH, STRAP_SPACE, STRAP_WIDTH, SUPPLIES, TOP_WIDTH, Floor, Placed
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
@@ -86,9 +87,17 @@ TIERS = (
      ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
 )
 SIGNAL_TIER = 1
+# Rs sits under M3's source rail, its s3 end at the top of its tier, so the
+# degeneration's DC path crosses only the channel between them
+ANCHORS = {"rs": ("m3", "s", "a")}
+TOP_ALIGNED = {"rs"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
 FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
-           ("rl", "b"), ("m4", "g")}
+               ("rl", "b"), ("m4", "g"), ("m3", "s"), ("rs", "a"), ("cs", "top")}
+# the width of the Metal4 strap that joins M4's source to the sink's output bar
+OUT_WIDTH = 2000
+# half the height of n2's piece from M3's drain bar to RL, which carries M3's current
+N2_HALF = 300
 
 
 def _pin_after(cell, port, mirror):
@@ -130,27 +139,56 @@ def layout(tech, sizing=SIZING):
     raise BlockError("the channels did not settle")
 
 
+def _tier_x(built, tier, anchors):
+    """x of each instance's origin in a tier, packed left to right, where an anchored
+    instance's pin centre lands inside the span that `anchors` gives it."""
+    found, x = {}, 0
+    for name, mirror in tier:
+        cell, _ = built[name]
+        outline = Placed(name, cell, {}, 0, mirror).moved_bbox()
+        origin = x - outline.left
+        if name in anchors:
+            low, high, port = anchors[name]
+            centre = _pin_after(cell, port, mirror)[1].center().x
+            if origin + centre > high:
+                raise BlockError(f"{name} cannot reach the span {low} to {high} nm that it is anchored to")
+            origin = max(origin, low - centre)
+        found[name] = origin
+        x = origin + outline.right + GAP
+    return found
+
+
 def _draw(tech, built, heights):
     floor = Floor(tech)
     offsets = _signal_offsets(built)
+    xs = {name: x for tier in TIERS for name, x in _tier_x(built, tier, {}).items()}
+    anchors = {}
+    for name, (target, port, own) in ANCHORS.items():
+        mirror = next(flag for tier in TIERS for item, flag in tier if item == target)
+        span = _pin_after(built[target][0], port, mirror)[1]
+        anchors[name] = (xs[target] + span.left + 1000, xs[target] + span.right - 1000, own)
     items, tiers, y = {}, [], 0
     channels = {}
     for index, tier in enumerate(TIERS):
         channel_bottom = y
         y += heights[index]
         channels[index] = (channel_bottom, y)
-        row, x = [], 0
+        row = []
+        origins = _tier_x(built, tier, anchors)
         for name, mirror in tier:
             cell, nets = built[name]
             item = Placed(name, cell, nets, index, mirror)
             outline = item.moved_bbox()
             dy = offsets.get(name, 0) if index == SIGNAL_TIER else 0
-            item.x, item.y = x - outline.left, dy - outline.bottom if index != SIGNAL_TIER else dy
-            x = item.x + outline.right + GAP
+            item.x, item.y = origins[name], dy - outline.bottom if index != SIGNAL_TIER else dy
             row.append(item)
         bottom = min(item.y + item.moved_bbox().bottom for item in row)
         for item in row:
             item.y += y - bottom
+        top = max(item.y + item.moved_bbox().top for item in row if item.name not in TOP_ALIGNED)
+        for item in row:
+            if item.name in TOP_ALIGNED:
+                item.y = top - item.moved_bbox().top
             floor.place(item)
             items[item.name] = item
         y = max(item.bbox().top for item in row)
@@ -170,6 +208,8 @@ def _draw(tech, built, heights):
     for row in tiers:
         for left, right_item in zip(row, row[1:]):
             floor.bridge(left, right_item)
+    # the rails' straps go in before the exits and risers, which then keep out of their way
+    floor.rail_straps = mesh.rail_straps(floor)
 
     # signals, then supplies; a ring bridged to its neighbours needs no exit of its own
     for supply in (False, True):
@@ -178,10 +218,14 @@ def _draw(tech, built, heights):
                 for port, net in item.nets.items():
                     if (item.name, port) in FIXED_PATHS or (net in SUPPLIES) != supply or port == "vss":
                         continue
+                    if mesh.stacked(floor, item, port):
+                        # a rail that reaches the mesh on via arrays needs no channel exit
+                        continue
                     floor.exit(item, port)
     for row in tiers:
         for item in row:
-            floor.exit(item, "vss", optional=True)
+            if not mesh.stacked(floor, item, "vss"):
+                floor.exit(item, "vss", optional=True)
 
     risers = floor.risers(channels)
     needed = []
@@ -195,7 +239,7 @@ def _draw(tech, built, heights):
     _draw_tracks(floor, risers, strap_x, channels)
     left = -mesh.SPINE_WIDTH - STRAP_SPACE
     right = strap_x["vdd"] + STRAP_WIDTH // 2 + STRAP_SPACE + mesh.SPINE_WIDTH
-    floor.rail_straps = mesh.draw(floor, left, right, channels[0][0], channels[len(TIERS)][1])
+    mesh.draw(floor, floor.rail_straps, left, right, channels[0][0], channels[len(TIERS)][1])
     _draw_pins(floor, items, strap_x, channels)
     return floor, needed
 
@@ -234,12 +278,53 @@ def _fixed_paths(floor, items):
     drain = m3.pin("d")[1]
     y_n2 = drain.center().y
     pad4 = m4.pin("g")[1]
+    end = rl.pin("b")[1]
     floor.add("Metal3", drain.left, y_n2 - 100, pad4.center().x + 145, y_n2 + 100, "n2")
-    floor.via("Metal1", "Metal3", rl.pin("b")[1].center().x, y_n2, "n2", fit=["Metal2"])
+    # M3's current reaches RL on a wide piece and a via array
+    floor.add("Metal3", drain.left, y_n2 - N2_HALF, end.right, y_n2 + N2_HALF, "n2")
+    floor.array("Metal1", "Metal3", end, "n2")
     floor.via("Metal2", "Metal3", pad4.center().x, y_n2, "n2")
+
+    _dc_paths(floor, items)
 
     floor.forbidden.append((x_stack - 1000, pad.right + 500))
     floor.pin("in", "TopMetal1", db_box(plate.left, y_gate - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_gate + TOP_WIDTH // 2))
+
+
+def _dc_paths(floor, items):
+    """The wiring that carries the post-amplifier's and the follower's DC current between
+    instances: M3's source to Rs and Cs (s3), and M4's source to the sink (out)."""
+    m3, rs, cs, m4, sink = (items[name] for name in ("m3", "rs", "cs", "m4", "sink"))
+
+    # s3: M3's source rail up to TopMetal1 and across to Cs's top plate, and down on Metal4 to Rs
+    rail = m3.pin("s")[1]
+    floor.array("Metal2", "Metal5", rail, "s3")
+    cap = top_vias(floor, rail, "s3")
+    plate = cs.pin("top")[1]
+    # the sheet reaches into the plate by TM1.a both ways, so no part of it is narrower
+    overlap = floor.tech.metal_width("TopMetal1") + 100
+    floor.add("TopMetal1", min(cap.left, plate.right - overlap), plate.top - overlap, cap.right, cap.top, "s3")
+    end = rs.pin("a")[1]
+    floor.array("Metal1", "Metal4", end, "s3")
+    x0, x1 = max(end.left, rail.left), min(end.right, rail.right)
+    if x1 - x0 < 1000:
+        raise BlockError(f"Rs's s3 end and M3's source rail overlap by {x1 - x0} nm, under the 1000 nm of their strap")
+    floor.add("Metal4", x0, end.bottom, x1, rail.top, "s3")
+    floor.forbidden.append((x0, x1))
+
+    # out: M4's source rail and the sink's output bar, joined on Metal4
+    rail, bar = m4.pin("s")[1], sink.pin("out")[1]
+    x0, x1 = max(rail.left, bar.left), min(rail.right, bar.right)
+    if x1 - x0 < OUT_WIDTH:
+        raise BlockError(f"M4's source and the sink's output overlap by {x1 - x0} nm, under {OUT_WIDTH} nm")
+    middle = (x0 + x1) // 2
+    x0 = snap(middle - OUT_WIDTH // 2, up=False)
+    x1 = x0 + OUT_WIDTH
+    floor.array("Metal2", "Metal4", db_box(x0, rail.bottom, x1, rail.top), "out")
+    floor.array("Metal3", "Metal4", db_box(x0, bar.bottom, x1, bar.top), "out")
+    low, high = sorted((rail.center().y, bar.center().y))
+    floor.add("Metal4", x0, min(rail.bottom, bar.bottom), x1, max(rail.top, bar.top), "out")
+    floor.forbidden.append((x0, x1))
 
 
 def _draw_tracks(floor, risers, strap_x, channels):

@@ -66,17 +66,40 @@ def _bar(design, net, layer, xs, y, height=200, minimum=800):
     _pin(design, net, layer, x0, y - height // 2, x1, y + height // 2)
 
 
+# drain wiring of a strapped row with a wide rail, which carries the device's current:
+# Metal2 this wide past the row, Via2 arrays onto a Metal3 bar as tall as the rail
+WIDE_DRAIN = 400
+
+
 def _drain_bar(design, tech, row, net):
     """Metal2 from each of the net's drain stubs past the row's gate side, joined by a
-    Metal3 bar there; returns the bar's y."""
+    Metal3 bar there; returns the bar's y and half its height."""
     _, y0, _, y1 = _row_extent(row)
-    bar_y = snap(y1 + 600) if row.kind == "nmos" else snap(y0 - 600, up=False)
+    wide = row.straps and row.rail_width is not None
+    half = row.rail_width // 2 if wide else 100
+    reach = 500 + half
+    bar_y = snap(y1 + reach) if row.kind == "nmos" else snap(y0 - reach, up=False)
     xs = row.drain_columns(net)
     for x in xs:
         _rect(design, "Metal2", x - 100, row.via_y(), x + 100, bar_y)
-        _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{net}_{x}")
-    _bar(design, net, "Metal3", xs, bar_y)
-    return bar_y
+        if wide:
+            start = row._y(row.geometry.strap_span[1])
+            _rect(design, "Metal2", x - WIDE_DRAIN // 2, start, x + WIDE_DRAIN // 2, bar_y + (half if bar_y > start else -half))
+            _array(design, tech, "Metal2", "Metal3", x, bar_y, WIDE_DRAIN, 2 * half)
+        else:
+            _via(design, tech, "Metal2", "Metal3", x, bar_y, f"v2_{net}_{x}")
+    _bar(design, net, "Metal3", xs, bar_y, height=2 * half)
+    return bar_y, half
+
+
+def _array(design, tech, bottom, top, x, y, width, height):
+    """A via array of width by height nm centred on (x, y)."""
+    from .via import ViaArray
+    stack = ViaArray(tech, bottom=bottom, top=top, width=width, height=height, pin=False)
+    for layer, shape in stack.drawing.rects:
+        moved = shape.moved(x, y)
+        _rect(design, layer, moved.left, moved.bottom, moved.right, moved.top)
+    return stack
 
 
 def _row_extent(row):
@@ -115,8 +138,7 @@ class RingedDevice(Primitive):
         _place(design, tech, row, 0, 0, "row")
         x0, y0, x1, y1 = _row_extent(row)
         gate_y = row.track_y("g")
-        bar_y = _drain_bar(design, tech, row, "d")
-        half = 100
+        bar_y, half = _drain_bar(design, tech, row, "d")
         gate_xs = row.gate_pad_x("g")
         extra = self.gate_access(design, min(gate_xs), gate_y)
         if extra is None:
@@ -488,9 +510,12 @@ class Inverter(Primitive):
         _place(design, tech, nrow, 0, 0, "nrow")
         nx0, ny0, nx1, ny1 = _row_extent(nrow)
 
-        # the output bar on Metal2 above the NMOS gate track, then the n-well ring's bottom
-        bar_y = snap(ny1 + 400)
-        well_bottom = bar_y + 100 + 400
+        # the output bar on Metal2 above the NMOS gate track, then the n-well ring's bottom;
+        # strapped rows carry the stage's current on a wider comb and bar
+        wide = self.straps
+        half = 300 if wide else 100
+        bar_y = snap(ny1 + 300 + half)
+        well_bottom = bar_y + half + 400
         ring_width = 300
         inner_y0 = well_bottom + 240 + ring_width
         px0, py0, px1, py1 = _row_extent(prow)
@@ -503,11 +528,16 @@ class Inverter(Primitive):
         # drain comb
         columns = [(x, nrow.via_y()) for x in nrow.drain_columns("y")]
         columns += [(x + offset, prow.via_y() + prow_y) for x in prow.drain_columns("y")]
-        for x, y in columns:
+        ends = {"nmos": nrow._y(nrow.geometry.strap_span[1]) if wide else None,
+                "pmos": prow._y(prow.geometry.strap_span[1]) + prow_y if wide else None}
+        for (x, y), kind in zip(columns, ["nmos"] * len(nrow.drain_columns("y")) + ["pmos"] * len(prow.drain_columns("y"))):
             _rect(design, "Metal2", x - 100, y, x + 100, bar_y)
+            if wide:
+                _rect(design, "Metal2", x - WIDE_DRAIN // 2, ends[kind], x + WIDE_DRAIN // 2, bar_y)
         xs = [x for x, _ in columns]
-        _rect(design, "Metal2", min(xs) - 100, bar_y - 100, max(xs) + 100, bar_y + 100)
-        _pin(design, "y", "Metal2", min(xs) - 100, bar_y - 100, max(xs) + 100, bar_y + 100)
+        grow = WIDE_DRAIN // 2 if wide else 100
+        _rect(design, "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
+        _pin(design, "y", "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
 
         # gates out at the left end, one column past the end dummy
         strap_x = -pitch if offset >= 0 else offset - pitch

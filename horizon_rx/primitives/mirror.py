@@ -70,12 +70,12 @@ class CurrentMirror(Primitive):
             _via(design, tech, "Metal1", "Metal2", x, gate_y, f"v1_ref_{x}")
 
         # output drains: Metal2 past the gate track, joined on Metal3
-        bar_y = _drain_bar(design, tech, row, "out")
+        bar_y, half = _drain_bar(design, tech, row, "out")
         gate_xs = row.gate_pad_x("ref")
         _pin(design, "ref", "Metal1", min(gate_xs) - 130, gate_y - 80, max(gate_xs) + 130, gate_y + 80)
 
-        inner = (x0 - RING_CLEARANCE, min(y0, bar_y - 100) - RING_CLEARANCE,
-                 x1 + RING_CLEARANCE, max(y1, bar_y + 100) + RING_CLEARANCE)
+        inner = (x0 - RING_CLEARANCE, min(y0, bar_y - half) - RING_CLEARANCE,
+                 x1 + RING_CLEARANCE, max(y1, bar_y + half) + RING_CLEARANCE)
         rings_around(design, tech, self.kind, inner, self.ring_width, row.rail_span(), rail_x(row))
         return flatten(design)
 

@@ -96,7 +96,8 @@ class RppdArray(Primitive):
 
     ports = ("a", "b", "vss")
 
-    def __init__(self, tech, width=1000, length=2000, count=2, connection="series", ring_width=None, name=None):
+    def __init__(self, tech, width=1000, length=2000, count=2, connection="series", ring_width=None, name=None,
+                 pad_length=None):
         super().__init__(tech)
         if connection not in CONNECTIONS:
             raise LayoutError(f"connection must be 'series' or 'parallel', not '{connection}'")
@@ -110,13 +111,22 @@ class RppdArray(Primitive):
             raise LayoutError(f"unit length {length} nm is under {tech.rule('Rppd_e')} nm, the kit minimum (Rppd.e)")
         check_ring_width(tech, ring_width)
         check_name("name", name, optional=True)
+        if pad_length is not None:
+            check_size("pad_length", pad_length)
         self.width, self.length, self.count, self.connection = width, length, count, connection
+        self.pad_length = pad_length
         self.ring_width = ring_width
         self.row = RppdRow(tech, width, length, count + 2)
         drawn = f"rppd_{connection}_w{width}_l{length}_n{count}"
         if ring_width is not None:
             drawn += f"_ring{ring_width}"
+        if pad_length is not None:
+            drawn += f"_pad{pad_length}"
         self.cell = name or drawn
+        if pad_length is not None:
+            least = self.row.pad(1, "bottom")
+            if pad_length < least[3] - least[1]:
+                raise LayoutError(f"pad_length {pad_length} nm is under the {least[3] - least[1]} nm of a head's own pad")
 
     def real(self):
         """Row indices of the real units, dummies left out."""
@@ -133,11 +143,27 @@ class RppdArray(Primitive):
         last = self.count - 1
         return (1, "bottom"), (self.count, "bottom" if last % 2 else "top")
 
+    def port_pad(self, unit, end, x1=None):
+        """The Metal1 of a port's head, grown away from the body to pad_length, so that a
+        via array lands on it."""
+        x0, y0, own_x1, y1 = self.row.pad(unit, end)
+        x1 = own_x1 if x1 is None else x1
+        if self.pad_length is not None:
+            if end == "bottom":
+                y0 = y1 - self.pad_length
+            else:
+                y1 = y0 + self.pad_length
+        return x0, y0, x1, y1
+
     def draw(self):
         tech, row = self.tech, self.row
         design = new_design(self.cell)
         design.append(row.instance(name="row"))
         left, bottom, right, top = row.markers()
+        if self.pad_length is not None:
+            # the grown pads keep the Metal1 space to the ring with room to spare
+            bottom = min(bottom, self.port_pad(1, "bottom")[1] - 400 + RING_CLEARANCE)
+            top = max(top, self.port_pad(1, "top")[3] + 400 - RING_CLEARANCE)
         inner = (left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE, top + RING_CLEARANCE)
         ring = Ring(tech, "substrate", inner, width=self.ring_width, net="vss")
         _place(design, tech, ring, 0, 0, "ring")
@@ -151,17 +177,18 @@ class RppdArray(Primitive):
 
         if self.connection == "parallel":
             for port, end in (("a", "bottom"), ("b", "top")):
-                x0, y0, _, y1 = row.pad(1, end)
-                _, _, x1, _ = row.pad(self.count, end)
-                _rect(design, "Metal1", x0, y0, x1, y1)
-                _pin(design, port, "Metal1", x0, y0, x1, y1)
+                shape = self.port_pad(1, end, row.pad(self.count, end)[2])
+                _rect(design, "Metal1", *shape)
+                _pin(design, port, "Metal1", *shape)
         else:
             for first, second, end in self.links():
                 x0, y0, _, y1 = row.pad(first, end)
                 _, _, x1, _ = row.pad(second, end)
                 _rect(design, "Metal1", x0, y0, x1, y1)
             for port, (unit, end) in zip(("a", "b"), self.ends()):
-                _pin(design, port, "Metal1", *row.pad(unit, end))
+                shape = self.port_pad(unit, end)
+                _rect(design, "Metal1", *shape)
+                _pin(design, port, "Metal1", *shape)
         _pin(design, "vss", "Metal1", *_bottom_side(ring))
         return flatten(design)
 

@@ -92,8 +92,10 @@ class Sizing:
     rl: Resistor = Resistor(2000, 2100, 1, "parallel")
     rs: Resistor = Resistor(2000, 550, 1, "parallel")
     # the degeneration zero near 4 GHz lifts the follower's roll-off; 20 um
-    # squares (17 um on the schematic) lift it under the extracted load
-    cs: Capacitor = Capacitor(20000, 20000)
+    # squares (17 um on the schematic) lift it under the extracted load, here
+    # as two units of the same area in one column, so that the bank is narrow
+    # enough for Rs to sit under M3's source beside it
+    cs: Capacitor = Capacitor(14140, 14140, 2, 1)
 
     # follower and its sink; the sink's 22 units at L 0.5 um keep 82 mV over
     # saturation at ss_cold and 1.14 V, more than 50 mV plus 3 sigma of the
@@ -209,7 +211,11 @@ class Sizing:
             rows.append((name, kind, {**arguments, **wiring(name)}, nets))
 
         def resistor(name, value, a, b):
-            rows.append((name, "rppd", asdict(value), {"a": a, "b": b, "vss": "vss"}))
+            arguments = asdict(value)
+            if self.straps and name in ("rl", "rs"):
+                # RL and Rs carry M3's current, so their ends take via arrays
+                arguments["pad_length"] = self.rail_width
+            rows.append((name, "rppd", arguments, {"a": a, "b": b, "vss": "vss"}))
 
         def capacitor(name, value, top, bottom):
             rows.append((name, "cmim", asdict(value), {"top": top, "bot": bottom, "vss": "vss"}))
