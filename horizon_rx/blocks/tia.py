@@ -87,9 +87,11 @@ TIERS = (
      ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
 )
 SIGNAL_TIER = 1
-# Rs sits under M3's source rail, its s3 end at the top of its tier, so the
-# degeneration's DC path crosses only the channel between them
+# Rs sits under M3's source rail, its s3 end at the top of its tier and under
+# the rail by at least ANCHOR_OVERLAP, so the degeneration's DC path is one
+# straight strap across the channel between them
 ANCHORS = {"rs": ("m3", "s", "a")}
+ANCHOR_OVERLAP = 2000
 TOP_ALIGNED = {"rs"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
 FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
@@ -141,7 +143,7 @@ def layout(tech, sizing=SIZING):
 
 def _tier_x(built, tier, anchors):
     """x of each instance's origin in a tier, packed left to right, where an anchored
-    instance's pin centre lands inside the span that `anchors` gives it."""
+    instance's pin overlaps the span that `anchors` gives it by ANCHOR_OVERLAP."""
     found, x = {}, 0
     for name, mirror in tier:
         cell, _ = built[name]
@@ -149,10 +151,10 @@ def _tier_x(built, tier, anchors):
         origin = x - outline.left
         if name in anchors:
             low, high, port = anchors[name]
-            centre = _pin_after(cell, port, mirror)[1].center().x
-            if origin + centre > high:
-                raise BlockError(f"{name} cannot reach the span {low} to {high} nm that it is anchored to")
-            origin = max(origin, low - centre)
+            pin = _pin_after(cell, port, mirror)[1]
+            if origin + pin.left > high - ANCHOR_OVERLAP:
+                raise BlockError(f"{name} cannot overlap the span {low} to {high} nm that it is anchored to")
+            origin = max(origin, low + ANCHOR_OVERLAP - pin.right)
         found[name] = origin
         x = origin + outline.right + GAP
     return found
@@ -166,7 +168,7 @@ def _draw(tech, built, heights):
     for name, (target, port, own) in ANCHORS.items():
         mirror = next(flag for tier in TIERS for item, flag in tier if item == target)
         span = _pin_after(built[target][0], port, mirror)[1]
-        anchors[name] = (xs[target] + span.left + 1000, xs[target] + span.right - 1000, own)
+        anchors[name] = (xs[target] + span.left, xs[target] + span.right, own)
     items, tiers, y = {}, [], 0
     channels = {}
     for index, tier in enumerate(TIERS):
@@ -307,10 +309,14 @@ def _dc_paths(floor, items):
     end = rs.pin("a")[1]
     floor.array("Metal1", "Metal4", end, "s3")
     x0, x1 = max(end.left, rail.left), min(end.right, rail.right)
-    if x1 - x0 < 1000:
-        raise BlockError(f"Rs's s3 end and M3's source rail overlap by {x1 - x0} nm, under the 1000 nm of their strap")
+    if x1 - x0 < ANCHOR_OVERLAP:
+        raise BlockError(f"Rs's s3 end and M3's source rail overlap by {x1 - x0} nm, under {ANCHOR_OVERLAP} nm")
     floor.add("Metal4", x0, end.bottom, x1, rail.top, "s3")
-    floor.forbidden.append((x0, x1))
+    # a plate over the whole of Rs's end up to the middle of the channel, so the current
+    # spreads to every head's cuts
+    middle = (floor.channels[rs.tier + 1][0] + floor.channels[rs.tier + 1][1]) // 2
+    floor.add("Metal4", end.left, end.bottom, end.right, snap(middle), "s3")
+    floor.forbidden.append((min(x0, end.left), max(x1, end.right)))
 
     # out: M4's source rail and the sink's output bar, joined on Metal4
     rail, bar = m4.pin("s")[1], sink.pin("out")[1]
