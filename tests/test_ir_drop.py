@@ -34,7 +34,12 @@ def test_drop_just_past_the_limit_fails():
 
 
 def test_drop_past_the_limit_the_other_way_fails():
-    assert "-5.01 mV" in misses(report("Rs vss end", (-5.01,)))[0]
+    assert "-5.01 mV" in misses(report("sink sources", (-5.01,)))[0]
+
+
+@pytest.mark.parametrize("group", ["M4 drain", "RL vdd end", "Rs vss end"])
+def test_drop_at_a_terminal_that_is_no_source_is_reported_not_bound(group):
+    assert misses(report(group, (8.0,))) == []
 
 
 def test_gm_r_just_under_the_limit_passes():

@@ -311,12 +311,12 @@ def _dc_paths(floor, items):
     x0, x1 = max(end.left, rail.left), min(end.right, rail.right)
     if x1 - x0 < ANCHOR_OVERLAP:
         raise BlockError(f"Rs's s3 end and M3's source rail overlap by {x1 - x0} nm, under {ANCHOR_OVERLAP} nm")
-    floor.add("Metal4", x0, end.bottom, x1, rail.top, "s3")
     # a plate over the whole of Rs's end up to the middle of the channel, so the current
-    # spreads to every head's cuts
-    middle = (floor.channels[rs.tier + 1][0] + floor.channels[rs.tier + 1][1]) // 2
-    floor.add("Metal4", end.left, end.bottom, end.right, snap(middle), "s3")
-    floor.forbidden.append((min(x0, end.left), max(x1, end.right)))
+    # spreads to every head's cuts, and the whole rail's width from there to M3
+    middle = snap((floor.channels[rs.tier + 1][0] + floor.channels[rs.tier + 1][1]) // 2)
+    floor.add("Metal4", end.left, end.bottom, end.right, middle, "s3")
+    floor.add("Metal4", rail.left, min(middle, rail.bottom) - 1000, rail.right, rail.top, "s3")
+    floor.forbidden.append((min(rail.left, end.left), max(rail.right, end.right)))
 
     # out: M4's source rail and the sink's output bar, joined on Metal4
     rail, bar = m4.pin("s")[1], sink.pin("out")[1]

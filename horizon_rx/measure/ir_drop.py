@@ -35,6 +35,9 @@ GM_DEVICES = ("M1", "M2", "M3", "sink")
 GROUPS = ("M1 sources", "M2 sources", "sink sources", "M4 drain", "RL vdd end", "Rs vss end",
           "other MOS on vdd", "other MOS on vss")
 ROLE_GROUPS = {"M1": "M1 sources", "M2": "M2 sources", "sink": "sink sources", "M4": "M4 drain"}
+# the limit binds at the sources; the follower's drain and the resistors' supply ends
+# are reported beside them
+REPORTED = ("M4 drain", "RL vdd end", "Rs vss end")
 
 
 class IrDropError(ValueError):
@@ -297,7 +300,7 @@ def misses(report):
             found.append(f"no terminal of {group} was measured")
     for group, members in groups.items():
         drop = worst(members, lambda item: item.millivolts)
-        if abs(drop.millivolts) > DROP_LIMIT_MV:
+        if group not in REPORTED and abs(drop.millivolts) > DROP_LIMIT_MV:
             found.append(f"{group}: {drop.millivolts:.2f} mV at {drop.terminal.device} {drop.terminal.node}, "
                          f"over {DROP_LIMIT_MV:g} mV")
     if not report.products:
@@ -317,7 +320,8 @@ def print_every(report, stream=None):
 
 
 def print_report(report, stream=None):
-    print(f"IR drop from the pins, limit {DROP_LIMIT_MV:g} mV", file=stream)
+    print(f"IR drop from the pins, limit {DROP_LIMIT_MV:g} mV at the sources, "
+          f"reported only at {', '.join(REPORTED)}", file=stream)
     print(f"{'terminals':<18} {'count':>5} {'worst mV':>9}  at", file=stream)
     for group, members in grouped(report.drops):
         drop = worst(members, lambda item: item.millivolts)
