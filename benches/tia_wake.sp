@@ -1,19 +1,22 @@
 Front-end wake-up from power-down and from short power-down pulses
 
-* pd sits at pd_before times vdd until 50 ns, at pd_during times vdd from
-* 50.1 ns, and falls to 0 from 50 ns + pd_width, so a pulse is pd_width
-* wide at half swing
-.param pd_before=0 pd_during=0 pd_width=1n supply_before=1
-* the supply is flat unless supply_before is 0, when it ramps up from 50 ns to 60 ns
-Vdd vdd 0 pwl(0 {vdd*supply_before} 50n {vdd*supply_before} 60n {vdd})
-Vpd pd 0 pwl(0 {vdd*pd_before} 50n {vdd*pd_before} 50.1n {vdd*pd_during}
-+ {50n+pd_width} {vdd*pd_during} {50.1n+pd_width} 0)
+* pd sits at pd_before times vdd until pd_rise, at pd_during times vdd from
+* pd_rise + 0.1 ns, and falls to 0 from pd_rise + pd_width, so a pulse is
+* pd_width wide at half swing
+.param pd_before=0 pd_during=0 pd_rise=50n pd_width=1n
+Vdd vdd 0 {vdd}
+Vpd pd 0 pwl(0 {vdd*pd_before} {pd_rise} {vdd*pd_before} {pd_rise+0.1n} {vdd*pd_during}
++ {pd_rise+pd_width} {vdd*pd_during} {pd_rise+0.1n+pd_width} 0)
 Iin 0 in 0
 Cpd in 0 {cpd}
 Cload out 0 {cload}
 Xdut in out pd vdd 0 tia
 
-.option noinit
+* KLU in place of ngspice's default Sparse 1.3, which spent two thirds of
+* each transient factoring the extracted netlist's matrix. The figures agree
+* and the bench runs 3.5 times as fast. ngspice has no noise analysis with
+* KLU, so the option is set by the transient decks alone.
+.option noinit klu
 
 .control
 * operating point, powered up and dark
@@ -24,44 +27,38 @@ print vout_op > wake_op.txt
 * The step is held under 100 ps. Under 20 ps the figure at ss_cold on the
 * extracted netlist moved by 14 ps, and the corner took about three times as long.
 
-* powered down from the start, released at 50 ns
+* powered down from the start, released at 50 ns, settled at 300 ns
 alterparam pd_before=1
 reset
 tran 100p 300n 0 100p
 wrdata wake_off.txt v(out) v(pd)
 
-* powered up from the start, pd raised at 50 ns
+* Powered up from the start, pd raised at 2 ns. A run starts from its own
+* operating point, so the output is flat until pd rises. Each run ends 60 ns
+* after pd falls and settles at vout_op, which the run from power-down
+* checks at 300 ns.
 alterparam pd_before=0
 alterparam pd_during=1
+alterparam pd_rise=2n
 alterparam pd_width=2n
 reset
-tran 100p 300n 0 100p
+tran 100p 64n 0 100p
 wrdata wake_pulse2.txt v(out) v(pd)
 
 alterparam pd_width=5n
 reset
-tran 100p 300n 0 100p
+tran 100p 67n 0 100p
 wrdata wake_pulse5.txt v(out) v(pd)
 
 alterparam pd_width=10n
 reset
-tran 100p 300n 0 100p
+tran 100p 72n 0 100p
 wrdata wake_pulse10.txt v(out) v(pd)
 
 alterparam pd_width=20n
 reset
-tran 100p 300n 0 100p
+tran 100p 82n 0 100p
 wrdata wake_pulse20.txt v(out) v(pd)
-
-* supply ramp with pd low: the one-shot's capacitor lifts its node with the
-* supply, so the wake pulse follows the ramp; the supply's distance from its
-* final value stands in for pd
-alterparam pd_during=0
-alterparam supply_before=0
-reset
-tran 100p 300n 0 100p
-let supply_down = v(vdd)[length(v(vdd)) - 1] - v(vdd)
-wrdata wake_ramp.txt v(out) supply_down
 .endc
 
 .end

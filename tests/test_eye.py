@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from horizon_rx.measure.eye import (CLEAN, NOISY, PATTERN_BITS, UNIT_INTERVAL, MeasureError, bench_text, main,
-                                    measure, noise_amplitude, prbs7, read_wrdata)
+from horizon_rx.measure.eye import (CLEAN, DELAY_BITS, NOISY, PATTERN_BITS, RUN_BITS, UNIT_INTERVAL, MeasureError,
+                                    bench_text, main, measure, noise_amplitude, prbs7, read_wrdata)
 from horizon_rx.views import eye as picture
 
 ROOT = Path(__file__).parent.parent
@@ -135,12 +135,48 @@ def test_command_prints_the_figure_and_fails_loudly(tmp_path, capsys):
     assert "eye measurement failed" in capsys.readouterr().err
 
 
-def test_pwl_source_holds_two_and_a_half_periods():
-    lines = [line for line in bench_text().splitlines() if line.startswith("+ ")]
+def deck_times(text):
+    """Corner times of the PWL source, and the stop time of each tran, in s."""
+    lines = [line for line in text.splitlines() if line.startswith("+ ")]
     corners = " ".join(lines).replace("+ ", "").rstrip(")").split()
     times = [float(word[:-1]) * 1e-12 for word in corners[0::2]]
-    assert times[-1] >= 2.5 * PATTERN_BITS * UNIT_INTERVAL
+    stops = [float(line.split()[2].rstrip("n")) * 1e-9 for line in text.splitlines() if line.startswith("tran ")]
+    return times, stops
+
+
+def test_run_covers_the_fold_and_no_more():
+    # the fold reads DELAY_BITS from the start of the last bit of the second
+    # period, the picture one unit interval more, and nothing later
+    times, stops = deck_times(bench_text())
+    needed = (2 * PATTERN_BITS + DELAY_BITS) * UNIT_INTERVAL
+    assert times[-1] == pytest.approx(needed) and stops == [pytest.approx(needed)] * 2
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("bits, enough", [(RUN_BITS, True), (2 * PATTERN_BITS - 1 + DELAY_BITS, True),
+                                          (2 * PATTERN_BITS - 1 + DELAY_BITS - 0.02, False)])
+def test_fold_reads_up_to_the_delay_search_after_the_last_folded_bit(bits, enough):
+    # the last phase searched is 1 ps short of DELAY_BITS after the start of bit 253
+    trace = staircase(BITS, periods=bits / PATTERN_BITS)
+    if enough:
+        assert measure(trace, trace)["height_pct"] == pytest.approx(100)
+    else:
+        with pytest.raises(MeasureError, match="second pattern period"):
+            measure(trace, trace)
+
+
+def test_steps_of_the_two_runs():
+    # the noiseless run has no noise step, so no breakpoint every 5 ps, and a
+    # 5 ps limit; the noisy run a 2 ps limit
+    text = bench_text()
+    control = text[text.index(".control"):]
+    trans = [line.split() for line in control.splitlines() if line.startswith("tran ")]
+    assert [(words[1], words[4]) for words in trans] == [("5p", "5p"), ("2p", "2p")]
+    assert ".param noise_na=0 noise_step=0" in text
+    assert "trnoise({noise_na} {noise_step} 0 0)" in text
+    noisy = control.index("alterparam noise_step=5p")
+    assert control.index("alterparam noise_na=6.325u") < control.index("reset") < control.index("tran 2p")
+    assert control.index("tran 5p") < noisy < control.index("tran 2p")
 
 
 def test_pictures_at_tt_and_the_slowest_corner(tmp_path):

@@ -48,8 +48,10 @@ Elevel out vss vdd vss 0.25
 .model lowon sw vt=-0.6 vh=0 ron=1m roff=1e15
 .ends tia"""
 
-# out is 0.6 V powered up and 0 V powered down, through 4 kohm into 1 pF and the load
+# out is 0.6 V powered up and 0 V powered down, through 4 kohm into 1 pF and
+# the load. Rin keeps in from floating, which KLU takes for a singular matrix.
 SLOW_RC = """.subckt tia in out pd vdd vss
+Rin in vss 1meg
 Eidle x vss vdd pd 0.5
 Rout x out 4k
 Cout out vss 1p
@@ -136,22 +138,45 @@ def test_dc_deck_against_resistor_loads(tmp_path):
     assert figures["ipd_ua"] == pytest.approx(1e6 * VDD / 600e3, rel=0.01)
 
 
-def test_wake_deck_and_post_script_against_an_rc(tmp_path):
+# pulse runs of each wake deck: pd's rise and the end of the run, in s
+WAKE_PULSES = {"tia_wake.sp": (2e-9, {"pulse2": 64e-9, "pulse5": 67e-9, "pulse10": 72e-9, "pulse20": 82e-9}),
+               "tia_wake_long.sp": (50e-9, dict.fromkeys(("pulse2", "pulse5", "pulse10", "pulse20"), 300e-9))}
+
+
+@pytest.mark.parametrize("deck, form", [("tia_wake.sp", "short"), ("tia_wake_long.sp", "long")])
+def test_wake_deck_and_post_script_against_an_rc(tmp_path, deck, form):
     # From 0 V, or from wherever a pulse of width w left it, the output comes
     # back to 0.6 V with tau = 4 kohm * 1.05 pF. The 100 ps edges move each
     # figure by well under 1 ps, and 10 ps of pulse width move the 2 ns run's
     # figure by 70 ps.
-    _, failed, text = simulate(tmp_path, "tia_wake.sp", SLOW_RC)
+    _, failed, text = simulate(tmp_path, deck, SLOW_RC)
     assert not failed, text[-2000:]
     tau = 4e3 * (1e-12 + C_LOAD)
-    # each run starts from its operating point
+    rise, ends = WAKE_PULSES[deck]
+    # each run starts from its operating point and ends where the deck says
     for run, start in (("off", 0.0), ("pulse2", 0.6), ("pulse5", 0.6), ("pulse10", 0.6), ("pulse20", 0.6)):
-        assert read_wrdata(tmp_path / f"wake_{run}.txt")[1][0] == pytest.approx(start, abs=1e-3), run
-    runs = run_figures(tmp_path)
+        time, out, pd = read_wrdata(tmp_path / f"wake_{run}.txt")
+        assert out[0] == pytest.approx(start, abs=1e-3), run
+        assert time[-1] == pytest.approx(ends.get(run, 300e-9), abs=1e-12), run
+        if run != "off":
+            assert pd[time < rise].max() == 0 and pd[time > rise + 0.2e-9].max() == pytest.approx(VDD), run
+    runs = run_figures(tmp_path, form)
     assert runs["off"] == pytest.approx(1e9 * tau * math.log(100), abs=0.01)
     for run, width in (("pulse2", 2e-9), ("pulse5", 5e-9), ("pulse10", 10e-9), ("pulse20", 20e-9)):
         left = 1 - math.exp(-width / tau)
         assert runs[run] == pytest.approx(1e9 * tau * math.log(100 * left), abs=0.01), run
+
+
+def test_wake_ramp_deck_and_post_script_against_an_rc(tmp_path):
+    # the output follows vdd / 2 through the RC, so after a ramp of k for 10 ns
+    # it is k tau (exp(10 ns / tau) - 1) exp(-(t - 50 ns) / tau) below 0.6 V,
+    # timed from the middle of the ramp at 55 ns
+    _, failed, text = simulate(tmp_path, "tia_wake_ramp.sp", SLOW_RC)
+    assert not failed, text[-2000:]
+    tau, slope, ramp = 4e3 * (1e-12 + C_LOAD), 0.06e9, 10e-9
+    error = slope * tau * (math.exp(ramp / tau) - 1)
+    hand = tau * math.log(error / (0.01 * 0.6)) - ramp / 2
+    assert run_figures(tmp_path, "ramp")["ramp"] == pytest.approx(1e9 * hand, abs=0.01)
 
 
 def test_eye_deck_and_post_script_against_a_flat_transimpedance(tmp_path):

@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .wake import MeasureError
-from .wake_runs import RUNS, run_figures
+from .wake_runs import run_figures, worst
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
 BENCHES = ("ac", "noise", "dc", "wake")
@@ -171,10 +171,9 @@ def run_bench(deck_folder, folder, bench, netlist, init):
             figures[match.group(1).lower()] = float(match.group(2))
     if bench == "wake":
         try:
-            wake = run_figures(folder)
+            figures["wake_ns"] = worst(run_figures(folder))
         except MeasureError as error:
             raise ExtractionError(f"{folder}: {error}") from None
-        figures["wake_ns"] = max(wake[run] for run in RUNS)
     return figures, time.monotonic() - start
 
 

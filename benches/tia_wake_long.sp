@@ -1,0 +1,59 @@
+Front-end wake-up from power-down and from short power-down pulses, every run to 300 ns
+
+* The wake bench of the specification before it was cut for CI time, kept
+* to check the short bench against. Every run ends at 300 ns and settles at
+* its own last value. pd sits at pd_before times vdd until 50 ns, at
+* pd_during times vdd from 50.1 ns, and falls to 0 from 50 ns + pd_width,
+* so a pulse is pd_width wide at half swing.
+.param pd_before=0 pd_during=0 pd_width=1n
+Vdd vdd 0 {vdd}
+Vpd pd 0 pwl(0 {vdd*pd_before} 50n {vdd*pd_before} 50.1n {vdd*pd_during}
++ {50n+pd_width} {vdd*pd_during} {50.1n+pd_width} 0)
+Iin 0 in 0
+Cpd in 0 {cpd}
+Cload out 0 {cload}
+Xdut in out pd vdd 0 tia
+
+* KLU in place of ngspice's default Sparse 1.3, which spent two thirds of
+* each transient factoring the extracted netlist's matrix. The figures agree
+* and the bench runs 3.5 times as fast. ngspice has no noise analysis with
+* KLU, so the option is set by the transient decks alone.
+.option noinit klu
+
+.control
+* operating point, powered up and dark
+op
+let vout_op = v(out)
+print vout_op > wake_op.txt
+
+* powered down from the start, released at 50 ns
+alterparam pd_before=1
+reset
+tran 100p 300n 0 100p
+wrdata wake_off.txt v(out) v(pd)
+
+* powered up from the start, pd raised at 50 ns
+alterparam pd_before=0
+alterparam pd_during=1
+alterparam pd_width=2n
+reset
+tran 100p 300n 0 100p
+wrdata wake_pulse2.txt v(out) v(pd)
+
+alterparam pd_width=5n
+reset
+tran 100p 300n 0 100p
+wrdata wake_pulse5.txt v(out) v(pd)
+
+alterparam pd_width=10n
+reset
+tran 100p 300n 0 100p
+wrdata wake_pulse10.txt v(out) v(pd)
+
+alterparam pd_width=20n
+reset
+tran 100p 300n 0 100p
+wrdata wake_pulse20.txt v(out) v(pd)
+.endc
+
+.end
