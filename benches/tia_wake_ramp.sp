@@ -14,8 +14,8 @@ Xdut in out pd vdd 0 tia
 
 * KLU in place of ngspice's default Sparse 1.3, which spent two thirds of
 * each transient factoring the extracted netlist's matrix. The figures agree
-* and the bench runs 3.5 times as fast. ngspice has no noise analysis with
-* KLU, so the option is set by the transient decks alone.
+* and the bench runs about four times as fast. ngspice has no noise analysis
+* with KLU, so the option is set by the transient decks alone.
 .option noinit klu
 
 .control

@@ -290,7 +290,8 @@ Review of the changed parts
      - The study's wake table at every corner and at ss_cold and ff_hot
        with 1.14 V and 1.26 V checks that the window outlasts the settling
        and ends before 20 ns less the recovery, worst 15.31 ns at ss_cold
-       with 1.14 V. The wake bench's ramp run shows the one-shot firing
+       with 1.14 V. The ramp bench (``wake_ramp`` in
+       ``signoff/tia_extra.toml``, outside CI) shows the one-shot firing
        after a 10 ns supply ramp, and the dc bench's power-down current
        (1.86 uA at ff_hot) includes the one-shot.
    * - 17

@@ -32,12 +32,13 @@ HIGH = 100e-6
 NOISE_DENSITY = 20e-12
 NOISE_STEP = 5e-12
 
-# The noiseless run has no noise source, so no breakpoint every 5 ps, and
-# its step is held under 5 ps. Against 2 ps its swing at tt on the extracted
-# netlist moved by under 0.01 % and its opening by 0.1 % of the swing, in
-# half the time. The noisy run keeps 2 ps, because trnoise sets a breakpoint
-# at every sample and ngspice cuts the step after each one. Any other limit
-# from 1 ps to 10 ps took 1.6 to 3 times as many points.
+# The noiseless run's noise source has no step, so no breakpoint every 5 ps,
+# and its step is held under 5 ps. Against 2 ps its swing at tt on the
+# extracted netlist moved by under 0.03 % and its opening by 0.1 % of the
+# swing, with less than half the points. The noisy run keeps 2 ps, because
+# trnoise sets a breakpoint at every sample and ngspice cuts the step after
+# each one. Every other limit tried from 1 ps to 10 ps took 1.8 to 3.2 times
+# as many points.
 CLEAN_STEP = 5e-12
 NOISY_STEP = 2e-12
 
@@ -131,7 +132,7 @@ Xdut in out pd vdd 0 tia
 
 * KLU in place of ngspice's default Sparse 1.3, which spent two thirds of
 * each transient factoring the extracted netlist's matrix. The figures agree
-* and the bench runs 4 times as fast.
+* and the bench runs about four times as fast.
 .option klu
 
 .control

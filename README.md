@@ -172,6 +172,7 @@ the wake-up row.
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
 | extraction with R and C by KLayout-PEX, signoff's benches run again on it, and the two extractions compared | `horizon_rx/measure/kpex_label.py`, `kpex.py`, `compare_extraction.py` (`make kpex`, `kpex-rerun`, `kpex-rerun-tt`, `kpex-compare`) |
 | benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp`, and `tia_eye.sp`, written by `horizon_rx/measure/eye.py` |
+| benches that no row reads, run outside CI from `signoff/tia_extra.toml`: the wake bench with every run to 300 ns, and the supply ramp | `benches/tia_wake_long.sp`, `tia_wake_ramp.sp` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 | eye opening at 10 Gb/s, and its pictures at tt and the slowest corner | `horizon_rx/measure/eye.py`, `horizon_rx/views/eye.py` (`make eye`), committed as `doc/datasheet/eye_*.png` |
 

@@ -229,10 +229,12 @@ by the window, and the prediction matches the bench within 2 %.
 | worst (ss_cold_1v14) | 3.18 | 7.90 | 4.72 | 891 | 1.34 | 89.1 | 15.08 | 1.15 | 8.61 | 2.58 | outside | 0.23 | 13.19 | met | 15.08 | 15.31 | 0.99 | met |
 
 The one-shot's capacitor has its other plate on `vdd`, so its node rises with
-the supply and the one-shot fires at power-up as well. The wake bench's sixth
-run ramps the supply up in 10 ns with `pd` low and prints the time from the
-middle of the ramp to the settled output as `wake_ramp_ns`, 9.5 ns at ff_hot
-to 15.6 ns at ss_cold in `signoff run signoff/tia.toml`. On a ramp of 100 ns
+the supply and the one-shot fires at power-up as well. A run of the wake
+bench ramped the supply up in 10 ns with `pd` low and printed the time from
+the middle of the ramp to the settled output as `wake_ramp_ns`, 9.5 ns at
+ff_hot to 15.6 ns at ss_cold in `signoff run signoff/tia.toml`. No row reads
+it, so it now runs outside CI as the bench `wake_ramp` of
+`signoff/tia_extra.toml`. On a ramp of 100 ns
 or longer the window expires during the ramp and the bias settles through
 Rb, 9 ns to 50 ns after the ramp ends (exploration runs at tt, ss_cold and
 ff_hot with 100 ns and 1 µs ramps, not kept). A system that needs the 20 ns

@@ -97,8 +97,9 @@ lower bandwidth.
 ## Eye opening
 
 The eye bench (`benches/tia_eye.sp`, written by `python -m
-horizon_rx.measure.eye --bench`) drives 2.5 periods of PRBS7 at 10 Gb/s and
-folds the second period, once without and once with the input noise. The
+horizon_rx.measure.eye --bench`) drives two periods of PRBS7 at 10 Gb/s and
+eight bits more, and folds the second period, once without and once with
+the input noise. The
 noise is a trnoise source of 6.325 µA rms updated every 5 ps, which is
 20 pA/√Hz below the source's own bandwidth. ngspice draws trnoise afresh on
 every run even with a fixed seed, so the figure is a score that moves
@@ -222,3 +223,115 @@ nwell     closed, box 24.740 48.220 31.700 54.420 um
 Both boxes equal the rings' inner boxes that the generator placed, which a
 test checks. The planted fault `guard_ring_removed` leaves the substrate
 ring out, and the check then reports `substrate missing` and fails.
+
+## CI time with the wiring's resistance
+
+With `parasitics = "rc"` the extracted netlist holds about 4,500 resistors,
+and ngspice's default solver (Sparse 1.3) spent two thirds of every
+transient step factoring its matrix. We cut the wake and eye benches to what
+their rows read, and both now set `.option klu` in their decks, which gives
+the same figures about four times as fast. The noise bench stays on Sparse
+1.3 because ngspice has no noise analysis with KLU.
+
+The wake bench keeps its run from a settled power-down, which holds pd high
+for 50 ns and ends at 300 ns, where its output must agree with the deck's
+operating point within 1 mV. The four pulse runs start powered up, raise pd
+at 2 ns instead of 50 ns (the output is flat until then), end 60 ns after pd
+falls, and settle at the operating point `vout_op`. A pulse run still outside
+the band at its end reads the time from pd's fall to its end, about 60 ns,
+which fails the row. Under the planted `wake_switch_minimum` fault the 5, 10
+and 20 ns pulse runs read exactly that, 59.95 ns at ss_cold. The supply-ramp
+run, which no row reads, is now the bench `wake_ramp` of
+`signoff/tia_extra.toml` (18.20 ns at ss_cold), outside CI like the long form
+`wake_long`, whose five runs all end at 300 ns as before.
+
+The eye bench now ends both runs at 26.2 ns, where the fold's delay search
+from the last bit of the second period ends. The noiseless run has no noise step, and so
+none of trnoise's breakpoints every 5 ps, and a 5 ps step. The noisy run
+keeps its 2 ps step, which took fewer points than any other limit tried from
+1 ps to 10 ps.
+
+The runs named below were all made on 2026-12-23 on the RC netlist of the
+current layout.
+
+| Run | Command |
+| --- | --- |
+| A | `signoff sim signoff/tia.toml wake --corner ss_cold` and `... eye --corner tt`, benches of commit 7d6a757 |
+| B | `signoff sim signoff/tia.toml ac noise dc -j 2`, seven corners and 30 samples |
+| C | as A, with the cut benches before KLU |
+| D | `taskset -c 0,1 signoff run signoff/tia.toml`, the committed benches, alone on two cores |
+
+Each figure is one ngspice run on one core, from its `run.log` in the run
+folder. Runs A to C shared the 8-core machine with up to four other
+simulations.
+
+| Bench | Minutes a run, before | Cut, on Sparse 1.3 | As committed (D) |
+| --- | --- | --- | --- |
+| ac, a corner | 0.16 to 0.22 (B) | unchanged | 0.16 to 0.19 |
+| ac, a mismatch sample | 0.17 (B) | unchanged | 0.14 |
+| noise, a corner | 0.84 to 1.08 (B) | unchanged | 0.72 to 0.87 |
+| dc, a corner | 0.03 to 0.07 (B) | unchanged | 0.02 to 0.06 |
+| dc, a mismatch sample | 0.04 (B) | unchanged | 0.03 |
+| wake, a corner | 5.7 at ss_cold (A) | 2.5 at ss_cold (C) | 0.58 to 0.71 |
+| eye, a corner | 9.6 at tt (A) | 6.9 at tt (C) | 1.6 to 2.1 |
+
+A fault with `fails = "spec:ROW"` runs `signoff run --only =spec` on that
+row alone in a patched copy, at every corner of the row and for no other
+row, so `rf_halved` runs no mismatch sample of `transimpedance_mc`. Report D confirms it, with seven runs in each
+fault's `faults/NAME/run/spec/`. The faults get one core each and run two at
+a time in the order of `signoff/tia.toml`, so both wake faults run side by
+side. The predictions below add up the minutes a run of the table over the
+two cores, with 10 s for each fault's `make layouts`.
+
+| Part of `signoff run signoff/tia.toml` | Before, predicted | Committed, predicted | Committed, measured (D) |
+| --- | --- | --- | --- |
+| spec stage | 61 min | 14.6 min | 15.6 min |
+| rf_halved, ac at 7 corners | 1.5 min | 1.4 min | 1.1 min |
+| m2_half_width, ac at 7 corners | 1.5 min | 1.4 min | 1.5 min |
+| enable_switch_minimum, wake at 7 corners | 40 min | 4.7 min | 4.0 min |
+| wake_switch_minimum, wake at 7 corners | 40 min | 4.7 min | 4.1 min |
+| rf_contact_open and guard_ring_removed | 0.4 min | 0.4 min | 0.4 min |
+| faults stage | 42 min | 6.3 min | 5.6 min |
+| whole run | 103 min | 21 min | 21.2 min |
+
+The rest of `.ci/run` took 5.5 min on cores 0 and 1 on 2026-12-23 with the
+environment already installed (`make layouts` 27 s, pytest 34 s,
+`signoff run signoff/primitives.toml` 83 s, KLayout-PEX's install and
+extraction 76 s, `make kpex-rerun-tt` 112 s). CI should therefore take about
+30 minutes of its 60, which leaves room for a larger netlist. The eye bench
+is now the largest part (13 minutes of one core in the spec stage). If more
+is needed, the ac and dc decks can also take `.option klu`. A run of
+`signoff sim signoff/tia.toml ac noise dc --corner tt` with `options =
+"klu"` under `[spice]` gave the ac and dc figures to seven digits in 3.7 s
+and 1.0 s a run, against 10.3 s and 2.5 s in run D, and no noise figure. The KLayout-PEX comparison and its re-run at tt are read by no row
+and could leave CI, which saves about 3 minutes.
+
+The short wake bench against the long one at ss_cold, the slowest corner,
+both on KLU (`signoff sim signoff/tia.toml wake --corner ss_cold` and
+`signoff sim signoff/tia_extra.toml wake_long --corner ss_cold --at
+cpd=100f --at cload=50f`):
+
+| Run | Short bench (ns) | Long bench (ns) |
+| --- | --- | --- |
+| from power-down | 18.3797 | 18.3797 |
+| pd high 2 ns | 17.8628 | 17.8619 |
+| pd high 5 ns | 18.3014 | 18.3005 |
+| pd high 10 ns | 18.3583 | 18.3573 |
+| pd high 20 ns | 18.3703 | 18.3691 |
+| wake_ns | 18.3797 | 18.3797 |
+
+The figure is the same in both, set by the run from power-down, and no pulse
+run moves by more than 1.2 ps. The long bench's pulse runs end within 4.4 µV
+of `vout_op`, so settling the short ones at the operating point moves
+nothing. On Sparse 1.3 the short bench gave the same five figures, and the
+bench of commit 7d6a757 gave 18.3805 ns (run A).
+
+The eye at tt on the old bench gave 86.55 % with a noiseless opening of
+89.86 % of a 22.858 mV swing (run A). The cut bench gave 83.69 % on Sparse
+1.3 (run C), 86.46 % on KLU, and 85.00 % in run D, with a noiseless opening
+of 89.77 % of the same swing each time. The noiseless figures are
+deterministic and moved by 0.09 % of the swing. The noisy figure is drawn
+afresh each run, and ten noisy runs of the cut bench at tt on KLU against
+one noiseless run gave 84.6 % to 88.3 %, mean 86.9 %, sigma 1.1 %. The
+noisy run is the old one cut after the last instant that the fold reads, so
+its figure has the same spread as before.
