@@ -21,7 +21,7 @@ def test_every_instance_is_placed_once_and_apart(floor):
 
 def test_ports_are_labelled_on_metal(floor):
     pins = {name: layer for name, (layer, _) in floor.drawing.pins.items()}
-    assert pins == {"in": "TopMetal1", "out": "Metal3", "pd": "Metal3", "vdd": "Metal4", "vss": "Metal4"}
+    assert pins == {"in": "TopMetal1", "out": "Metal3", "pd": "Metal3", "vdd": "Metal5", "vss": "Metal5"}
 
 
 def test_n1_stays_on_metal1_and_metal2(floor):
@@ -38,12 +38,21 @@ def test_in_leaves_metal2_only_for_the_coupling_capacitor(floor):
 
 
 @pytest.mark.parametrize("net", ["in", "n1"])
-def test_nothing_the_block_routes_crosses_in_or_n1(floor, net):
+def test_only_supply_straps_on_the_top_layers_cross_in_or_n1(floor, net):
     wires = [shape for layer, shape, name in floor.drawn if name == net and layer == "Metal2"]
     others = [(layer, shape, name) for layer, shape, name in floor.drawn
-              if name != net and layer.startswith(("Metal", "TopMetal"))]
+              if name != net and layer.startswith(("Metal", "TopMetal"))
+              and not (name in ("vdd", "vss") and layer in ("Metal5", "TopMetal1"))]
     crossing = [(layer, name) for layer, shape, name in others for wire in wires if shape.overlaps(wire)]
     assert crossing == []
+
+
+def test_supply_pins_sit_on_the_input_stage_rail_straps(floor):
+    stage = next(item for item in floor.placed if item.name == "input").bbox()
+    for net in ("vdd", "vss"):
+        layer, pin = floor.drawing.pins[net]
+        assert stage.contains(pin.center())
+        assert any(shape == pin for part, shape, name in floor.drawn if name == net and part == "Metal5")
 
 
 def test_clear_keeps_other_nets_apart(tech):
