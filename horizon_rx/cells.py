@@ -1,7 +1,8 @@
 """The cells that signoff judges, each a primitive at one size."""
 
 from .primitives.cmim import CmimBank
-from .primitives.composite import Inverter, InverterPair, RingedDevice, Transistor, ViaTest
+from .primitives.composite import Inverter, InverterPair, RingedDevice, Transistor, ViaArrayTest, ViaTest
+from .primitives.mesh import SupplyMesh
 from .primitives.mirror import CurrentMirror
 from .primitives.rppd import RppdArray
 from .tech import technology
@@ -52,6 +53,28 @@ def catalogue(tech=None):
         # a bias filter bank, and one unit just over the minimum area
         CmimBank(tech, 6000, 8000, rows=1, columns=2),
         CmimBank(tech, 1145),
+        # via arrays over a rectangle: filled, by current at the kit's limit per cut, by count
+        ViaArrayTest(tech, "Metal1", "Metal5", 2000, 1110),
+        ViaArrayTest(tech, "Metal4", "TopMetal1", 3000, 3000),
+        ViaArrayTest(tech, "Metal1", "Metal3", 1200, 1200, current=1.0),
+        ViaArrayTest(tech, "Metal2", "Metal3", 2000, 2000, cuts=5),
+        # strapped columns with Metal1 and Metal2 and a cut at every column, as the front-end
+        # draws them: its input stage, M3 and M4, the sink, a bias device and the switches
+        RingedDevice(tech, "nmos", 4000, 8, 130, straps=True, rail_width=1110),
+        RingedDevice(tech, "pmos", 1000, 2, 130, straps=True),
+        RingedDevice(tech, "nmos", 300, 2, 130, straps=True),
+        Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110),
+        Transistor(tech, "pmos", 1000, 4, 130, straps=True),
+        Inverter(tech, 4000, 8, 4500, 6, 130, straps=True, rail_width=1110),
+        InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common", straps=True),
+        CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110),
+        CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
+        # RL and Rs with their ends grown for via arrays
+        RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),
+        RppdArray(tech, 2000, 3300, 6, "parallel", pad_length=1110),
+        # the supply mesh over one small inverter and over two of the front-end's input stage
+        SupplyMesh(tech, 1000, 2, 2000, 2, count=1),
+        SupplyMesh(tech, 4000, 8, 4500, 6, count=2),
     ]
     table = {}
     for cell in cells:

@@ -270,3 +270,12 @@ def test_within_needs_a_factor_of_one_or_more(cases, tiny_gds, factor):
     with pytest.raises(SystemExit):
         main([str(cases / "caps_tiny.spice"), str(cases / "caps_tiny_wires.json"), str(tiny_gds), "a",
               "--within", factor])
+
+
+def test_pieces_of_a_net_with_resistance_count_as_the_net(tmp_path):
+    # signoff's netlist with resistance names the pieces of a net NET__piece
+    netlist = tmp_path / "pieces.spice"
+    netlist.write_text(".subckt top in out\nC1 in__a_1_2n0 0 2f\nC2 in__a_1_2n1 out 3f\nC3 in in__x 1f\n.ends top\n")
+    capacitors = read_capacitors(netlist)
+    assert capacitors.nets["in"] == pytest.approx(5 * FEMTO)
+    assert capacitors.nets["out"] == pytest.approx(3 * FEMTO)

@@ -84,10 +84,16 @@ def logical_lines(text, source):
     return lines
 
 
+def node_net(node):
+    """The net of a node: its name before the first '__', in lower case."""
+    return node.split("__", 1)[0].lower()
+
+
 def read_capacitors(path):
     """Per-net and per-pair capacitor totals of a flat SPICE netlist, in farads.
 
-    Net names are folded to lower case, as SPICE does.  A pair is keyed by
+    Net names are folded to lower case, as SPICE does, and a piece of a net
+    that an extraction with resistance names NET__piece counts as NET.  A pair is keyed by
     its two names in sorted order.  A capacitor with both ends on one net is
     kept in the pairs but adds nothing to that net's total, as it can hold no
     charge."""
@@ -120,7 +126,7 @@ def read_capacitors(path):
             value = spice_value(fields[3])
         except CapacitanceError as error:
             raise CapacitanceError(f"{path.name} line {number}: {error}") from None
-        first, second = sorted((fields[1].lower(), fields[2].lower()))
+        first, second = sorted(node_net(field) for field in fields[1:3])
         pairs[first, second] += value
         if first != second:
             nets[first] += value

@@ -33,7 +33,9 @@ class ComparisonError(ValueError):
 
 
 def net_of(node):
-    return node.split(".", 1)[0].lower()
+    """A node's net: KLayout-PEX names a net's pieces NET.n, signoff's Magic netlist with
+    resistance NET__piece."""
+    return node.split(".", 1)[0].split("__", 1)[0].lower()
 
 
 @dataclass

@@ -243,6 +243,18 @@ class ViaTest(RingedDevice):
         return (x + footprint.left, gate_y + footprint.bottom, x + footprint.right, gate_y + footprint.top)
 
 
+class ViaArrayTest(ViaTest):
+    """A via array under test, carrying the gate of a small NMOS up to a pin on its top
+    metal, signed off as ViaTest signs off a via stack."""
+
+    def __init__(self, tech, bottom="Metal1", top="Metal2", width=1000, height=1000, cuts=None, current=None):
+        from .via import ViaArray
+        self.stack = ViaArray(tech, bottom=bottom, top=top, width=width, height=height, cuts=cuts, current=current,
+                              net="g", pin=True)
+        name = self.stack.cell.replace("viaarray_", "viaarraytest_", 1).replace("_net_g", "")
+        RingedDevice.__init__(self, tech, "nmos", 1000, 2, 130, name=name)
+
+
 def check_device(tech, kind, width, length, ring_width, name):
     """Checks of a device in its rings. single_device checks the finger count."""
     check_kind(kind)
@@ -609,4 +621,4 @@ def _top_side(ring):
     return outer.left, outer.top - ring.width, outer.right, outer.top
 
 
-__all__ = ["RingedDevice", "Transistor", "ViaTest", "InverterPair", "Inverter", "default_pattern", "check_pattern", "um"]
+__all__ = ["RingedDevice", "Transistor", "ViaTest", "ViaArrayTest", "InverterPair", "Inverter", "default_pattern", "check_pattern", "um"]

@@ -131,14 +131,13 @@ class SupplyMesh(Primitive):
             x = lower.center().x
             _rect(design, "Metal2", x - 100, lower.bottom, x + 100, upper.top)
         if self.count > 1:
-            ys = [pads[0].top for pads in gates]
             y = min(shape.center().y for pads in gates for shape in pads)
-            for pads in gates:
-                _via(design, tech, "Metal2", "Metal3", min(pads, key=lambda s: s.bottom).center().x, y, "v2g")
+            for k, pads in enumerate(gates):
+                _via(design, tech, "Metal2", "Metal3", min(pads, key=lambda s: s.bottom).center().x, y, f"v2g{k}")
             _rect(design, "Metal3", gates[0][0].center().x - 145, y - 100, gates[-1][0].center().x + 145, y + 100)
             y = outputs[0].center().y
-            for shape in outputs:
-                _via(design, tech, "Metal2", "Metal3", shape.center().x, y, "v2y")
+            for k, shape in enumerate(outputs):
+                _via(design, tech, "Metal2", "Metal3", shape.center().x, y, f"v2y{k}")
             _rect(design, "Metal3", outputs[0].center().x - 145, y - 100, outputs[-1].center().x + 145, y + 100)
         lower = min(gates[0], key=lambda shape: shape.bottom)
         _pin(design, "a", "Metal2", *_corners(lower))
