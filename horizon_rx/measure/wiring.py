@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..sizing.simulate import SimulationError, run
+from .capacitance import node_net
 
 UNCHANGED, EVERY = "unchanged", "every"
 WORKERS = 4
@@ -45,7 +46,7 @@ def without(text, nets):
         if is_capacitor(fields):
             if len(fields) < 4:
                 raise WiringError(f"a capacitor line has fewer than four fields: {line!r}")
-            if nets is None or fields[1].lower() in nets or fields[2].lower() in nets:
+            if nets is None or node_net(fields[1]) in nets or node_net(fields[2]) in nets:
                 dropped += 1
                 continue
         kept.append(line)
