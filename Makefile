@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings pictures veriloga datasheet eye test clean \
+.PHONY: all layouts lef symbol signoff capacitance rings current-density pictures veriloga datasheet eye test clean \
 	kpex kpex-rerun kpex-rerun-tt kpex-compare
 
 all: layouts signoff
@@ -48,6 +48,12 @@ capacitance:
 # its diffusion and Metal1 and contacted along every side
 rings:
 	$(PY) -m horizon_rx.checks.rings build/gds/tia.gds build/gds/tia_places.json --instance input
+
+# the DC current of every wire and cut at ff_hot against the kit's limits, from the
+# project's own resistor network of the built layout and an operating point it runs
+current-density:
+	$(PY) -m horizon_rx.checks.current_density build/gds/tia.gds build/gds/tia_terminals.json build/spice/tia.spice \
+		--runs build/current_density --places build/gds/tia_places.json --listing build/current_density/items.txt
 
 # the Verilog-A model and the datasheet, committed, each made from the last
 # signoff run of the front-end, which RUN names in the files

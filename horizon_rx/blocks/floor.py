@@ -75,6 +75,7 @@ class Exit:
     up: bool
     channel: int
     supply: bool = False
+    cuts: tuple = (1, 1)    # rows and columns at each via level to the track
 
 
 class Floor:
@@ -245,9 +246,10 @@ class Floor:
         else:
             low, high = pin.left + 150, pin.right - 150
         candidates = range(low, high + 1, 85) if high >= low else [middle]
+        cuts = self.supply_cuts(item, port) if net in SUPPLIES else (1, 1)
         for x in sorted(candidates, key=lambda x: abs(x - middle)):
             x = snap(x, up=False)
-            plan = self._plan(item, net, layer, pin, x, up, edge)
+            plan = self._plan(item, net, layer, pin, x, up, edge, cuts)
             if plan is not None and all(abs(x - other.x) >= EXIT_SPACE for other in self.exits
                                         if other.channel == channel):
                 for name, shape in plan:
@@ -255,12 +257,17 @@ class Floor:
                     self.shapes.setdefault(name, []).append((shape, net))
                     self.drawn.append((name, shape, net))
                 start = edge + (1 if up else -1) * (TOP_WIDTH if layer == "TopMetal1" else 0)
-                found = Exit(net, x, start, edge, up, channel, net in SUPPLIES)
+                found = Exit(net, x, start, edge, up, channel, net in SUPPLIES, cuts)
                 self.exits.append(found)
                 return found
         return None
 
-    def _plan(self, item, net, layer, pin, x, up, edge):
+    def supply_cuts(self, item, port):
+        """(rows, columns) of the cuts at every via level that join the supply pin `port` of
+        `item` to the rest of its supply."""
+        return 1, 1
+
+    def _plan(self, item, net, layer, pin, x, up, edge, cuts=(1, 1)):
         """Shapes of an exit at x, or None where one would come too close to another net."""
         own = item.bbox()
         shapes = []
@@ -269,13 +276,13 @@ class Floor:
             far = edge + (1 if up else -1) * 2 * TOP_WIDTH
             middle = edge + (1 if up else -1) * TOP_WIDTH
             shapes.append(("TopMetal1", box(x - TOP_WIDTH // 2, pin.top if up else pin.bottom, x + TOP_WIDTH // 2, far)))
-            shapes += self._stack("Metal2", "TopMetal1", x, middle)
+            shapes += self._stack("Metal2", "TopMetal1", x, middle, *cuts)
             start_y = middle
         else:
             y = pin.center().y
             if layer != "Metal2":
                 low, high = sorted((layer, "Metal2"), key=METALS.index)
-                shapes += self._stack(low, high, x, y)
+                shapes += self._stack(low, high, x, y, *cuts)
             if layer in ("Metal1", "Metal3") and not pin.left + 145 <= x <= pin.right - 145:
                 shapes.append((layer, box(min(x - 145, pin.left), pin.bottom, max(x + 145, pin.right), pin.top)))
             start_y = y
@@ -290,9 +297,9 @@ class Floor:
                 return None
         return shapes
 
-    def _stack(self, bottom, top, x, y):
+    def _stack(self, bottom, top, x, y, rows=1, columns=1):
         fit = [metal for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]]
-        stack = ViaStack(self.tech, bottom=bottom, top=top, pin=False, fit_area=fit)
+        stack = ViaStack(self.tech, bottom=bottom, top=top, rows=rows, columns=columns, pin=False, fit_area=fit)
         return [(name, shape.moved(x, y)) for name, shape in stack.drawing.rects]
 
     # channels

@@ -246,7 +246,7 @@ def _draw_tracks(floor, risers, strap_x, channels):
         y, width, _, _ = floor.tracks[(found.channel, found.net)]
         low, high = sorted((found.y, y))
         floor.add("Metal2", found.x - 100, low, found.x + 100, high, found.net)
-        floor.via("Metal2", "Metal3", found.x, y, found.net)
+        floor.via("Metal2", "Metal3", found.x, y, found.net, rows=found.cuts[0], columns=found.cuts[1])
     for net, x in risers.items():
         ys = [y for (channel, name), (y, *_rest) in floor.tracks.items() if name == net]
         floor.add("Metal4", x - RISER_WIDTH // 2, min(ys) - 150, x + RISER_WIDTH // 2, max(ys) + 150, net)

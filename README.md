@@ -167,6 +167,7 @@ the wake-up row.
 | LEF abstract, written by Magic from the built GDS and checked against it | `lef/tia_lef.tcl` and `horizon_rx/measure/lef.py` (`make lef`, also run by `make layouts`), committed as `lef/tia.lef` |
 | xschem symbol from the netlist writer's ports, and a testbench | `horizon_rx/views/symbol.py` (`make symbol`), committed as `xschem/tia.sym`, `xschem/tia_tb.sch` |
 | ring continuity around the input pair | `horizon_rx/checks/rings.py` (`make rings`) |
+| DC current of every wire and cut at ff_hot, on the project's own network of the built layout | `horizon_rx/checks/current_density.py` (`make current-density`), described in the document Current density of the front-end's wiring |
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
 | datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
