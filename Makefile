@@ -6,8 +6,8 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings source-wiring ir-drop interconnect pictures veriloga \
-	datasheet eye test clean kpex kpex-rerun kpex-rerun-tt kpex-compare
+.PHONY: all layouts lef symbol signoff capacitance rings current-density source-wiring ir-drop interconnect \
+	pictures veriloga datasheet eye test clean kpex kpex-rerun kpex-rerun-tt kpex-compare
 
 all: layouts signoff
 
@@ -36,6 +36,7 @@ signoff: layouts
 	signoff run signoff/tia.toml
 	$(MAKE) capacitance
 	$(MAKE) rings
+	$(MAKE) current-density
 	$(MAKE) kpex-compare kpex-rerun-tt
 	$(MAKE) source-wiring ir-drop
 	$(MAKE) interconnect
@@ -70,6 +71,12 @@ ir-drop:
 interconnect:
 	$(PY) -m horizon_rx.measure.interconnect $(SIGNOFF_RUN) build/interconnect --gds build/gds/tia.gds
 
+# the DC current of every wire and cut at ff_hot against the kit's limits, from the
+# project's own resistor network of the built layout and an operating point it runs
+current-density:
+	$(PY) -m horizon_rx.checks.current_density build/gds/tia.gds build/gds/tia_terminals.json build/spice/tia.spice \
+		--runs build/current_density --places build/gds/tia_places.json --listing build/current_density/items.txt
+
 # the Verilog-A model and the datasheet, committed, each made from the last
 # signoff run of the front-end, which RUN names in the files
 RUN ?= signoff run signoff/tia.toml
@@ -97,6 +104,7 @@ test: layouts
 	$(PY) -m pytest -q -m signoff_run
 	$(MAKE) capacitance
 	$(MAKE) rings
+	$(MAKE) current-density
 	$(MAKE) kpex-compare kpex-rerun-tt
 	$(MAKE) source-wiring ir-drop
 	$(MAKE) interconnect
