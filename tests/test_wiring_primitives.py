@@ -137,7 +137,7 @@ def test_terminals_share_each_device_over_its_columns(tech):
 # grown resistor ends
 
 def test_grown_ends_hold_three_rows_of_cuts(tech):
-    array = RppdArray(tech, 2000, 3300, 6, "parallel", pad_length=1110)
+    array = RppdArray(tech, 2000, 4650, 6, "parallel", pad_length=1110)
     for port in ("a", "b"):
         shape = array.drawing.pins[port][1]
         assert shape.height() == 1110 and fit_cuts(tech, "Via1", shape.width(), shape.height())[1] == 3

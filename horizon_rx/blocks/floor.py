@@ -258,7 +258,7 @@ class Floor:
         else:
             low, high = pin.left + 150, pin.right - 150
         candidates = range(low, high + 1, 85) if high >= low else [middle]
-        cuts = self.supply_cuts(item, port) if net in SUPPLIES else (1, 1)
+        cuts = (1, 1)
         for x in sorted(candidates, key=lambda x: abs(x - middle)):
             x = snap(x, up=False)
             plan = self._plan(item, net, layer, pin, x, up, edge, cuts)
@@ -275,9 +275,9 @@ class Floor:
         return None
 
     def supply_cuts(self, item, port):
-        """(rows, columns) of the cuts at every via level that join the supply pin `port` of
-        `item` to the rest of its supply."""
-        return 1, 1
+        """Cuts at every via level of the rail strap that joins the supply pin `port` of
+        `item` to the mesh: None for as many as the rail holds."""
+        return None
 
     def _plan(self, item, net, layer, pin, x, up, edge, cuts=(1, 1)):
         """Shapes of an exit at x, or None where one would come too close to another net."""

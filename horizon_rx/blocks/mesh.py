@@ -37,10 +37,10 @@ def stacked(floor, item, port):
 
 
 def rails(floor):
-    """(item, net, layer, box) of every supply pin of a placed instance that holds two rows of
+    """(item, port, layer, box) of every supply pin of a placed instance that holds two rows of
     cuts: the wide rails of strapped devices, drain bars on a supply and the grown ends of
     resistors. Rings and narrow rails carry almost no current and leave by their exits."""
-    return [(item, item.nets[port], layer, shape) for item in floor.placed
+    return [(item, port, layer, shape) for item in floor.placed
             for port, (layer, shape) in item.drawing.pins.items() if stacked(floor, item, port)]
 
 
@@ -70,7 +70,8 @@ def rail_straps(floor):
     """Metal3 to Metal5 over every supply rail on via arrays, in runs clear of other nets.
     Returns [(item, net, Metal5 box)]."""
     straps = []
-    for item, net, layer, rail in rails(floor):
+    for item, port, layer, rail in rails(floor):
+        net, cuts = item.nets[port], floor.supply_cuts(item, port)
         above = METALS[METALS.index(layer) + 1:METALS.index("Metal5") + 1]
         runs = clear_runs(floor, net, above, rail.left, rail.right, rail.bottom, rail.top)
         for x0, x1 in runs:
@@ -80,7 +81,7 @@ def rail_straps(floor):
             if x1 - x0 < SHORTEST:
                 continue
             shape = box(x0, rail.bottom, x1, rail.top)
-            floor.array(layer, "Metal5", shape, net)
+            floor.array(layer, "Metal5", shape, net, cuts=cuts)
             straps.append((item, net, shape))
     return straps
 

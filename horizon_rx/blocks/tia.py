@@ -87,10 +87,11 @@ TIERS = (
      ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
 )
 SIGNAL_TIER = 1
-# Rs sits under M3's source rail, its s3 end at the top of its tier and under
-# the rail by at least ANCHOR_OVERLAP, so the degeneration's DC path is one
-# straight strap across the channel between them
-ANCHORS = {"rs": ("m3", "s", "a")}
+# Rs sits under M3's source rail, its s3 end at the top of its tier, and the
+# sink's output bar over M4's source, each overlapping by at least
+# ANCHOR_OVERLAP, so the DC paths of s3 and out are straight straps across the
+# channel between them
+ANCHORS = {"rs": ("m3", "s", "a"), "sink": ("m4", "s", "out")}
 ANCHOR_OVERLAP = 2000
 TOP_ALIGNED = {"rs"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2

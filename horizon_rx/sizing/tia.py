@@ -90,10 +90,11 @@ class Sizing:
     # RL was 2.3 um on the schematic; 2.1 um moves the pole at n2 up against
     # the extracted wiring, for 0.6 dB of gain
     rl: Resistor = Resistor(2000, 2100, 1, "parallel")
-    # Rs as six units of the same squares in parallel, because each head's
-    # contact adds about 3 ohm in the extracted netlist, where the model leaves
-    # its own contacts out; six heads keep gm3 times the wiring under 0.02
-    rs: Resistor = Resistor(2000, 3300, 6, "parallel")
+    # Rs as six units in parallel, because each head's contact adds about
+    # 3 ohm in the extracted netlist, where the model leaves its own contacts
+    # out, and six heads keep gm3 times the wiring under 0.02; 4.65 um units
+    # give the 106 ohm at tt of the single 0.55 um unit that the sizing chose
+    rs: Resistor = Resistor(2000, 4650, 6, "parallel")
     # the degeneration zero near 4 GHz lifts the follower's roll-off; 20 um
     # squares (17 um on the schematic) lift it under the extracted load, here
     # as two units of the same area in one column, so that the bank is narrow
