@@ -65,7 +65,7 @@ def catalogue(tech=None):
         RingedDevice(tech, "nmos", 300, 2, 130, straps=True),
         Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110),
         Transistor(tech, "pmos", 1000, 4, 130, straps=True),
-        Inverter(tech, 4000, 8, 4500, 6, 130, straps=True, rail_width=1110),
+        Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common", straps=True),
         CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
@@ -74,7 +74,7 @@ def catalogue(tech=None):
         RppdArray(tech, 2000, 4650, 6, "parallel", pad_length=1110),
         # the supply mesh over one small inverter and over two of the front-end's input stage
         SupplyMesh(tech, 1000, 2, 2000, 2, count=1),
-        SupplyMesh(tech, 4000, 8, 4500, 6, count=2),
+        SupplyMesh(tech, 4000, 8, 3375, 8, count=2),
     ]
     table = {}
     for cell in cells:

@@ -184,6 +184,6 @@ def test_mesh_needs_an_inverter(tech):
 
 
 def test_mesh_rail_reaches_its_strap_on_many_cuts(tech):
-    mesh = SupplyMesh(tech, 4000, 8, 4500, 6, count=2)
+    mesh = SupplyMesh(tech, 4000, 8, 3375, 8, count=2)
     # every Via2 to Via4 level over each of the four rails holds three rows of cuts
     assert len(cuts(mesh.drawing, "Via4")) >= 4 * 3 * math.floor(4000 / 410)

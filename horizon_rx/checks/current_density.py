@@ -29,7 +29,7 @@ from ..layout import LayoutError, read_gds
 from ..sizing.devices import SimulationError, SizingError
 from ..sizing.simulate import header, parse, run
 from ..sizing.tia import CLOAD, CPD
-from ..tech import METALS, VIAS, TechnologyError, cut_current_ma, technology, wire_current_ma
+from ..tech import METALS, RPPD_CURRENT_MA_PER_UM, VIAS, TechnologyError, cut_current_ma, technology, wire_current_ma
 
 CORNER = "ff_hot"
 TOP = "tia"
@@ -820,13 +820,17 @@ def solve(net, terminals, sheet, resistance, step=STEP):
 
     carried = max(injection[injection > 0].sum(), -injection[injection < 0].sum())
     solved = Solved(net.name, network.count, float(carried), residual, float(injection @ potential), [], [])
-    # a contact that two records share carries both currents
+    # a contact that two records share carries both currents; a resistor head's contact
+    # bar is held to the resistor's own limit over its length
     shares = {}
     for entry, cut in contacts:
         key = (cut.box.left, cut.box.bottom, cut.box.right, cut.box.top)
-        box, current = shares.get(key, (cut.box, 0.0))
-        shares[key] = (box, current + entry.current / len(entry.contacts))
-    solved.cuts = [CutItem(net.name, "Cont", box, current, cut_current_ma("Cont")) for box, current in shares.values()]
+        box, current, limit = shares.get(key, (cut.box, 0.0, None))
+        if entry.resistor:
+            limit = RPPD_CURRENT_MA_PER_UM * max(cut.box.width(), cut.box.height()) / 1000
+        shares[key] = (box, current + entry.current / len(entry.contacts), limit)
+    solved.cuts = [CutItem(net.name, "Cont", box, current, cut_current_ma("Cont") if limit is None else limit)
+                   for box, current, limit in shares.values()]
     for cut, middle, (nodes, conductance) in cut_links:
         current = float(((potential[nodes] - potential[middle]) * conductance).sum())
         solved.cuts.append(CutItem(net.name, cut.layer, cut.box, current, cut_current_ma(cut.layer)))

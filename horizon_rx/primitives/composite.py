@@ -69,6 +69,7 @@ def _bar(design, net, layer, xs, y, height=200, minimum=800):
 # drain wiring of a strapped row with a wide rail, which carries the device's current:
 # Metal2 this wide past the row, Via2 arrays onto a Metal3 bar as tall as the rail
 WIDE_DRAIN = 400
+WIDE_REACH = 800
 
 
 def _drain_bar(design, tech, row, net):
@@ -540,8 +541,10 @@ class Inverter(Primitive):
         # drain comb
         columns = [(x, nrow.via_y()) for x in nrow.drain_columns("y")]
         columns += [(x + offset, prow.via_y() + prow_y) for x in prow.drain_columns("y")]
-        ends = {"nmos": nrow._y(nrow.geometry.strap_span[1]) if wide else None,
-                "pmos": prow._y(prow.geometry.strap_span[1]) + prow_y if wide else None}
+        # the wide wire reaches into each column for less than the 1 um run of Mn.e, where
+        # the column's Metal2 alone carries its whole current
+        ends = {"nmos": nrow._y(nrow.geometry.strap_span[1] - WIDE_REACH) if wide else None,
+                "pmos": prow._y(prow.geometry.strap_span[1] - WIDE_REACH) + prow_y if wide else None}
         for (x, y), kind in zip(columns, ["nmos"] * len(nrow.drain_columns("y")) + ["pmos"] * len(prow.drain_columns("y"))):
             _rect(design, "Metal2", x - 100, y, x + 100, bar_y)
             if wide:

@@ -78,8 +78,11 @@ class Sizing:
     # 100 fF; its gate-source voltage sets n1 and M3's gate
     m1: Device = Device("nmos", 4000, 8)
     # M2 is a current source at DC and a second transconductor at signal
-    # frequencies; it copies the bias diode at 11.25 times its width
-    m2: Device = Device("pmos", 4500, 6)
+    # frequencies; it copies the bias diode at 11.25 times its width, in
+    # eight fingers of 3.375 um (six of 4.5 um before), so each inner column
+    # carries a quarter of the stage's current, 0.56 mA at ff_hot, within the
+    # kit's limits for its Metal1 and Metal2
+    m2: Device = Device("pmos", 3375, 8)
     # about 350 ohm at tt; 1.2 um (380 ohm) met the bandwidth on the schematic,
     # and 0.1 um was given back for the bandwidth that the layout takes
     rf: Resistor = Resistor(1000, 1100, 1, "parallel")
