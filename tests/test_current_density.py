@@ -450,3 +450,43 @@ def test_fault_patch_applies_to_the_generator(tmp_path):
     assert done.returncode == 0, done.stderr
     patched = copy.joinpath("floor.py").read_text()
     assert 'if item.name == "input":\n            return 1, 1' in patched
+
+
+RESISTOR_NETLIST = """* one resistor between the supplies
+.subckt res a b vss
+XR0 a b vss rppd w=2u l=2u m=1 b=0
+.ends res
+.subckt tia in out pd vdd vss
+Xr vdd vss vss res
+.ends tia
+"""
+
+
+def resistor_case(folder, tech, current):
+    """An rppd end's contact bar, 1.86 um long, under a pad that carries the vss pin."""
+    drawn = Drawn(tech)
+    bar = db.Box(0, 0, 1860, CONTACT)
+    drawn.add("Cont", bar)
+    drawn.add("Metal1", db.Box(-100, -500, 1960, 660))
+    drawn.pin("vss", "Metal1", db.Box(-100, -500, 1960, 660))
+    drain = pads(drawn, 0, 20000, "Metal1", {}, 9)
+    drawn.pin("vdd", "Metal1", db.Box(*drain))
+    gds = drawn.write(folder / "tia.gds")
+    record = [{"device": "r", "terminal": "a", "net": "vdd", "fingers": 1, "of": 1, "layer": "Metal1", "box": drain},
+              {"device": "r", "terminal": "b", "net": "vss", "fingers": 1, "of": 1, "layer": "Metal1",
+               "box": [0, 0, 1860, CONTACT]}]
+    (folder / "tia_terminals.json").write_text(json.dumps(record))
+    (folder / "tia.spice").write_text(RESISTOR_NETLIST)
+    currents = ({("r", "a"): current, ("r", "b"): -current}, {"vdd": current, "vss": current})
+    return gds, folder / "tia_terminals.json", folder / "tia.spice", currents
+
+
+@pytest.mark.parametrize("scale, over", [(1.01, True), (0.99, False)])
+def test_a_resistor_head_bar_is_held_to_the_rppd_limit_over_its_length(tmp_path, tech, scale, over):
+    # the rppd section's 1.2 mA per um over the 1.86 um bar, not one contact's 0.3 mA
+    limit = 1.2 * 1.86
+    gds, terminals, netlist, currents = resistor_case(tmp_path, tech, limit * scale)
+    found = [item for item in cd.check(gds, terminals, netlist, currents=currents).over()
+             if item.layer == "Cont" and item.box.width() == 1860]
+    assert bool(found) == over
+    assert all(item.limit == pytest.approx(limit) for item in found)

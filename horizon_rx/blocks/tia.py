@@ -142,34 +142,50 @@ def layout(tech, sizing=SIZING):
     raise BlockError("the channels did not settle")
 
 
-def _tier_x(built, tier, anchors):
-    """x of each instance's origin in a tier, packed left to right, where an anchored
-    instance's pin overlaps the span that `anchors` gives it by ANCHOR_OVERLAP."""
+def _tier_x(built, tier, least=None):
+    """x of each instance's origin in a tier, packed left to right, none left of its
+    least origin in `least`."""
     found, x = {}, 0
     for name, mirror in tier:
         cell, _ = built[name]
         outline = Placed(name, cell, {}, 0, mirror).moved_bbox()
-        origin = x - outline.left
-        if name in anchors:
-            low, high, port = anchors[name]
-            pin = _pin_after(cell, port, mirror)[1]
-            if origin + pin.left > high - ANCHOR_OVERLAP:
-                raise BlockError(f"{name} cannot overlap the span {low} to {high} nm that it is anchored to")
-            origin = max(origin, low + ANCHOR_OVERLAP - pin.right)
-        found[name] = origin
-        x = origin + outline.right + GAP
+        found[name] = max(x - outline.left, (least or {}).get(name, x - outline.left))
+        x = found[name] + outline.right + GAP
     return found
+
+
+def _anchored_x(built):
+    """x of every instance's origin, with each anchored instance's pin over its target's pin
+    by ANCHOR_OVERLAP: the anchored instance moves right to reach the target, or the target
+    moves right where the anchored one cannot move left."""
+    mirrors = {name: flag for tier in TIERS for name, flag in tier}
+    tier_of = {name: index for index, tier in enumerate(TIERS) for name, _ in tier}
+    least = {}
+
+    def pack():
+        return {name: x for tier in TIERS for name, x in _tier_x(built, tier, least).items()}
+
+    xs = pack()
+    for name, (target, port, own) in ANCHORS.items():
+        if tier_of[name] == tier_of[target]:
+            raise BlockError(f"{name} is anchored to {target} in its own tier")
+        span = _pin_after(built[target][0], port, mirrors[target])[1]
+        pin = _pin_after(built[name][0], own, mirrors[name])[1]
+        if span.width() < ANCHOR_OVERLAP or pin.width() < ANCHOR_OVERLAP:
+            raise BlockError(f"the pins that anchor {name} to {target} are narrower than {ANCHOR_OVERLAP} nm")
+        too_far = xs[name] + pin.left - (xs[target] + span.right - ANCHOR_OVERLAP)
+        if too_far > 0:
+            least[target] = xs[target] + too_far
+            xs = pack()
+        least[name] = max(xs[name], xs[target] + span.left + ANCHOR_OVERLAP - pin.right)
+        xs = pack()
+    return xs
 
 
 def _draw(tech, built, heights):
     floor = Floor(tech)
     offsets = _signal_offsets(built)
-    xs = {name: x for tier in TIERS for name, x in _tier_x(built, tier, {}).items()}
-    anchors = {}
-    for name, (target, port, own) in ANCHORS.items():
-        mirror = next(flag for tier in TIERS for item, flag in tier if item == target)
-        span = _pin_after(built[target][0], port, mirror)[1]
-        anchors[name] = (xs[target] + span.left, xs[target] + span.right, own)
+    origins = _anchored_x(built)
     items, tiers, y = {}, [], 0
     channels = {}
     for index, tier in enumerate(TIERS):
@@ -177,7 +193,6 @@ def _draw(tech, built, heights):
         y += heights[index]
         channels[index] = (channel_bottom, y)
         row = []
-        origins = _tier_x(built, tier, anchors)
         for name, mirror in tier:
             cell, nets = built[name]
             item = Placed(name, cell, nets, index, mirror)
