@@ -303,3 +303,114 @@ Review of the changed parts
      - ``tests/test_sizing_diode.py`` holds the boosted diode voltage within
        0.5 mV of its settled value at every corner (worst 0.2 mV at ff_hot),
        as does the study's diode table.
+
+Review of the interconnect change
+---------------------------------
+
+The first layout met the bandwidth with the wiring's capacitance alone and
+missed it by 22 % with its resistance as well. The plan was changed to sign
+off with resistance, to draw the supplies as a mesh and the current paths as
+cut arrays, and to check current density and the kit's interconnect
+corners. One reader reviewed the change against the first layout's figures
+by hand calculation from the kit's Magic rules and process specification.
+The figures below come from ``signoff run signoff/tia.toml`` on 2026-12-23
+with ``parasitics = "rc"``, on the layout with the mesh, and from the make
+targets named in each row, run on that run's folder the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - Every bench on the netlist with resistance does not fit CI. One wake
+       run took 8 minutes of one core, and the benches and faults added up
+       to 64 to 112 minutes on two cores.
+     - serious
+     - The wake bench's pulse runs start 2 ns into the run and end 60 ns
+       after pd falls, with the settled level from the deck's own operating
+       point. The 300 ns run keeps the 1 mV check. The supply-ramp run and
+       the long form of the bench moved to ``signoff/tia_extra.toml``,
+       outside CI. The wake and eye decks solve with KLU, and the eye runs
+       end where its fold stops reading.
+     - The section "CI time with the wiring's resistance" of
+       ``doc/tia_layout.md`` gives the minutes per bench and per fault from a
+       two-core run, and the short bench's wake figure against the long
+       one's at ss_cold (18.3797 ns in both).
+   * - 19
+     - The bandwidth budget does not close. With a 5 % loss to resistance
+       the first layout reached 6.83 GHz at ss_hot, and cut arrays grow 1.8
+       to 2.7 times at the high interconnect variant.
+     - serious
+     - The budget is chained at the high variant and 85 C. The mesh and the
+       wide DC paths are drawn in this step, and the signal tier's wiring
+       and the sizing follow.
+     - Not met yet. ``spec:bandwidth`` gives 5.71 GHz at ss_hot with R and C
+       (5.26 GHz before the mesh), and ``make interconnect`` 4.55 GHz at
+       ss_hot at the high variant. Both stand in ``signoff/pending``.
+   * - 20
+     - The current-density check cannot read signoff's netlist, whose
+       resistors are reduced to device terminals and carry no single wire's
+       current.
+     - serious
+     - The check solves the project's own network of the built layout at
+       ff_hot, with the terminal currents of an operating point and the
+       process specification's limits per cut and per width. M1's and M2's
+       columns carry Metal2 and a cut at every 0.41 um, and M2 is drawn in
+       eight fingers so that each column carries 0.56 mA.
+     - ``make current-density``, with ``tests/test_current_density.py``:
+       no item over its limit, the worst a Metal1 column of M2 at 80 %. The
+       fault ``input_supply_single_cut`` puts 2.25 mA on one cut (564 %) and
+       fails it.
+   * - 21
+     - The interconnect-corner check's own extraction is not signoff's
+       netlist at another variant, since Magic's resistance extraction
+       counts coupling a second time.
+     - serious
+     - The check reports signoff's figure plus the difference of its own
+       two runs, each with capacitors from a capacitance-only extraction of
+       the same variant.
+     - ``make interconnect``: its typical run gives 5.706 GHz at ss_hot
+       against signoff's 5.707 GHz, and ``tests/test_interconnect.py`` holds
+       it and the tt power within 2 %.
+   * - 22
+     - A rule of 2.3 ps per signal net passes the failing first layout,
+       because a wire in series with a low driving resistance adds to that
+       node's own time constant.
+     - serious
+     - The rule is a resistance allowance per net, measured between kept
+       terminals of the reduced netlist.
+     - ``make source-wiring`` measures the supply and source paths (M1 0.95
+       ohm, M2 1.19 ohm, the sink 1.36 ohm, M3 to Rs 2.22 ohm and to Cs 1.92
+       ohm). The signal nets' allowances belong to the signal tier's step
+       and are not measured yet.
+   * - 23
+     - The supply mesh breaks the layout test that nothing crosses in or
+       n1.
+     - moderate
+     - Supply straps on Metal5 and TopMetal1 may cross in and n1.
+     - ``tests/test_tia_layout.py`` allows only those crossings, and
+       ``make capacitance`` lists each net's coupling.
+   * - 24
+     - gm R of at most 0.02 cannot hold for M3, whose gm3 Rs is about 0.8 by
+       design, and M4's source is out.
+     - moderate
+     - The rule covers the wiring only, from M1's and M2's sources to the
+       pins, from M3's sources to Rs and Cs, and from the sink's sources to
+       vss.
+     - ``make ir-drop`` at tt: gm R 0.012 (M1), 0.008 (M2), 0.017 and 0.015
+       (M3 to Rs and Cs) and 0.010 (the sink), and at most 2.58 mV of drop at
+       any source.
+   * - 25
+     - Powered down, M1 carries only leakage and the input impedance rises
+       to tens of kilohms, which a model compared only powered up never
+       checks.
+     - moderate
+     - The model is compared in both modes, with 100 fF and 200 fF at in.
+     - Not built yet. It belongs to the hand-over views' step, and the
+       model in ``veriloga/tia.va`` is still the one fitted to the first
+       layout.

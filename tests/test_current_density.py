@@ -449,7 +449,7 @@ def test_fault_patch_applies_to_the_generator(tmp_path):
     done = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     patched = copy.joinpath("floor.py").read_text()
-    assert 'if item.name == "input":\n            return 1, 1' in patched
+    assert 'if item.name == "input":\n            return 1\n' in patched
 
 
 RESISTOR_NETLIST = """* one resistor between the supplies

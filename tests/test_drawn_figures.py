@@ -8,6 +8,7 @@ import pytest
 from horizon_rx.cells import catalogue
 from horizon_rx.layout import write_gds
 from horizon_rx.primitives.composite import Inverter, InverterPair, Transistor
+from horizon_rx.primitives.mesh import SupplyMesh
 from horizon_rx.primitives.cmim import CmimBank
 from horizon_rx.primitives.rppd import RppdArray
 
@@ -113,7 +114,7 @@ def test_catalogue_gates_match_netlist(cells, spice, name):
     drawing = cell.drawing
     gates = [gate.bbox() for gate in (drawing.region("GatPoly") & drawing.region("Activ")).each()]
     devices = spice(cell.subckt()).devices
-    rows = 2 if isinstance(cell, (InverterPair, Inverter)) else 1
+    rows = 2 if isinstance(cell, (InverterPair, Inverter)) else 2 * cell.count if isinstance(cell, SupplyMesh) else 1
     # one dummy at each end of a row, except in a device with its own source
     dummies = 0 if isinstance(cell, Transistor) else 2 * rows
     assert len(gates) == sum(int(device.params["ng"]) for device in devices) + dummies

@@ -175,7 +175,7 @@ def test_a_metal5_box_too_small_for_a_topvia1_is_refused(tech):
 def test_mesh_cell_puts_each_net_on_its_own_top_layer(tech):
     mesh = SupplyMesh(tech, 1000, 2, 2000, 2, count=1)
     assert mesh.drawing.pins["vss"][0] == "Metal5" and mesh.drawing.pins["vdd"][0] == "TopMetal1"
-    assert mesh.subckt().count("Xinv") == 1
+    assert mesh.subckt().count(".subckt") == 1 and "XMN0_0 y a vss vss" in mesh.subckt()
 
 
 def test_mesh_needs_an_inverter(tech):

@@ -319,9 +319,14 @@ def _dc_paths(floor, items):
     floor.array("Metal2", "Metal5", rail, "s3")
     cap = top_vias(floor, rail, "s3")
     plate = cs.pin("top")[1]
-    # the sheet reaches into the plate by TM1.a both ways, so no part of it is narrower
+    # the sheet reaches into the plate by TM1.a, so no part of it is narrower, and stays
+    # right of in, which only the supply straps may cross
     overlap = floor.tech.metal_width("TopMetal1") + 100
-    floor.add("TopMetal1", min(cap.left, plate.right - overlap), plate.top - overlap, cap.right, cap.top, "s3")
+    clear_of_in = max(shape.right for layer, shape, net in floor.drawn if net == "in" and layer == "Metal2") + 300
+    left = max(min(cap.left, plate.right - overlap), clear_of_in)
+    if left > plate.right - 200:
+        raise BlockError(f"the s3 sheet cannot reach Cs's plate clear of in ({left} against {plate.right} nm)")
+    floor.add("TopMetal1", left, plate.top - overlap, cap.right, cap.top, "s3")
     end = rs.pin("a")[1]
     floor.array("Metal1", "Metal4", end, "s3")
     x0, x1 = max(end.left, rail.left), min(end.right, rail.right)

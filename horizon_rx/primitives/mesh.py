@@ -144,9 +144,14 @@ class SupplyMesh(Primitive):
         _pin(design, "y", "Metal2", *_corners(outputs[0]))
 
     def subckt(self):
-        lines = [self.inverter.subckt().rstrip("\n"), f".subckt {self.cell} a y vdd vss"]
+        """The inverters' devices, flat, with both gates on a."""
+        nets = {"gn": "a", "gp": "a", "y": "y", "vdd": "vdd", "vss": "vss"}
+        body = [line.split() for line in self.inverter.subckt().splitlines()[1:-1]]
+        lines = [f".subckt {self.cell} a y vdd vss"]
         for k in range(self.count):
-            lines.append(f"Xinv{k} a a y vdd vss {self.inverter.cell}")
+            for name, *fields in body:
+                nodes = [nets[node] for node in fields[:4]]
+                lines.append(" ".join([f"{name}_{k}", *nodes, *fields[4:]]))
         lines.append(f".ends {self.cell}")
         return "\n".join(lines) + "\n"
 
