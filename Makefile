@@ -37,7 +37,6 @@ signoff: layouts
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) current-density
-	$(MAKE) kpex-compare kpex-rerun-tt
 	$(MAKE) source-wiring ir-drop
 	$(MAKE) interconnect
 
@@ -105,7 +104,6 @@ test: layouts
 	$(MAKE) capacitance
 	$(MAKE) rings
 	$(MAKE) current-density
-	$(MAKE) kpex-compare kpex-rerun-tt
 	$(MAKE) source-wiring ir-drop
 	$(MAKE) interconnect
 
@@ -138,8 +136,7 @@ kpex: build/kpex/tia.spice
 kpex-rerun: kpex
 	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun
 
-# the part that fits in CI, as the wake bench runs for more than 15 minutes
-# on the netlist with resistors
+# the benches that the comparison reads, at tt only, run outside CI
 kpex-rerun-tt: kpex
 	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun_tt \
 		--benches ac noise dc --corners tt

@@ -33,15 +33,14 @@ The project needs these tools on the machine:
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, rule values, device models |
 | Python 3.11 or newer | the library and its tests |
 
-The second extraction, with wiring resistance as well as capacitance, uses
+A second extraction, with wiring resistance as well as capacitance, uses
 KLayout-PEX 0.6.12, which requires Python 3.12 or newer. It therefore lives
 in its own environment, `.venv-pex`, which `make kpex` creates with the
 machine's Python 3.13 (`PEX_PYTHON`) and fills from PyPI. The technology
 description of SG13G2 comes with KLayout-PEX itself, as the kit ships none.
 The comparison of the two extractions is in `doc/extraction_comparison.md`.
-`make` and `make test` extract the front-end this way after signoff and run
-its ac, noise and dc benches at tt on that netlist, which reports figures
-and gates nothing.
+No row reads it, so `make kpex-compare kpex-rerun-tt` runs it outside CI,
+which keeps its minutes for the benches on the netlist with resistance.
 
 Signoff extracts the wiring at the kit's typical interconnect values only.
 `make interconnect` extracts the front-end with the project's own Magic flow
@@ -78,6 +77,9 @@ names in the code are the kit's (M1.b is `M1_b`).
 | current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio, pattern, ring width |
 | rppd array | `primitives/rppd.py` | `rppd` units side by side with a dummy unit at each end, in series or parallel, SalBlock, pSD and EXTBlock shared, in a substrate ring | unit width, unit length, units, connection, ring width |
 | cap_cmim bank | `primitives/cmim.py` | `cap_cmim` units on one Metal5 plate under one TopMetal1 plate, Vmim cuts, a substrate ring | unit width and length, rows, columns, ring width |
+| via array | `primitives/via.py` (`ViaArray`) | cuts from any metal to any metal inside one rectangle, every metal over the whole of it | bottom and top metal, width, height, and a cut count or a current at the kit's limit per cut |
+| strapped columns | `primitives/mos.py`, every cell with MOS rows | each source and drain column on Metal1 and Metal2 with as many Via1 cuts as the finger holds, the rail on Metal1 and Metal2 joined by cuts and brought out as the supply pin | `straps`, `rail_width` |
+| supply mesh | `primitives/mesh.py` (`SupplyMesh`, `top_vias`), `blocks/mesh.py` | a vss strap on Metal5 and a vdd strap on TopMetal1 over rows of rails, each rail carrying Metal3 to Metal5 on via arrays, spines on both layers at the sides | the inverters under it, their count and rail width |
 
 The contacted gate pitch is 0.51 um (a 0.13 um gate, two 0.11 um Cont to
 gate spaces and a 0.16 um contact), and grows with the gate length, to
@@ -123,7 +125,17 @@ mirrors (NMOS 1:1 and 1:4, PMOS 1:2, all at L = 0.5 um), two rppd arrays
 200 ohm, and a 4.7 kohm load of four 0.5 um by 2 um units in series) and
 three cap_cmim banks (the coupling capacitor Cc, 2 by 2 units of 9.1 um for
 0.5 pF, a 1 by 2 bias filter bank and one unit just over the minimum area)
-complete the list.
+follow. The parts for low-resistance wiring are signed off in the cells
+the front-end uses: four via arrays in `viaarraytest_*` cells (one filled
+from Metal1 to Metal5, one to TopMetal1, one sized by a current of 1 mA and
+one by a count of five cuts), the strapped input stage, post-amplifier,
+mirrors, switches and a small inverter pair, RL and Rs with their ends
+grown for via arrays, and the mesh over one small inverter and over two of
+the front-end's input stages.
+
+The kit's current limits per cut and per wire width (SG13G2 Process
+Specification, Maximum Current Densities) are in `horizon_rx/tech.py`, where
+the via array reads them.
 
 ## Characterisation
 
@@ -176,6 +188,10 @@ the wake-up row.
 | LEF abstract, written by Magic from the built GDS and checked against it | `lef/tia_lef.tcl` and `horizon_rx/measure/lef.py` (`make lef`, also run by `make layouts`), committed as `lef/tia.lef` |
 | xschem symbol from the netlist writer's ports, and a testbench | `horizon_rx/views/symbol.py` (`make symbol`), committed as `xschem/tia.sym`, `xschem/tia_tb.sch` |
 | ring continuity around the input pair | `horizon_rx/checks/rings.py` (`make rings`) |
+| supply mesh of the block, its rail straps and the DC paths of s3 and out | `horizon_rx/blocks/mesh.py`, `tia.py` |
+| effective resistance of the supply and source paths in signoff's netlist | `horizon_rx/measure/source_wiring.py` (`make source-wiring`) |
+| IR drop at the sources and gm·R of the source wiring at tt | `horizon_rx/measure/ir_drop.py` (`make ir-drop`) |
+| the rows at the kit's interconnect corners, from the project's own Magic extraction at each variant | `horizon_rx/measure/rc_extraction.py`, `interconnect.py` (`make interconnect`), described in `doc/interconnect_corners.md` |
 | DC current of every wire and cut at ff_hot, on the project's own network of the built layout | `horizon_rx/checks/current_density.py` (`make current-density`), described in the document Current density of the front-end's wiring |
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
 | datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
@@ -186,45 +202,36 @@ the wake-up row.
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 | eye opening at 10 Gb/s, and its pictures at tt and the slowest corner | `horizon_rx/measure/eye.py`, `horizon_rx/views/eye.py` (`make eye`), committed as `doc/datasheet/eye_*.png` |
 
-`signoff/tia.toml` runs DRC and LVS of the layout, extracts it, and runs the
-benches on the extracted netlist at the seven corners and 30 mismatch
-samples. It judges the committed LEF against the layout and compares the
-committed LEF and symbol with the ones that `make layouts` writes. It plants
-six faults: Rf halved, M2 at half width, the enable and wake switches at the
-narrowest device the library draws, every contact cut at one end of Rf
-removed from the layout, and the substrate ring around the input pair left
-out, which the ring continuity check must catch.
+`signoff/tia.toml` runs DRC and LVS of the layout, extracts it with the
+wiring's resistance and capacitance (`parasitics = "rc"`), and runs the
+benches on that netlist at the seven corners and 30 mismatch samples. It
+judges the committed LEF against the layout and compares the committed LEF
+and symbol with the ones that `make layouts` writes. It plants seven faults:
+Rf halved, M2 at half width, the enable and wake switches at the narrowest
+device the library draws, every contact cut at one end of Rf removed from
+the layout, the substrate ring around the input pair left out, which the
+ring continuity check must catch, and the input stage's rails joined to the
+mesh by a single cut, which the current-density check must catch.
+`signoff/tia_c.toml` and `signoff/tia_extra.toml` hold runs outside CI: the
+rows with the wiring's capacitance alone, and the benches that no row reads.
 
 ## Status
 
-All eight primitives of the library are built, clean in DRC and LVS and
-characterised in `signoff run signoff/primitives.toml`, whose run on
-2026-12-22 ended in `SIGNOFF PASS` with 31 cells. A device with its own
-source (`Transistor`) serves the front-end's follower, degenerated stage and
-switches, without end dummies because a dummy would load its source. It can
-bring its gate out on a Metal2 pad at the row's end (`gate_pin="left"`). A
-single inverter with unequal rows and split gates (`Inverter`) draws the
-input stage inside a substrate ring and an n-well ring.
+The primitives of the library are built, clean in DRC and LVS and
+characterised in `signoff run signoff/primitives.toml`, 48 cells, which
+ended in `SIGNOFF PASS` on 2026-12-23.
 
-The front-end is drawn from these primitives, clean in DRC and LVS, and every
-binding row holds after extraction at every corner and mismatch sample in
-`signoff run signoff/tia.toml` on 2026-12-22, which ended in `SIGNOFF PASS`:
-worst 47.38 dBΩ (ff_hot), 7.19 GHz (ss_hot), 1.74 µA of noise (ff_hot),
-5.51 mW (ff_hot), 18.08 ns of wake-up (ss_cold) and 1.86 µA powered down
-(ff_hot). All six planted faults fail. To meet the bandwidth after
-extraction, Rf, RL and Cs were resized against the extracted netlist, as
-`doc/tia_layout.md` records. The rows also hold at the four crossings of
-supply, temperature and passives (`doc/crossings.md`), and 60 mismatch
-samples are summarised in `doc/monte_carlo.md`. The LEF, the xschem symbol,
-the Verilog-A model and the datasheet (`doc/tia_datasheet.md`) are committed
-with their generators. The group-delay ripple (33.5 ps to 42.8 ps) and the
-area (10,802 µm²) miss their stretch rows. The sign-off extracts
-capacitance only. With the wiring's resistance as well, which both Magic and
-KLayout-PEX extract, the bandwidth at ss_hot falls to about 5.5 GHz and the
-power by 17 %, mostly through the supply exits and the wires of `in` and
-`out` (`doc/extraction_comparison.md`). That is the front-end's main open
-item. What is not met or not built
-stands in `signoff/pending`.
+The front-end is drawn from these primitives with a supply mesh, clean in
+DRC and LVS, and signed off on the netlist with the wiring's resistance. In
+`signoff run signoff/tia.toml` on 2026-12-23 every binding row holds at
+every corner but the bandwidth: 5.71 GHz at ss_hot to 7.04 GHz, and 6.26 GHz
+to 6.41 GHz over the 30 samples, against 7 GHz. The supply and source
+wiring meets its own rules (IR drop, gm·R and current density), as
+`doc/tia_layout.md` records with the runs behind each figure. The
+bandwidth, the fault that needs it to hold, the stretch rows and the
+interconnect corners stand in `signoff/pending`, so the run ends in
+`SIGNOFF OPEN`. The Verilog-A model and the datasheet were fitted to the
+capacitance-only sign-off of 2026-12-22 and are not refitted yet.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.
