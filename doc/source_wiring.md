@@ -44,8 +44,9 @@ signoff's dc bench, replaces the deck's analyses by one operating point and
 prints the voltage of every supply terminal inside the extracted
 subcircuit, with the gm and drain current of every finger of M1, M2, M3
 and the sink. The drop is v(vdd) minus the terminal on `vdd`, and the
-terminal minus v(vss) on `vss`. Every MOS drain or source on a supply net
-is held to 5 mV, and so are RL's and Rs's supply ends and M4's drain. gm is
+terminal minus v(vss) on `vss`. Every MOS source on a supply net is held
+to 5 mV, as the plan binds the drop at the sources. RL's and Rs's supply
+ends and M4's drain are printed beside them and bound nothing. gm is
 summed over a device's fingers and multiplied by the path resistance of its
 source wiring from the same netlist. The command exits non-zero when a limit
 is missed or a figure cannot be read.
@@ -57,6 +58,10 @@ current back from Rs. A step of 1 mV either side of the gates of M1 and M2
 moves their drain currents by gm/(1 + gm·R) within 1 %.
 
 ## Figures of the first layout
+
+The figures on the layout with the supply mesh, where every path and drop
+meets its limit, are in the layout document, section Supply and source
+paths. Those below are kept to show what the mesh changed.
 
 The netlist is from `signoff run signoff/tia.toml --only pex` and the
 operating point from the tt folder of `signoff sim signoff/tia.toml dc

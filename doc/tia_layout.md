@@ -8,14 +8,47 @@ nets that set the bandwidth (`in`, `n1` and `n2`) are drawn on fixed paths insid
 the signal tier. Every other pin leaves its instance straight up or down on
 Metal2 into the nearer channel. There each net runs on a Metal3 track of
 the Metal2-Metal3 routing grid, and a net that reaches more than one
-channel is joined by a Metal4 riser. The supplies run on wide Metal3 tracks
-in every channel and end on two Metal4 straps at the right edge, where
-`vdd` and `vss` are labelled.
+channel is joined by a Metal4 riser. The supplies form a mesh over the
+block (`horizon_rx/blocks/mesh.py`), described below, and `vdd` and `vss`
+are labelled on it over the input stage.
 
 ![Floorplan of tia](tia_floorplan.png)
 
 The picture is drawn from the built GDS by `make pictures`
 (`horizon_rx/views/picture.py`, KLayout with the kit's layer colours).
+
+## Supply mesh and DC paths
+
+Every MOS row of the block is drawn with strapped columns: each source and
+drain column carries Metal1 and Metal2 along its whole length, joined by a
+Via1 cut every 0.41 µm (nine on a 4 µm finger), and the rail runs on Metal1
+and Metal2 joined by cuts. The devices that carry DC current (the input
+stage, M3, M4, the sink, the bias sink and diode and the boost copies) get a
+1.11 µm rail, which holds three rows of cuts, and the cell brings that rail
+out as its supply pin. The block then draws Metal3 to Metal5 over the whole
+of each such rail on via arrays, 39 cuts at each level over the input
+stage's rails.
+
+Each channel holds a vss strap on Metal5 over its Metal3 vss track and a
+vdd strap on TopMetal1 over its vdd track, each joined to its track by via
+arrays every 4 µm where no riser passes. Two spines on both layers at the
+block's sides join the straps of each net. A vss rail reaches the vss strap
+of the nearer channel by a Metal5 jog, and a vdd rail reaches the vdd strap
+by TopVia1 cuts and a TopMetal1 jog. Because each net has its own top
+layer, no jog crosses the other net. The supply straps cross `in` and `n1`
+only on Metal5 and TopMetal1, which `tests/test_tia_layout.py` allows and
+nothing else.
+
+The DC current of the post-amplifier and the follower leaves the signal
+tier on wide paths too. M3's source rail carries s3 up to a TopMetal1 sheet
+that lands on Cs's top plate, and down a Metal4 strap to a plate over Rs's
+grown end. Rs is placed under M3 by an anchor in the tier packing, and is
+six 2 µm units in parallel so that its heads' contacts (about 3 Ω each in
+the extracted netlist, where the model leaves its own contacts out) stay
+under the gm·R rule. The sink's output bar sits over M4's source rail, and a
+2 µm Metal4 strap joins them. M3's and M4's drains leave on 0.4 µm Metal2
+wires and Via2 arrays onto a 1.11 µm Metal3 bar, RL's ends are grown to
+1.11 µm for via arrays, and n2's piece from M3 to RL is 0.6 µm wide.
 
 ## Floorplan
 
