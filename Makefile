@@ -42,10 +42,11 @@ signoff: layouts
 	$(MAKE) interconnect
 
 # the extracted capacitance of the nets that set the bandwidth, against an
-# estimate from their traced shapes, within a factor of 2
+# estimate from their traced shapes, to the substrate and side to side to the
+# other nets, within a factor of 2
 capacitance:
 	$(PY) -m horizon_rx.measure.capacitance build/signoff/tia/netlists/tia.spice build/gds/tia_wires.json \
-		build/gds/tia.gds in n1 g2 n2 out --within 2
+		build/gds/tia.gds in n1 g2 n2 out --within 2 --substrate vss
 
 # the input pair's substrate ring and the n-well ring around M2, each closed on
 # its diffusion and Metal1 and contacted along every side

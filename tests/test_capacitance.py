@@ -1,14 +1,18 @@
-"""Capacitor totals, the kit's substrate coefficients, net tracing and the hand estimate against worked cases."""
+"""Capacitor totals, the kit's coefficients, net tracing and the hand estimate against worked cases."""
 
 import json
+import os
 import re
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from horizon_rx.measure.capacitance import (
-    REQUIRED, CapacitanceError, LayerCap, box_regions, expand_includes, hand_estimate, kit_capacitance, main,
-    read_capacitors, read_magic_capacitance, spice_value, trace,
+    REQUIRED, UNTRACED, CapacitanceError, Coupling, LayerCap, Neighbours, Sidewall, box_regions, compare,
+    expand_includes, hand_estimate, kit_capacitance, kit_coupling, main, read_capacitors, read_magic_capacitance,
+    read_magic_coupling, side_coupling, spice_value, trace,
 )
 
 FEMTO = 1e-15
@@ -19,8 +23,15 @@ def table():
     return kit_capacitance()
 
 
-def write_gds(path, boxes, tech, cells=("top",)):
-    """Boxes [layer, x0, y0, x1, y1] in nm drawn into the first of `cells`, the others left empty."""
+@pytest.fixture(scope="module")
+def coupling():
+    return kit_coupling()
+
+
+def write_gds(path, boxes, tech, cells=("top",), labels=()):
+    """Boxes [layer, x0, y0, x1, y1] in nm drawn into the first of `cells`, the others left empty.
+
+    Labels (text, x, y) go on Metal2's text layer."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cells[0])
@@ -28,6 +39,8 @@ def write_gds(path, boxes, tech, cells=("top",)):
         layout.create_cell(name)
     for layer, *corners in boxes:
         top.shapes(layout.layer(*tech.layer(layer))).insert(db.Box(*corners))
+    for text, x, y in labels:
+        top.shapes(layout.layer(*tech.layer("Metal2", "text"))).insert(db.Text(text, x, y))
     layout.write(str(path))
     return path
 
@@ -131,6 +144,59 @@ def test_kit_has_every_layer(table):
     assert all(value.area > 0 and value.perimeter > 0 for value in table.values())
 
 
+def test_nominal_sidewall_is_read_between_corners(cases):
+    # the corners around it set Metal2 to 45 and 36, and Metal4 states no offset
+    lines = (cases / "magic_extract.tech").read_text().splitlines()
+    coupling = read_magic_coupling(lines, "magic_extract.tech")
+    assert coupling.halo == 8.0
+    assert coupling.sidewall["Metal2"] == Sidewall(41.0, -0.033)
+    assert coupling.sidewall["Metal4"] == Sidewall(50.0, 0.0)
+    assert coupling.sidewall["TopMetal1"] == Sidewall(162.0, 0.343)
+    assert coupling.sidewall["GatPoly"] == Sidewall(12.0, -0.02)
+
+
+def test_missing_sidewall_layer_fails(cases):
+    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines()
+             if not ("defaultsidewall" in line and "allm5" in line)]
+    with pytest.raises(CapacitanceError, match="no defaultsidewall for Metal5"):
+        read_magic_coupling(lines, "magic_extract.tech")
+
+
+def test_missing_halo_fails(cases):
+    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "sidehalo" not in line]
+    with pytest.raises(CapacitanceError, match="0 sidehalo statements"):
+        read_magic_coupling(lines, "magic_extract.tech")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("allm2 metal2 41.0 -0.033", "allm2 metal2 4l.0 -0.033", "'4l.0' .* is not a number"),
+    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.O33", "'-0.O33' .* is not a number"),
+    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.033 2", "is not 'defaultsidewall types plane value"),
+    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.033\n defaultsidewall allm2 metal2 41.0", "twice"),
+    ("sidehalo 8", "sidehalo eight", "'eight' .* is not a number"),
+    ("sidehalo 8", "sidehalo 0", "not a positive distance"),
+    ("sidehalo 8", "sidehalo 8 microns", "is not 'sidehalo distance'"),
+])
+def test_garbled_coupling_rule_fails(cases, old, new, message):
+    text = (cases / "magic_extract.tech").read_text()
+    assert old in text
+    lines = text.replace(old, new, 1).splitlines()
+    with pytest.raises(CapacitanceError, match=message):
+        read_magic_coupling(lines, "magic_extract.tech")
+
+
+def test_garbled_area_rule_fails(cases):
+    lines = (cases / "magic_extract.tech").read_text().replace("allm3 metal3 12.0", "allm3 metal3 l2.0").splitlines()
+    with pytest.raises(CapacitanceError, match="'l2.0' .* is not a number"):
+        read_magic_capacitance(lines, "magic_extract.tech")
+
+
+def test_kit_has_every_sidewall_layer(coupling):
+    assert set(REQUIRED) <= coupling.sidewall.keys()
+    assert coupling.halo > 0
+    assert all(rule.coefficient > 0 for rule in coupling.sidewall.values())
+
+
 # hand estimate
 
 def test_metal2_wire(table):
@@ -158,6 +224,105 @@ def test_unknown_layer_fails(table, shape):
 def test_bad_box_fails(box):
     with pytest.raises(CapacitanceError):
         box_regions([box])
+
+
+# coupling to other nets
+
+def neighbours_of(nets):
+    """Neighbours of Metal2 from boxes [x0, y0, x1, y1] per net, in the order given."""
+    index = Neighbours()
+    for net, boxes in nets:
+        index.add(db.Region([db.Box(*box) for box in boxes]), net, "Metal2")
+    return {"Metal2": index}
+
+
+def metal2(*boxes):
+    return {"Metal2": db.Region([db.Box(*box) for box in boxes])}
+
+
+def side(coefficient_and_offset, length_um, gap_um):
+    coefficient, offset = coefficient_and_offset
+    return coefficient * length_um / (gap_um + offset) * 1e-18
+
+
+def test_two_parallel_wires(coupling):
+    # 100 um of Metal2 0.21 um apart: 40.981 aF/um x 100 um / (0.21 - 0.033) um = 23.15 fF
+    a, b = [0, 0, 100000, 200], [0, 410, 100000, 610]
+    found = side_coupling(metal2(a), "a", neighbours_of([("a", [a]), ("b", [b])]), coupling)
+    assert found.keys() == {"b"}
+    assert found["b"] == pytest.approx(side(coupling.sidewall["Metal2"], 100, 0.21), rel=1e-9)
+    assert 22 * FEMTO < found["b"] < 24 * FEMTO
+
+
+# b covers the first half of a's top edge 0.21 um away, and c all of it 1 um away behind b
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_the_nearest_shape_shields_the_rest(coupling, order):
+    boxes = {"a": [0, 0, 10000, 200], "b": [0, 410, 5000, 610], "c": [0, 1200, 10000, 1400]}
+    found = side_coupling(metal2(boxes["a"]), "a", neighbours_of([(net, [boxes[net]]) for net in order]), coupling)
+    rule = coupling.sidewall["Metal2"]
+    assert found["b"] == pytest.approx(side(rule, 5, 0.21), rel=1e-9)
+    assert found["c"] == pytest.approx(side(rule, 5, 1.0), rel=1e-9)
+
+
+def test_a_shape_of_the_net_itself_shields(coupling):
+    # the lower wire of a faces a's upper wire, and only the upper one faces b
+    lower, upper, b = [0, 0, 10000, 200], [0, 410, 10000, 610], [0, 820, 10000, 1020]
+    found = side_coupling(metal2(lower, upper), "a", neighbours_of([("a", [lower, upper]), ("b", [b])]), coupling)
+    assert found.keys() == {"b"}
+    assert found["b"] == pytest.approx(side(coupling.sidewall["Metal2"], 10, 0.21), rel=1e-9)
+
+
+@pytest.mark.parametrize("gap, coupled", [(7990, True), (8010, False)])
+def test_halo(coupling, gap, coupled):
+    assert coupling.halo == 8.0
+    a, b = [0, 0, 10000, 200], [0, 200 + gap, 10000, 400 + gap]
+    found = side_coupling(metal2(a), "a", neighbours_of([("a", [a]), ("b", [b])]), coupling)
+    if coupled:
+        assert found["b"] == pytest.approx(side(coupling.sidewall["Metal2"], 10, gap / 1000), rel=1e-9)
+    else:
+        assert found == {}
+
+
+def test_touching_nets_fail(coupling):
+    a, b = [0, 0, 10000, 200], [0, 200, 10000, 400]
+    with pytest.raises(CapacitanceError, match="Metal2 of a touches Metal2 of b"):
+        side_coupling(metal2(a), "a", neighbours_of([("a", [a]), ("b", [b])]), coupling)
+
+
+def test_layer_without_sidewall_coefficient_fails(coupling):
+    partial = Coupling(coupling.halo, {layer: rule for layer, rule in coupling.sidewall.items() if layer != "Metal2"})
+    a = [0, 0, 10000, 200]
+    with pytest.raises(CapacitanceError, match="Metal2 has no sidewall coupling coefficient"):
+        side_coupling(metal2(a), "a", neighbours_of([("a", [a])]), partial)
+
+
+def test_slanted_edge_fails(coupling):
+    triangle = db.Region(db.Polygon([db.Point(0, 0), db.Point(1000, 1000), db.Point(1000, 0)]))
+    with pytest.raises(CapacitanceError, match="not horizontal or vertical"):
+        side_coupling({"Metal2": triangle}, "a", {}, coupling)
+    with pytest.raises(CapacitanceError, match="not horizontal or vertical"):
+        Neighbours().add(triangle, "b", "Metal2")
+
+
+def test_sidewall_against_magic(tmp_path, tech, coupling):
+    # Magic's extraction of the same three wires with the kit's rules, the second simulation of the coupling
+    write_gds(tmp_path / "wires.gds", [
+        ["Metal2", 0, 0, 100000, 200], ["Metal2", 0, 410, 100000, 610], ["Metal2", 0, 1030, 100000, 1230],
+    ], tech, cells=("wires",), labels=[("a", 100, 100), ("b", 100, 510), ("c", 100, 1130)])
+    rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    script = Path(__file__).parent / "cases" / "magic_sidewall.tcl"
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    extracted = read_capacitors(tmp_path / "wires.spice").pairs
+    boxes = {"a": [0, 0, 100000, 200], "b": [0, 410, 100000, 610], "c": [0, 1030, 100000, 1230]}
+    neighbours = neighbours_of(list((net, [box]) for net, box in boxes.items()))
+    estimate = {net: side_coupling(metal2(box), net, neighbours, coupling) for net, box in boxes.items()}
+    # a and c lie behind b, so Magic and the estimate have nothing between them
+    assert ("a", "c") not in extracted and "c" not in estimate["a"]
+    for first, second in (("a", "b"), ("b", "c")):
+        assert estimate[first][second] == pytest.approx(estimate[second][first], rel=1e-9)
+        assert extracted[first, second] == pytest.approx(estimate[first][second], rel=0.03)
 
 
 # tracing
@@ -234,17 +399,36 @@ def test_two_top_cells_fail(tmp_path, tech):
 
 # command line
 
-def test_command_line(cases, tiny_gds, table, capsys):
+def tiny_estimate(table, coupling):
+    """Net a of the tiny wires in fF: its substrate part, and its side coupling to c.
+
+    The Metal2 wire above plus a 0.2 um square of Metal1, the via adding
+    nothing, and 1 um of a's upper edge 0.8 um below the wire of c."""
+    metal1, metal2 = table["Metal1"], table["Metal2"]
+    substrate = (10 * 0.2 * metal2.area + 20.4 * metal2.perimeter
+                 + 0.2 * 0.2 * metal1.area + 0.8 * metal1.perimeter) / 1000
+    rule = coupling.sidewall["Metal2"]
+    return substrate, rule.coefficient * 1 / (0.8 + rule.offset) / 1000
+
+
+def numbers(line):
+    return [float(value) for value in re.findall(r"\d+\.\d+", line)]
+
+
+def test_command_line(cases, tiny_gds, table, coupling, capsys):
     code = main([str(cases / "caps_tiny.spice"), str(cases / "caps_tiny_wires.json"), str(tiny_gds), "a"])
     assert code == 0
-    # the Metal2 wire above plus a 0.2 um square of Metal1, the via adds nothing
-    metal1, metal2 = table["Metal1"], table["Metal2"]
-    estimate = (10 * 0.2 * metal2.area + 20.4 * metal2.perimeter
-                + 0.2 * 0.2 * metal1.area + 0.8 * metal1.perimeter) / 1000
-    line = capsys.readouterr().out.strip()
-    numbers = [float(value) for value in re.findall(r"\d+\.\d+", line)]
-    assert line.startswith("a ")
-    assert numbers == pytest.approx([4.0, estimate, 4.0 / estimate], abs=0.005)
+    substrate, to_c = tiny_estimate(table, coupling)
+    estimate = substrate + to_c
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[0].startswith("a ")
+    assert numbers(lines[0]) == pytest.approx([4.0, estimate, 4.0 / estimate], abs=0.005)
+    # C1 of 2 fF goes to vss, c2 and C4 of 2 fF to b, and c lies 0.8 um from a
+    assert "to vss and the substrate" in lines[1]
+    assert numbers(lines[1]) == pytest.approx([2.0, substrate, substrate, 0.0], abs=0.0005)
+    assert numbers(lines[2]) == pytest.approx([2.0, to_c], abs=0.0005)
+    assert lines[3].split()[:2] == ["to", "b"] and numbers(lines[3]) == pytest.approx([2.0, 0.0])
+    assert len(lines) == 4
 
 
 @pytest.mark.parametrize("net, message", [("c", "no capacitor"), ("b", "not in caps_tiny_wires.json")])
@@ -255,9 +439,12 @@ def test_command_line_missing_net_fails(cases, tiny_gds, capsys, net, message):
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.99, True), (2.01, False), (1 / 1.99, True), (1 / 2.01, False)])
-def test_within_factor(cases, tiny_gds, table, tmp_path, capsys, ratio, passes):
+def test_within_factor(cases, tiny_gds, table, coupling, tmp_path, capsys, ratio, passes):
     wires = cases / "caps_tiny_wires.json"
-    estimate = hand_estimate(box_regions(json.loads(wires.read_text())["a"]["routed"]), table)
+    substrate, to_c = tiny_estimate(table, coupling)
+    assert substrate * FEMTO == pytest.approx(
+        hand_estimate(box_regions(json.loads(wires.read_text())["a"]["routed"]), table), rel=1e-9)
+    estimate = (substrate + to_c) * FEMTO
     netlist = tmp_path / "ratio.spice"
     netlist.write_text(f"* net a at {ratio} times its estimate\nC1 a vss {estimate * ratio:.9e}\n")
     code = main([str(netlist), str(wires), str(tiny_gds), "a", "--within", "2"])
@@ -279,3 +466,47 @@ def test_pieces_of_a_net_with_resistance_count_as_the_net(tmp_path):
     capacitors = read_capacitors(netlist)
     assert capacitors.nets["in"] == pytest.approx(5 * FEMTO)
     assert capacitors.nets["out"] == pytest.approx(3 * FEMTO)
+
+
+def test_missing_substrate_capacitor_fails(cases, tiny_gds, tmp_path, capsys):
+    netlist = tmp_path / "floating.spice"
+    netlist.write_text("* net a with nothing to vss\nC1 a b 2f\n")
+    code = main([str(netlist), str(cases / "caps_tiny_wires.json"), str(tiny_gds), "a"])
+    assert code != 0
+    assert "no capacitor to the substrate net vss" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"pins": []}, "net c in garbled_wires.json does not hold a 'routed' list"),
+    ({"routed": [["Metal2", 0, 5000, 1000, 5200]]}, "net c in garbled_wires.json: seed .* touches no Metal2"),
+    ({"routed": [["Metal2", 0, 1000, 1000]]}, "net c in garbled_wires.json: .* is not \\[layer"),
+])
+def test_garbled_neighbour_fails(cases, tiny_gds, tmp_path, capsys, entry, message):
+    wires = json.loads((cases / "caps_tiny_wires.json").read_text())
+    wires["c"] = entry
+    path = tmp_path / "garbled_wires.json"
+    path.write_text(json.dumps(wires))
+    code = main([str(cases / "caps_tiny.spice"), str(path), str(tiny_gds), "a"])
+    assert code != 0
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_net_traced_twice_fails(cases, tiny_gds, tmp_path, table, coupling):
+    wires = json.loads((cases / "caps_tiny_wires.json").read_text())
+    wires["d"] = {"routed": [["Metal2", 0, 1000, 200, 1200]]}
+    path = tmp_path / "twice.json"
+    path.write_text(json.dumps(wires))
+    with pytest.raises(CapacitanceError, match="Metal2 of d is traced on c as well"):
+        compare(cases / "caps_tiny.spice", path, tiny_gds, ["a"], table, coupling)
+
+
+def test_shapes_on_no_net_count_as_untraced(cases, tiny_gds, tmp_path, table, coupling):
+    wires = json.loads((cases / "caps_tiny_wires.json").read_text())
+    del wires["c"]
+    path = tmp_path / "without_c.json"
+    path.write_text(json.dumps(wires))
+    [row] = compare(cases / "caps_tiny.spice", path, tiny_gds, ["a"], table, coupling)
+    substrate, to_c = tiny_estimate(table, coupling)
+    assert row.coupling.keys() == {UNTRACED}
+    assert row.coupling[UNTRACED] == pytest.approx(to_c * FEMTO, rel=1e-9)
+    assert row.substrate == pytest.approx(substrate * FEMTO, rel=1e-9)

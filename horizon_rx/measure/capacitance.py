@@ -1,12 +1,14 @@
 """Extracted net capacitance against a hand estimate from the traced shapes.
 
 The extracted figure is the sum of every capacitor on a net in a flat SPICE
-netlist, so it holds coupling to other nets as well as to the substrate.  The
-estimate traces each net through the layout from its routed shapes, merges
-the shapes per layer and prices area and perimeter with the kit's own
-substrate coefficients from its Magic technology file.
+netlist, to the substrate and to other nets.  The estimate traces every net
+of the wires through the layout, prices each traced net's area and perimeter
+with the kit's substrate coefficients, and adds the coupling of each of its
+edges to the nearest shape of the same layer in front of it, with the kit's
+sidewall coefficients.  All coefficients come from the kit's Magic
+technology file.
 
-    python -m horizon_rx.measure.capacitance NETLIST WIRES GDS NET [NET ...] [--within FACTOR]
+    python -m horizon_rx.measure.capacitance NETLIST WIRES GDS NET [NET ...] [--within FACTOR] [--substrate NET]
 
 WIRES maps each net to {"routed": [[layer, x0, y0, x1, y1], ...], ...} with
 coordinates in nm.  The kit is found under PDK_ROOT.
@@ -209,11 +211,8 @@ def extract_statements(lines, source):
     return statements
 
 
-def read_magic_capacitance(lines, source):
-    """Substrate area and perimeter capacitance per drawn layer from a Magic extract section.
-
-    The values are the defaultareacap and defaultperimeter statements of the
-    nominal variant, keyed by Magic type group and mapped to drawn layers."""
+def nominal_statements(lines, source):
+    """Statements of the nominal variant of a Magic extract section, with its units checked."""
     statements = extract_statements(lines, source)
     settings = {words[0]: words[1:] for words in statements if words[0] in ("units", "cscale")}
 
@@ -226,7 +225,25 @@ def read_magic_capacitance(lines, source):
     if settings.get("cscale") != ["1"]:
         raise CapacitanceError(f"the extract section of {source} does not state 'cscale 1', "
                                "so its capacitance values are not in attofarads")
+    return statements
 
+
+def magic_number(word, words, source):
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise CapacitanceError(f"{source}: '{word}' in '{' '.join(words)}' is not a number")
+    return value
+
+
+def read_magic_capacitance(lines, source):
+    """Substrate area and perimeter capacitance per drawn layer from a Magic extract section.
+
+    The values are the defaultareacap and defaultperimeter statements of the
+    nominal variant, keyed by Magic type group and mapped to drawn layers."""
+    statements = nominal_statements(lines, source)
     found = {"defaultareacap": {}, "defaultperimeter": {}}
     for words in statements:
         if words[0] not in found or len(words) < 2 or words[1] not in MAGIC_LAYERS:
@@ -236,10 +253,7 @@ def read_magic_capacitance(lines, source):
         layer = MAGIC_LAYERS[words[1]]
         if layer in found[words[0]]:
             raise CapacitanceError(f"{source} sets {words[0]} for {words[1]} twice in its nominal variant")
-        try:
-            found[words[0]][layer] = float(words[3])
-        except ValueError:
-            raise CapacitanceError(f"{source}: '{words[3]}' in '{' '.join(words)}' is not a number") from None
+        found[words[0]][layer] = magic_number(words[3], words, source)
 
     area, perimeter = found["defaultareacap"], found["defaultperimeter"]
     for layer in REQUIRED:
@@ -249,13 +263,55 @@ def read_magic_capacitance(lines, source):
     return {layer: LayerCap(area[layer], perimeter[layer]) for layer in area if layer in perimeter}
 
 
-def kit_capacitance(tech_root=None):
-    """Substrate capacitance per layer of the kit in tech_root (the folder holding libs.tech).
+Sidewall = namedtuple("Sidewall", "coefficient offset")
+Sidewall.__doc__ = ("Coupling between facing edges of one layer, coefficient times facing length "
+                    "over distance plus offset: aF/um and um.")
+Coupling = namedtuple("Coupling", "halo sidewall")
+Coupling.__doc__ = "How far in um an edge couples to its neighbours, and the Sidewall per drawn layer."
 
-    The values come from the defaultareacap (aF/um2) and defaultperimeter
-    (aF/um) statements of the nominal variant in the extract section of
-    ihp-sg13g2.tech, which pulls that section in from ihp-sg13g2-extract.tech.
-    Without tech_root the kit is looked up under PDK_ROOT."""
+
+def read_magic_coupling(lines, source):
+    """Same-layer coupling per drawn layer from a Magic extract section.
+
+    The values are the sidehalo statement and the defaultsidewall statements
+    of the nominal variant.  Magic couples each edge to the nearest shape of
+    its layer within the halo, with coefficient times the facing length over
+    the distance plus the offset, and an offset left out is zero."""
+    statements = nominal_statements(lines, source)
+    halos = [words for words in statements if words[0] == "sidehalo"]
+    if len(halos) != 1:
+        raise CapacitanceError(f"{source} has {len(halos)} sidehalo statements in its nominal variant, not one")
+    if len(halos[0]) != 2:
+        raise CapacitanceError(f"{source}: '{' '.join(halos[0])}' is not 'sidehalo distance'")
+    halo = magic_number(halos[0][1], halos[0], source)
+    if halo <= 0:
+        raise CapacitanceError(f"{source}: the side halo {halo} is not a positive distance")
+
+    sidewall = {}
+    for words in statements:
+        if words[0] != "defaultsidewall" or len(words) < 2 or words[1] not in MAGIC_LAYERS:
+            continue
+        if len(words) not in (4, 5):
+            raise CapacitanceError(f"{source}: '{' '.join(words)}' is not 'defaultsidewall types plane value [offset]'")
+        layer = MAGIC_LAYERS[words[1]]
+        if layer in sidewall:
+            raise CapacitanceError(f"{source} sets defaultsidewall for {words[1]} twice in its nominal variant")
+        coefficient = magic_number(words[3], words, source)
+        offset = magic_number(words[4], words, source) if len(words) == 5 else 0.0
+        sidewall[layer] = Sidewall(coefficient, offset)
+
+    for layer in REQUIRED:
+        if layer not in sidewall:
+            raise CapacitanceError(f"{source} has no defaultsidewall for {layer} in its nominal variant")
+    return Coupling(halo, sidewall)
+
+
+def kit_rules(tech_root=None):
+    """Lines of the kit's Magic technology file in tech_root (the folder holding libs.tech), and its name.
+
+    The file ihp-sg13g2.tech pulls its extract section in from
+    ihp-sg13g2-extract.tech.  Without tech_root the kit is looked up under
+    PDK_ROOT."""
     if tech_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
@@ -264,7 +320,19 @@ def kit_capacitance(tech_root=None):
     path = Path(tech_root) / TECH_FILE
     if not path.is_file():
         raise CapacitanceError(f"no Magic technology file at {path}")
-    return read_magic_capacitance(expand_includes(path), path.name)
+    return expand_includes(path), path.name
+
+
+def kit_capacitance(tech_root=None):
+    """Substrate capacitance per layer of the kit, from the defaultareacap (aF/um2)
+    and defaultperimeter (aF/um) statements of its nominal variant."""
+    return read_magic_capacitance(*kit_rules(tech_root))
+
+
+def kit_coupling(tech_root=None):
+    """Same-layer coupling per layer of the kit, from the sidehalo and
+    defaultsidewall statements of its nominal variant."""
+    return read_magic_coupling(*kit_rules(tech_root))
 
 
 # hand estimate
@@ -296,9 +364,9 @@ def hand_estimate(regions, table):
     Shapes are regions by layer name in nm.  They are merged per layer, so
     an overlap counts once, and each layer adds its area times its area
     coefficient and its perimeter times its perimeter coefficient.  Cuts
-    and the MIM top plate are skipped.  There is no coupling to other nets
-    and no shielding by metal below, so a wire over other metal or beside
-    another net is priced as if it stood alone over the substrate."""
+    and the MIM top plate are skipped.  There is no shielding by metal
+    below or beside, so a wire over other metal or beside another net is
+    priced as if it stood alone over the substrate."""
     attofarads = 0.0
     for layer, region in regions.items():
         if UNPRICED.fullmatch(layer):
@@ -366,25 +434,38 @@ class NetTracer:
             ("Vmim", shapes["Vmim"], "MIM", "TopMetal1"),
         ]
 
-    def seed(self, box):
-        """(conductor shapes, cuts) by layer name that one seed box overlaps."""
-        layer = box[0]
-        region = db.Region(db.Box(*box[1:]))
+    def seeds(self, boxes):
+        """(conductor shapes, cuts) by layer name that the seed boxes overlap.
+
+        Boxes are taken per layer at once, as a supply net has thousands."""
+        by_layer = defaultdict(list)
+        for box in boxes:
+            if box[0] not in self.conductors and box[0] not in CUTS:
+                raise CapacitanceError(f"seed {box!r} is on {box[0]}, which is not traced")
+            by_layer[box[0]].append(box)
         reached = defaultdict(db.Region)
         cuts = defaultdict(db.Region)
-        if layer in self.conductors:
-            reached[layer] = self.conductors[layer].overlapping(region)
-        elif layer in CUTS:
-            for cut, shapes, lower, upper in self.joins:
-                if cut == layer:
-                    hit = shapes.overlapping(region)
-                    cuts[cut] += hit
-                    reached[lower] += self.conductors[lower].overlapping(hit)
-                    reached[upper] += self.conductors[upper].overlapping(hit)
-        else:
-            raise CapacitanceError(f"seed {box!r} is on {layer}, which is not traced")
-        if all(shapes.is_empty() for shapes in (*reached.values(), *cuts.values())):
-            raise CapacitanceError(f"seed {box!r} touches no {layer} shape")
+        for layer, group in by_layer.items():
+            region = db.Region()
+            region.merged_semantics = False
+            for box in group:
+                region.insert(db.Box(*box[1:]))
+            if layer in self.conductors:
+                targets = self.conductors[layer]
+                reached[layer] += targets.overlapping(region)
+            else:
+                targets = db.Region()
+                for cut, shapes, lower, upper in self.joins:
+                    if cut == layer:
+                        hit = shapes.overlapping(region)
+                        targets += shapes
+                        cuts[cut] += hit
+                        reached[lower] += self.conductors[lower].overlapping(hit)
+                        reached[upper] += self.conductors[upper].overlapping(hit)
+            if not region.not_overlapping(targets).is_empty():
+                for box in group:
+                    if targets.overlapping(db.Region(db.Box(*box[1:]))).is_empty():
+                        raise CapacitanceError(f"seed {box!r} touches no {layer} shape")
         return reached, cuts
 
     def trace(self, seeds):
@@ -396,13 +477,9 @@ class NetTracer:
         box_regions(seeds)
 
         net = defaultdict(db.Region)
-        reached = defaultdict(db.Region)
-        for box in seeds:
-            found, cuts = self.seed(box)
-            for name, shapes in found.items():
-                reached[name] += shapes
-            for name, shapes in cuts.items():
-                net[name] += shapes
+        reached, cuts = self.seeds(seeds)
+        for name, shapes in cuts.items():
+            net[name] += shapes
 
         # flood fill through the cuts
         while any(not shapes.is_empty() for shapes in reached.values()):
@@ -421,10 +498,167 @@ class NetTracer:
         order = CONDUCTORS + CUTS
         return {name: net[name].merged() for name in sorted(net, key=order.index) if not net[name].is_empty()}
 
+    def priced(self, layer):
+        """Every shape of a conductor layer that the estimate prices, gates over Activ left out."""
+        shapes = self.conductors[layer]
+        # The gate over Activ is the transistor's own capacitance, which its model carries.
+        return shapes - self.activ if layer == "GatPoly" else shapes
+
+    def priced_trace(self, seeds):
+        """The shapes of trace() with the gates over Activ left out."""
+        shapes = self.trace(seeds)
+        if "GatPoly" in shapes:
+            shapes["GatPoly"] -= self.activ
+        return shapes
+
 
 def trace(gds_path, seeds):
     """Shapes by layer name of the net that the seed boxes lie on, in the one top cell of a GDS file."""
     return NetTracer(gds_path).trace(seeds)
+
+
+# coupling to other nets
+
+# traced layers with a sidewall rule in the kit, which has none for the MIM plate
+SIDE_LAYERS = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+UNTRACED = "untraced shapes"
+
+
+class Neighbours:
+    """Shapes of one layer by owner, found by area.
+
+    The owner is a net name, or UNTRACED for shapes of the layer on no
+    traced net.  Shapes are kept as boxes in a grid of square cells."""
+
+    CELL = 10000
+
+    def __init__(self):
+        self.cells = defaultdict(list)
+
+    def add(self, region, owner, layer):
+        for polygon in region.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                if not piece.is_box():
+                    raise CapacitanceError(f"{layer} of {owner} has an edge that is not horizontal or vertical")
+                box = piece.bbox()
+                entry = (box, owner)
+                for column in range(box.left // self.CELL, (box.right - 1) // self.CELL + 1):
+                    for row in range(box.bottom // self.CELL, (box.top - 1) // self.CELL + 1):
+                        self.cells[column, row].append(entry)
+
+    def overlapping(self, box):
+        """(box, owner) of each stored box whose inside overlaps the inside of box."""
+        seen = set()
+        for column in range(box.left // self.CELL, (box.right - 1) // self.CELL + 1):
+            for row in range(box.bottom // self.CELL, (box.top - 1) // self.CELL + 1):
+                for entry in self.cells.get((column, row), ()):
+                    if id(entry) in seen:
+                        continue
+                    seen.add(id(entry))
+                    other = entry[0]
+                    if (other.left < box.right and other.right > box.left
+                            and other.bottom < box.top and other.top > box.bottom):
+                        yield entry
+
+
+class Edge(namedtuple("Edge", "start end position sign horizontal")):
+    """A horizontal or vertical edge in nm: its span along its axis, its
+    place across it, and the side (+1 or -1) that faces out of its shape."""
+
+    def strip(self, depth):
+        """The box swept out from the edge by depth nm."""
+        if self.horizontal:
+            return db.Box(self.start, self.position, self.end, self.position + self.sign * depth)
+        return db.Box(self.position, self.start, self.position + self.sign * depth, self.end)
+
+
+def outward_edges(region):
+    """Each Edge of a region's polygons.
+
+    KLayout keeps hulls clockwise and holes anticlockwise, so the outside
+    of every edge lies to its left."""
+    for polygon in region.each():
+        for edge in polygon.each_edge():
+            if edge.dx() != 0 and edge.dy() != 0:
+                raise CapacitanceError(f"edge {edge} is not horizontal or vertical")
+            if edge.dy() == 0:
+                yield Edge(*sorted((edge.p1.x, edge.p2.x)), edge.p1.y, 1 if edge.dx() > 0 else -1, True)
+            else:
+                yield Edge(*sorted((edge.p1.y, edge.p2.y)), edge.p1.x, -1 if edge.dy() > 0 else 1, False)
+
+
+def nearest_owners(edge, found, net, layer):
+    """(length, distance, owner) in nm of each stretch of an edge of net, by the nearest of the found boxes."""
+    spans = []
+    for box, owner in found:
+        if edge.horizontal:
+            low, high = max(edge.start, box.left), min(edge.end, box.right)
+            near = box.bottom if edge.sign > 0 else box.top
+        else:
+            low, high = max(edge.start, box.bottom), min(edge.end, box.top)
+            near = box.left if edge.sign > 0 else box.right
+        distance = (near - edge.position) * edge.sign
+        if distance <= 0:
+            raise CapacitanceError(f"{layer} of {net} touches {layer} of {owner}")
+        spans.append((low, high, distance, owner))
+    cuts = sorted({value for low, high, _, _ in spans for value in (low, high)})
+    stretches = []
+    for low, high in zip(cuts, cuts[1:]):
+        covering = [(distance, owner) for first, last, distance, owner in spans if first <= low and last >= high]
+        if covering:
+            distance, owner = min(covering, key=lambda item: item[0])
+            stretches.append((high - low, distance, owner))
+    return stretches
+
+
+def side_coupling(shapes, net, neighbours, coupling):
+    """Same-layer coupling of one net's shapes to each other owner, in farads.
+
+    Each edge couples to the nearest shape in front of it within the halo,
+    and a shape of the net itself shields what lies behind it as any other
+    does.  Each stretch adds the layer's coefficient times its length over
+    its distance plus the layer's offset.  Edges are taken from the net's
+    side only, so a pair of parallel wires counts once."""
+    halo = round(coupling.halo * 1000)
+    farads = defaultdict(float)
+    for layer, region in shapes.items():
+        if layer not in SIDE_LAYERS:
+            continue
+        if layer not in coupling.sidewall:
+            raise CapacitanceError(f"layer {layer} has no sidewall coupling coefficient")
+        rule = coupling.sidewall[layer]
+        index = neighbours.get(layer, Neighbours())
+        for edge in outward_edges(region.merged()):
+            found = index.overlapping(edge.strip(halo))
+            for length, distance, owner in nearest_owners(edge, found, net, layer):
+                if owner == net:
+                    continue
+                gap = distance / 1000 + rule.offset
+                if gap <= 0:
+                    raise CapacitanceError(f"{layer} of {net} is {distance} nm from {owner}, "
+                                           f"within the kit's sidewall offset of {rule.offset} um")
+                farads[owner] += rule.coefficient * (length / 1000) / gap * 1e-18
+    return dict(farads)
+
+
+def layout_neighbours(tracer, nets):
+    """Neighbours per layer from the shapes of every net by layer name.
+
+    Shapes of a layer on no net go in as UNTRACED.  Two nets that share a
+    shape are refused, as their coupling would have no meaning."""
+    neighbours = defaultdict(Neighbours)
+    for layer in SIDE_LAYERS:
+        remaining = tracer.priced(layer)
+        owners = [(net, shapes[layer]) for net, shapes in nets.items() if layer in shapes]
+        union = db.Region()
+        for net, region in owners:
+            if not (union & region).is_empty():
+                shared = [name for name, other in owners if name != net and not (other & region).is_empty()]
+                raise CapacitanceError(f"{layer} of {net} is traced on {shared[0]} as well")
+            union += region
+            neighbours[layer].add(region, net, layer)
+        neighbours[layer].add(remaining - union, UNTRACED, layer)
+    return dict(neighbours)
 
 
 # command line
@@ -451,29 +685,104 @@ def routed_shapes(wires, net, source):
     return entry["routed"]
 
 
-def compare(netlist, wires_path, gds_path, nets, table):
-    """(net, extracted fF, estimate fF, ratio) for each net."""
+@dataclass
+class Row:
+    """One net's extracted capacitance and estimate in farads, split by what lies across.
+
+    The extraction ties the substrate to the substrate net, so its capacitor
+    to that net holds the substrate and that net's wiring together."""
+
+    net: str
+    extracted: float
+    extracted_pairs: dict
+    substrate_net: str
+    substrate: float
+    coupling: dict
+
+    @property
+    def estimate(self):
+        return self.substrate + sum(self.coupling.values())
+
+    @property
+    def ratio(self):
+        return self.extracted / self.estimate
+
+    def extracted_to_substrate_net(self):
+        return self.extracted_pairs[self.substrate_net]
+
+    def estimate_to_substrate_net(self):
+        return self.substrate + self.coupling.get(self.substrate_net, 0.0)
+
+
+def compare(netlist, wires_path, gds_path, nets, table, coupling, substrate_net="vss"):
+    """A Row for each net.
+
+    Every net of the wires is traced, so that each shape in front of a
+    traced edge is known by its net, and shapes on no net of the wires
+    count as UNTRACED."""
     capacitors = read_capacitors(netlist)
     wires = read_wires(wires_path)
     tracer = NetTracer(gds_path)
     source = Path(wires_path).name
+    traced = {}
+    for net in wires:
+        try:
+            traced[net] = tracer.priced_trace(routed_shapes(wires, net, source))
+        except CapacitanceError as error:
+            raise CapacitanceError(f"net {net} in {source}: {error}") from None
+    for net in nets:
+        if net not in traced:
+            raise CapacitanceError(f"net {net} is not in {source}")
+    neighbours = layout_neighbours(tracer, traced)
+
     rows = []
     for net in nets:
         extracted = capacitors.total(net)
         if extracted is None:
             raise CapacitanceError(f"net {net} has no capacitor in {Path(netlist).name}")
+        pairs = {}
+        for (first, second), value in capacitors.pairs.items():
+            if first != second and net.lower() in (first, second):
+                pairs[second if first == net.lower() else first] = value
+        if substrate_net.lower() not in pairs:
+            raise CapacitanceError(f"net {net} has no capacitor to the substrate net {substrate_net} "
+                                   f"in {Path(netlist).name}")
+        pairs[substrate_net] = pairs.pop(substrate_net.lower())
         try:
-            shapes = tracer.trace(routed_shapes(wires, net, source))
-            # The gate over Activ is the transistor's own capacitance, which its model carries.
-            if "GatPoly" in shapes:
-                shapes["GatPoly"] -= tracer.activ
-            estimate = hand_estimate(shapes, table)
+            estimate = hand_estimate(traced[net], table)
+            side = side_coupling(traced[net], net, neighbours, coupling)
         except CapacitanceError as error:
             raise CapacitanceError(f"net {net} in {source}: {error}") from None
         if estimate <= 0:
             raise CapacitanceError(f"net {net} in {source} has no metal shapes to estimate from")
-        rows.append((net, extracted * 1e15, estimate * 1e15, extracted / estimate))
+        rows.append(Row(net, extracted, pairs, substrate_net, estimate, side))
     return rows
+
+
+# partners below this in both figures are left out of the listing
+LISTED = 0.1e-15
+
+
+def report(row):
+    """Lines of one net's comparison in fF."""
+    femto = 1e15
+    to_net = row.substrate_net
+    others_extracted = row.extracted - row.extracted_to_substrate_net()
+    others_estimate = row.estimate - row.estimate_to_substrate_net()
+    lines = [
+        f"{row.net}  extracted {row.extracted * femto:.3f} fF  estimate {row.estimate * femto:.3f} fF  "
+        f"ratio {row.ratio:.2f}",
+        f"  to {to_net} and the substrate  extracted {row.extracted_to_substrate_net() * femto:.3f} fF  "
+        f"estimate {row.estimate_to_substrate_net() * femto:.3f} fF "
+        f"(substrate {row.substrate * femto:.3f}, side {row.coupling.get(to_net, 0.0) * femto:.3f})",
+        f"  to other nets  extracted {others_extracted * femto:.3f} fF  estimate {others_estimate * femto:.3f} fF",
+    ]
+    partners = (set(row.extracted_pairs) | set(row.coupling)) - {to_net}
+    listed = [(row.extracted_pairs.get(other, 0.0), row.coupling.get(other, 0.0), other) for other in partners]
+    for extracted, estimate, other in sorted(listed, key=lambda item: (-item[0], -item[1], item[2])):
+        if max(extracted, estimate) >= LISTED:
+            lines.append(f"    to {other}  extracted {extracted * femto:.3f} fF  estimate {estimate * femto:.3f} fF")
+    return lines
 
 
 def factor(text):
@@ -488,26 +797,29 @@ def factor(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m horizon_rx.measure.capacitance",
-                                     description="Extracted net capacitance against a substrate-only hand estimate.")
+                                     description="Extracted net capacitance against an estimate of the traced shapes.")
     parser.add_argument("netlist", help="flat SPICE netlist with the extracted capacitors")
     parser.add_argument("wires", help="JSON of each net's routed boxes in nm, the seeds of the trace")
     parser.add_argument("gds", help="GDS of the layout the netlist was extracted from")
     parser.add_argument("nets", nargs="+", metavar="net")
     parser.add_argument("--within", type=factor, metavar="FACTOR",
                         help="fail when a net's extracted over estimate is outside [1/FACTOR, FACTOR]")
+    parser.add_argument("--substrate", default="vss", metavar="NET",
+                        help="the net that the extraction ties the substrate to (vss)")
     arguments = parser.parse_args(argv)
     try:
-        rows = compare(arguments.netlist, arguments.wires, arguments.gds, arguments.nets, kit_capacitance())
+        rows = compare(arguments.netlist, arguments.wires, arguments.gds, arguments.nets,
+                       kit_capacitance(), kit_coupling(), arguments.substrate)
     except CapacitanceError as error:
         print(f"capacitance comparison failed: {error}", file=sys.stderr)
         return 1
-    for net, extracted, estimate, ratio in rows:
-        print(f"{net}  extracted {extracted:.3f} fF  estimate {estimate:.3f} fF  ratio {ratio:.2f}")
+    for row in rows:
+        print("\n".join(report(row)))
 
     if arguments.within is None:
         return 0
     low, high = 1 / arguments.within, arguments.within
-    outside = [(net, ratio) for net, _, _, ratio in rows if not low <= ratio <= high]
+    outside = [(row.net, row.ratio) for row in rows if not low <= row.ratio <= high]
     for net, ratio in outside:
         print(f"net {net}: extracted over estimate {ratio:.3f} is outside [{low:.3f}, {high:.3f}]",
               file=sys.stderr)
