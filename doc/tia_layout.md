@@ -148,27 +148,66 @@ is measured by the ac deck in tests/test_tia_benches.py.
 
 ## Extracted capacitance against a hand estimate
 
-`make capacitance` traces each net through the built GDS (from the block's
-own wires of that net, through poly, the metals and their cuts, but not
-through diffusion, resistor bodies or a MIM dielectric) and prices every
-traced shape with the kit's area and perimeter capacitance to substrate
-from its Magic extraction rules. It fails when the extracted total is not
-within a factor of 2 of that estimate.
+`make capacitance` traces every net of the block's wires through the built
+GDS (through poly, the metals and their cuts, but not through diffusion,
+resistor bodies or a MIM dielectric), so that every shape near one of the
+five nets is known by its net. The estimate for each of the five has two
+parts. The substrate part prices every traced shape with the kit's area and
+perimeter capacitance to substrate. The coupling part takes each edge of the
+net's shapes, finds the nearest shape of the same layer in front of it within
+the kit's side halo of 8 µm, and adds the kit's sidewall coefficient times
+the facing length over the distance plus the kit's offset. A shape of the net
+itself shields what lies behind it, as any other shape does. Both parts read
+their coefficients from the kit's Magic extraction rules. The check fails
+when the extracted total is not within a factor of 2 of the estimate.
 
-| Net | Extracted (signoff's netlist) | Estimate from the traced shapes | Ratio |
-| --- | --- | --- | --- |
-| `in` | 11.63 fF | 8.91 fF | 1.31 |
-| `n1` | 11.23 fF | 6.86 fF | 1.64 |
-| M2 gate (g2) | 31.56 fF | 18.09 fF | 1.75 |
-| `n2` | 7.86 fF | 5.27 fF | 1.49 |
-| `out` | 20.11 fF | 14.00 fF | 1.44 |
+The figures below are from `make capacitance` on 2026-12-23, on the netlist
+that `signoff run signoff/tia.toml --only pex` extracted the same day from the
+layout that `make layouts` built at commit 36a2f3c.
 
-The estimate leaves out coupling to other nets, which is 41 % to 63 % of
-each extracted total (for example 3.9 fF from `in` to g2 across Cc's
-plates, and 3.3 fF from `n1` to `vdd` where the drain comb crosses the
-n-well ring). It also prices every wire over bare substrate, with no
-shielding by the metal below, which puts it above the extracted part to
-`vss` for four of the five nets.
+| Net | Extracted | Estimate | Ratio | Substrate part of the estimate | Coupling part of the estimate |
+| --- | --- | --- | --- | --- | --- |
+| `in` | 13.93 fF | 13.82 fF | 1.01 | 9.06 fF | 4.76 fF |
+| `n1` | 21.92 fF | 25.18 fF | 0.87 | 8.12 fF | 17.06 fF |
+| M2 gate (g2) | 39.97 fF | 38.92 fF | 1.03 | 20.72 fF | 18.20 fF |
+| `n2` | 13.42 fF | 15.35 fF | 0.87 | 6.59 fF | 8.76 fF |
+| `out` | 38.52 fF | 46.25 fF | 0.83 | 20.61 fF | 25.64 fF |
+
+The extraction ties the substrate to `vss`, so a net's capacitor to `vss`
+holds the substrate and the `vss` wiring together. The second table splits
+both figures the same way, with the estimate's substrate part counted to
+`vss`.
+
+| Net | To `vss`, extracted | To `vss`, estimate | To other nets, extracted | To other nets, estimate |
+| --- | --- | --- | --- | --- |
+| `in` | 6.04 fF | 10.42 fF | 7.89 fF | 3.40 fF |
+| `n1` | 11.25 fF | 16.89 fF | 10.67 fF | 8.29 fF |
+| M2 gate (g2) | 22.88 fF | 29.64 fF | 17.08 fF | 9.28 fF |
+| `n2` | 3.33 fF | 7.03 fF | 10.09 fF | 8.32 fF |
+| `out` | 19.71 fF | 31.82 fF | 18.81 fF | 14.43 fF |
+
+Where one neighbour dominates, the coupling part comes close. It gives
+7.70 fF from `n1` to `vdd` against 8.35 fF extracted, 7.88 fF from `n2` to
+`s3` against 8.19 fF, and 7.88 fF from `out` to `vdd` against 8.82 fF. Shapes
+on no traced net add 0.08 fF to g2 and nothing to the other four.
+
+The estimate leaves out coupling between layers, so its part to other nets
+is below the extracted one for every net. The largest such coupling is
+3.83 fF from `in` to g2 across Cc's plates outside the MIM, of which the
+estimate finds 0.06 fF side to side. It also prices every wire over bare
+substrate, with no shielding by metal below or beside, which puts its part to
+`vss` above the extracted one for every net. The two errors partly cancel in
+the total. We left the coupling between layers out, as every net is within
+the factor without it. On the same netlist the substrate part alone gave
+ratios of 1.54, 2.70, 1.93, 2.04 and 1.87, and `n1` and `n2` failed
+(`make capacitance` at commit 36a2f3c, 2026-12-23).
+
+The sidewall rule is Magic's own. On three parallel Metal2 wires 100 µm long,
+0.21 µm and 0.42 µm apart, Magic with the kit's rules extracts 22.77 fF and
+10.51 fF between neighbours and nothing between the outer two, against
+23.15 fF and 10.59 fF from the estimate (`pytest tests/test_capacitance.py`
+on 2026-12-23). Magic's two figures are what the rule gives with an offset of
+−0.030 µm in place of the kit's −0.033 µm.
 
 ## Attempts to meet the bandwidth after extraction
 
