@@ -93,6 +93,9 @@ SIGNAL_TIER = 1
 # channel between them
 ANCHORS = {"rs": ("m3", "s", "a"), "sink": ("m4", "s", "out")}
 ANCHOR_OVERLAP = 2000
+# Cs's top plate reaches this far right of Rf's in end, where in rises to Rf,
+# so the s3 sheet lands on the plate without crossing in
+PLATE_PAST_IN = ("cs", "top", "rf", "b", 1000)
 TOP_ALIGNED = {"rs"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
 FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
@@ -166,6 +169,13 @@ def _anchored_x(built):
         return {name: x for tier in TIERS for name, x in _tier_x(built, tier, least).items()}
 
     xs = pack()
+    name, own, target, port, margin = PLATE_PAST_IN
+    plate = _pin_after(built[name][0], own, mirrors[name])[1]
+    end = _pin_after(built[target][0], port, mirrors[target])[1]
+    short = xs[target] + end.center().x + margin - (xs[name] + plate.right)
+    if short > 0:
+        least[name] = xs[name] + short
+        xs = pack()
     for name, (target, port, own) in ANCHORS.items():
         if tier_of[name] == tier_of[target]:
             raise BlockError(f"{name} is anchored to {target} in its own tier")
