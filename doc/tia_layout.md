@@ -50,6 +50,92 @@ under the gm·R rule. The sink's output bar sits over M4's source rail, and a
 wires and Via2 arrays onto a 1.11 µm Metal3 bar, RL's ends are grown to
 1.11 µm for via arrays, and n2's piece from M3 to RL is 0.6 µm wide.
 
+## Supply and source paths
+
+The figures below come from the netlist of `signoff run signoff/tia.toml` on
+2026-12-23 (run R, on the layout committed with this document) and from
+`make source-wiring ir-drop current-density` on that run's folder the same
+day. Each path's resistance is the effective resistance between its kept
+terminals, with a device's fingers joined, over every wiring resistor of
+its net.
+
+| Path | Resistance | gm at tt | gm·R (at most 0.02) |
+| --- | --- | --- | --- |
+| vss pin to M1's sources | 0.948 Ω | 12.94 mS | 0.0123 |
+| vdd pin to M2's sources | 1.190 Ω | 6.94 mS | 0.0083 |
+| vss pin to the sink's sources | 1.360 Ω | 7.21 mS | 0.0098 |
+| M3's sources to Rs's s3 end | 2.215 Ω | 7.85 mS | 0.0174 |
+| M3's sources to Cs's top plate | 1.919 Ω | 7.85 mS | 0.0151 |
+| vdd pin to RL's vdd end | 7.659 Ω | | |
+| vss pin to Rs's vss end | 3.227 Ω | | |
+| vdd pin to M4's drain | 4.797 Ω | | |
+
+M1's path set beside its cuts gives the hand estimate that
+`tests/test_source_path_estimate.py` holds within a factor of 2. Its 55
+contacts at 17 Ω give 0.309 Ω, its 72 Via1 cuts at 9 Ω 0.125 Ω, and the rail
+strap's 39 cuts at each of Via2, Via3 and Via4 0.692 Ω, 1.126 Ω in all,
+against 0.948 Ω extracted. The metal between the cuts adds little, and the
+estimate counts each cut level as if all its cuts carried the same
+current. RL's and Rs's ends keep several ohms in their heads' contacts
+(about 3 Ω a head in the extracted netlist), which in the model belong to
+the resistor, and Rs's six heads in parallel are what bring M3's path under
+the gm·R rule.
+
+At tt the drop from the pins is at most 2.58 mV at M1's sources, 2.47 mV at
+M2's and 2.44 mV at the sink's, against 5 mV. The drops at M4's drain
+(5.35 mV), RL's vdd end (7.84 mV) and Rs's vss end (3.65 mV) are no sources
+and are reported only. The supply power at tt is 4.441 mW with R and C
+against 4.467 mW on the schematic of the same sizing, 0.6 % lower, where
+the first layout lost 17 % (run R and the schematic run of the rows table
+below).
+
+## Current density at ff_hot
+
+`make current-density` (`horizon_rx/checks/current_density.py`) solves the
+project's own resistor network of the built layout with the terminal
+currents of an operating point at ff_hot, and holds every cut and every
+cross-section of every wire to the SG13G2 Process Specification's limits.
+An rppd head's contact bar is held to the resistor's own 1.2 mA per µm of
+its length, from the same specification's Rppd section. On run R's layout
+no item of 82,185 is over its limit. The worst of each kind:
+
+| Net | Worst item | Current | Share of its limit |
+| --- | --- | --- | --- |
+| vdd | a Metal1 source column of M2, 0.21 µm | 0.290 mA | 80 % |
+| vss | a Metal1 source column of M1, 0.21 µm | 0.277 mA | 77 % |
+| vdd | a TopVia1 cut over the input stage's vdd rail | 0.787 mA | 56 % |
+| n2 | the 0.6 µm Metal3 piece from M3 to RL | 1.058 mA | 88 % |
+| n1 | a 0.4 µm Metal2 drain wire of the input stage | 0.564 mA | 70 % |
+| pb | a Via2 cut at the bias diode | 0.226 mA | 56 % |
+| out | the Metal3 output bar of the sink | 0.833 mA | 38 % |
+| s3 | a Metal1 source column of M3 | 0.125 mA | 35 % |
+
+The planted fault `input_supply_single_cut` joins the input stage's rails
+to the mesh through one cut at each level, which then carries 2.25 mA
+(564 %), and the check fails it in the fault stage of run R.
+
+## Interconnect corners
+
+Signoff extracts the wiring at the kit's typical values at every corner.
+`make interconnect` (described in `doc/interconnect_corners.md`) extracts
+the block with the project's own Magic flow at the typical variant, at the
+high-resistance high-capacitance variant and at the low one, each with its
+resistance scaled to 85 °C, and reports signoff's figure plus the change
+between its own two runs. On run R's folder (2026-12-23, 250 s on two
+workers) its typical run gives 5.706 GHz at ss_hot against signoff's
+5.707 GHz, within the 2 % that `tests/test_interconnect.py` holds.
+
+| Row | ss_hot, high variant | ss_cold, high variant | ff_hot, low variant |
+| --- | --- | --- | --- |
+| transimpedance | 50.73 dBΩ | 51.47 dBΩ | 48.12 dBΩ |
+| bandwidth | 4.55 GHz, missed | 4.76 GHz, missed | 7.28 GHz |
+| noise | 1.07 µA | 0.91 µA | 1.52 µA |
+| power | 3.73 mW | 3.59 mW | 5.51 mW |
+
+Both bandwidth misses follow the typical one and stand in
+`signoff/pending`, beside the 'tool:' row that keeps this check in place of
+an extraction at each corner's own variant.
+
 ## Floorplan
 
 | Tier | Instances, left to right | Why there |
@@ -74,10 +160,11 @@ tier that holds `in` and `n1`, and no other routed shape crosses their
 Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
 joined by Metal1 bridges wherever their sides face with nothing between.
 
-The block's bounding box is 87.8 µm by 123.0 µm, or 10,802 µm², over the
-10,000 µm² of the stretch row (`tia.area_um2`). The channels take about 40 %
-of the height, because every net gets its own track in each channel it
-reaches.
+The block's bounding box is 13,101 µm² in run R, over the 10,000 µm² of
+the stretch row (`tia.area_um2`), against 10,802 µm² for the first layout.
+The spines of the mesh at both sides, the six-unit Rs and the taller Cs add
+to the channels, which take about 40 % of the height, because every net
+gets its own track in each channel it reaches.
 
 A whole `.ci/run` on a clean clone, limited to two cores with `taskset -c
 0,1` and an empty HOME, took 11 min 55 s on 2026-12-22 at the commit that
@@ -85,47 +172,61 @@ named the runs of this document, against the 60-minute limit. It builds
 every cell, runs the tests and both signoff configurations with all their
 faults.
 
-## Rows on the schematic and after extraction
+## Rows on the schematic, with capacitance only and with R and C
 
-The schematic figures come from `signoff sim signoff/tia.toml BENCH
---schematic` for the benches ac, noise, dc and wake, and the extracted ones
-from `signoff run signoff/tia.toml` in `.ci/run` on a clean clone, both run
-on 2026-12-22 on the layout and sizing committed with this document. The
-same run ended in `SIGNOFF PASS` for `tia`. The table is written by
-`python -m horizon_rx.views.rows signoff/tia.limits.toml` from the runs'
-`spec/values.csv`.
+Three runs of 2026-12-23 on the layout and sizing committed with this
+document give the rows at every corner. The schematic figures come from
+`signoff sim signoff/tia.toml ac noise dc --schematic --samples 0`, those
+with the wiring's capacitance alone from `signoff sim signoff/tia_c.toml ac
+noise dc --samples 0`, and those with its resistance and capacitance from
+run R, `signoff run signoff/tia.toml`, which ended in `SIGNOFF OPEN`. The
+wake-up was run on the extracted netlist with R and C only.
 
-| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
-|---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 46 dBohm | schematic | 48.47 | 49.39 | 48.73 | 48.03 | 47.42 | 48.49 | 48.56 |
-| transimpedance | at least 46 dBohm | extracted | 48.43 | 49.35 | 48.68 | 47.99 | 47.38 | 48.45 | 48.52 |
-| bandwidth | at least 7 GHz | schematic | 9.718 | 9.054 | 8.557 | 10.89 | 10.34 | 9.666 | 9.831 |
-| bandwidth | at least 7 GHz | extracted | 8.265 | 7.651 | 7.192 | 9.369 | 8.835 | 8.207 | 8.377 |
-| noise | at most 2.5 uA | schematic | 1.573 | 1.38 | 1.619 | 1.608 | 1.884 | 1.568 | 1.571 |
-| noise | at most 2.5 uA | extracted | 1.445 | 1.266 | 1.483 | 1.487 | 1.738 | 1.441 | 1.445 |
-| power | at most 6 mW | schematic | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
-| power | at most 6 mW | extracted | 4.456 | 3.624 | 3.788 | 5.334 | 5.514 | 4.354 | 4.545 |
-| wakeup | at most 20 ns | schematic | 11.33 | 14.55 | 14.36 | 8.897 | 8.916 | 11.2 | 11.55 |
-| wakeup | at most 20 ns | extracted | 14.35 | 18.08 | 17.97 | 11.37 | 11.44 | 14.23 | 14.42 |
-| pd_current | at most 5 uA | schematic | 0.03583 | 0.001126 | 0.09007 | 0.05554 | 1.862 | 0.02811 | 0.06797 |
-| pd_current | at most 5 uA | extracted | 0.03567 | 0.001093 | 0.09 | 0.05508 | 1.861 | 0.02793 | 0.06777 |
-| transimpedance_mc | at least 46 dBohm | schematic | 48.11 (worst of 30) |  |  |  |  |  |  |
-| transimpedance_mc | at least 46 dBohm | extracted | 47.93 (worst of 30) |  |  |  |  |  |  |
-| bandwidth_mc | at least 7 GHz | schematic | 9.514 (worst of 30) |  |  |  |  |  |  |
-| bandwidth_mc | at least 7 GHz | extracted | 8.05 (worst of 30) |  |  |  |  |  |  |
-| vout_dc_spread | at most 15 mV | schematic | 5.554 |  |  |  |  |  |  |
-| vout_dc_spread | at most 15 mV | extracted | 6.068 |  |  |  |  |  |  |
-| transimpedance_spread | at most 0.5 dBohm | schematic | 0.1845 |  |  |  |  |  |  |
-| transimpedance_spread | at most 0.5 dBohm | extracted | 0.2624 |  |  |  |  |  |  |
-| group_delay_ripple | at most 10 ps | schematic | 35.28 | 41.24 | 39.52 | 32.29 | 34.52 | 35.27 | 35.61 |
-| group_delay_ripple | at most 10 ps | extracted | 36.35 | 42.78 | 40.64 | 33.54 | 34.22 | 36.34 | 36.74 |
+| Row | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance (dBΩ) | schematic | 48.49 | 49.31 | 48.54 | 48.25 | 47.49 | 48.51 | 48.58 |
+| transimpedance (dBΩ) | C only | 48.43 | 49.25 | 48.46 | 48.2 | 47.43 | 48.45 | 48.52 |
+| transimpedance (dBΩ) | R and C | 49.41 | 50.18 | 49.43 | 49.24 | 48.51 | 49.44 | 49.5 |
+| bandwidth (GHz) | schematic | 9.745 | 9.117 | 8.674 | 10.81 | 10.34 | 9.693 | 9.859 |
+| bandwidth (GHz) | C only | 7.678 | 7.134 | 6.743 | 8.628 | 8.187 | 7.622 | 7.786 |
+| bandwidth (GHz) | R and C | 6.373 | 6.006 | 5.707 | 7.036 | 6.725 | 6.337 | 6.454 |
+| noise (µA) | schematic | 1.571 | 1.387 | 1.638 | 1.588 | 1.876 | 1.566 | 1.569 |
+| noise (µA) | C only | 1.385 | 1.217 | 1.438 | 1.408 | 1.661 | 1.381 | 1.384 |
+| noise (µA) | R and C | 1.213 | 1.079 | 1.267 | 1.222 | 1.437 | 1.21 | 1.214 |
+| power (mW) | schematic | 4.467 | 3.626 | 3.785 | 5.367 | 5.537 | 4.365 | 4.557 |
+| power (mW) | C only | 4.467 | 3.626 | 3.785 | 5.367 | 5.537 | 4.365 | 4.557 |
+| power (mW) | R and C | 4.441 | 3.609 | 3.758 | 5.34 | 5.495 | 4.341 | 4.529 |
+| wakeup (ns) | R and C | 14.06 | 17.94 | 17.72 | 11 | 10.94 | 13.76 | 14.27 |
+| pd_current (µA) | schematic | 0.03597 | 0.001128 | 0.09018 | 0.05609 | 1.873 | 0.02855 | 0.06801 |
+| pd_current (µA) | C only | 0.03581 | 0.001094 | 0.09011 | 0.05563 | 1.872 | 0.02838 | 0.0678 |
+| pd_current (µA) | R and C | 0.03581 | 0.001094 | 0.09011 | 0.05563 | 1.872 | 0.02838 | 0.0678 |
 
-Every binding row holds after extraction. The bandwidth at ss_hot has 2.7 %
-to spare and the wake-up at ss_cold 1.9 ns. The wake-up is 3.5 ns slower
-after extraction, because the bias nodes pb and nb and the M2 gate each
-carry 30 fF to 100 fF of wiring that the boost must charge. The noise reads
-lower after extraction only because it is integrated to each corner's own,
-lower bandwidth.
+Over the 30 mismatch samples at tt, run R gives 49.24 dBΩ to 49.94 dBΩ and
+6.26 GHz to 6.40 GHz, the output level's sigma 5.21 mV and the
+transimpedance's 0.17 dB.
+
+Every binding row but the bandwidth holds with R and C. At ss_hot the
+wiring's capacitance takes 1.93 GHz (22 %) of the schematic's 8.67 GHz and
+its resistance another 1.04 GHz, which leaves 5.71 GHz. Before the mesh the
+same run gave 5.26 GHz at ss_hot, and the first layout 5.44 GHz (both
+`signoff run signoff/tia.toml` with `parasitics = "rc"`, 2026-12-23). The
+mesh took the supplies' loss away, but the strapped columns and the wide DC
+paths added capacitance: the extracted wiring holds 777 fF against 474 fF
+on the first layout, n1 21.9 fF against 11.2 fF (most of it to the source
+columns of vdd and vss beside its own strapped drain columns) and n2
+13.4 fF against 7.9 fF (8.2 fF of it to s3 beside M3's drains). Without any
+wiring capacitance the netlist with resistance reaches 6.44 GHz at ss_hot,
+and leaving out the capacitance of vss alone gains 0.53 GHz, of g2 0.33 GHz,
+of out 0.33 GHz and of n2 0.26 GHz (`python -m horizon_rx.measure.wiring` on
+the ss_hot ac folder of the run before the last Rs change, 2026-12-23).
+The signal tier's wiring and the sizing are the next step, and the
+bandwidth stands in `signoff/pending`.
+
+The transimpedance is about 1 dB higher with R and C than with C alone. Rs's
+six heads carry about 3 Ω each in the extracted netlist, where the model's
+own head resistance is left out, so the extracted Rs is a few ohm under the
+schematic's 106 Ω. Power with R and C is within 0.6 % of the schematic at
+tt (4.441 mW against 4.467 mW).
 
 ## Eye opening
 
@@ -262,21 +363,21 @@ about 43 ps at ss_cold. The ripple is a stretch row and was missed before.
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which
-it then builds with `make layouts` and judges on the netlist it extracts.
-The figures are from the faults of the same run as the table above.
+it then builds with `make layouts` and judges on the netlist it extracts
+with R and C, or by the command named. The figures are from the fault
+stage of run R. `tests/test_fault_layouts.py` checks that every fault's
+copy still draws, so that a fault is judged by its check and not lost in a
+failed build.
 
-| Fault | Must fail | Result after extraction |
+| Fault | Must fail | Result in run R |
 | --- | --- | --- |
-| Rf halved (two units in parallel) | transimpedance | fails, 39.68 dBΩ at ff_hot |
-| M2 in 2.25 µm fingers | bandwidth | fails, 6.33 GHz at ss_hot |
-| reference enable switch at two 300 nm fingers | wake-up | fails, 22.90 ns at ss_hot |
+| Rf halved (two units in parallel) | transimpedance | fails, 42.27 dBΩ at ff_hot |
+| M2 at half width (four fingers of 3.375 µm) | bandwidth | not judged, because the bandwidth misses without it; it stands in `signoff/pending` |
+| reference enable switch at two 300 nm fingers | wake-up | fails, 22.80 ns at ss_cold |
 | wake switch at two 300 nm fingers | wake-up | fails, 249.95 ns at ss_cold |
 | every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 20 nets in the layout against 19 |
-| the substrate ring around the input pair left out | ring continuity check | see below |
-
-On the schematic, M2 at half width (7.24 GHz) and the narrow enable switch
-(18.44 ns) passed their rows and stood as listed misses. After extraction
-the margins they hid are gone and both fail.
+| the substrate ring around the input pair left out | ring continuity check | fails, `substrate missing` |
+| the input stage's rails joined to the mesh by one cut at each level | current-density check | fails, 2.25 mA on one cut (564 %) |
 
 ## Rings around the input pair
 
