@@ -90,10 +90,10 @@ across every section and has the resistance of its squares, and two Via1
 cuts 50 µm apart on one Metal1 strip split 2.22 to 1 as their paths'
 resistances say, within 2 % and in either order of the layout.
 
-## Results on the layout of 2026-12-23
+## Results on the first layout
 
 `make current-density` on the layout that `make layouts` built on
-2026-12-23 (the same shapes as at commit 989344d) measured 32,216
+2026-12-23 before the supply mesh (the same shapes as at commit 989344d) measured 32,216
 cuts and cross-sections, of which 1,316 are over their limits. The table
 gives the worst item of each net and layer as a share of its limit, for the
 nets that carry current. The other nets (`g2`, `gb`, `gd`, `in`, `pdb`,
@@ -136,13 +136,11 @@ grid step to 0.25 µm or 0.1 µm moved no worst item by more than 0.5 %.
 ## Planted fault
 
 `tests/faults/input_supply_single_cut.patch` makes `Floor.supply_cuts` in
-`horizon_rx/blocks/floor.py` return one row and one column of cuts for the
-instance `input`, whatever its current. That method gives the cuts at every
-via level between an instance's supply pin and its supply track. Today it
-returns one cut for every instance, so on today's layout the patch changes
-nothing, and the check fails with or without it. In a trial of the
-generator (not committed) that drew the input inverter's supply exits as
-3 by 3 arrays, the nine Via1 cuts of its `vdd` exit carried 0.24 mA to
-0.26 mA each (64 % at most) and those of its `vss` exit about 0.14 mA
-(36 %). With the patch they are back to one cut each at 2.24 mA (561 %)
-and 0.56 mA (141 %).
+`horizon_rx/blocks/floor.py` return one cut for the instance `input`. That
+method gives the cuts at every via level of the rail strap that joins an
+instance's supply rail to the mesh, and returns None, as many as the rail
+holds, for every instance of the design. On the layout with the mesh the
+check passes with no item over its limit, and with the patch the input
+stage's single cuts carry 2.25 mA (564 %) and fail it, in the fault stage
+of `signoff run signoff/tia.toml` on 2026-12-23. The layout document,
+section Current density at ff_hot, gives the worst items of that layout.

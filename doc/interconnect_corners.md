@@ -111,6 +111,10 @@ them within 0.5 %. They agreed to the third decimal on 2026-12-23.
 
 ## The typical variant against signoff's netlist
 
+The tables of this section and the next are from the first layout, before
+the supply mesh. The layout document, section Interconnect corners, gives
+the figures of the layout with the mesh.
+
 The own flow at the typical variant reproduces signoff's figures. A test holds
 the bandwidth at `ss_hot` and the power at `tt` within 2 %. The power at `tt`
 comes from the one-off run above, the others from `make interconnect`.
