@@ -311,8 +311,8 @@ The first layout met the bandwidth with the wiring's capacitance alone and
 missed it by 22 % with its resistance as well. The plan was changed to sign
 off with resistance, to draw the supplies as a mesh and the current paths as
 cut arrays, and to check current density and the kit's interconnect
-corners. One reader reviewed the change against the first layout's figures
-by hand calculation from the kit's Magic rules and process specification.
+corners. One reader read the change against the first layout's figures,
+with calculations from the kit's Magic rules and process specification.
 The figures below come from ``signoff run signoff/tia.toml`` on 2026-12-23
 with ``parasitics = "rc"``, on the layout with the mesh, and from the make
 targets named in each row, run on that run's folder the same day.
