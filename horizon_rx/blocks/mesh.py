@@ -1,4 +1,5 @@
-"""The supply mesh of a tiered block, drawn after its channels are routed.
+"""The supply mesh of a tiered block: rail straps before the channels are routed, the
+straps, spines, jogs and taps after.
 
 Every channel carries a vss strap on Metal5 over its Metal3 vss track and a
 vdd strap on TopMetal1 over its vdd track, each joined to its track by via
@@ -11,9 +12,9 @@ layers, a rail reaches its strap without crossing the other net.
 """
 
 from ..layout import box
+from ..primitives.mesh import SPINE_WIDTH, STRAP_HEIGHT, top_vias  # noqa: F401
 from ..primitives.via import fit_cuts
 from ..tech import METALS
-from ..primitives.mesh import SPINE_WIDTH, STRAP_HEIGHT, top_vias  # noqa: F401
 from .floor import SPACES, SUPPLIES, FloorError
 
 # the layer that carries each net's straps, jogs and spines
