@@ -508,3 +508,37 @@ afresh each run, and ten noisy runs of the cut bench at tt on KLU against
 one noiseless run gave 84.6 % to 88.3 %, mean 86.9 %, sigma 1.1 %. The
 noisy run is the old one cut after the last instant that the fold reads, so
 its figure has the same spread as before.
+
+### Two-core CI time on the layout with the mesh
+
+The supply mesh and the wide paths raised the extracted netlist from about
+4,500 to 5,209 resistors and from 474 fF to 777 fF of wiring. A clean clone
+of commit 00d505e, run with `CI=true taskset -c 0,1 bash .ci/run` and an
+empty HOME on 2026-12-23 (run C2), was green in 42 min 0 s, against the
+60-minute limit. The minutes per bench are the sum over its runs of one
+core each, from the run folders' file times, and each fault's minutes are
+its wall time with the two faults that run beside it.
+
+| Part of run C2 | Minutes |
+| --- | --- |
+| ac, 7 corners and 30 samples | 9.9 of one core (0.23 to 0.42 a run) |
+| noise, 7 corners | 10.5 of one core (1.36 to 1.69 a run) |
+| dc, 7 corners and 30 samples | 2.4 of one core |
+| wake, 7 corners | 5.7 of one core (0.73 to 0.88 a run) |
+| eye, 7 corners | 16.0 of one core (1.99 to 2.44 a run) |
+| spec stage of `signoff run signoff/tia.toml` | 23.4 |
+| rf_halved | 2.8 |
+| m2_half_width | 2.6 |
+| enable_switch_minimum | 6.6 |
+| wake_switch_minimum | 6.4 |
+| rf_contact_open, guard_ring_removed, input_supply_single_cut | 0.3, 0.3 and 0.6 |
+| faults stage | 10.2 |
+| pytest before signoff | 1.9 |
+| `signoff run signoff/primitives.toml`, 48 cells | about 2.5 |
+| `make interconnect` | 3.6 |
+| whole run | 42.0 |
+
+The eye and noise benches now take most of the spec stage. If the margin
+is needed, `.option klu` in the ac and dc decks gave the same figures in
+about a third of the time (run D above), and the noise bench cannot use
+it.
