@@ -516,8 +516,8 @@ The supply mesh and the wide paths raised the extracted netlist from about
 of commit 00d505e, run with `CI=true taskset -c 0,1 bash .ci/run` and an
 empty HOME on 2026-12-23 (run C2), was green in 42 min 0 s, against the
 60-minute limit. The minutes per bench are the sum over its runs of one
-core each, from the run folders' file times, and each fault's minutes are
-its wall time with the two faults that run beside it.
+core each, from the run folders' file times. Each fault's minutes are its
+wall time, with two faults running at a time.
 
 | Part of run C2 | Minutes |
 | --- | --- |
