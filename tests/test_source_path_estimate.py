@@ -6,13 +6,16 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from horizon_rx.checks.current_density import read_rules, rules_path
 from horizon_rx.measure import source_wiring
 from horizon_rx.tech import technology
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-# the kit's typical Magic values: ohm a contact and a Via1 to Via4 cut
-CONTACT_OHM, CUT_OHM = 17.0, 9.0
+# ohm a diffusion contact in the default style of the kit's Magic rules (contact
+# alldiffcont), which the current-density check's reader leaves out, as its
+# network starts at the contacts
+CONTACT_OHM = 17.0
 
 
 def cut_count(layout, top, tech, layer, region):
@@ -46,7 +49,9 @@ def test_m1_source_path_is_within_a_factor_of_two_of_its_cuts():
     via1 = cut_count(layout, top, tech, "Via1", rail) + sum(
         cut_count(layout, top, tech, "Via1", db.Box(*box)) for box in columns)
 
-    estimate = CONTACT_OHM / contacts + CUT_OHM / via1 + sum(CUT_OHM / count for count in levels)
+    _, cut_ohm = read_rules(rules_path())
+    estimate = CONTACT_OHM / contacts + cut_ohm["Via1"] / via1 + sum(
+        cut_ohm[via] / count for via, count in zip(("Via2", "Via3", "Via4"), levels))
     extracted = source_wiring.resistance(source_wiring.read(netlist), source_wiring.PATHS["vss-m1"])
     print(f"M1 source path {extracted:.3f} ohm extracted, {estimate:.3f} ohm from {contacts} contacts, "
           f"{via1} Via1 and {levels} cuts of Via2 to Via4")

@@ -75,7 +75,6 @@ class Exit:
     up: bool
     channel: int
     supply: bool = False
-    cuts: tuple = (1, 1)    # rows and columns at each via level to the track
 
 
 class Floor:
@@ -101,20 +100,18 @@ class Floor:
 
     def via(self, bottom, top, x, y, net, rows=1, columns=1, fit=False):
         stack = ViaStack(self.tech, bottom=bottom, top=top, rows=rows, columns=columns, pin=False, fit_area=fit)
-        for layer, shape in stack.drawing.rects:
-            moved = shape.moved(x, y)
-            self.drawing.rects.append((layer, moved))
-            self.shapes.setdefault(layer, []).append((moved, net))
-            self.drawn.append((layer, moved, net))
-        return stack
+        return self._take(stack, x, y, net)
 
     def array(self, bottom, top, shape, net, cuts=None):
         """A via array filling `shape` from `bottom` up to `top`, every metal over the whole box."""
         width, height = shape.width() - shape.width() % 10, shape.height() - shape.height() % 10
         stack = ViaArray(self.tech, bottom=bottom, top=top, width=width, height=height, cuts=cuts, pin=False)
-        x, y = shape.left + width // 2, shape.bottom + height // 2
-        for layer, part in stack.drawing.rects:
-            moved = part.moved(x, y)
+        return self._take(stack, shape.left + width // 2, shape.bottom + height // 2, net)
+
+    def _take(self, stack, x, y, net):
+        """Draw a via primitive centred on (x, y) as the block's own shapes of `net`."""
+        for layer, shape in stack.drawing.rects:
+            moved = shape.moved(x, y)
             self.drawing.rects.append((layer, moved))
             self.shapes.setdefault(layer, []).append((moved, net))
             self.drawn.append((layer, moved, net))
@@ -258,10 +255,9 @@ class Floor:
         else:
             low, high = pin.left + 150, pin.right - 150
         candidates = range(low, high + 1, 85) if high >= low else [middle]
-        cuts = (1, 1)
         for x in sorted(candidates, key=lambda x: abs(x - middle)):
             x = snap(x, up=False)
-            plan = self._plan(item, net, layer, pin, x, up, edge, cuts)
+            plan = self._plan(item, net, layer, pin, x, up, edge)
             if plan is not None and all(abs(x - other.x) >= EXIT_SPACE for other in self.exits
                                         if other.channel == channel):
                 for name, shape in plan:
@@ -269,7 +265,7 @@ class Floor:
                     self.shapes.setdefault(name, []).append((shape, net))
                     self.drawn.append((name, shape, net))
                 start = edge + (1 if up else -1) * (TOP_WIDTH if layer == "TopMetal1" else 0)
-                found = Exit(net, x, start, edge, up, channel, net in SUPPLIES, cuts)
+                found = Exit(net, x, start, edge, up, channel, net in SUPPLIES)
                 self.exits.append(found)
                 return found
         return None
@@ -279,7 +275,7 @@ class Floor:
         `item` to the mesh: None for as many as the rail holds."""
         return None
 
-    def _plan(self, item, net, layer, pin, x, up, edge, cuts=(1, 1)):
+    def _plan(self, item, net, layer, pin, x, up, edge):
         """Shapes of an exit at x, or None where one would come too close to another net."""
         own = item.bbox()
         shapes = []
@@ -288,13 +284,13 @@ class Floor:
             far = edge + (1 if up else -1) * 2 * TOP_WIDTH
             middle = edge + (1 if up else -1) * TOP_WIDTH
             shapes.append(("TopMetal1", box(x - TOP_WIDTH // 2, pin.top if up else pin.bottom, x + TOP_WIDTH // 2, far)))
-            shapes += self._stack("Metal2", "TopMetal1", x, middle, *cuts)
+            shapes += self._stack("Metal2", "TopMetal1", x, middle)
             start_y = middle
         else:
             y = pin.center().y
             if layer != "Metal2":
                 low, high = sorted((layer, "Metal2"), key=METALS.index)
-                shapes += self._stack(low, high, x, y, *cuts)
+                shapes += self._stack(low, high, x, y)
             if layer in ("Metal1", "Metal3") and not pin.left + 145 <= x <= pin.right - 145:
                 shapes.append((layer, box(min(x - 145, pin.left), pin.bottom, max(x + 145, pin.right), pin.top)))
             start_y = y
@@ -309,9 +305,9 @@ class Floor:
                 return None
         return shapes
 
-    def _stack(self, bottom, top, x, y, rows=1, columns=1):
+    def _stack(self, bottom, top, x, y):
         fit = [metal for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]]
-        stack = ViaStack(self.tech, bottom=bottom, top=top, rows=rows, columns=columns, pin=False, fit_area=fit)
+        stack = ViaStack(self.tech, bottom=bottom, top=top, pin=False, fit_area=fit)
         return [(name, shape.moved(x, y)) for name, shape in stack.drawing.rects]
 
     # channels

@@ -359,7 +359,6 @@ def _dc_paths(floor, items):
     x1 = x0 + OUT_WIDTH
     floor.array("Metal2", "Metal4", db_box(x0, rail.bottom, x1, rail.top), "out")
     floor.array("Metal3", "Metal4", db_box(x0, bar.bottom, x1, bar.top), "out")
-    low, high = sorted((rail.center().y, bar.center().y))
     floor.add("Metal4", x0, min(rail.bottom, bar.bottom), x1, max(rail.top, bar.top), "out")
     floor.forbidden.append((x0, x1))
 
@@ -372,7 +371,7 @@ def _draw_tracks(floor, risers, strap_x, channels):
         y, width, _, _ = floor.tracks[(found.channel, found.net)]
         low, high = sorted((found.y, y))
         floor.add("Metal2", found.x - 100, low, found.x + 100, high, found.net)
-        floor.via("Metal2", "Metal3", found.x, y, found.net, rows=found.cuts[0], columns=found.cuts[1])
+        floor.via("Metal2", "Metal3", found.x, y, found.net)
     for net, x in risers.items():
         ys = [y for (channel, name), (y, *_rest) in floor.tracks.items() if name == net]
         floor.add("Metal4", x - RISER_WIDTH // 2, min(ys) - 150, x + RISER_WIDTH // 2, max(ys) + 150, net)
