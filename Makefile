@@ -53,8 +53,10 @@ rings:
 	$(PY) -m horizon_rx.checks.rings build/gds/tia.gds build/gds/tia_places.json --instance input
 
 # the effective resistance of the supply and source wiring in signoff's
-# extracted netlist, with each device's fingers joined
-source-wiring:
+# extracted netlist, with each device's fingers joined, and of M3's two AC loops
+# through Rs and through Cs back to the vss pin; ir-drop runs first and holds
+# gm·R of every path and loop
+source-wiring: ir-drop
 	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.source_wiring $(SIGNOFF_RUN)/netlists/tia.spice
 
 # the IR drop from the pins to every supply terminal, at most 5 mV, and gm·R of

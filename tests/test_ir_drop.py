@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from horizon_rx.measure import ir_drop
+from horizon_rx.measure import ir_drop, source_wiring
 from horizon_rx.measure.ir_drop import (GROUPS, Drop, IrDropError, Product, Report, Terminal, drops, misses,
                                         printed, value, worst)
 from horizon_rx.sizing.simulate import header
@@ -49,6 +49,39 @@ def test_gm_r_just_under_the_limit_passes():
 def test_gm_r_just_past_the_limit_fails():
     found = misses(report(gm_r=0.0201))
     assert len(found) == 1 and "gm·R 0.0201" in found[0]
+
+
+def loop_report(rs_parts, cs_parts, gm=8e-3):
+    """A report whose products are M3's two loops, each from its two parts in ohms."""
+    found = report()
+    found.products = [Product("M3", key, gm, sum(parts), tuple(zip(names, parts)))
+                      for key, names, parts in (("m3-rs-vss", ("m3-rs", "vss-rs"), rs_parts),
+                                                ("m3-cs-vss", ("m3-cs", "vss-cs"), cs_parts))]
+    return found
+
+
+def test_loop_just_past_the_limit_fails_though_each_part_is_under():
+    # 8 mS over 1.26 + 1.26 ohm is 0.02016, while each part alone gives 0.0101
+    found = misses(loop_report((1.0, 1.0), (1.26, 1.26)))
+    assert len(found) == 1 and "M3 over m3-cs-vss: gm·R 0.0202" in found[0]
+    assert misses(loop_report((1.0, 1.0), (1.24, 1.24))) == []
+
+
+def test_the_loop_over_its_limit_is_named_in_either_order():
+    for rs, cs, named in (((3.0, 0.5), (1.0, 0.5), "m3-rs-vss"), ((1.0, 0.5), (3.0, 0.5), "m3-cs-vss"),
+                          ((0.5, 3.0), (0.5, 1.0), "m3-rs-vss"), ((0.5, 1.0), (0.5, 3.0), "m3-cs-vss")):
+        found = misses(loop_report(rs, cs))
+        assert len(found) == 1 and f"over {named}:" in found[0]
+
+
+def test_loop_product_from_measured_rows():
+    rows = source_wiring.measure(source_wiring.parse(CELLS, "tiny"))
+    found = ir_drop.product("M3", "m3-cs-vss", 8e-3, rows)
+    ohms = {row.path.key: row.ohms for row in rows}
+    assert found.ohms == pytest.approx(ohms["m3-cs"] + ohms["vss-cs"], rel=1e-12)
+    assert found.value == pytest.approx(8e-3 * found.ohms)
+    with pytest.raises(IrDropError, match="vdd-nowhere"):
+        ir_drop.product("M1", "vdd-nowhere", 8e-3, rows)
 
 
 def test_worst_drop_is_picked_in_either_order():

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from horizon_rx.measure import source_wiring
-from horizon_rx.measure.source_wiring import PATHS, SourceWiringError, branches, measure, parse, read, resistance
+from horizon_rx.measure.source_wiring import (PATHS, SourceWiringError, branches, loop_ohms, measure, parse, read,
+                                              resistance)
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "source_wiring_tiny.spice"
@@ -31,11 +32,45 @@ def test_paths_against_hand_calculation():
     sink = 1 / (1 / 3 + 1 / 4e6)
     expected = {
         "vss-m1": 5.0, "vdd-m2": 5.0, "vss-sink": sink, "m3-rs": float(bridge(1, 2, 3, 4, 5)),
-        "m3-cs": float(bridge(1, 2, 3, 4, 5)) + 0.5, "vdd-rl": 6.0, "vss-rs": 1 + sink, "vdd-m4": 8.0,
+        "m3-cs": float(bridge(1, 2, 3, 4, 5)) + 0.5, "vdd-rl": 6.0, "vss-rs": 1 + sink, "vss-cs": 1.5 + sink,
+        "vdd-m4": 8.0,
     }
     assert float(bridge(1, 2, 3, 4, 5)) == pytest.approx(170 / 71)
     found = {row.path.key: row.ohms for row in measure(read(TINY))}
     assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_loops_add_their_paths_on_s3_and_on_vss():
+    """M3 to Rs is the bridge and Rs to the pin 1 ohm plus the sink's wire; Cs's lower
+    plate sits 0.5 ohm further from the pin and its upper plate 0.5 ohm past Rs."""
+    sink = 1 / (1 / 3 + 1 / 4e6)
+    rows = measure(read(TINY))
+    parts, total = loop_ohms(rows, "m3-rs-vss")
+    assert [part for part, _ in parts] == ["m3-rs", "vss-rs"]
+    assert total == pytest.approx(170 / 71 + 1 + sink, rel=1e-9)
+    parts, total = loop_ohms(rows, "m3-cs-vss")
+    assert [part for part, _ in parts] == ["m3-cs", "vss-cs"]
+    assert total == pytest.approx(170 / 71 + 0.5 + 1.5 + sink, rel=1e-9)
+
+
+def test_loop_with_a_part_not_measured_fails():
+    rows = [row for row in measure(read(TINY)) if row.path.key != "vss-cs"]
+    with pytest.raises(SourceWiringError, match="needs the path vss-cs"):
+        loop_ohms(rows, "m3-cs-vss")
+    with pytest.raises(SourceWiringError, match="no loop"):
+        loop_ohms(rows, "m3-nowhere")
+
+
+def test_capacitor_without_its_lower_plate_terminal_fails():
+    netlist = tiny("X9 s3 vss__cs cap_cmim", "X9 s3 s3__cs cap_cmim")
+    with pytest.raises(SourceWiringError, match="Cs"):
+        measure(netlist, ["vss-cs"])
+
+
+def test_capacitor_lower_plate_with_no_wire_to_the_pin_fails():
+    netlist = tiny("X9 s3 vss__cs cap_cmim", "X9 s3 vss__lone cap_cmim")
+    with pytest.raises(SourceWiringError, match="not connected by any resistor"):
+        measure(netlist, ["vss-cs"])
 
 
 def test_fingers_are_found_by_connectivity_with_drain_and_source_swapped():

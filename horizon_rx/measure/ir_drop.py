@@ -21,14 +21,15 @@ from pathlib import Path
 from ..sizing.devices import SimulationError, SizingError
 from ..sizing.simulate import run
 from . import source_wiring
-from .source_wiring import MOS_MODELS, PATHS, SourceWiringError, fingers, net_of
+from .source_wiring import LOOPS, MOS_MODELS, PATHS, SourceWiringError, fingers, loop_ohms, net_of
 
 DROP_LIMIT_MV = 5.0
 GM_R_LIMIT = 0.02
 SUPPLIES = ("vdd", "vss")
 
-# the device of each gm·R row and the path of its source wiring
-GM_R_PATHS = (("M1", "vss-m1"), ("M2", "vdd-m2"), ("M3", "m3-rs"), ("M3", "m3-cs"), ("sink", "vss-sink"))
+# the device of each gm·R row and the path of its source wiring, or for M3 the whole
+# loop through Rs or Cs back to the vss pin
+GM_R_PATHS = (("M1", "vss-m1"), ("M2", "vdd-m2"), ("M3", "m3-rs-vss"), ("M3", "m3-cs-vss"), ("sink", "vss-sink"))
 GM_DEVICES = ("M1", "M2", "M3", "sink")
 
 # the terminal groups of the drop table, in its order
@@ -161,6 +162,7 @@ class Product:
     path: str
     gm: float
     ohms: float
+    parts: tuple = ()     # (path, ohms) of each part of a loop
 
     @property
     def value(self):
@@ -213,6 +215,17 @@ def value(results, expression):
     return results[key]
 
 
+def product(device, key, gm, rows):
+    """gm·R of a device over one path, or over the sum of a loop's paths."""
+    if key in LOOPS:
+        parts, total = loop_ohms(rows, key)
+        return Product(device, key, gm, total, parts)
+    found = [row.ohms for row in rows if row.path.key == key]
+    if not found:
+        raise IrDropError(f"the path {key} was not measured")
+    return Product(device, key, gm, found[0])
+
+
 def drops(terminals, voltages, results):
     pins = {net: value(results, voltages[net]) for net in SUPPLIES}
     found = []
@@ -261,7 +274,8 @@ def measure(run_folder, output):
     netlist = source_wiring.read(run_folder / "cells.spice")
     terminals = supply_terminals(netlist)
     text, voltages, figures = deck((run_folder / "run.sp").read_text(), netlist, terminals)
-    ohms = {row.path.key: row.ohms for row in source_wiring.measure(netlist)}
+    rows = source_wiring.measure(netlist)
+    ohms = {row.path.key: row.ohms for row in rows}
 
     output.mkdir(parents=True, exist_ok=True)
     (output / "cells.spice").write_text((run_folder / "cells.spice").read_text())
@@ -270,7 +284,7 @@ def measure(run_folder, output):
 
     found = drops(terminals, voltages, results)
     gm = device_sums(netlist, figures, results, "gm")
-    products = [Product(role, key, gm[role], ohms[key]) for role, key in GM_R_PATHS]
+    products = [product(role, key, gm[role], rows) for role, key in GM_R_PATHS]
     return Report(found, products, source_currents(netlist, figures, results, found, ohms),
                   device_sums(netlist, figures, results, "ids"))
 
@@ -305,9 +319,9 @@ def misses(report):
                          f"over {DROP_LIMIT_MV:g} mV")
     if not report.products:
         found.append("no gm·R was measured")
-    for product in report.products:
-        if product.value > GM_R_LIMIT:
-            found.append(f"{product.device} over {product.path}: gm·R {product.value:.4f}, over {GM_R_LIMIT:g}")
+    for item in report.products:
+        if item.value > GM_R_LIMIT:
+            found.append(f"{item.device} over {item.path}: gm·R {item.value:.4f}, over {GM_R_LIMIT:g}")
     return found
 
 
@@ -328,10 +342,11 @@ def print_report(report, stream=None):
         print(f"{group:<18} {len(members):>5} {drop.millivolts:9.2f}  {drop.terminal.device} {drop.terminal.node}",
               file=stream)
     print(f"\ngm·R of the source wiring, limit {GM_R_LIMIT:g}", file=stream)
-    print(f"{'device':<6} {'path':<9} {'gm mS':>7} {'ohms':>8} {'gm·R':>7}", file=stream)
-    for product in report.products:
-        print(f"{product.device:<6} {product.path:<9} {1e3 * product.gm:7.2f} {product.ohms:8.3f} "
-              f"{product.value:7.4f}", file=stream)
+    print(f"{'device':<6} {'path':<10} {'gm mS':>7} {'ohms':>8} {'gm·R':>7}  parts", file=stream)
+    for found in report.products:
+        parts = " + ".join(f"{part} {ohms:.3f}" for part, ohms in found.parts)
+        print(f"{found.device:<6} {found.path:<10} {1e3 * found.gm:7.2f} {found.ohms:8.3f} "
+              f"{found.value:7.4f}  {parts}".rstrip(), file=stream)
     print("\ndrain current times path resistance, beside the drops at the sources", file=stream)
     print(f"{'device':<6} {'path':<9} {'mA':>6} {'R·I mV':>7} {'weighted mV':>12} {'worst mV':>9}", file=stream)
     for current in report.currents:

@@ -230,8 +230,16 @@ PATHS = {path.key: path for path in (
     WiringPath("m3-cs", "s3", "M3", "Cs"),
     WiringPath("vdd-rl", "vdd", PIN, "RL"),
     WiringPath("vss-rs", "vss", PIN, "Rs"),
+    WiringPath("vss-cs", "vss", PIN, "Cs"),
     WiringPath("vdd-m4", "vdd", PIN, "M4"),
 )}
+
+# M3's source returns its signal current to the vss pin through Rs and through Cs, so
+# each of its AC loops is two paths in series, one on s3 and one on vss
+LOOPS = {
+    "m3-rs-vss": ("m3-rs", "vss-rs"),
+    "m3-cs-vss": ("m3-cs", "vss-cs"),
+}
 
 
 # solve
@@ -427,12 +435,29 @@ def print_branches(netlist, key, count=10, stream=None):
           file=stream)
 
 
+def loop_ohms(rows, key):
+    """The parts of a loop, each (path, ohms), and their sum; a part not measured fails."""
+    if key not in LOOPS:
+        raise SourceWiringError(f"no loop {key}; the loops are {', '.join(LOOPS)}")
+    ohms = {row.path.key: row.ohms for row in rows}
+    missing = [part for part in LOOPS[key] if part not in ohms]
+    if missing:
+        raise SourceWiringError(f"the loop {key} needs the path {', '.join(missing)}, which was not measured")
+    parts = tuple((part, ohms[part]) for part in LOOPS[key])
+    return parts, sum(value for _, value in parts)
+
+
 def print_table(rows, stream=None):
     print(f"{'path':<9} {'net':<4} {'from':<14} {'to':<14} {'fingers':>7} {'ohms':>9}", file=stream)
     for row in rows:
         path = row.path
         print(f"{path.key:<9} {path.net:<4} {path.describe(path.first):<14} {path.describe(path.second):<14} "
               f"{row.first_fingers:>3}:{row.second_fingers:<3} {row.ohms:9.3f}", file=stream)
+    print(f"\n{'loop':<10} {'parts':<40} {'ohms':>9}", file=stream)
+    for key in LOOPS:
+        parts, total = loop_ohms(rows, key)
+        described = " + ".join(f"{part} {value:.3f}" for part, value in parts)
+        print(f"{key:<10} {described:<40} {total:9.3f}", file=stream)
 
 
 def main(argv=None):

@@ -3,9 +3,12 @@
 The interconnect rules of the plan bound the wiring between the supply pins
 and the device sources in two ways: at most 5 mV of IR drop from the pins to
 any source at tt, and gm·R at most 0.02 for the wiring from M1's and M2's
-sources to their pins, from M3's sources to Rs and to Cs, and from the
-sink's sources to `vss`. Two measurements read them from signoff's
-extraction with resistance.
+sources to their pins, for each of M3's two AC loops, and from the sink's
+sources to `vss`. M3's signal current leaves its sources on `s3` and returns
+to the `vss` pin through Rs or through Cs, so each loop is the path on `s3`
+to the resistor's or capacitor's upper end plus the path on `vss` from its
+lower end to the pin. Two measurements read them from signoff's extraction
+with resistance.
 
 ## Path resistance
 
@@ -29,7 +32,16 @@ resistance, squares and cuts can be set beside it.
 | `m3-cs` | `s3` | M3's sources | Cs's top plate |
 | `vdd-rl` | `vdd` | the pin | RL's `vdd` end |
 | `vss-rs` | `vss` | the pin | Rs's `vss` end |
+| `vss-cs` | `vss` | the pin | Cs's lower plate |
 | `vdd-m4` | `vdd` | the pin | M4's drain |
+
+The two nets of a loop meet only through Rs or Cs, so a loop's resistance is
+the sum of its two paths, and the command prints both sums.
+
+| Loop | Paths |
+| --- | --- |
+| `m3-rs-vss` | `m3-rs` and `vss-rs` |
+| `m3-cs-vss` | `m3-cs` and `vss-cs` |
 
 It fails on a netlist it cannot read, a line it does not parse, a value
 that is no number, a device or pin it cannot find, and two ends that no
@@ -48,7 +60,8 @@ terminal minus v(vss) on `vss`. Every MOS source on a supply net is held
 to 5 mV, as the plan binds the drop at the sources. RL's and Rs's supply
 ends and M4's drain are printed beside them and bound nothing. gm is
 summed over a device's fingers and multiplied by the path resistance of its
-source wiring from the same netlist. The command exits non-zero when a limit
+source wiring from the same netlist, or for M3 by each loop's sum.
+`make source-wiring` runs `make ir-drop` first, so it holds the loops too. The command exits non-zero when a limit
 is missed or a figure cannot be read.
 
 Two tests compare it with the circuit. On a small front-end whose wiring is
