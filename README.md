@@ -189,8 +189,8 @@ the wake-up row.
 | xschem symbol from the netlist writer's ports, and a testbench | `horizon_rx/views/symbol.py` (`make symbol`), committed as `xschem/tia.sym`, `xschem/tia_tb.sch` |
 | ring continuity around the input pair | `horizon_rx/checks/rings.py` (`make rings`) |
 | supply mesh of the block, its rail straps and the DC paths of s3 and out | `horizon_rx/blocks/mesh.py`, `tia.py` |
-| effective resistance of the supply and source paths in signoff's netlist | `horizon_rx/measure/source_wiring.py` (`make source-wiring`) |
-| IR drop at the sources and gm·R of the source wiring at tt | `horizon_rx/measure/ir_drop.py` (`make ir-drop`) |
+| effective resistance of the supply and source paths in signoff's netlist, and of M3's AC loops through Rs and Cs to the vss pin | `horizon_rx/measure/source_wiring.py` (`make source-wiring`, which runs `make ir-drop` first) |
+| IR drop at the sources and gm·R of the source wiring and of M3's loops at tt | `horizon_rx/measure/ir_drop.py` (`make ir-drop`) |
 | the rows at the kit's interconnect corners, from the project's own Magic extraction at each variant | `horizon_rx/measure/rc_extraction.py`, `interconnect.py` (`make interconnect`), described in `doc/interconnect_corners.md` |
 | DC current of every wire and cut at ff_hot, on the project's own network of the built layout | `horizon_rx/checks/current_density.py` (`make current-density`), described in the document Current density of the front-end's wiring |
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
