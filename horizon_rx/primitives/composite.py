@@ -72,6 +72,16 @@ WIDE_DRAIN = 400
 WIDE_REACH = 800
 
 
+def _reach(geometry):
+    """Where a wide drain wire starts in a strapped column, in the row's own coordinates.
+
+    It stops at the foot of the column's own Metal2. A column shorter than WIDE_REACH
+    would otherwise let the wire run past it onto the Metal2 rail, which shorts the
+    drain to the supply at fingers under about 1 um."""
+    bottom, top = geometry.strap_span
+    return max(top - WIDE_REACH, bottom)
+
+
 def _drain_bar(design, tech, row, net):
     """Metal2 from each of the net's drain stubs past the row's gate side, joined by a
     Metal3 bar there; returns the bar's y and half its height."""
@@ -543,8 +553,8 @@ class Inverter(Primitive):
         columns += [(x + offset, prow.via_y() + prow_y) for x in prow.drain_columns("y")]
         # the wide wire reaches into each column for less than the 1 um run of Mn.e, where
         # the column's Metal2 alone carries its whole current
-        ends = {"nmos": nrow._y(nrow.geometry.strap_span[1] - WIDE_REACH) if wide else None,
-                "pmos": prow._y(prow.geometry.strap_span[1] - WIDE_REACH) + prow_y if wide else None}
+        ends = {"nmos": nrow._y(_reach(nrow.geometry)) if wide else None,
+                "pmos": prow._y(_reach(prow.geometry)) + prow_y if wide else None}
         for (x, y), kind in zip(columns, ["nmos"] * len(nrow.drain_columns("y")) + ["pmos"] * len(prow.drain_columns("y"))):
             _rect(design, "Metal2", x - 100, y, x + 100, bar_y)
             if wide:
