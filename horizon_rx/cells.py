@@ -66,6 +66,12 @@ def catalogue(tech=None):
         Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110),
         Transistor(tech, "pmos", 1000, 4, 130, straps=True),
         Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110),
+        # strapped inverters at fingers under 1 um, whose drain columns are shorter than the wide drain wire's
+        # reach: a 0.3 um PMOS, the random draw of 0.645 um, an 0.82 um PMOS at 8 fingers, a 0.3 um NMOS
+        Inverter(tech, 1000, 2, 300, 2, 130, straps=True),
+        Inverter(tech, 4370, 8, 645, 8, 130, straps=True),
+        Inverter(tech, 4370, 8, 820, 8, 130, straps=True),
+        Inverter(tech, 300, 2, 2000, 2, 130, straps=True),
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common", straps=True),
         CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
@@ -75,6 +81,8 @@ def catalogue(tech=None):
         # the supply mesh over one small inverter and over two of the front-end's input stage
         SupplyMesh(tech, 1000, 2, 2000, 2, count=1),
         SupplyMesh(tech, 4000, 8, 3375, 8, count=2),
+        # and over two inverters with fingers under 1 um in both rows
+        SupplyMesh(tech, 500, 2, 600, 2, count=2),
     ]
     table = {}
     for cell in cells:
