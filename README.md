@@ -131,7 +131,12 @@ from Metal1 to Metal5, one to TopMetal1, one sized by a current of 1 mA and
 one by a count of five cuts), the strapped input stage, post-amplifier,
 mirrors, switches and a small inverter pair, RL and Rs with their ends
 grown for via arrays, and the mesh over one small inverter and over two of
-the front-end's input stages.
+the front-end's input stages. Four strapped inverters have fingers under
+1 um, where a drain column is shorter than the 0.8 um that the inverter's
+wide drain wire reaches into it, so the wire stops at the foot of the
+column's Metal2. They have 0.3 um PMOS fingers, 0.3 um NMOS fingers, and
+8 fingers of 4.37 um NMOS with 0.645 um or 0.82 um PMOS. A third mesh
+covers two inverters with 0.5 um NMOS and 0.6 um PMOS fingers.
 
 The kit's current limits per cut and per wire width (SG13G2 Process
 Specification, Maximum Current Densities) are in `horizon_rx/tech.py`, where
@@ -219,7 +224,10 @@ rows with the wiring's capacitance alone, and the benches that no row reads.
 
 The primitives of the library are built, clean in DRC and LVS and
 characterised in `signoff run signoff/primitives.toml`, 48 cells, which
-ended in `SIGNOFF PASS` on 2026-12-23.
+ended in `SIGNOFF PASS` on 2026-12-23. Five cells with fingers under 1 um
+were added since. All 53 cells pass DRC and LVS in `signoff run
+signoff/primitives.toml --only drc,lvs` of 2026-12-23, but the whole run has
+not been repeated with them.
 
 The front-end is drawn from these primitives with a supply mesh, clean in
 DRC and LVS, and signed off on the netlist with the wiring's resistance. In
