@@ -9,10 +9,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from horizon_rx.magic_rules import REQUIRED, Coupling
 from horizon_rx.measure.capacitance import (
-    REQUIRED, UNTRACED, CapacitanceError, Coupling, LayerCap, Neighbours, Sidewall, box_regions, compare,
-    expand_includes, hand_estimate, kit_capacitance, kit_coupling, main, read_capacitors, read_magic_capacitance,
-    read_magic_coupling, side_coupling, spice_value, trace,
+    UNTRACED, CapacitanceError, Neighbours, box_regions, compare, hand_estimate, kit_coefficients, main,
+    read_capacitors, side_coupling, spice_value, trace,
 )
 
 FEMTO = 1e-15
@@ -20,12 +20,12 @@ FEMTO = 1e-15
 
 @pytest.fixture(scope="module")
 def table():
-    return kit_capacitance()
+    return kit_coefficients()[0]
 
 
 @pytest.fixture(scope="module")
 def coupling():
-    return kit_coupling()
+    return kit_coefficients()[1]
 
 
 def write_gds(path, boxes, tech, cells=("top",), labels=()):
@@ -111,84 +111,14 @@ def test_bad_capacitor_value_fails(tmp_path, line, message):
 
 # kit coefficients
 
-def test_nominal_variant_is_read_between_corners(cases):
-    # the corners around it set Metal2 higher (30, 50) and lower (10, 30)
-    lines = (cases / "magic_extract.tech").read_text().splitlines()
-    table = read_magic_capacitance(lines, "magic_extract.tech")
-    assert table["Metal2"] == LayerCap(20.0, 40.0)
-    assert table["TopMetal1"] == LayerCap(5.5, 37.0)
-    assert table["GatPoly"] == LayerCap(80.0, 40.0)
-
-
-def test_missing_layer_fails(cases):
-    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "allm5" not in line]
-    with pytest.raises(CapacitanceError, match="Metal5"):
-        read_magic_capacitance(lines, "magic_extract.tech")
-
-
-def test_other_units_fail(cases):
-    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "units" not in line]
-    with pytest.raises(CapacitanceError, match="units microns"):
-        read_magic_capacitance(lines, "magic_extract.tech")
-
-
-def test_missing_tech_file_fails(tmp_path):
-    with pytest.raises(CapacitanceError, match="no Magic technology file"):
-        kit_capacitance(tmp_path)
-    with pytest.raises(CapacitanceError, match="cannot read"):
-        expand_includes(tmp_path / "absent.tech")
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="no Magic rules"):
+        kit_coefficients(tmp_path)
 
 
 def test_kit_has_every_layer(table):
     assert set(REQUIRED) <= table.keys()
     assert all(value.area > 0 and value.perimeter > 0 for value in table.values())
-
-
-def test_nominal_sidewall_is_read_between_corners(cases):
-    # the corners around it set Metal2 to 45 and 36, and Metal4 states no offset
-    lines = (cases / "magic_extract.tech").read_text().splitlines()
-    coupling = read_magic_coupling(lines, "magic_extract.tech")
-    assert coupling.halo == 8.0
-    assert coupling.sidewall["Metal2"] == Sidewall(41.0, -0.033)
-    assert coupling.sidewall["Metal4"] == Sidewall(50.0, 0.0)
-    assert coupling.sidewall["TopMetal1"] == Sidewall(162.0, 0.343)
-    assert coupling.sidewall["GatPoly"] == Sidewall(12.0, -0.02)
-
-
-def test_missing_sidewall_layer_fails(cases):
-    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines()
-             if not ("defaultsidewall" in line and "allm5" in line)]
-    with pytest.raises(CapacitanceError, match="no defaultsidewall for Metal5"):
-        read_magic_coupling(lines, "magic_extract.tech")
-
-
-def test_missing_halo_fails(cases):
-    lines = [line for line in (cases / "magic_extract.tech").read_text().splitlines() if "sidehalo" not in line]
-    with pytest.raises(CapacitanceError, match="0 sidehalo statements"):
-        read_magic_coupling(lines, "magic_extract.tech")
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("allm2 metal2 41.0 -0.033", "allm2 metal2 4l.0 -0.033", "'4l.0' .* is not a number"),
-    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.O33", "'-0.O33' .* is not a number"),
-    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.033 2", "is not 'defaultsidewall types plane value"),
-    ("allm2 metal2 41.0 -0.033", "allm2 metal2 41.0 -0.033\n defaultsidewall allm2 metal2 41.0", "twice"),
-    ("sidehalo 8", "sidehalo eight", "'eight' .* is not a number"),
-    ("sidehalo 8", "sidehalo 0", "not a positive distance"),
-    ("sidehalo 8", "sidehalo 8 microns", "is not 'sidehalo distance'"),
-])
-def test_garbled_coupling_rule_fails(cases, old, new, message):
-    text = (cases / "magic_extract.tech").read_text()
-    assert old in text
-    lines = text.replace(old, new, 1).splitlines()
-    with pytest.raises(CapacitanceError, match=message):
-        read_magic_coupling(lines, "magic_extract.tech")
-
-
-def test_garbled_area_rule_fails(cases):
-    lines = (cases / "magic_extract.tech").read_text().replace("allm3 metal3 12.0", "allm3 metal3 l2.0").splitlines()
-    with pytest.raises(CapacitanceError, match="'l2.0' .* is not a number"):
-        read_magic_capacitance(lines, "magic_extract.tech")
 
 
 def test_kit_has_every_sidewall_layer(coupling):

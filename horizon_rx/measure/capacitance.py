@@ -17,7 +17,6 @@ coordinates in nm.  The kit is found under PDK_ROOT.
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from collections import defaultdict, namedtuple
@@ -27,6 +26,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layout import read_gds
+from ..magic_rules import kit_rules, read_capacitance, read_coupling, reported_as
 from ..tech import TechnologyError, technology
 
 
@@ -138,201 +138,12 @@ def read_capacitors(path):
 
 # kit coefficients
 
-LayerCap = namedtuple("LayerCap", "area perimeter")
-LayerCap.__doc__ = "Capacitance to substrate in aF/um2 of area and aF/um of perimeter."
-
-# The kit's lef section maps these Magic type groups to drawn layers
-# (m6 is TopMetal1).
-MAGIC_LAYERS = {
-    "allm1": "Metal1", "allm2": "Metal2", "allm3": "Metal3", "allm4": "Metal4",
-    "allm5": "Metal5", "allm6": "TopMetal1", "allpoly": "GatPoly",
-}
-REQUIRED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2.tech"
-
-
-def expand_includes(path, depth=0):
-    """A Magic technology file's lines with its top-level include statements replaced by the files they name."""
-    if depth > 4:
-        raise CapacitanceError(f"includes nest too deep at {path}")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CapacitanceError(f"cannot read the Magic technology file {path}: {error}") from None
-    expanded = []
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and words[0] == "include" and not line[0].isspace():
-            name = words[1] if words[1].endswith(".tech") else words[1] + ".tech"
-            expanded += expand_includes(path.parent / name, depth + 1)
-        else:
-            expanded.append(line)
-    return expanded
-
-
-def extract_statements(lines, source):
-    """Statements of the first extract style that apply to its nominal variant, as word lists."""
-    joined = []
-    carry = ""
-    for line in lines:
-        if line.rstrip().endswith("\\"):
-            carry += line.rstrip()[:-1] + " "
-            continue
-        joined.append(carry + line)
-        carry = ""
-
-    starts = [i for i, line in enumerate(joined) if line.strip() == "extract"]
-    if not starts:
-        raise CapacitanceError(f"{source} has no extract section")
-    statements = []
-    nominal = True
-    styles = 0
-    for line in joined[starts[0] + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words == ["end"]:
-            return statements
-        if words[0] == "style":
-            styles += 1
-            # the first style is the one Magic extracts with by default
-            if styles > 1:
-                break
-            continue
-        if words[0] == "variants":
-            # "()" is the nominal variant and "*" names them all
-            names = "".join(words[1:]).split(",")
-            nominal = "*" in names or "()" in names
-            continue
-        if nominal:
-            statements.append(words)
-    else:
-        raise CapacitanceError(f"the extract section of {source} has no end")
-    return statements
-
-
-def nominal_statements(lines, source):
-    """Statements of the nominal variant of a Magic extract section, with its units checked."""
-    statements = extract_statements(lines, source)
-    settings = {words[0]: words[1:] for words in statements if words[0] in ("units", "cscale")}
-
-    # The kit states "units microns" and "cscale 1", and its own notes give the
-    # values in aF/um^2 (area) and aF/um (perimeter). Other settings would
-    # scale them by lambda or by cscale, so they are refused.
-    if settings.get("units") != ["microns"]:
-        raise CapacitanceError(f"the extract section of {source} does not state 'units microns', "
-                               "so its capacitance values are not per micron")
-    if settings.get("cscale") != ["1"]:
-        raise CapacitanceError(f"the extract section of {source} does not state 'cscale 1', "
-                               "so its capacitance values are not in attofarads")
-    return statements
-
-
-def magic_number(word, words, source):
-    try:
-        value = float(word)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise CapacitanceError(f"{source}: '{word}' in '{' '.join(words)}' is not a number")
-    return value
-
-
-def read_magic_capacitance(lines, source):
-    """Substrate area and perimeter capacitance per drawn layer from a Magic extract section.
-
-    The values are the defaultareacap and defaultperimeter statements of the
-    nominal variant, keyed by Magic type group and mapped to drawn layers."""
-    statements = nominal_statements(lines, source)
-    found = {"defaultareacap": {}, "defaultperimeter": {}}
-    for words in statements:
-        if words[0] not in found or len(words) < 2 or words[1] not in MAGIC_LAYERS:
-            continue
-        if len(words) != 4:
-            raise CapacitanceError(f"{source}: '{' '.join(words)}' is not 'keyword types plane value'")
-        layer = MAGIC_LAYERS[words[1]]
-        if layer in found[words[0]]:
-            raise CapacitanceError(f"{source} sets {words[0]} for {words[1]} twice in its nominal variant")
-        found[words[0]][layer] = magic_number(words[3], words, source)
-
-    area, perimeter = found["defaultareacap"], found["defaultperimeter"]
-    for layer in REQUIRED:
-        if layer not in area or layer not in perimeter:
-            raise CapacitanceError(f"{source} has no defaultareacap and defaultperimeter "
-                                   f"for {layer} in its nominal variant")
-    return {layer: LayerCap(area[layer], perimeter[layer]) for layer in area if layer in perimeter}
-
-
-Sidewall = namedtuple("Sidewall", "coefficient offset")
-Sidewall.__doc__ = ("Coupling between facing edges of one layer, coefficient times facing length "
-                    "over distance plus offset: aF/um and um.")
-Coupling = namedtuple("Coupling", "halo sidewall")
-Coupling.__doc__ = "How far in um an edge couples to its neighbours, and the Sidewall per drawn layer."
-
-
-def read_magic_coupling(lines, source):
-    """Same-layer coupling per drawn layer from a Magic extract section.
-
-    The values are the sidehalo statement and the defaultsidewall statements
-    of the nominal variant.  Magic couples each edge to the nearest shape of
-    its layer within the halo, with coefficient times the facing length over
-    the distance plus the offset, and an offset left out is zero."""
-    statements = nominal_statements(lines, source)
-    halos = [words for words in statements if words[0] == "sidehalo"]
-    if len(halos) != 1:
-        raise CapacitanceError(f"{source} has {len(halos)} sidehalo statements in its nominal variant, not one")
-    if len(halos[0]) != 2:
-        raise CapacitanceError(f"{source}: '{' '.join(halos[0])}' is not 'sidehalo distance'")
-    halo = magic_number(halos[0][1], halos[0], source)
-    if halo <= 0:
-        raise CapacitanceError(f"{source}: the side halo {halo} is not a positive distance")
-
-    sidewall = {}
-    for words in statements:
-        if words[0] != "defaultsidewall" or len(words) < 2 or words[1] not in MAGIC_LAYERS:
-            continue
-        if len(words) not in (4, 5):
-            raise CapacitanceError(f"{source}: '{' '.join(words)}' is not 'defaultsidewall types plane value [offset]'")
-        layer = MAGIC_LAYERS[words[1]]
-        if layer in sidewall:
-            raise CapacitanceError(f"{source} sets defaultsidewall for {words[1]} twice in its nominal variant")
-        coefficient = magic_number(words[3], words, source)
-        offset = magic_number(words[4], words, source) if len(words) == 5 else 0.0
-        sidewall[layer] = Sidewall(coefficient, offset)
-
-    for layer in REQUIRED:
-        if layer not in sidewall:
-            raise CapacitanceError(f"{source} has no defaultsidewall for {layer} in its nominal variant")
-    return Coupling(halo, sidewall)
-
-
-def kit_rules(tech_root=None):
-    """Lines of the kit's Magic technology file in tech_root (the folder holding libs.tech), and its name.
-
-    The file ihp-sg13g2.tech pulls its extract section in from
-    ihp-sg13g2-extract.tech.  Without tech_root the kit is looked up under
-    PDK_ROOT."""
-    if tech_root is None:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise CapacitanceError("PDK_ROOT is not set, so the kit's Magic extraction rules cannot be found")
-        tech_root = Path(pdk_root) / "ihp-sg13g2"
-    path = Path(tech_root) / TECH_FILE
-    if not path.is_file():
-        raise CapacitanceError(f"no Magic technology file at {path}")
-    return expand_includes(path), path.name
-
-
-def kit_capacitance(tech_root=None):
-    """Substrate capacitance per layer of the kit, from the defaultareacap (aF/um2)
-    and defaultperimeter (aF/um) statements of its nominal variant."""
-    return read_magic_capacitance(*kit_rules(tech_root))
-
-
-def kit_coupling(tech_root=None):
-    """Same-layer coupling per layer of the kit, from the sidehalo and
-    defaultsidewall statements of its nominal variant."""
-    return read_magic_coupling(*kit_rules(tech_root))
+def kit_coefficients(pdk_root=None):
+    """Substrate capacitance and same-layer coupling per layer, from the nominal variant of the
+    kit's Magic extraction rules under pdk_root, or under PDK_ROOT."""
+    with reported_as(CapacitanceError):
+        lines, source = kit_rules(pdk_root)
+        return read_capacitance(lines, source), read_coupling(lines, source)
 
 
 # hand estimate
@@ -809,7 +620,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = compare(arguments.netlist, arguments.wires, arguments.gds, arguments.nets,
-                       kit_capacitance(), kit_coupling(), arguments.substrate)
+                       *kit_coefficients(), arguments.substrate)
     except CapacitanceError as error:
         print(f"capacitance comparison failed: {error}", file=sys.stderr)
         return 1
