@@ -11,6 +11,7 @@ from horizon_rx.blocks import tia
 from horizon_rx.checks import current_density as cd
 from horizon_rx.checks.current_density import CurrentDensityError
 from horizon_rx.layout import write_gds
+from horizon_rx.magic_rules import EXTRACT_FILE, magic_folder
 from horizon_rx.tech import METALS, VIAS
 
 CASES = Path(__file__).parent / "cases"
@@ -371,15 +372,15 @@ def test_missing_or_garbled_rules_fail(tmp_path, tech):
     gds, terminals, netlist, currents = device_case(tmp_path, tech, wire("Metal1", 1000, 20000), 0.1)
     with pytest.raises(CurrentDensityError, match="does not exist"):
         cd.check(gds, terminals, netlist, currents=currents, rules=tmp_path / "none.tech")
-    text = cd.rules_path().read_text()
+    text = (magic_folder() / EXTRACT_FILE).read_text()
     broken = tmp_path / "broken.tech"
     broken.write_text("\n".join(line for line in text.splitlines() if "contact via5" not in line))
-    with pytest.raises(CurrentDensityError, match="no contact line for via5"):
+    with pytest.raises(CurrentDensityError, match="no contact statement for via5"):
         cd.read_rules(broken)
 
 
 def test_rules_of_the_default_style():
-    sheet, cuts = cd.read_rules(cd.rules_path())
+    sheet, cuts = cd.read_rules()
     assert sheet == {"Metal1": 0.11, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
                      "TopMetal1": 0.018}
     assert cuts == {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}

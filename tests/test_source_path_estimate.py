@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from horizon_rx.checks.current_density import read_rules, rules_path
+from horizon_rx.checks.current_density import read_rules
 from horizon_rx.measure import source_wiring
 from horizon_rx.tech import technology
 
@@ -49,7 +49,7 @@ def test_m1_source_path_is_within_a_factor_of_two_of_its_cuts():
     via1 = cut_count(layout, top, tech, "Via1", rail) + sum(
         cut_count(layout, top, tech, "Via1", db.Box(*box)) for box in columns)
 
-    _, cut_ohm = read_rules(rules_path())
+    _, cut_ohm = read_rules()
     estimate = CONTACT_OHM / contacts + cut_ohm["Via1"] / via1 + sum(
         cut_ohm[via] / count for via, count in zip(("Via2", "Via3", "Via4"), levels))
     extracted = source_wiring.resistance(source_wiring.read(netlist), source_wiring.PATHS["vss-m1"])

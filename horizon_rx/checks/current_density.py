@@ -13,7 +13,6 @@ cross-section of every polygon.
 import argparse
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass, field
@@ -26,6 +25,7 @@ import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as linalg
 
 from ..layout import LayoutError, read_gds
+from ..magic_rules import kit_rules, read_resistance, reported_as, rule_file
 from ..sizing.devices import SimulationError, SizingError
 from ..sizing.simulate import header, parse, run
 from ..sizing.tia import CLOAD, CPD
@@ -37,12 +37,6 @@ SUPPLIES = ("vdd", "vss")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd",)
 CUTS = ["Cont"] + [VIAS[metal] for metal in METALS[:-1]]
-
-# names in the kit's Magic extraction rules
-MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4", "Metal5": "allm5",
-                "TopMetal1": "allm6"}
-MAGIC_CUTS = {"Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4", "TopVia1": "via5"}
-RULES = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 
 # Currents that no terminal record holds (gates, wells, the substrate) stay under
 # this, in mA, or the record misses a path.
@@ -60,63 +54,11 @@ class CurrentDensityError(Exception):
 
 # kit rules
 
-def rules_path(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise CurrentDensityError("PDK_ROOT is not set, so the kit's Magic extraction rules cannot be found")
-    return Path(root) / RULES
-
-
-def read_rules(path):
-    """(ohm per square by metal, ohm per cut by via) of the default style of the kit's
-    Magic extraction rules."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurrentDensityError(f"{path} does not exist")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as problem:
-        raise CurrentDensityError(f"{path.name} cannot be read: {problem}") from None
-    inside, default, resist, contact = False, True, {}, {}
-    for number, raw in enumerate(lines, 1):
-        fields = raw.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if fields[0] == "extract":
-            inside, default = True, True
-            continue
-        if not inside:
-            continue
-        if fields[0] == "end":
-            break
-        if fields[0] == "variants":
-            names = [name.strip() for name in "".join(fields[1:]).split(",")]
-            default = "()" in names or "*" in names
-            continue
-        if not default or fields[0] not in ("resist", "contact") or len(fields) < 3:
-            continue
-        # types that are no electrical node
-        if fields[2] == "None":
-            continue
-        try:
-            value = float(fields[2]) / 1000
-        except ValueError:
-            raise CurrentDensityError(f"{path.name} line {number}: '{fields[2]}' is not a resistance") from None
-        table = resist if fields[0] == "resist" else contact
-        for name in fields[1].split("/")[0].strip("()").split(","):
-            if name in table and table[name] != value:
-                raise CurrentDensityError(f"{path.name} gives {name} two values in its default style")
-            table[name] = value
-    sheet, cuts = {}, {}
-    for metal, name in MAGIC_METALS.items():
-        if not resist.get(name, 0) > 0:
-            raise CurrentDensityError(f"{path.name} gives no resist line for {name} ({metal}) in its default style")
-        sheet[metal] = resist[name]
-    for cut, name in MAGIC_CUTS.items():
-        if not contact.get(name, 0) > 0:
-            raise CurrentDensityError(f"{path.name} gives no contact line for {name} ({cut}) in its default style")
-        cuts[cut] = contact[name]
-    return sheet, cuts
+def read_rules(path=None):
+    """(ohm per square by metal, ohm per cut by via) of the nominal variant of the kit's Magic
+    extraction rules, or of the rules in `path`."""
+    with reported_as(CurrentDensityError):
+        return read_resistance(*(kit_rules() if path is None else rule_file(path)))
 
 
 # terminal record
@@ -928,7 +870,7 @@ def check(gds, terminals_path, netlist, runs=None, rules=None, step=STEP, curren
     """Measure every net of the record. `currents`, as currents_from gives them, stand in
     for the operating point, which otherwise runs in the folder `runs`."""
     seconds, start = {}, time.monotonic()
-    sheet, resistance = read_rules(rules or rules_path())
+    sheet, resistance = read_rules(rules)
     terminals = read_terminals(terminals_path)
     path = Path(netlist)
     if not path.is_file():
