@@ -17,7 +17,6 @@ resistances are scaled to the temperature in a copy of the kit's rules.
 import argparse
 import heapq
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -27,9 +26,10 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import magic_rules
+from ..magic_rules import EXTRACT_FILE, KIT, RC_FILE, reported_as, scale_resistances
 from .capacitance import CapacitanceError, logical_lines, spice_value
 
-KIT = "ihp-sg13g2"
 PORTS = ("in", "out", "pd", "vdd", "vss")
 GROUND = "vss"
 VARIANTS = {"typical": "ngspice()", "hrhc": "ngspice(hrhc)", "lrlc": "ngspice(lrlc)",
@@ -73,7 +73,6 @@ CUTS = ("metal", "fixed")
 # scaled values are not rounded and the network keeps its small resistors.
 RESOLUTION = 100
 
-RULE = re.compile(r"^(\s*)(resist|contact)(\s+)(\S+)(\s+)(\d+)(.*)$")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim", "cap_rfcmim")
@@ -87,13 +86,8 @@ class ExtractionError(ValueError):
 # rules
 
 def magic_folder(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractionError("PDK_ROOT is not set, so the kit's Magic rules cannot be found")
-    folder = Path(root) / KIT / "libs.tech" / "magic"
-    if not (folder / f"{KIT}.magicrc").is_file() or not (folder / f"{KIT}-extract.tech").is_file():
-        raise ExtractionError(f"{KIT} has no Magic rules under {root}")
-    return folder
+    with reported_as(ExtractionError):
+        return magic_rules.magic_folder(pdk_root)
 
 
 def temperature_factor(coefficient, temperature):
@@ -108,24 +102,18 @@ def scaled_rules(text, temperature, cuts="metal"):
     coefficients = dict(METAL_COEFFICIENTS)
     if cuts == "metal":
         coefficients.update(CUT_COEFFICIENTS)
-    seen = set()
-    lines = []
-    for line in text.splitlines():
-        match = RULE.match(line)
-        if match:
-            indent, keyword, space, layer, gap, value, rest = match.groups()
-            factor = RESOLUTION
-            wiring = layer in METAL_COEFFICIENTS or layer in CUT_COEFFICIENTS
-            if layer in coefficients:
-                factor *= temperature_factor(coefficients[layer], temperature)
-            if wiring:
-                seen.add(layer)
-            line = f"{indent}{keyword}{space}{layer}{gap}{round(int(value) * factor)}{rest}"
-        lines.append(line)
+
+    def factor(layer):
+        if layer in coefficients:
+            return RESOLUTION * temperature_factor(coefficients[layer], temperature)
+        return RESOLUTION
+
+    with reported_as(ExtractionError):
+        scaled, seen = scale_resistances(text, EXTRACT_FILE, factor)
     missing = [layer for layer in (*METAL_COEFFICIENTS, *CUT_COEFFICIENTS) if layer not in seen]
     if missing:
         raise ExtractionError(f"the kit's extraction rules give no resistance for {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
+    return scaled
 
 
 def write_rules(folder, temperature, cuts="metal", pdk_root=None):
@@ -138,9 +126,9 @@ def write_rules(folder, temperature, cuts="metal", pdk_root=None):
     for path in kit.iterdir():
         if path.is_file():
             shutil.copyfile(path, folder / path.name)
-    rules = folder / f"{KIT}-extract.tech"
-    rules.write_text(scaled_rules((kit / rules.name).read_text(), temperature, cuts))
-    return folder / f"{KIT}.magicrc"
+    rules = folder / EXTRACT_FILE
+    rules.write_text(scaled_rules((kit / EXTRACT_FILE).read_text(), temperature, cuts))
+    return folder / RC_FILE
 
 
 # Magic
@@ -564,7 +552,7 @@ def extract(gds, folder, variant="typical", temperature=REFERENCE_TEMPERATURE, c
         raise ExtractionError(f"no layout at {gds}")
     style = VARIANTS[variant]
     start = time.monotonic()
-    kit_rc = magic_folder(pdk_root) / f"{KIT}.magicrc"
+    kit_rc = magic_folder(pdk_root) / RC_FILE
     capacitance = run_magic(folder / "capacitance", kit_rc, gds, cell, style, CAPACITANCE, f"{cell}.spice")
     scaled_rc = write_rules(folder / "rules", temperature, cuts, pdk_root)
     resistance = run_magic(folder / "resistance", scaled_rc, gds, cell, style, RESISTANCE, f"{cell}.spice")
