@@ -27,8 +27,9 @@ VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", 
 # Largest DC current a cut or a wire may carry, from the SG13G2 Process
 # Specification, section Maximum Current Densities, in mA
 CUT_CURRENT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
-# an rppd resistor's current per um of its width, from the same specification's
-# section Rppd, which also bounds the contact bar across each of its heads
+# An rppd unit's current per um of its drawn width, from the same specification's
+# section Rppd. A unit's head carries its body's current, so the contact bar
+# across the head is held to the same figure.
 RPPD_CURRENT_MA_PER_UM = 1.2
 # (flat limit below the wide width, nm; wide width; mA per um above it)
 WIRE_CURRENT = {

@@ -463,10 +463,10 @@ Xr vdd vss vss res
 """
 
 
-def resistor_case(folder, tech, current):
-    """An rppd end's contact bar, 1.86 um long, under a pad that carries the vss pin."""
+def resistor_case(folder, tech, current, contact=(1860, CONTACT), netlist=RESISTOR_NETLIST):
+    """An rppd end's contact, a 1.86 um bar unless given, under a pad that carries the vss pin."""
     drawn = Drawn(tech)
-    bar = db.Box(0, 0, 1860, CONTACT)
+    bar = db.Box(0, 0, *contact)
     drawn.add("Cont", bar)
     drawn.add("Metal1", db.Box(-100, -500, 1960, 660))
     drawn.pin("vss", "Metal1", db.Box(-100, -500, 1960, 660))
@@ -475,19 +475,48 @@ def resistor_case(folder, tech, current):
     gds = drawn.write(folder / "tia.gds")
     record = [{"device": "r", "terminal": "a", "net": "vdd", "fingers": 1, "of": 1, "layer": "Metal1", "box": drain},
               {"device": "r", "terminal": "b", "net": "vss", "fingers": 1, "of": 1, "layer": "Metal1",
-               "box": [0, 0, 1860, CONTACT]}]
+               "box": [0, 0, *contact]}]
     (folder / "tia_terminals.json").write_text(json.dumps(record))
-    (folder / "tia.spice").write_text(RESISTOR_NETLIST)
+    (folder / "tia.spice").write_text(netlist)
     currents = ({("r", "a"): current, ("r", "b"): -current}, {"vdd": current, "vss": current})
     return gds, folder / "tia_terminals.json", folder / "tia.spice", currents
 
 
+def head_contacts(tmp_path, tech, current, contact=(1860, CONTACT)):
+    """The resistor end's contact items of one case."""
+    gds, terminals, netlist, currents = resistor_case(tmp_path, tech, current, contact)
+    return [item for item in cd.check(gds, terminals, netlist, currents=currents).solved["vss"].cuts
+            if item.layer == "Cont" and (item.box.width(), item.box.height()) == contact]
+
+
+# the rppd section's 1.2 mA per um of the unit's 2 um width, not one contact's 0.3 mA, and not
+# 1.2 mA per um of the bar's 1.86 um length (2.232 mA)
+@pytest.mark.parametrize("current, over", [(2.4 * 1.01, True), (2.4 * 0.99, False), (1.2 * 1.93, False)],
+                         ids=["just past", "just under", "past the bar's length"])
+def test_a_resistor_head_bar_is_held_to_the_rppd_rating_of_its_unit_width(tmp_path, tech, current, over):
+    found = head_contacts(tmp_path, tech, current)
+    assert len(found) == 1
+    assert found[0].limit == pytest.approx(2.4)
+    assert (found[0].usage > 1) == over
+
+
 @pytest.mark.parametrize("scale, over", [(1.01, True), (0.99, False)])
-def test_a_resistor_head_bar_is_held_to_the_rppd_limit_over_its_length(tmp_path, tech, scale, over):
-    # the rppd section's 1.2 mA per um over the 1.86 um bar, not one contact's 0.3 mA
-    limit = 1.2 * 1.86
-    gds, terminals, netlist, currents = resistor_case(tmp_path, tech, limit * scale)
-    found = [item for item in cd.check(gds, terminals, netlist, currents=currents).over()
-             if item.layer == "Cont" and item.box.width() == 1860]
-    assert bool(found) == over
-    assert all(item.limit == pytest.approx(limit) for item in found)
+def test_a_square_contact_at_a_resistor_end_is_held_to_one_contacts_limit(tmp_path, tech, scale, over):
+    found = head_contacts(tmp_path, tech, 0.3 * scale, (CONTACT, CONTACT))
+    assert len(found) == 1
+    assert found[0].limit == pytest.approx(0.3)
+    assert (found[0].usage > 1) == over
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" w=2u", "", "states 0 widths w=, not one"),
+    (" w=2u", " w=2x", "has the width w=2x"),
+    (" w=2u", " w=0", "has the width w=0, which is not a positive width"),
+    ("XR0 a b vss rppd w=2u l=2u m=1 b=0", "XR0 a n vss rppd w=2u l=2u m=1 b=0\nXR1 n b vss rppd w=1u l=2u m=1 b=0",
+     "differ in width \\(xr0 2000 nm, xr1 1000 nm\\)"),
+])
+def test_resistor_without_one_unit_width_fails(tmp_path, tech, old, new, message):
+    assert old in RESISTOR_NETLIST
+    gds, terminals, netlist, currents = resistor_case(tmp_path, tech, 0.1, netlist=RESISTOR_NETLIST.replace(old, new))
+    with pytest.raises(CurrentDensityError, match=message):
+        cd.check(gds, terminals, netlist, currents=currents)

@@ -26,6 +26,7 @@ import scipy.sparse.linalg as linalg
 
 from ..layout import LayoutError, read_gds
 from ..magic_rules import kit_rules, read_resistance, reported_as, rule_file
+from ..measure.capacitance import CapacitanceError, spice_value
 from ..sizing.devices import SimulationError, SizingError
 from ..sizing.simulate import header, parse, run
 from ..sizing.tia import CLOAD, CPD
@@ -73,6 +74,7 @@ class Terminal:
     box: tuple
     current: float = None     # mA out of the device into the net at this column
     contacts: list = field(default_factory=list)
+    width: int = None         # nm, the drawn width of a resistor's units
 
     @property
     def resistor(self):
@@ -172,6 +174,29 @@ class Device:
     model: str           # the instance's subcircuit
     inner: Line = None   # the MOS line inside it
     nets: dict = None    # terminal -> net of the top subcircuit
+    width: int = None    # nm, the drawn width of every unit of a resistor
+
+
+def unit_width(model, rows):
+    """The drawn width in nm that every resistor unit of a subcircuit states with w=."""
+    widths = {}
+    for row in rows:
+        if row.positional[-1] not in RESISTOR_MODELS:
+            continue
+        stated = [value[2:] for value in row.fields if value.startswith("w=")]
+        if len(stated) != 1:
+            raise CurrentDensityError(f"the unit {row.name} of {model} states {len(stated)} widths w=, not one")
+        try:
+            widths[row.name] = round(spice_value(stated[0]) * 1e9)
+        except CapacitanceError as error:
+            raise CurrentDensityError(f"the unit {row.name} of {model} has the width w={stated[0]}: {error}") from None
+        if widths[row.name] <= 0:
+            raise CurrentDensityError(f"the unit {row.name} of {model} has the width w={stated[0]}, which is not "
+                                      "a positive width")
+    if len(set(widths.values())) != 1:
+        listed = ", ".join(f"{name} {width} nm" for name, width in widths.items())
+        raise CurrentDensityError(f"the units of {model} differ in width ({listed})")
+    return next(iter(widths.values()))
 
 
 def netlist_devices(subckts, top=TOP):
@@ -202,7 +227,8 @@ def netlist_devices(subckts, top=TOP):
             for terminal in ("a", "b"):
                 if terminal not in ports:
                     raise CurrentDensityError(f"the resistor {model} has no port {terminal}")
-            found[name] = Device("resistor", line, model, nets={"a": outside["a"], "b": outside["b"]})
+            found[name] = Device("resistor", line, model, nets={"a": outside["a"], "b": outside["b"]},
+                                 width=unit_width(model, inner))
         for row in inner:
             if row.positional[-1] in MOS_MODELS:
                 drain, source = row.positional[1], row.positional[3]
@@ -670,6 +696,13 @@ class Network:
         return adjacency, injection
 
 
+def head_limit(entry):
+    """mA that the contact bar across a head of the resistor unit may carry."""
+    if entry.width is None:
+        raise CurrentDensityError(f"the {entry.terminal} end of {entry.device} has no unit width from the netlist")
+    return RPPD_CURRENT_MA_PER_UM * entry.width / 1000
+
+
 def solve(net, terminals, sheet, resistance, step=STEP):
     """The cut and cross-section currents of one net."""
     contacts = [(entry, cut) for entry in terminals if entry.net == net.name for cut in entry.contacts]
@@ -762,17 +795,17 @@ def solve(net, terminals, sheet, resistance, step=STEP):
 
     carried = max(injection[injection > 0].sum(), -injection[injection < 0].sum())
     solved = Solved(net.name, network.count, float(carried), residual, float(injection @ potential), [], [])
-    # a contact that two records share carries both currents; a resistor head's contact
-    # bar is held to the resistor's own limit over its length
+    # A contact that two records share carries both currents. A contact bar across an rppd
+    # head carries its unit's whole current, so it is held to the rppd rating for the unit's
+    # drawn width, and a square contact to one contact's limit.
     shares = {}
     for entry, cut in contacts:
         key = (cut.box.left, cut.box.bottom, cut.box.right, cut.box.top)
-        box, current, limit = shares.get(key, (cut.box, 0.0, None))
-        if entry.resistor:
-            limit = RPPD_CURRENT_MA_PER_UM * max(cut.box.width(), cut.box.height()) / 1000
+        box, current, limit = shares.get(key, (cut.box, 0.0, cut_current_ma("Cont")))
+        if entry.resistor and cut.box.width() != cut.box.height():
+            limit = head_limit(entry)
         shares[key] = (box, current + entry.current / len(entry.contacts), limit)
-    solved.cuts = [CutItem(net.name, "Cont", box, current, cut_current_ma("Cont") if limit is None else limit)
-                   for box, current, limit in shares.values()]
+    solved.cuts = [CutItem(net.name, "Cont", box, current, limit) for box, current, limit in shares.values()]
     for cut, middle, (nodes, conductance) in cut_links:
         current = float(((potential[nodes] - potential[middle]) * conductance).sum())
         solved.cuts.append(CutItem(net.name, cut.layer, cut.box, current, cut_current_ma(cut.layer)))
@@ -884,6 +917,10 @@ def check(gds, terminals_path, netlist, runs=None, rules=None, step=STEP, curren
         sensed_netlist(text, terminals)
     device_currents, supplies = currents
     assign(terminals, device_currents)
+    devices = netlist_devices(read_netlist(text))
+    for entry in terminals:
+        if entry.resistor:
+            entry.width = devices[entry.device.lower()].width
     notes = inner_links(text, device_currents, terminals)
     seconds["operating point"] = time.monotonic() - start
 
