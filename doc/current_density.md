@@ -49,6 +49,30 @@ limit, with the instance whose outline holds it, and writes every item's
 current to `build/current_density/items.txt`. It exits with 1 on any item
 over its limit and with 2 on anything it cannot measure.
 
+## Contact bars at the resistor heads
+
+The specification gives the contact limit above per contact (SG13G2 Process
+Specification, section 2.15 Maximum Current Densities, row Contact
+(JMAXCNT)). The heads of the rppd units are contacted through a contact bar
+instead, which is any Cont shape that is not square (SG13G2 Layout Rules,
+section 5.15 ContBar), and the table of section 2.15 has no row for a bar.
+A bar is held to 1.2 mA per µm of the drawn width W of the unit whose head
+it is (SG13G2 Process Specification, section 2.8 Rppd, row Max. Current
+Density (IMRPPD)). The check takes W from the `w=` of the kit's rppd
+instances in the resistor's subcircuit and fails if they state none or
+differ. This gives 2.4 mA for the 2 µm units of RL and Rs, 1.2 mA for the 1
+µm unit of Rf and 0.6 mA for the 0.5 µm units of Rref and Rb.
+
+We read the Rppd row as the rating of the resistor together with its bar
+heads. The kit's own rppd cell draws one bar across each head, and the
+Rsil row of section 2.7 says that its current is limited by contacts, which
+the Rppd row does not say. A bar held to one contact's limit would also
+leave the Rppd row binding on no rppd wider than 0.25 µm. A unit's head
+carries exactly its body's current, so the item of each bar also holds the
+unit's body to the Rppd row. On the layout of commit 16b063b
+(`make current-density`, 2026-12-23) each head of RL carries 1.058 mA
+(44 %), and each of the twelve heads of Rs's six units 0.176 mA (7 %).
+
 ## What is left out
 
 | Left out | Why it cannot exceed a limit |
@@ -59,11 +83,6 @@ over its limit and with 2 on anything it cannot measure.
 | MIM plates, poly and diffusion | the plates carry no DC current, and poly and diffusion are no part of the limits above |
 | power-down, and the transient currents of a wake-up | the check is of DC current at the powered-up operating point |
 | the rise of the wiring's resistance at 85 °C | the sheet and cut values are the typical ones, so splits between paths of metal and of cuts may move by a few percent |
-
-A contact bar counts as one contact. The process specification gives its
-limit per contact and none for a bar, so the 1.86 µm bars at the heads of RL
-and Rs are held to 0.3 mA. Its Rppd section gives 1.2 mA/µm of width for the
-resistor itself, 2.4 mA for these 2 µm units.
 
 ## Second calculation
 
@@ -112,6 +131,10 @@ nets that carry current. The other nets (`g2`, `gb`, `gd`, `in`, `pdb`,
 | `r1` | 0.093 | 31 % | 13 % | 23 % | 16 % | 23 % | 16 % | | |
 
 Metal5, TopMetal1, Via4 and TopVia1 carry no DC current in this layout.
+The 350 % in the Cont column of `vdd`, `vss`, `n2` and `s3`, and in the
+row of the contact bars below, is that of the bars at the heads of RL and
+Rs against one contact's 0.3 mA, the check's rule at the time. Against the
+Rppd rating above, these bars carry 44 % of their 2.4 mA.
 
 | Worst items | Current | Share of its limit |
 | --- | --- | --- |

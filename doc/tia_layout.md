@@ -95,9 +95,10 @@ below).
 project's own resistor network of the built layout with the terminal
 currents of an operating point at ff_hot, and holds every cut and every
 cross-section of every wire to the SG13G2 Process Specification's limits.
-An rppd head's contact bar is held to the resistor's own 1.2 mA per µm of
-its length, from the same specification's Rppd section. On run R's layout
-no item of 82,185 is over its limit. The worst of each kind:
+An rppd head's contact bar is held to the Rppd rating for the drawn width
+of its unit rather than to one contact's limit (`doc/current_density.md`,
+section Contact bars at the resistor heads). On run R's layout no item of
+82,185 is over its limit. The worst of each kind:
 
 | Net | Worst item | Current | Share of its limit |
 | --- | --- | --- | --- |
