@@ -13,7 +13,6 @@ cross-section of every polygon.
 import argparse
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass, field
@@ -26,6 +25,8 @@ import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as linalg
 
 from ..layout import LayoutError, read_gds
+from ..magic_rules import kit_rules, read_resistance, reported_as, rule_file
+from ..measure.capacitance import CapacitanceError, spice_value
 from ..sizing.devices import SimulationError, SizingError
 from ..sizing.simulate import header, parse, run
 from ..sizing.tia import CLOAD, CPD
@@ -37,12 +38,6 @@ SUPPLIES = ("vdd", "vss")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd",)
 CUTS = ["Cont"] + [VIAS[metal] for metal in METALS[:-1]]
-
-# names in the kit's Magic extraction rules
-MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4", "Metal5": "allm5",
-                "TopMetal1": "allm6"}
-MAGIC_CUTS = {"Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4", "TopVia1": "via5"}
-RULES = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 
 # Currents that no terminal record holds (gates, wells, the substrate) stay under
 # this, in mA, or the record misses a path.
@@ -60,63 +55,11 @@ class CurrentDensityError(Exception):
 
 # kit rules
 
-def rules_path(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise CurrentDensityError("PDK_ROOT is not set, so the kit's Magic extraction rules cannot be found")
-    return Path(root) / RULES
-
-
-def read_rules(path):
-    """(ohm per square by metal, ohm per cut by via) of the default style of the kit's
-    Magic extraction rules."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurrentDensityError(f"{path} does not exist")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as problem:
-        raise CurrentDensityError(f"{path.name} cannot be read: {problem}") from None
-    inside, default, resist, contact = False, True, {}, {}
-    for number, raw in enumerate(lines, 1):
-        fields = raw.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if fields[0] == "extract":
-            inside, default = True, True
-            continue
-        if not inside:
-            continue
-        if fields[0] == "end":
-            break
-        if fields[0] == "variants":
-            names = [name.strip() for name in "".join(fields[1:]).split(",")]
-            default = "()" in names or "*" in names
-            continue
-        if not default or fields[0] not in ("resist", "contact") or len(fields) < 3:
-            continue
-        # types that are no electrical node
-        if fields[2] == "None":
-            continue
-        try:
-            value = float(fields[2]) / 1000
-        except ValueError:
-            raise CurrentDensityError(f"{path.name} line {number}: '{fields[2]}' is not a resistance") from None
-        table = resist if fields[0] == "resist" else contact
-        for name in fields[1].split("/")[0].strip("()").split(","):
-            if name in table and table[name] != value:
-                raise CurrentDensityError(f"{path.name} gives {name} two values in its default style")
-            table[name] = value
-    sheet, cuts = {}, {}
-    for metal, name in MAGIC_METALS.items():
-        if not resist.get(name, 0) > 0:
-            raise CurrentDensityError(f"{path.name} gives no resist line for {name} ({metal}) in its default style")
-        sheet[metal] = resist[name]
-    for cut, name in MAGIC_CUTS.items():
-        if not contact.get(name, 0) > 0:
-            raise CurrentDensityError(f"{path.name} gives no contact line for {name} ({cut}) in its default style")
-        cuts[cut] = contact[name]
-    return sheet, cuts
+def read_rules(path=None):
+    """(ohm per square by metal, ohm per cut by via) of the nominal variant of the kit's Magic
+    extraction rules, or of the rules in `path`."""
+    with reported_as(CurrentDensityError):
+        return read_resistance(*(kit_rules() if path is None else rule_file(path)))
 
 
 # terminal record
@@ -131,6 +74,7 @@ class Terminal:
     box: tuple
     current: float = None     # mA out of the device into the net at this column
     contacts: list = field(default_factory=list)
+    width: int = None         # nm, the drawn width of a resistor's units
 
     @property
     def resistor(self):
@@ -230,6 +174,29 @@ class Device:
     model: str           # the instance's subcircuit
     inner: Line = None   # the MOS line inside it
     nets: dict = None    # terminal -> net of the top subcircuit
+    width: int = None    # nm, the drawn width of every unit of a resistor
+
+
+def unit_width(model, rows):
+    """The drawn width in nm that every resistor unit of a subcircuit states with w=."""
+    widths = {}
+    for row in rows:
+        if row.positional[-1] not in RESISTOR_MODELS:
+            continue
+        stated = [value[2:] for value in row.fields if value.startswith("w=")]
+        if len(stated) != 1:
+            raise CurrentDensityError(f"the unit {row.name} of {model} states {len(stated)} widths w=, not one")
+        try:
+            widths[row.name] = round(spice_value(stated[0]) * 1e9)
+        except CapacitanceError as error:
+            raise CurrentDensityError(f"the unit {row.name} of {model} has the width w={stated[0]}: {error}") from None
+        if widths[row.name] <= 0:
+            raise CurrentDensityError(f"the unit {row.name} of {model} has the width w={stated[0]}, which is not "
+                                      "a positive width")
+    if len(set(widths.values())) != 1:
+        listed = ", ".join(f"{name} {width} nm" for name, width in widths.items())
+        raise CurrentDensityError(f"the units of {model} differ in width ({listed})")
+    return next(iter(widths.values()))
 
 
 def netlist_devices(subckts, top=TOP):
@@ -260,7 +227,8 @@ def netlist_devices(subckts, top=TOP):
             for terminal in ("a", "b"):
                 if terminal not in ports:
                     raise CurrentDensityError(f"the resistor {model} has no port {terminal}")
-            found[name] = Device("resistor", line, model, nets={"a": outside["a"], "b": outside["b"]})
+            found[name] = Device("resistor", line, model, nets={"a": outside["a"], "b": outside["b"]},
+                                 width=unit_width(model, inner))
         for row in inner:
             if row.positional[-1] in MOS_MODELS:
                 drain, source = row.positional[1], row.positional[3]
@@ -728,6 +696,13 @@ class Network:
         return adjacency, injection
 
 
+def head_limit(entry):
+    """mA that the contact bar across a head of the resistor unit may carry."""
+    if entry.width is None:
+        raise CurrentDensityError(f"the {entry.terminal} end of {entry.device} has no unit width from the netlist")
+    return RPPD_CURRENT_MA_PER_UM * entry.width / 1000
+
+
 def solve(net, terminals, sheet, resistance, step=STEP):
     """The cut and cross-section currents of one net."""
     contacts = [(entry, cut) for entry in terminals if entry.net == net.name for cut in entry.contacts]
@@ -820,17 +795,17 @@ def solve(net, terminals, sheet, resistance, step=STEP):
 
     carried = max(injection[injection > 0].sum(), -injection[injection < 0].sum())
     solved = Solved(net.name, network.count, float(carried), residual, float(injection @ potential), [], [])
-    # a contact that two records share carries both currents; a resistor head's contact
-    # bar is held to the resistor's own limit over its length
+    # A contact that two records share carries both currents. A contact bar across an rppd
+    # head carries its unit's whole current, so it is held to the rppd rating for the unit's
+    # drawn width, and a square contact to one contact's limit.
     shares = {}
     for entry, cut in contacts:
         key = (cut.box.left, cut.box.bottom, cut.box.right, cut.box.top)
-        box, current, limit = shares.get(key, (cut.box, 0.0, None))
-        if entry.resistor:
-            limit = RPPD_CURRENT_MA_PER_UM * max(cut.box.width(), cut.box.height()) / 1000
+        box, current, limit = shares.get(key, (cut.box, 0.0, cut_current_ma("Cont")))
+        if entry.resistor and cut.box.width() != cut.box.height():
+            limit = head_limit(entry)
         shares[key] = (box, current + entry.current / len(entry.contacts), limit)
-    solved.cuts = [CutItem(net.name, "Cont", box, current, cut_current_ma("Cont") if limit is None else limit)
-                   for box, current, limit in shares.values()]
+    solved.cuts = [CutItem(net.name, "Cont", box, current, limit) for box, current, limit in shares.values()]
     for cut, middle, (nodes, conductance) in cut_links:
         current = float(((potential[nodes] - potential[middle]) * conductance).sum())
         solved.cuts.append(CutItem(net.name, cut.layer, cut.box, current, cut_current_ma(cut.layer)))
@@ -928,7 +903,7 @@ def check(gds, terminals_path, netlist, runs=None, rules=None, step=STEP, curren
     """Measure every net of the record. `currents`, as currents_from gives them, stand in
     for the operating point, which otherwise runs in the folder `runs`."""
     seconds, start = {}, time.monotonic()
-    sheet, resistance = read_rules(rules or rules_path())
+    sheet, resistance = read_rules(rules)
     terminals = read_terminals(terminals_path)
     path = Path(netlist)
     if not path.is_file():
@@ -942,6 +917,10 @@ def check(gds, terminals_path, netlist, runs=None, rules=None, step=STEP, curren
         sensed_netlist(text, terminals)
     device_currents, supplies = currents
     assign(terminals, device_currents)
+    devices = netlist_devices(read_netlist(text))
+    for entry in terminals:
+        if entry.resistor:
+            entry.width = devices[entry.device.lower()].width
     notes = inner_links(text, device_currents, terminals)
     seconds["operating point"] = time.monotonic() - start
 
