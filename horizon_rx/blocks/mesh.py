@@ -193,7 +193,8 @@ def spines(floor, left, right, bottom, top):
 
 def draw(floor, straps, left, right, bottom, top):
     """The mesh over the rail straps drawn before the channels were routed; raises
-    FloorError where a rail strap cannot reach its channel strap."""
+    FloorError where a rail strap cannot reach its channel strap. Returns the channel
+    straps, {(channel, net): [box]}."""
     channel = channel_straps(floor, left, right)
     spines(floor, left, right, bottom, top)
     # jogs first, so the vdd taps' Metal5 pads keep out of the vss jogs' way
@@ -201,4 +202,4 @@ def draw(floor, straps, left, right, bottom, top):
     if missing:
         raise FloorError("no clear jog to the mesh for: " + "; ".join(missing))
     taps(floor, channel)
-    return straps
+    return channel

@@ -267,7 +267,8 @@ def _draw(tech, built, heights):
     _draw_tracks(floor, risers, strap_x, channels)
     left = -mesh.SPINE_WIDTH - STRAP_SPACE
     right = strap_x["vdd"] + STRAP_WIDTH // 2 + STRAP_SPACE + mesh.SPINE_WIDTH
-    mesh.draw(floor, floor.rail_straps, left, right, channels[0][0], channels[len(TIERS)][1])
+    straps = mesh.draw(floor, floor.rail_straps, left, right, channels[0][0], channels[len(TIERS)][1])
+    _returns(floor, items, straps)
     _draw_pins(floor, items, strap_x, channels)
     return floor, needed
 
@@ -361,6 +362,34 @@ def _dc_paths(floor, items):
     floor.array("Metal3", "Metal4", db_box(x0, bar.bottom, x1, bar.top), "out")
     floor.add("Metal4", x0, min(rail.bottom, bar.bottom), x1, max(rail.top, bar.top), "out")
     floor.forbidden.append((x0, x1))
+
+
+def _returns(floor, items, straps):
+    """Cs's lower plate and Rs's vss end joined on one Metal5 sheet to the vss strap of the
+    channel above them, from which the vss pin's rail strap is one short jog away."""
+    cs, rs = items["cs"], items["rs"]
+    plate = _extent(cs, "Metal5")
+    end = rs.pin("b")[1]
+    if not any(shape == end for item, net, shape in floor.rail_straps if item is rs and net == "vss"):
+        raise BlockError("Rs's vss end has no rail strap on Metal5 for its return")
+    channel = cs.tier + 1
+    left, right = min(plate.left, end.left), max(plate.right, end.right)
+    above = [piece for piece in straps.get((channel, "vss"), []) if piece.left <= left and piece.right >= right]
+    if not above:
+        raise BlockError(f"no vss strap in channel {channel} spans Cs and Rs for their return")
+    sheet = db_box(left, min(end.bottom, plate.top), right, above[0].bottom)
+    own = (cs.pin("bot")[1], "Metal5")
+    if not floor.clear("Metal5", sheet, "vss", floor_module.SPACES["Metal5"], cs.bbox(), own):
+        raise BlockError(f"the return sheet of Cs and Rs at {sheet} is not clear on Metal5")
+    floor.add("Metal5", sheet.left, sheet.bottom, sheet.right, sheet.top, "vss")
+
+
+def _extent(item, layer):
+    shapes = [shape for name, shape in item.drawing.rects if name == layer]
+    if not shapes:
+        raise BlockError(f"{item.name} draws nothing on {layer}")
+    return db_box(min(s.left for s in shapes), min(s.bottom for s in shapes),
+                  max(s.right for s in shapes), max(s.top for s in shapes))
 
 
 def _draw_tracks(floor, risers, strap_x, channels):
