@@ -102,6 +102,8 @@ FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf
                ("rl", "b"), ("m4", "g"), ("m3", "s"), ("rs", "a"), ("cs", "top")}
 # the width of the Metal4 strap that joins M4's source to the sink's output bar
 OUT_WIDTH = 2000
+# from the tracks of the channel below M3 to its grown source rail
+RAIL_DROP_SPACE = 300
 # half the height of n2's piece from M3's drain bar to RL, which carries M3's current
 N2_HALF = 300
 
@@ -327,6 +329,12 @@ def _dc_paths(floor, items):
 
     # s3: M3's source rail up to TopMetal1 and across to Cs's top plate, and down on Metal4 to Rs
     rail = m3.pin("s")[1]
+    # the rail grows down on Metal2 over M3's ring to the channel's tracks, so its via
+    # arrays hold several times the cuts of the rail alone
+    low = floor.zones[m3.tier][1] + RAIL_DROP_SPACE
+    if low >= rail.bottom:
+        raise BlockError(f"M3's source rail at {rail} has no room to grow down to {low} nm")
+    rail = db_box(rail.left, low, rail.right, rail.top)
     floor.array("Metal2", "Metal5", rail, "s3")
     cap = top_vias(floor, rail, "s3")
     plate = cs.pin("top")[1]
