@@ -220,8 +220,9 @@ class Sizing:
         def resistor(name, value, a, b):
             arguments = asdict(value)
             if self.straps and name in ("rl", "rs"):
-                # RL and Rs carry M3's current, so their ends take via arrays
-                arguments["pad_length"] = self.rail_width
+                # RL and Rs carry M3's current, so their ends take via arrays; Rs's ends are
+                # twice as long, because both lie in the AC loop of M3's source
+                arguments["pad_length"] = self.rail_width * (2 if name == "rs" else 1)
             rows.append((name, "rppd", arguments, {"a": a, "b": b, "vss": "vss"}))
 
         def capacitor(name, value, top, bottom):
