@@ -55,6 +55,19 @@ def test_supply_pins_sit_on_the_input_stage_rail_straps(floor):
         assert any(shape == pin for part, shape, name in floor.drawn if name == net and part == "Metal5")
 
 
+def test_cs_and_rs_return_on_one_metal5_sheet_to_the_strap_above(floor):
+    items = {item.name: item for item in floor.placed}
+    cs, rs = items["cs"], items["rs"]
+    plate_top = max(shape.top for layer, shape in cs.drawing.rects if layer == "Metal5")
+    end = rs.pin("b")[1]
+    metal5 = [shape for layer, shape, net in floor.drawn if net == "vss" and layer == "Metal5"]
+    straps = [shape for shape in metal5 if shape.width() > floor.channels["width"]]
+    sheets = [shape for shape in metal5 if shape.left <= cs.pin("bot")[1].left and shape.right >= end.right
+              and shape.bottom <= end.bottom and shape.bottom < plate_top and shape.top > cs.bbox().top]
+    assert any(sheet.top == strap.bottom and strap.left <= sheet.left and strap.right >= sheet.right
+               for sheet in sheets for strap in straps)
+
+
 def test_clear_keeps_other_nets_apart(tech):
     floor = Floor(tech)
     floor.add("Metal2", 0, 0, 200, 2000, "a")
