@@ -48,7 +48,9 @@ the extracted netlist, where the model leaves its own contacts out) stay
 under the gm·R rule. The sink's output bar sits over M4's source rail, and a
 2 µm Metal4 strap joins them. M3's and M4's drains leave on 0.4 µm Metal2
 wires and Via2 arrays onto a 1.11 µm Metal3 bar, RL's ends are grown to
-1.11 µm for via arrays, and n2's piece from M3 to RL is 0.6 µm wide.
+1.11 µm and Rs's to 2.22 µm for via arrays, and n2's piece from M3 to RL is
+0.6 µm wide. Cs's and Rs's returns to `vss` are described in their own
+section below.
 
 ## Supply and source paths
 
@@ -88,6 +90,97 @@ and are reported only. The supply power at tt is 4.441 mW with R and C
 against 4.467 mW on the schematic of the same sizing, 0.6 % lower, where
 the first layout lost 17 % (run R and the schematic run of the rows table
 below).
+
+## Return paths of M3's degeneration
+
+At high frequency Cs carries M3's source current to `vss`, so the wiring
+that degenerates M3 is the whole loop from M3's sources through Cs to the
+`vss` pin, and at low frequency the same loop through Rs. The gm·R rule of
+the source wiring therefore holds for each whole loop, which is the path
+from M3's sources to the s3 end plus the path from the vss end to the pin.
+With gm3 at about 7.9 mS at tt, each loop must stay under about 2.5 Ω.
+
+On the layout of run R, Cs's lower plate left by a single cut at each via
+level into the channel below tier 0, and Rs's vss end reached the pin
+through that channel's strap and the spines. Three changes now carry both
+loops:
+
+- Cs's lower plate and Rs's vss end meet on one Metal5 sheet, which reaches
+  up into the vss strap of the channel above tier 0. The vss pin's rail
+  strap on the input stage joins the same strap by its own jog straight
+  above Cs, so Cs's return is a few squares of Metal5 with no cut in it.
+  The sheet lies under the s3 sheet on TopMetal1 and over Rs's s3 plate on
+  Metal4, which only adds capacitance from s3 to vss, in parallel with Cs.
+- M3's source rail grows down on Metal2 over M3's substrate ring to 0.3 µm
+  above the tracks of the channel below. Its via arrays up to Metal5 and
+  its TopVia1 cuts fill the whole grown rail, 72 cuts at each of Via2 to
+  Via4 and 20 TopVia1 cuts where the rail alone held 30 and 5, and both s3
+  paths start there.
+- Rs's ends are grown to 2.22 µm, twice the rail width, so the via arrays
+  at both of its ends hold twice the cuts. The catalogue signs off this
+  rppd cell in place of the one with 1.11 µm ends.
+
+The resistances below come from the netlist of `signoff run
+signoff/tia.toml --only pex` on 2026-12-23, before the change (on the
+layout of run R) and after it, each path solved as in the table above.
+gm3 is summed over M3's fingers by `python -m horizon_rx.measure.ir_drop`
+on the dc deck at tt that `signoff sim signoff/tia.toml dc --corner tt
+--samples 0` wrote for each layout the same day.
+
+| Path | Before | After |
+| --- | --- | --- |
+| M3's sources to Cs's s3 plate | 1.919 Ω | 1.057 Ω |
+| Cs's vss plate to the vss pin | 40.846 Ω | 0.170 Ω |
+| loop through Cs | 42.765 Ω | 1.226 Ω |
+| M3's sources to Rs's s3 end | 2.215 Ω | 1.523 Ω |
+| Rs's vss end to the vss pin | 3.227 Ω | 0.873 Ω |
+| loop through Rs | 5.442 Ω | 2.395 Ω |
+| gm3 at tt | 7.85 mS | 7.94 mS |
+| gm·R of the loop through Cs | 0.336 | 0.0097 |
+| gm·R of the loop through Rs | 0.0427 | 0.0190 |
+
+The loop through Rs keeps 5 % from the limit, and most of what is left sits
+next to the devices. In the extracted network the six branches that end at
+Rs's vss terminals hold 73 % of the 0.873 Ω (`--branches vss-rs`), and the
+branches that end at M3's source terminals about half of the 1.523 Ω
+(`--branches m3-rs`). They hold Rs's head contacts and M3's source columns,
+which the primitives draw. The three changes were made and measured one at
+a time with the same pex command on 2026-12-23:
+
+| Step | Change | M3 to Cs | Cs to pin | M3 to Rs | Rs to pin | Loop through Cs | Loop through Rs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | the Metal5 sheet | 1.919 Ω | 0.170 Ω | 2.215 Ω | 1.118 Ω | 2.090 Ω | 3.333 Ω |
+| 2 | the grown source rail | 1.057 Ω | 0.170 Ω | 1.769 Ω | 1.118 Ω | 1.227 Ω | 2.887 Ω |
+| 3 | Rs's ends at 2.22 µm | 1.057 Ω | 0.170 Ω | 1.523 Ω | 0.873 Ω | 1.226 Ω | 2.395 Ω |
+
+The other supply paths of `python -m horizon_rx.measure.source_wiring` on
+the same netlist improve a little or hold. The vss pin to M1's sources goes
+from 0.948 Ω to 0.925 Ω and to the sink's from 1.360 Ω to 1.241 Ω, while
+the vdd paths are unchanged. At tt the drop at Rs's vss end falls from
+3.65 mV to 0.93 mV, at M1's sources from 2.58 mV to 2.35 mV and at the
+sink's from 2.44 mV to 1.90 mV. M2's sources (2.48 mV), M4's drain
+(5.37 mV) and RL's vdd end (7.95 mV) move by at most 0.11 mV, with the
+supply power at 4.459 mW against 4.441 mW before.
+
+`signoff sim signoff/tia.toml ac --corner ss_hot -j 2`, run on both layouts
+on 2026-12-23, gives:
+
+| Figure at ss_hot | Before | After |
+| --- | --- | --- |
+| bandwidth | 5.707 GHz | 6.096 GHz |
+| transimpedance | 49.43 dBΩ | 49.56 dBΩ |
+| bandwidth under mismatch, 30 samples | 5.609 GHz to 5.734 GHz | 5.980 GHz to 6.154 GHz |
+| group-delay ripple | 45.6 ps | 47.0 ps |
+
+The bandwidth row still misses its 7 GHz, and the ripple, a stretch row
+that was missed before, grows by 1.4 ps. Summed by net over the capacitors
+of the two pex netlists, `in` gains 0.04 fF to vss (13.93 fF to 13.97 fF)
+and `g2` 0.01 fF, while `n1`, `n2` and `out` are unchanged. s3 gains
+9.7 fF, 10.0 fF of it to vss. The block's bounding box stays at
+13,101 µm² (`tia.area_um2` of `signoff run signoff/tia.toml --only
+drc,lvs`, which passes both checks on the new layout), and `make
+current-density` finds no item of 82,841 over its limit, with the Metal4
+strap from M3 to Rs at 1.058 mA, 12 % of its limit.
 
 ## Current density at ff_hot
 
