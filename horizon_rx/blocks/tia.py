@@ -330,7 +330,7 @@ def _dc_paths(floor, items):
     # s3: M3's source rail up to TopMetal1 and across to Cs's top plate, and down on Metal4 to Rs
     rail = m3.pin("s")[1]
     # the rail grows down on Metal2 over M3's ring to the channel's tracks, so its via
-    # arrays hold several times the cuts of the rail alone
+    # arrays hold more than twice the cuts of the rail alone
     low = floor.zones[m3.tier][1] + RAIL_DROP_SPACE
     if low >= rail.bottom:
         raise BlockError(f"M3's source rail at {rail} has no room to grow down to {low} nm")
