@@ -182,6 +182,29 @@ drc,lvs`, which passes both checks on the new layout), and `make
 current-density` finds no item of 82,841 over its limit, with the Metal4
 strap from M3 to Rs at 1.058 mA, 12 % of its limit.
 
+### Run S, the whole sign-off with the return paths
+
+`signoff run signoff/tia.toml` on 2026-12-23 at commit 605a82b, the layout
+with the return sheet, the grown source rail and Rs's 2.22 µm ends (run S,
+9 min 44 s on eight cores), ended in `SIGNOFF OPEN`. Every binding row but
+the bandwidth holds at every corner, and every judged fault fails as it
+must. The bandwidth with R and C against run R:
+
+| Bandwidth (GHz) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| run R | 6.373 | 6.006 | 5.707 | 7.036 | 6.725 | 6.337 | 6.454 |
+| run S | 6.840 | 6.436 | 6.096 | 7.572 | 7.204 | 6.800 | 6.929 |
+
+Five corners stay under 7 GHz, against six in run R. Over the 30 mismatch
+samples at tt the bandwidth is 6.70 GHz to 6.91 GHz and the transimpedance
+49.20 dBΩ to 49.89 dBΩ. The worst figures of the other rows are 48.67 dBΩ
+at ff_hot, 1.49 µA of noise at ff_hot, 5.52 mW at ff_hot, a wake-up of
+17.95 ns at ss_cold and 1.87 µA powered down at ff_hot. The group-delay
+ripple is 40.1 ps to 48.2 ps and the area 13,101 µm², both stretch rows
+that were missed before. The loops of `make source-wiring ir-drop` on run
+S's folder are those of the table above (2.395 Ω through Rs and 1.226 Ω
+through Cs, gm·R 0.0190 and 0.0097 at 7.94 mS).
+
 ## Current density at ff_hot
 
 `make current-density` (`horizon_rx/checks/current_density.py`) solves the
