@@ -6,8 +6,9 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts lef symbol signoff capacitance rings current-density source-wiring ir-drop interconnect \
-	pictures veriloga datasheet eye test clean kpex kpex-rerun kpex-rerun-tt kpex-compare
+.PHONY: all layouts lef symbol signoff capacitance rings current-density source-wiring ir-drop signal-nets \
+	interconnect pictures veriloga datasheet eye test clean kpex kpex-rerun kpex-rerun-tt kpex-compare \
+	net-sensitivity
 
 all: layouts signoff
 
@@ -38,6 +39,7 @@ signoff: layouts
 	$(MAKE) rings
 	$(MAKE) current-density
 	$(MAKE) source-wiring ir-drop
+	$(MAKE) signal-nets
 	$(MAKE) interconnect
 
 # the extracted capacitance of the nets that set the bandwidth, against an
@@ -58,6 +60,20 @@ rings:
 # gm·R of every path and loop
 source-wiring: ir-drop
 	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.source_wiring $(SIGNOFF_RUN)/netlists/tia.spice
+
+# the resistance of each signal net's kept paths and the wiring capacitance of
+# each signal net and of s3 in signoff's extracted netlist, against their
+# allowances; every missed allowance must have its own row in signoff/pending
+signal-nets:
+	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.signal_nets $(SIGNOFF_RUN)/netlists/tia.spice \
+		--pending signoff/pending
+
+# the bandwidth that each signal net's wiring capacitance and resistance costs
+# at ss_hot, from signoff's ac deck run again with one net's wiring scaled, and
+# the split of the capacitance budget that sets the allowances; outside CI
+AC_SS_HOT ?= $(SIGNOFF_RUN)/spec/ac/ss_hot_cload_50f_cpd_100f
+net-sensitivity: $(STAMP)
+	$(PY) -m horizon_rx.measure.net_sensitivity $(AC_SS_HOT) build/net_sensitivity
 
 # the IR drop from the pins to every supply terminal, at most 5 mV, and gm·R of
 # the source wiring, at most 0.02, from the operating point of signoff's dc
@@ -108,6 +124,7 @@ test: layouts
 	$(MAKE) rings
 	$(MAKE) current-density
 	$(MAKE) source-wiring ir-drop
+	$(MAKE) signal-nets
 	$(MAKE) interconnect
 
 # KLayout-PEX needs Python 3.12 or newer, so it has its own environment
