@@ -386,8 +386,10 @@ targets named in each row, run on that run's folder the same day.
        terminals of the reduced netlist.
      - ``make source-wiring`` measures the supply and source paths (M1 0.95
        ohm, M2 1.19 ohm, the sink 1.36 ohm, M3 to Rs 2.22 ohm and to Cs 1.92
-       ohm). The signal nets' allowances belong to the signal tier's step
-       and are not measured yet.
+       ohm). ``make signal-nets`` measures each signal net's kept paths and
+       wiring capacitance against its allowance, and on run S (2026-12-23)
+       every net misses both, from 99.0 ohm on g2 down to 12.1 ohm on out,
+       each with its own row in ``signoff/pending``.
    * - 23
      - The supply mesh breaks the layout test that nothing crosses in or
        n1.

@@ -196,6 +196,7 @@ the wake-up row.
 | supply mesh of the block, its rail straps and the DC paths of s3 and out | `horizon_rx/blocks/mesh.py`, `tia.py` |
 | effective resistance of the supply and source paths in signoff's netlist, and of M3's AC loops through Rs and Cs to the vss pin | `horizon_rx/measure/source_wiring.py` (`make source-wiring`, which runs `make ir-drop` first) |
 | IR drop at the sources and gm·R of the source wiring and of M3's loops at tt | `horizon_rx/measure/ir_drop.py` (`make ir-drop`) |
+| resistance of each signal net's kept paths and the wiring capacitance of the signal nets against their allowances, and the sensitivity study that sets them | `horizon_rx/measure/signal_nets.py` (`make signal-nets`), `net_sensitivity.py` (`make net-sensitivity`), described in the document Signal nets of the front-end |
 | the rows at the kit's interconnect corners, from the project's own Magic extraction at each variant | `horizon_rx/measure/rc_extraction.py`, `interconnect.py` (`make interconnect`), described in `doc/interconnect_corners.md` |
 | DC current of every wire and cut at ff_hot, on the project's own network of the built layout | `horizon_rx/checks/current_density.py` (`make current-density`), described in the document Current density of the front-end's wiring |
 | Verilog-A model fitted to a signoff run, compiled with OpenVAF | `horizon_rx/views/veriloga.py` (`make veriloga`), committed as `veriloga/tia.va` with `tia_fit.json` |
