@@ -19,10 +19,10 @@ def test_a_nets_capacitors_and_its_own_resistors_are_scaled():
 
 
 def test_every_resistor_inside_a_net_is_shorted_and_a_tie_between_nets_is_kept():
-    text, count = scaled(TINY + "", None, resistors=1e-3)
+    text, count = scaled(TINY, None, resistors=1e-3)
     assert count == TINY.count("\nRw")
     assert "Rw19 n1__d n1__rf 0.0015" in text
-    tied, count = scaled(TINY.replace(".ends tia", "rfloat0 pb 0 1e15\n.ends tia"), None, resistors=1e-3)
+    tied, _ = scaled(TINY.replace(".ends tia", "rfloat0 pb 0 1e15\n.ends tia"), None, resistors=1e-3)
     assert "rfloat0 pb 0 1e15" in tied
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 
 from . import source_wiring
 from .capacitance import CapacitanceError, read_capacitors
-from .source_wiring import PIN, Role, SourceWiringError, matches, net_resistors, solve
+from .source_wiring import Role, SourceWiringError, matches, net_resistors, solve
 
 
 class SignalNetError(ValueError):
@@ -48,9 +48,9 @@ ROLES = {
     "Cc": Role("cap_cmim", frozenset({"in", "g2"})),
 }
 
-# allowances at the typical interconnect variant, in ohm and fF; every net gets
+# allowances at the typical interconnect variant, in ohm and fF. Every net gets
 # the same capacitance, because the budget is split in proportion to each net's
-# GHz per fF, so a net's share over its own sensitivity is the same for all
+# GHz per fF, so a net's share over its own sensitivity is the same for all.
 RESISTANCE = {"in": 4.0, "n1": 2.0, "g2": 10.0, "n2": 4.0, "out": 4.0}
 CAPACITANCE = {"g2": 7.7, "out": 7.7, "n2": 7.7, "in": 7.7, "s3": 7.7, "n1": 7.7}
 
