@@ -57,7 +57,7 @@ The split is linear, so we ran every net at its allowance at once to see the sum
 
 ### Resistance
 
-Each net's resistors were shorted and doubled, and the change in bandwidth over the change in the net's worst path gives GHz per ohm. Run S gives 6.096 GHz. Shorting `in` gives 6.501 GHz and shorting `n1` 6.227 GHz, as run S's own study found.
+Each net's resistors were shorted and doubled, and the change in bandwidth over the change in the net's worst path gives GHz per ohm. The table gives the greater of the two slopes. Run S gives 6.096 GHz. Shorting `in` gives 6.501 GHz and shorting `n1` 6.227 GHz, as run S's own study found.
 
 | Net | Worst path today | Shorted | Doubled | GHz per ohm | Allowance | Loss at the allowance |
 | --- | --- | --- | --- | --- | --- | --- |
