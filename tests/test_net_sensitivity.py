@@ -39,19 +39,23 @@ def test_allowances_are_met_with_a_capacitor_shared_by_two_nets():
     assert wiring_capacitance(text, "out") == pytest.approx(7.5)
 
 
-def test_split_gives_each_net_its_share_over_its_sensitivity_in_either_order():
-    """0.4 GHz over 0.01 and 0.03 GHz/fF: 0.1 GHz and 0.3 GHz, each 10 fF."""
+def test_split_keeps_the_same_fraction_of_each_nets_cost_in_either_order():
+    """0.4 GHz against costs of 0.01 x 40 and 0.03 x 20 GHz, 1.0 GHz in all: each net keeps
+    0.4 of its capacitance, 16 fF and 8 fF, and of its cost, 0.16 GHz and 0.24 GHz."""
+    capacitances = {"a": 40.0, "b": 20.0}
     for sensitivities in ({"a": 0.01, "b": 0.03}, {"b": 0.03, "a": 0.01}):
-        found = split(sensitivities, 0.4)
-        assert found["a"] == pytest.approx((0.1, 10.0))
-        assert found["b"] == pytest.approx((0.3, 10.0))
+        found = split(sensitivities, capacitances, 0.4)
+        assert found["a"] == pytest.approx((0.16, 16.0))
+        assert found["b"] == pytest.approx((0.24, 8.0))
 
 
 def test_split_without_a_positive_sensitivity_or_budget_fails():
     with pytest.raises(SensitivityError, match="no positive sensitivity on b"):
-        split({"a": 0.01, "b": 0.0}, 0.4)
+        split({"a": 0.01, "b": 0.0}, {"a": 1.0, "b": 1.0}, 0.4)
     with pytest.raises(SensitivityError, match="leaves nothing"):
-        split({"a": 0.01}, 0.0)
+        split({"a": 0.01}, {"a": 1.0}, 0.0)
+    with pytest.raises(SensitivityError, match="no wiring capacitance on a"):
+        split({"a": 0.01}, {}, 0.4)
 
 
 def test_slopes_against_hand_calculation():

@@ -6,9 +6,9 @@ gives GHz per fF by the central difference, and its resistors shorted and
 doubled, which gives GHz per ohm of the net's worst kept path. The
 capacitance runs are repeated with every wiring resistor shorted, which
 stands for the capacitance-only netlist that the plan's budget is set on.
-The budget of wiring capacitance is split among the nets in proportion to
-their sensitivities, and a net's share over its sensitivity is its allowance
-in fF. Four more runs put every net at its allowances at once, to see the
+The budget of wiring capacitance is split so that every net keeps the same
+fraction of what its capacitance costs today, which holds the nets to the
+removal study's ranking and leaves more to a net whose plates set a floor. Four more runs put every net at its allowances at once, to see the
 chained budget in one simulation rather than as a sum.
 
     python -m horizon_rx.measure.net_sensitivity RUN_FOLDER OUTPUT_FOLDER [--budget GHZ]
@@ -205,21 +205,21 @@ def per_ohm(base, changed, ohms, factor):
     return (base - changed) / ((factor - 1) * ohms)
 
 
-def split(sensitivities, budget=BUDGET_GHZ):
-    """Per net: its share of the budget in GHz, in proportion to its sensitivity, and that
-    share over the sensitivity, its allowance in fF."""
+def split(sensitivities, capacitances, budget=BUDGET_GHZ):
+    """Per net: its share of the budget in GHz and its allowance in fF, each net keeping
+    the same fraction of its cost today, sensitivity times capacitance."""
     if budget <= 0:
         raise SensitivityError(f"a budget of {budget:.3f} GHz leaves nothing to split")
     bad = [net for net, value in sensitivities.items() if value <= 0]
     if bad or not sensitivities:
         raise SensitivityError(f"no positive sensitivity on {', '.join(bad) or 'any net'}, so the budget "
                                "cannot be split")
-    total = sum(sensitivities.values())
-    found = {}
-    for net, value in sensitivities.items():
-        share = budget * value / total
-        found[net] = (share, share / value)
-    return found
+    missing = [net for net in sensitivities if not capacitances.get(net, 0) > 0]
+    if missing:
+        raise SensitivityError(f"no wiring capacitance on {', '.join(missing)}, so the budget cannot be split")
+    fraction = budget / sum(value * capacitances[net] for net, value in sensitivities.items())
+    return {net: (fraction * value * capacitances[net], fraction * capacitances[net])
+            for net, value in sensitivities.items()}
 
 
 # runs
@@ -289,7 +289,7 @@ def report(text, bandwidth, capacitance_nets, resistance_nets, budget=BUDGET_GHZ
 
     print(f"\nsplit of {budget:.3f} GHz of wiring capacitance, with the wiring resistors shorted", file=stream)
     print(f"{'net':<4} {'GHz/fF':>8} {'GHz':>7} {'fF':>7} {'today fF':>9} {'in force':>9}", file=stream)
-    for net, (share, allowance) in split(sensitivities, budget).items():
+    for net, (share, allowance) in split(sensitivities, capacitors, budget).items():
         print(f"{net:<4} {sensitivities[net]:8.4f} {share:7.3f} {allowance:7.2f} {capacitors[net]:9.2f} "
               f"{CAPACITANCE[net]:9.2f}", file=stream)
     print(f"sum of sensitivities {sum(sensitivities.values()):.4f} GHz/fF", file=stream)

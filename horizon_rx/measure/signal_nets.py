@@ -48,11 +48,11 @@ ROLES = {
     "Cc": Role("cap_cmim", frozenset({"in", "g2"})),
 }
 
-# allowances at the typical interconnect variant, in ohm and fF. Every net gets
-# the same capacitance, because the budget is split in proportion to each net's
-# GHz per fF, so a net's share over its own sensitivity is the same for all.
+# allowances at the typical interconnect variant, in ohm and fF. The capacitance
+# budget is split so that every net keeps the same fraction (0.32) of what its
+# wiring capacitance costs at ss_hot today, rounded down.
 RESISTANCE = {"in": 4.0, "n1": 2.0, "g2": 10.0, "n2": 4.0, "out": 4.0}
-CAPACITANCE = {"g2": 7.7, "out": 7.7, "n2": 7.7, "in": 7.7, "s3": 7.7, "n1": 7.7}
+CAPACITANCE = {"g2": 12.9, "out": 12.4, "n2": 4.3, "in": 4.5, "s3": 14.1, "n1": 7.1}
 
 
 # ends and paths

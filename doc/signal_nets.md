@@ -27,12 +27,12 @@ A net's resistance figure is its worst path. Its capacitance figure is the sum o
 
 | Net | Resistance | Capacitance |
 | --- | --- | --- |
-| `in` | 4 Ω | 7.7 fF |
-| `n1` | 2 Ω | 7.7 fF |
-| `g2` | 10 Ω | 7.7 fF |
-| `n2` | 4 Ω | 7.7 fF |
-| `out` | 4 Ω | 7.7 fF |
-| `s3` | held by `make source-wiring` | 7.7 fF |
+| `in` | 4 Ω | 4.5 fF |
+| `n1` | 2 Ω | 7.1 fF |
+| `g2` | 10 Ω | 12.9 fF |
+| `n2` | 4 Ω | 4.3 fF |
+| `out` | 4 Ω | 12.4 fF |
+| `s3` | held by `make source-wiring` | 14.1 fF |
 
 The resistance allowances are the plan's. The capacitance allowances come from the sensitivity study below, which `make net-sensitivity` (`horizon_rx.measure.net_sensitivity`) runs outside CI. It copies signoff's ac deck at ss_hot and runs it again with one net's wiring scaled at a time. Every figure in this section is from that study on run S's folder (run S is `signoff run signoff/tia.toml` of 2026-12-23 at commit 605a82b), made on 2026-12-23.
 
@@ -42,18 +42,18 @@ The plan asks for about 7.9 GHz at ss_hot with capacitance alone. The schematic 
 
 Each net's capacitors were scaled to 0.8 and 1.2 times, and the difference in bandwidth over 0.4 times the net's capacitance gives its sensitivity in GHz per fF. We took the sensitivity with every wiring resistor shorted (scaled to 0.001 times), because the budget is set on the capacitance-only bandwidth. That netlist gives 6.829 GHz, and 8.566 GHz without any wiring capacitor, close to the 8.45 GHz above. The slopes on the netlist with R and C are given beside them, and they agree with run S's removal study (for example `g2`'s 0.41 GHz for 40.0 fF is 0.0103 GHz per fF).
 
-| Net | Wiring C today | GHz per fF, R shorted | GHz per fF, R and C | Share of 0.55 GHz | Allowance |
-| --- | --- | --- | --- | --- | --- |
-| `g2` | 40.0 fF | 0.0093 | 0.0094 | 0.072 GHz | 7.72 fF |
-| `out` | 38.5 fF | 0.0114 | 0.0094 | 0.088 GHz | 7.72 fF |
-| `n2` | 13.4 fF | 0.0278 | 0.0228 | 0.214 GHz | 7.72 fF |
-| `in` | 14.0 fF | 0.0097 | 0.0098 | 0.075 GHz | 7.72 fF |
-| `s3` | 43.8 fF | 0.0043 | 0.0033 | 0.033 GHz | 7.72 fF |
-| `n1` | 21.9 fF | 0.0088 | 0.0076 | 0.068 GHz | 7.72 fF |
+| Net | Wiring C today | GHz per fF, R shorted | GHz per fF, R and C | Cost today | Share of 0.55 GHz | Allowance |
+| --- | --- | --- | --- | --- | --- | --- |
+| `g2` | 40.0 fF | 0.0093 | 0.0094 | 0.372 GHz | 0.121 GHz | 12.9 fF |
+| `out` | 38.5 fF | 0.0114 | 0.0094 | 0.439 GHz | 0.142 GHz | 12.4 fF |
+| `n2` | 13.4 fF | 0.0278 | 0.0228 | 0.373 GHz | 0.121 GHz | 4.3 fF |
+| `in` | 14.0 fF | 0.0097 | 0.0098 | 0.136 GHz | 0.044 GHz | 4.5 fF |
+| `s3` | 43.8 fF | 0.0043 | 0.0033 | 0.188 GHz | 0.060 GHz | 14.1 fF |
+| `n1` | 21.9 fF | 0.0088 | 0.0076 | 0.193 GHz | 0.062 GHz | 7.1 fF |
 
-The sensitivities add up to 0.0712 GHz per fF. A net's share of the budget is 0.55 GHz times its sensitivity over that sum (for `n2`, 0.55 × 0.0278 / 0.0712 = 0.214 GHz), and its allowance is its share over its own sensitivity (0.214 / 0.0278 = 7.72 fF). The sensitivity cancels, so every net gets 0.55 / 0.0712 = 7.72 fF, which the check rounds down to 7.7 fF.
+A net's cost today is its sensitivity times its wiring capacitance, 1.70 GHz for the six nets. Every net keeps the same fraction of its cost, 0.55 / 1.70 = 0.32, so its allowance is 0.32 times its capacitance today (for `n2`, 0.32 × 13.42 fF = 4.34 fF), rounded down. This holds the nets to the removal study's ranking. A split in proportion to the sensitivities alone would give every net the same 7.7 fF, which `g2` and `s3` cannot reach, because Cc's lower plate and Cs's upper plates and Rs's ends are part of them (see the floors below).
 
-The split is linear, so we ran every net at its allowance at once to see the sum in one simulation. With the resistors shorted, the bandwidth is 7.884 GHz against 8.566 GHz without wiring capacitance. That is 0.68 GHz, or 8.0 %, rather than the 0.55 GHz that the slopes predict, because each fF costs more once the others are gone. It lands on the budget's 7.9 GHz only because the study's reference is 8.566 GHz rather than 8.45 GHz.
+The split is linear, so we ran every net at its allowance at once to see the sum in one simulation. With the resistors shorted, the bandwidth is 7.933 GHz against 8.566 GHz without wiring capacitance. That is 0.63 GHz, or 7.4 %, rather than the 0.55 GHz that the slopes predict, because each fF costs more once the others are gone. It lands on the budget's 7.9 GHz only because the study's reference is 8.566 GHz rather than 8.45 GHz.
 
 ### Resistance
 
@@ -67,7 +67,7 @@ Each net's resistors were shorted and doubled, and the change in bandwidth over 
 | `n2` | 26.3 Ω | 6.121 GHz | 6.069 GHz | 0.0010 | 4 Ω | 0.004 GHz |
 | `out` | 12.1 Ω | 6.130 GHz | 6.060 GHz | 0.0029 | 4 Ω | 0.012 GHz |
 
-By these slopes the plan's figures cost 0.069 GHz. On the netlist with every net's capacitance at its allowance, where the slopes are steeper, one run with the signal nets' resistors shorted gives 7.740 GHz and one with each net's worst path scaled to its allowance gives 7.654 GHz, so the signal nets at their allowances cost 0.086 GHz. The rest of today's wiring resistance (supplies, M3's loops, the bias nets and the inside of the primitives) costs 7.884 − 7.740 = 0.144 GHz. Together that is 0.230 GHz, or 2.9 % of 7.884 GHz, so the plan's ohm figures do not quite add up to its 0.2 GHz. The signal nets use less than half of the budget, and the rest of the wiring must come down by about 0.03 GHz, or `in`'s allowance must be tightened.
+By these slopes the plan's figures cost 0.069 GHz. On the netlist with every net's capacitance at its allowance, where the slopes are steeper, one run with the signal nets' resistors shorted gives 7.790 GHz and one with each net's worst path scaled to its allowance gives 7.701 GHz, so the signal nets at their allowances cost 0.089 GHz. The rest of today's wiring resistance (supplies, M3's loops, the bias nets and the inside of the primitives) costs 7.933 − 7.790 = 0.143 GHz. Together that is 0.232 GHz, or 2.9 % of 7.933 GHz, so the plan's ohm figures do not quite add up to its 0.2 GHz. The signal nets use less than half of the budget, and the rest of the wiring must come down by about 0.03 GHz, or `in`'s allowance must be tightened.
 
 The plan's figures are not in proportion to the slopes. `in` holds more than half of the nets' loss, while `g2`'s 99 Ω in series with Cc costs nothing measurable and `n2`'s 4 Ω costs 0.004 GHz.
 
@@ -87,14 +87,14 @@ The plan's figures are not in proportion to the slopes. `in` holds more than hal
 | `n2` | `n2-m3-rl` | 6.43 Ω | 4 Ω |
 | `out` | `out-m4-pin` | 12.12 Ω | 4 Ω |
 | `out` | `out-m4-sink` | 4.05 Ω | 4 Ω |
-| `g2` | wiring capacitance (to `vss`) | 39.97 fF (22.89 fF) | 7.7 fF |
-| `out` | wiring capacitance (to `vss`) | 38.52 fF (19.71 fF) | 7.7 fF |
-| `n2` | wiring capacitance (to `vss`) | 13.42 fF (3.33 fF) | 7.7 fF |
-| `in` | wiring capacitance (to `vss`) | 13.97 fF (6.08 fF) | 7.7 fF |
-| `s3` | wiring capacitance (to `vss`) | 43.77 fF (32.10 fF) | 7.7 fF |
-| `n1` | wiring capacitance (to `vss`) | 21.92 fF (11.25 fF) | 7.7 fF |
+| `g2` | wiring capacitance (to `vss`) | 39.97 fF (22.89 fF) | 12.9 fF |
+| `out` | wiring capacitance (to `vss`) | 38.52 fF (19.71 fF) | 12.4 fF |
+| `n2` | wiring capacitance (to `vss`) | 13.42 fF (3.33 fF) | 4.3 fF |
+| `in` | wiring capacitance (to `vss`) | 13.97 fF (6.08 fF) | 4.5 fF |
+| `s3` | wiring capacitance (to `vss`) | 43.77 fF (32.10 fF) | 14.1 fF |
+| `n1` | wiring capacitance (to `vss`) | 21.92 fF (11.25 fF) | 7.1 fF |
 
-Some of these allowances may have a floor in the parts themselves. Cc's lower plate is a Metal5 sheet of about 430 µm², which the kit's coefficients put at about 5.4 fF to the substrate before any wire, and `s3` carries the upper plates of Cs and the ends of Rs. Such a floor would be found as the floorplan is redrawn, and the split would then be made again over the nets that can still move.
+Some of these allowances have a floor in the parts themselves. Cc's lower plate is a Metal5 sheet of about 430 µm², which the kit's coefficients put at about 5.4 fF to the substrate before any wire, and `s3` carries the upper plates of Cs and the ends of Rs. When the redrawn floorplan shows such a floor, the split is made again over the nets that can still move.
 
 ## Open items and failures
 
