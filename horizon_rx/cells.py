@@ -66,6 +66,8 @@ def catalogue(tech=None):
         Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110),
         Transistor(tech, "pmos", 1000, 4, 130, straps=True),
         Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110),
+        # and with its gate pads of four cuts
+        Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110, gate_cuts=4),
         # strapped inverters at fingers under 1 um, whose drain columns are shorter than the wide drain wire's
         # reach: a 0.3 um PMOS, the random draw of 0.645 um, an 0.82 um PMOS at 8 fingers, a 0.3 um NMOS
         Inverter(tech, 1000, 2, 300, 2, 130, straps=True),
@@ -75,7 +77,8 @@ def catalogue(tech=None):
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common", straps=True),
         CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
-        # RL and Rs with their ends grown for via arrays
+        # Rf, RL and Rs with their ends grown for via arrays
+        RppdArray(tech, 1000, 1100, 1, "parallel", pad_length=1110),
         RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),
         RppdArray(tech, 2000, 4650, 6, "parallel", pad_length=2220),
         # the supply mesh over one small inverter and over two of the front-end's input stage

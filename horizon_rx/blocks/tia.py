@@ -79,7 +79,7 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 # tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2
 TIERS = (
     (("rb", True), ("wake_n", True), ("wake_p", False), ("cs", False), ("rs", True), ("ct", False)),
-    (("cc", False), ("input", False), ("rf", True), ("m3", False), ("rl", False), ("m4", True)),
+    (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True)),
     (("nb_off", False), ("rref", False), ("enable", False), ("sink", True)),
     (("pb_sink", False), ("diode", False), ("pb_off", False), ("boost_sink", False), ("boost_diode", False),
      ("timer", False)),
@@ -93,9 +93,9 @@ SIGNAL_TIER = 1
 # channel between them
 ANCHORS = {"rs": ("m3", "s", "a"), "sink": ("m4", "s", "out")}
 ANCHOR_OVERLAP = 2000
-# Cs's top plate reaches this far right of Rf's in end, where in rises to Rf,
-# so the s3 sheet lands on the plate without crossing in
-PLATE_PAST_IN = ("cs", "top", "rf", "b", 1000)
+# Cs's top plate reaches this far right of M1's gate pad, where in ends, so the
+# s3 sheet lands on the plate without crossing in
+PLATE_PAST_IN = ("cs", "top", "input", "gn", 1000)
 TOP_ALIGNED = {"rs"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
 FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
@@ -106,6 +106,10 @@ OUT_WIDTH = 2000
 RAIL_DROP_SPACE = 300
 # half the height of n2's piece from M3's drain bar to RL, which carries M3's current
 N2_HALF = 300
+# in's stack from TopMetal1 to its Metal2 sheet, this wide and this far right of Cc's
+# bottom plate (g2)
+IN_STACK_WIDTH = 2000
+IN_STACK_CLEAR = 500
 
 
 def _pin_after(cell, port, mirror):
@@ -278,32 +282,31 @@ def _draw(tech, built, heights):
 def _fixed_paths(floor, items):
     cc, inv, rf, m3, rl, m4 = (items[name] for name in ("cc", "input", "rf", "m3", "rl", "m4"))
 
-    # in: Cc's top plate on TopMetal1 down to Metal2 beside the pair, to M1's gate and under the pair to Rf
+    # in: Cc's top plate over to a via array beside the bank, down to one Metal2 sheet that
+    # runs under Rf's in end into M1's gate pad
     plate = cc.pin("top")[1]
     gate = inv.pin("gn")[1]
-    metal5 = max(shape.right for layer, shape in cc.drawing.rects if layer == "Metal5")
-    x_stack = snap(metal5 + 1000)
-    y_gate = gate.center().y
-    floor.add("TopMetal1", plate.right - 200, y_gate - TOP_WIDTH // 2, x_stack + TOP_WIDTH // 2,
-              y_gate + TOP_WIDTH // 2, "in")
-    floor.via("Metal2", "TopMetal1", x_stack, y_gate, "in", fit=["Metal3", "Metal4", "Metal5"])
-    floor.add("Metal2", x_stack - 100, y_gate - 100, gate.right, y_gate + 100, "in")
-    x_gate = gate.center().x
-    y_line = min(item.bbox().bottom for item in (cc, inv, rf, m3, rl, m4)) - 800
-    floor.add("Metal2", x_gate - 100, y_line - 100, x_gate + 100, gate.bottom, "in")
-    bar = rf.pin("b")[1]
-    x_rf = bar.center().x
-    floor.add("Metal2", x_gate - 100, y_line - 100, x_rf + 100, y_line + 100, "in")
-    floor.via("Metal1", "Metal2", x_rf, bar.center().y, "in")
-    floor.add("Metal2", x_rf - 100, y_line - 100, x_rf + 100, bar.center().y, "in")
+    end = rf.pin("b")[1]
+    head = rf.pin("a")[1]
+    metal5 = _extent(cc, "Metal5")
+    x_stack = snap(metal5.right + IN_STACK_CLEAR)
+    bottom = min(end.bottom, gate.bottom)
+    # the sheet keeps Metal2's space below the array on Rf's n1 end
+    top = head.bottom - floor_module.SPACES["Metal2"]
+    if not bottom < gate.bottom < top:
+        raise BlockError(f"in's sheet from {bottom} to {top} nm misses M1's gate pad at {gate}")
+    stack = db_box(x_stack, bottom, x_stack + IN_STACK_WIDTH, top)
+    floor.add("TopMetal1", plate.right - 200, stack.bottom, stack.right, stack.top, "in")
+    floor.array("Metal2", "TopMetal1", stack, "in")
+    floor.add("Metal2", stack.left, bottom, gate.right, top, "in")
+    floor.array("Metal1", "Metal2", end, "in")
 
-    # n1: the pair's output bar straight over Rf's end to M3's gate
+    # n1: Rf's other end, over the pair's output bar, straight to M3's gate
     output = inv.pin("y")[1]
     y_n1 = output.center().y
     pad = m3.pin("g")[1]
-    floor.add("Metal2", output.left, y_n1 - 100, pad.center().x, y_n1 + 100, "n1")
-    end = rf.pin("a")[1]
-    floor.via("Metal1", "Metal2", end.center().x, y_n1, "n1")
+    floor.array("Metal1", "Metal2", head, "n1")
+    floor.add("Metal2", head.left, y_n1 - 100, pad.center().x, y_n1 + 100, "n1")
 
     # n2: M3's drain bar on Metal3 over RL's end to M4's gate
     drain = m3.pin("d")[1]
@@ -319,7 +322,8 @@ def _fixed_paths(floor, items):
     _dc_paths(floor, items)
 
     floor.forbidden.append((x_stack - 1000, pad.right + 500))
-    floor.pin("in", "TopMetal1", db_box(plate.left, y_gate - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_gate + TOP_WIDTH // 2))
+    y_pin = stack.center().y
+    floor.pin("in", "TopMetal1", db_box(plate.left, y_pin - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_pin + TOP_WIDTH // 2))
 
 
 def _dc_paths(floor, items):

@@ -11,7 +11,7 @@ unit of its inverter.
 import numpy as np
 from laygo2.object.physical import Pin, Rect
 
-from ..layout import LayoutError, Primitive, check_name, flatten, new_design
+from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
 from ..tech import METALS, placement_grid, routing_grid, routing_pitch, snap
 from .mos import MosRow, check_finger, check_kind, check_length, check_straps, single_device, um
 from .rings import Ring, check_ring_width
@@ -506,7 +506,7 @@ class Inverter(Primitive):
     ports = ("gn", "gp", "y", "vdd", "vss")
 
     def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None,
-                 straps=False, rail_width=None):
+                 straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech)
         check_straps(tech, straps, rail_width)
         self.straps, self.rail_width = straps, rail_width
@@ -514,10 +514,12 @@ class Inverter(Primitive):
         check_finger(tech, width_p, "width_p")
         check_length(tech, length)
         check_name("name", name, optional=True)
+        check_count("gate_cuts", gate_cuts, 1, "a gate pad needs at least one Via1 cut")
         self.width_n, self.width_p, self.length = width_n, width_p, length
         self.fingers_n, self.fingers_p = fingers_n, fingers_p
+        self.gate_cuts = gate_cuts
         self.cell = name or (f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
-                             + strap_suffix(straps, rail_width))
+                             + strap_suffix(straps, rail_width) + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.rows = {}
         for kind, width, fingers, gate, rail in (("nmos", width_n, fingers_n, "gn", "vss"),
                                                  ("pmos", width_p, fingers_p, "gp", "vdd")):
@@ -564,17 +566,21 @@ class Inverter(Primitive):
         _rect(design, "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
         _pin(design, "y", "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
 
-        # gates out at the left end, one column past the end dummy
+        # gates out at the left end, one column past the end dummy; further cuts run on
+        # along the track to the left, so the pad grows only away from the rows
         strap_x = -pitch if offset >= 0 else offset - pitch
+        cut_pitch = tech.via_size("Via1") + tech.via_space("Via1")
+        pad_x = strap_x - (self.gate_cuts - 1) * cut_pitch // 2
         for row, net, dx, dy in ((nrow, "gn", 0, 0), (prow, "gp", offset, prow_y)):
             y = row.track_y(net) + dy
             gate_xs = [x + dx for x in row.gate_pad_x(net)]
             _rect(design, "Metal1", strap_x - 145, y - 80, max(gate_xs), y + 80)
-            stack = _via(design, tech, "Metal1", "Metal2", strap_x, y, f"v1_{net}", fit_area=["Metal2"])
+            stack = _via(design, tech, "Metal1", "Metal2", pad_x, y, f"v1_{net}", columns=self.gate_cuts,
+                         fit_area=["Metal2"])
             pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
-            _pin(design, net, "Metal2", strap_x + pad.left, y + pad.bottom, strap_x + pad.right, y + pad.top)
+            _pin(design, net, "Metal2", pad_x + pad.left, y + pad.bottom, pad_x + pad.right, y + pad.top)
 
-        left = min(nx0, px0, strap_x - 300) - RING_CLEARANCE
+        left = min(nx0, px0, strap_x - 300 - (self.gate_cuts - 1) * cut_pitch) - RING_CLEARANCE
         self.well, self.ring = _two_row_rings(design, tech, nrow, prow, prow_y, (left, inner_y0, max(nx1, px1) + RING_CLEARANCE,
                                                                             prow_y + py1 + RING_CLEARANCE), ring_width,
                                               offset)

@@ -164,6 +164,9 @@ class Sizing:
     # its length, so the rail reaches the supply mesh through tens of cuts
     straps: bool = True
     rail_width: int = 1110
+    # the input stage's gate pads hold this many Via1 cuts in a row, because a
+    # single cut there is 9 ohm in series with the photodiode and with Rf
+    gate_cuts: int = 4
 
     # checks of the sizing's own relations
     def rb_cc_ns(self, sheet=RPPD_SHEET_BCS, capacitance=CMIM_BCS):
@@ -219,9 +222,10 @@ class Sizing:
 
         def resistor(name, value, a, b):
             arguments = asdict(value)
-            if self.straps and name in ("rl", "rs"):
-                # RL and Rs carry M3's current, so their ends take via arrays; Rs's ends are
-                # twice as long, because both lie in the AC loop of M3's source
+            if self.straps and name in ("rf", "rl", "rs"):
+                # RL and Rs carry M3's current and Rf lies on in and n1, so their ends take
+                # via arrays; Rs's ends are twice as long, because both lie in the AC loop of
+                # M3's source
                 arguments["pad_length"] = self.rail_width * (2 if name == "rs" else 1)
             rows.append((name, "rppd", arguments, {"a": a, "b": b, "vss": "vss"}))
 
@@ -235,7 +239,8 @@ class Sizing:
         self_biased = self.input_stage == "self_biased"
         rows.append(("input", "inverter", {"width_n": self.m1.width, "fingers_n": self.m1.fingers,
                                            "width_p": self.m2.width, "fingers_p": self.m2.fingers,
-                                           "length": self.m1.length, **wiring("input")},
+                                           "length": self.m1.length, "gate_cuts": self.gate_cuts,
+                                           **wiring("input")},
                      {"gn": "in", "gp": "in" if self_biased else "g2", "y": "n1", "vdd": "vdd", "vss": "vss"}))
         resistor("rf", self.rf, "n1", "in")
         # the gates of M3 and M4 are reached from the side, so n1 and n2 cross no drain wiring
