@@ -66,8 +66,9 @@ def catalogue(tech=None):
         Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110),
         Transistor(tech, "pmos", 1000, 4, 130, straps=True),
         Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110),
-        # and with its gate pads of four cuts
+        # the input stage, M3 and M4 with gate pads of four cuts
         Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110, gate_cuts=4),
+        Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110, gate_cuts=4),
         # strapped inverters at fingers under 1 um, whose drain columns are shorter than the wide drain wire's
         # reach: a 0.3 um PMOS, the random draw of 0.645 um, an 0.82 um PMOS at 8 fingers, a 0.3 um NMOS
         Inverter(tech, 1000, 2, 300, 2, 130, straps=True),

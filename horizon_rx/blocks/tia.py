@@ -106,6 +106,8 @@ OUT_WIDTH = 2000
 RAIL_DROP_SPACE = 300
 # half the height of n2's piece from M3's drain bar to RL, which carries M3's current
 N2_HALF = 300
+# half the height of the Via2 array on M4's gate pad, whose own Metal2 holds no Via2
+GATE_ARRAY_HALF = 200
 # in's stack from TopMetal1 to its Metal2 sheet, this wide and this far right of Cc's
 # bottom plate (g2)
 IN_STACK_WIDTH = 2000
@@ -301,23 +303,24 @@ def _fixed_paths(floor, items):
     floor.add("Metal2", stack.left, bottom, gate.right, top, "in")
     floor.array("Metal1", "Metal2", end, "in")
 
-    # n1: Rf's other end, over the pair's output bar, straight to M3's gate
+    # n1: Rf's other end between the gate pads to the pair's output bar, and from the
+    # bar as tall as the bar over M3's whole gate pad
     output = inv.pin("y")[1]
     y_n1 = output.center().y
     pad = m3.pin("g")[1]
     floor.array("Metal1", "Metal2", head, "n1")
-    floor.add("Metal2", head.left, y_n1 - 100, pad.center().x, y_n1 + 100, "n1")
+    floor.add("Metal2", head.left, y_n1 - 100, output.left, y_n1 + 100, "n1")
+    floor.add("Metal2", output.left, output.bottom, pad.right, output.top, "n1")
 
-    # n2: M3's drain bar on Metal3 over RL's end to M4's gate
+    # n2: M3's drain bar on Metal3 over RL's end to M4's gate, as wide as the piece
+    # that carries M3's current to RL
     drain = m3.pin("d")[1]
     y_n2 = drain.center().y
     pad4 = m4.pin("g")[1]
     end = rl.pin("b")[1]
-    floor.add("Metal3", drain.left, y_n2 - 100, pad4.center().x + 145, y_n2 + 100, "n2")
-    # M3's current reaches RL on a wide piece and a via array
-    floor.add("Metal3", drain.left, y_n2 - N2_HALF, end.right, y_n2 + N2_HALF, "n2")
+    floor.add("Metal3", drain.left, y_n2 - N2_HALF, pad4.right, y_n2 + N2_HALF, "n2")
     floor.array("Metal1", "Metal3", end, "n2")
-    floor.via("Metal2", "Metal3", pad4.center().x, y_n2, "n2")
+    floor.array("Metal2", "Metal3", db_box(pad4.left, y_n2 - GATE_ARRAY_HALF, pad4.right, y_n2 + GATE_ARRAY_HALF), "n2")
 
     _dc_paths(floor, items)
 

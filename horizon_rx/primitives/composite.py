@@ -125,20 +125,24 @@ class RingedDevice(Primitive):
     own_source = False
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech)
         check_device(tech, kind, width, length, ring_width, name)
         check_straps(tech, straps, rail_width)
         self.straps, self.rail_width = straps, rail_width
         if gate_pin not in GATE_PINS:
             raise LayoutError(f"gate_pin must be one of {', '.join(GATE_PINS)}, not {gate_pin!r}")
-        self.ring_width, self.gate_pin = ring_width, gate_pin
+        check_count("gate_cuts", gate_cuts, 1, "a gate pad needs at least one Via1 cut")
+        if gate_cuts > 1 and gate_pin != "left":
+            raise LayoutError("only a gate pin at the left end holds more than one cut")
+        self.ring_width, self.gate_pin, self.gate_cuts = ring_width, gate_pin, gate_cuts
         self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
         rail = "vss" if kind == "nmos" else "vdd"
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
         kind_name = kind + ("s" if self.own_source else "")
         self.cell = name or (f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
-                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width))
+                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width)
+                             + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row",
                           straps=straps, rail_width=rail_width)
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
@@ -176,12 +180,14 @@ class RingedDevice(Primitive):
 
         gate_pin="left" runs the track past the end dummy to a Metal2 pad one
         column beyond, so a wire can reach the gate from the side without
-        crossing the drains' Metal2."""
+        crossing the drains' Metal2. Further cuts run on along the track to the left."""
         if self.gate_pin != "left":
             return None
         x = -self.row.pitch
         _rect(design, "Metal1", x - 145, gate_y - 80, gate_x, gate_y + 80)
-        stack = _via(design, self.tech, "Metal1", "Metal2", x, gate_y, "v1_gate", fit_area=["Metal2"])
+        x -= (self.gate_cuts - 1) * (self.tech.via_size("Via1") + self.tech.via_space("Via1")) // 2
+        stack = _via(design, self.tech, "Metal1", "Metal2", x, gate_y, "v1_gate", columns=self.gate_cuts,
+                     fit_area=["Metal2"])
         pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
         _pin(design, "g", "Metal2", x + pad.left, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
         return (x + pad.left - 300, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
@@ -207,9 +213,9 @@ class Transistor(RingedDevice):
     own_source = True
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin,
-                         straps=straps, rail_width=rail_width)
+                         straps=straps, rail_width=rail_width, gate_cuts=gate_cuts)
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s",
                                        dummies=False)
         self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row",

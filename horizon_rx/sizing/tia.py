@@ -164,8 +164,9 @@ class Sizing:
     # its length, so the rail reaches the supply mesh through tens of cuts
     straps: bool = True
     rail_width: int = 1110
-    # the input stage's gate pads hold this many Via1 cuts in a row, because a
-    # single cut there is 9 ohm in series with the photodiode and with Rf
+    # the gate pads of the input stage, M3 and M4 hold this many Via1 cuts in a
+    # row, because a single cut is 9 ohm in series with the photodiode and Rf
+    # on in, and with the gates of M3 on n1 and M4 on n2
     gate_cuts: int = 4
 
     # checks of the sizing's own relations
@@ -218,6 +219,7 @@ class Sizing:
             arguments = {"kind": device.kind, "width": device.width, "fingers": device.fingers, "length": device.length}
             if gate_pin != "track":
                 arguments["gate_pin"] = gate_pin
+                arguments["gate_cuts"] = self.gate_cuts
             rows.append((name, kind, {**arguments, **wiring(name)}, nets))
 
         def resistor(name, value, a, b):
