@@ -96,18 +96,26 @@ ANCHOR_OVERLAP = 2000
 # Cs's top plate reaches this far right of M1's gate pad, where in ends, so the
 # s3 sheet lands on the plate without crossing in
 PLATE_PAST_IN = ("cs", "top", "input", "gn", 1000)
-TOP_ALIGNED = {"rs"}
+# Rb and the wake switches sit at the top of their tier too, so that their g2 pins
+# reach the channel under Cc on short exits
+TOP_ALIGNED = {"rs", "rb", "wake_n", "wake_p"}
 # pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
-FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
-               ("rl", "b"), ("m4", "g"), ("m3", "s"), ("rs", "a"), ("cs", "top")}
-# the width of the Metal4 strap that joins M4's source to the sink's output bar
-OUT_WIDTH = 2000
+FIXED_PATHS = {("cc", "top"), ("cc", "bot"), ("input", "gn"), ("input", "gp"), ("input", "y"), ("rf", "a"),
+               ("rf", "b"), ("m3", "g"), ("m3", "d"), ("rl", "b"), ("m4", "g"), ("m4", "s"), ("m3", "s"), ("rs", "a"),
+               ("cs", "top"), ("sink", "out"), ("rb", "b"), ("wake_n", "s"), ("wake_p", "s")}
+# g2's pins in the tier below Cc, each joined straight up to Cc's bottom plate
+G2_TAPS = (("rb", "b"), ("wake_n", "s"), ("wake_p", "s"))
+# the width of the Metal4 strap that joins M4's source to the sink's output bar, over
+# twice the sink's current at the kit's limits and narrow for the supply straps it crosses
+OUT_WIDTH = 1000
 # from the tracks of the channel below M3 to its grown source rail
 RAIL_DROP_SPACE = 300
 # half the height of n2's piece from M3's drain bar to RL, which carries M3's current
 N2_HALF = 300
 # half the height of the Via2 array on M4's gate pad, whose own Metal2 holds no Via2
 GATE_ARRAY_HALF = 200
+# half the height of g2's Metal5 strap from Cc's bottom plate to M2's gate pad
+G2_HALF = 400
 # in's stack from TopMetal1 to its Metal2 sheet, this wide and this far right of Cc's
 # bottom plate (g2)
 IN_STACK_WIDTH = 2000
@@ -303,6 +311,12 @@ def _fixed_paths(floor, items):
     floor.add("Metal2", stack.left, bottom, gate.right, top, "in")
     floor.array("Metal1", "Metal2", end, "in")
 
+    # g2: Cc's bottom plate on Metal5 straight over Rf to M2's gate pad
+    gate_p = inv.pin("gp")[1]
+    y_g2 = gate_p.center().y
+    floor.add("Metal5", metal5.right - 200, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF, "g2")
+    floor.array("Metal2", "Metal5", db_box(gate_p.left, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF), "g2")
+
     # n1: Rf's other end between the gate pads to the pair's output bar, and from the
     # bar as tall as the bar over M3's whole gate pad
     output = inv.pin("y")[1]
@@ -323,10 +337,28 @@ def _fixed_paths(floor, items):
     floor.array("Metal2", "Metal3", db_box(pad4.left, y_n2 - GATE_ARRAY_HALF, pad4.right, y_n2 + GATE_ARRAY_HALF), "n2")
 
     _dc_paths(floor, items)
+    _g2_taps(floor, items)
 
     floor.forbidden.append((x_stack - 1000, pad.right + 500))
     y_pin = stack.center().y
     floor.pin("in", "TopMetal1", db_box(plate.left, y_pin - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_pin + TOP_WIDTH // 2))
+
+
+def _g2_taps(floor, items):
+    """Rb's end and the wake switches' sources joined to Cc's bottom plate, each by a Metal2
+    wire straight up across the channel and a via stack onto the plate's strip below the
+    top plate, so that g2 takes no channel track."""
+    strip = items["cc"].pin("bot")[1]
+    y = snap(strip.center().y)
+    for name, port in G2_TAPS:
+        layer, pin = items[name].pin(port)
+        x = snap(pin.center().x)
+        if not strip.left + 500 <= x <= strip.right - 500:
+            raise BlockError(f"{name}'s g2 pin at {pin} does not lie under Cc's bottom plate {strip}")
+        if layer == "Metal1":
+            floor.via("Metal1", "Metal2", x, pin.center().y, "g2")
+        floor.add("Metal2", x - 100, pin.center().y, x + 100, y, "g2")
+        floor.via("Metal2", "Metal5", x, y, "g2", fit=["Metal3", "Metal4"])
 
 
 def _dc_paths(floor, items):
@@ -377,6 +409,8 @@ def _dc_paths(floor, items):
     floor.array("Metal3", "Metal4", db_box(x0, bar.bottom, x1, bar.top), "out")
     floor.add("Metal4", x0, min(rail.bottom, bar.bottom), x1, max(rail.top, bar.top), "out")
     floor.forbidden.append((x0, x1))
+    # the pin sits over M4's source, so the load hangs on no wiring of its own
+    floor.pin("out", "Metal3", db_box(x0, rail.bottom, x1, rail.top))
 
 
 def _returns(floor, items, straps):
@@ -437,13 +471,12 @@ def _draw_pins(floor, items, strap_x, channels):
         if not found:
             raise BlockError(f"the input stage has no {net} rail strap for the pin")
         floor.pin(net, "Metal5", max(found, key=lambda shape: shape.width()))
-    for net in ("out", "pd"):
-        found = [(key, value) for key, value in floor.tracks.items() if key[1] == net]
-        if not found:
-            raise BlockError(f"the port {net} has no track")
-        (channel, _), (y, width, x0, x1) = found[0]
-        x0 = min(x0, x1)
-        floor.pin(net, "Metal3", db_box(x0 - 145, y - width // 2, x0 + 145, y + width // 2))
+    found = [(key, value) for key, value in floor.tracks.items() if key[1] == "pd"]
+    if not found:
+        raise BlockError("the port pd has no track")
+    (channel, _), (y, width, x0, x1) = found[0]
+    x0 = min(x0, x1)
+    floor.pin("pd", "Metal3", db_box(x0 - 145, y - width // 2, x0 + 145, y + width // 2))
 
 
 def wires(floor):
