@@ -76,15 +76,16 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 
 # layout
 
-# tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2
+# tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2.
+# The block is as wide as the bottom tier, so the switches and logic of the one-shot and the boost
+# fill the upper tiers out to that width, beyond the devices of each tier's own path
 TIERS = (
     (("rb", True), ("wake_n", True), ("wake_p", False), ("cs", False), ("rs", True), ("ct", False)),
-    (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True)),
-    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True)),
+    (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True), ("gd_off", False),
+     ("precharge", False)),
+    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True), ("inv_pd", False), ("inv_wk", False)),
     (("pb_sink", False), ("diode", False), ("pb_off", False), ("boost_sink", False), ("boost_diode", False),
-     ("timer", False)),
-    (("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False), ("gd_off", False),
-     ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
+     ("timer", False), ("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False)),
 )
 SIGNAL_TIER = 1
 # Rs sits under M3's source rail, its s3 end at the top of its tier, and the
@@ -141,7 +142,9 @@ def _signal_offsets(built):
     offsets["rl"] = n2 - centre("rl", "b")
     offsets["m4"] = n2 - centre("m4", "g")
     input_bottom = built["input"][0].drawing.bbox().bottom
-    offsets["cc"] = input_bottom - built["cc"][0].drawing.bbox().bottom
+    for name, mirror in TIERS[SIGNAL_TIER]:
+        if name not in offsets:
+            offsets[name] = input_bottom - Placed(name, built[name][0], {}, SIGNAL_TIER, mirror).moved_bbox().bottom
     return offsets
 
 
