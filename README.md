@@ -71,13 +71,14 @@ names in the code are the kit's (M1.b is `M1_b`).
 | via stack and pin | `primitives/via.py` | cuts from any metal to any metal, pads grown to the minimum area, a labelled pin on the top metal | bottom and top metal, cut rows and columns |
 | MOS row | `primitives/mos.py` | `sg13_lv_nmos` or `sg13_lv_pmos` fingers on the contacted gate pitch, a rail, gate tracks, dummy fingers | type, finger width, fingers, length |
 | inverter pair | `primitives/composite.py` | inverters A and B interleaved in units of two fingers, end dummies, both rows in their rings | fingers of A and B, NMOS and PMOS finger width, pattern, common or split gates |
-| device with its own source | `primitives/composite.py` | one MOS device whose source is a port, with its end dummies on the source rail, inside its rings | type, finger width, fingers, length, ring width |
+| device with its own source | `primitives/composite.py` | one MOS device whose source is a port, with its end dummies on the source rail, inside its rings | type, finger width, fingers, length, ring width, gate pin on the track or at the left end, Via1 cuts in a gate pad at the left end |
 | substrate ring | `primitives/rings.py` | a closed ptap ring on Activ, pSD, Cont and Metal1 | inner box, width |
 | n-well ring | `primitives/rings.py` | a closed ntap ring in NWell on Activ, Cont and Metal1, with no nSD | inner box, width |
 | current mirror | `primitives/mirror.py` | diode and output units interleaved in one row on a common centroid, end dummies, in its rings | type, unit width, length, diode units, ratio, pattern, ring width |
 | rppd array | `primitives/rppd.py` | `rppd` units side by side with a dummy unit at each end, in series or parallel, SalBlock, pSD and EXTBlock shared, in a substrate ring | unit width, unit length, units, connection, ring width |
 | cap_cmim bank | `primitives/cmim.py` | `cap_cmim` units on one Metal5 plate under one TopMetal1 plate, Vmim cuts, a substrate ring | unit width and length, rows, columns, ring width |
 | via array | `primitives/via.py` (`ViaArray`) | cuts from any metal to any metal inside one rectangle, every metal over the whole of it | bottom and top metal, width, height, and a cut count or a current at the kit's limit per cut |
+| input inverter | `primitives/composite.py` (`Inverter`) | one inverter with its own NMOS and PMOS rows, drains joined by a Metal2 comb, both gates on Metal2 pads at the left end, in its rings | NMOS and PMOS finger width and fingers, length, Via1 cuts in each gate pad |
 | strapped columns | `primitives/mos.py`, every cell with MOS rows | each source and drain column on Metal1 and Metal2 with as many Via1 cuts as the finger holds, the rail on Metal1 and Metal2 joined by cuts and brought out as the supply pin | `straps`, `rail_width` |
 | supply mesh | `primitives/mesh.py` (`SupplyMesh`, `top_vias`), `blocks/mesh.py` | a vss strap on Metal5 and a vdd strap on TopMetal1 over rows of rails, each rail carrying Metal3 to Metal5 on via arrays, spines on both layers at the sides | the inverters under it, their count and rail width |
 
@@ -129,9 +130,10 @@ follow. The parts for low-resistance wiring are signed off in the cells
 the front-end uses: four via arrays in `viaarraytest_*` cells (one filled
 from Metal1 to Metal5, one to TopMetal1, one sized by a current of 1 mA and
 one by a count of five cuts), the strapped input stage, post-amplifier,
-mirrors, switches and a small inverter pair, RL and Rs with their ends
-grown for via arrays, and the mesh over one small inverter and over two of
-the front-end's input stages. Four strapped inverters have fingers under
+mirrors, switches and a small inverter pair, the input stage and the
+post-amplifier with gate pads of four Via1 cuts, Rf, RL and Rs with their
+ends grown for via arrays, and the mesh over one small inverter and over two
+of the front-end's input stages. Four strapped inverters have fingers under
 1 um, where a drain column is shorter than the 0.8 um that the inverter's
 wide drain wire reaches into it, so the wire stops at the foot of the
 column's Metal2. They have 0.3 um PMOS fingers, 0.3 um NMOS fingers, and

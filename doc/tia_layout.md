@@ -2,10 +2,10 @@
 
 The front-end `tia` is drawn entirely from the library's primitives by
 `horizon_rx/blocks/tia.py`, from the same parameter set that writes its
-netlist. The block places the primitives in five tiers with a routing
+netlist. The block places the primitives in four tiers with a routing
 channel below and above each tier (`horizon_rx/blocks/floor.py`). The
-nets that set the bandwidth (`in`, `n1` and `n2`) are drawn on fixed paths inside
-the signal tier. Every other pin leaves its instance straight up or down on
+nets that set the bandwidth (`in`, `n1`, M2's gate g2, `n2` and `out`) are
+drawn on fixed paths in and around the signal tier. Every other pin leaves its instance straight up or down on
 Metal2 into the nearer channel. There each net runs on a Metal3 track of
 the Metal2-Metal3 routing grid, and a net that reaches more than one
 channel is joined by a Metal4 riser. The supplies form a mesh over the
@@ -46,10 +46,10 @@ grown end. Rs is placed under M3 by an anchor in the tier packing, and is
 six 2 µm units in parallel so that its heads' contacts (about 3 Ω each in
 the extracted netlist, where the model leaves its own contacts out) stay
 under the gm·R rule. The sink's output bar sits over M4's source rail, and a
-2 µm Metal4 strap joins them. M3's and M4's drains leave on 0.4 µm Metal2
-wires and Via2 arrays onto a 1.11 µm Metal3 bar, RL's ends are grown to
-1.11 µm and Rs's to 2.22 µm for via arrays, and n2's piece from M3 to RL is
-0.6 µm wide. Cs's and Rs's returns to `vss` are described in their own
+1 µm Metal4 strap joins them. M3's and M4's drains leave on 0.4 µm Metal2
+wires and Via2 arrays onto a 1.11 µm Metal3 bar, Rf's and RL's ends are
+grown to 1.11 µm and Rs's to 2.22 µm for via arrays, and n2's piece from M3
+over RL to M4's gate is 0.6 µm wide. Cs's and Rs's returns to `vss` are described in their own
 section below.
 
 ## Supply and source paths
@@ -257,31 +257,47 @@ an extraction at each corner's own variant.
 
 | Tier | Instances, left to right | Why there |
 | --- | --- | --- |
-| 4 (top) | selector and pull switches of the boost, precharge, the two logic inverter pairs | the one-shot and the boost's gates, far from `in` |
-| 3 | bias sink, bias diode, its pull-up, boost sink and diode, timer | the bias branch and its boost, beside the reference |
-| 2 | pull-down of nb, Rref, enable switch, output sink | the reference, with the sink over the follower so that `out` stays short |
-| 1 (signal) | Cc, input inverter, Rf, M3, RL, M4 | the signal path from `in` at the left to `out` |
-| 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct | Rb and the wake switch beside Cc's bottom plate, Cs and Rs under M3 |
+| 3 (top) | bias sink, bias diode, its pull-up, boost sink and diode, timer, then the selector and pull switches of the boost | the bias branch and its boost, beside the reference, far from `in` |
+| 2 | pull-down of nb, Rref, enable switch, output sink, the two logic inverter pairs | the reference, with the sink over the follower so that `out` stays short, and the one-shot's logic beyond it |
+| 1 (signal) | Cc, Rf, input inverter, M3, RL, M4, then the pull-up of gd and the precharge switch | the signal path from `in` at the left to `out`, and two switches of the one-shot and the boost beyond it |
+| 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct | Rb and the wake switch under Cc's bottom plate, at the top of the tier, Cs and Rs under M3 |
+
+The block is as wide as the bottom tier, which Ct sets, so the switches and
+logic of the one-shot and the boost fill the upper tiers out to that width
+instead of a tier of their own.
 
 The input inverter is one primitive (`Inverter`): the NMOS row in the
 substrate ring, the PMOS row in an n-well ring within it, the drains joined
 by a comb on Metal2 only and both gates brought out on Metal2 pads at the
-left end. Cc's top plate is `in`. A TopMetal1 stub from that plate drops on
-a via stack beside the bank to a Metal2 wire into M1's gate pad, and from
-the pad under the inverter to the end of Rf. `n1` is one straight Metal2
-wire from the inverter's drain bar over Rf's other end into M3's gate pad,
-which the post-amplifier brings out at its left end (`gate_pin="left"`) so
-that the wire crosses no drain wiring. `n2` runs on Metal3 from M3's drain
-bar over RL's end into M4's gate pad. No riser may cross the part of the
+left end, each with four Via1 cuts in a row along its gate track
+(`gate_cuts`). Cc's top plate is `in`. A TopMetal1 stub from that plate runs
+to a via array from TopMetal1 down to Metal2 just right of Cc's bottom
+plate, and one Metal2 sheet about 2.3 µm tall runs from there under Rf's in
+end into M1's gate pad. Rf sits between Cc and the inverter, so `in` is
+about 10 µm long. `n1` leaves Rf's other end on a Metal2 wire between the
+two gate pads to the inverter's drain bar, and from the bar runs as tall as
+the bar over M3's gate pad, which the post-amplifier brings out at its left
+end (`gate_pin="left"`, also with four cuts) so that the wire crosses no
+drain wiring. M2's gate g2 is Cc's bottom plate. A 0.8 µm Metal5 strap runs
+from the plate over Rf to a via array on M2's gate pad, and Rb's end and the
+wake switches' sources, at the top of the tier below, each rise on a Metal2
+wire straight across the channel to a via stack on the plate's strip, so g2
+takes no channel track. `n2` runs on a 0.6 µm Metal3 piece from M3's drain
+bar over RL's end to a Via2 array on M4's gate pad. `out`'s pin sits on the
+via array over M4's source rail, from where the Metal4 strap rises to the
+sink's output bar. No riser may cross the part of the
 tier that holds `in` and `n1`, and no other routed shape crosses their
 Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
 joined by Metal1 bridges wherever their sides face with nothing between.
 
-The block's bounding box is 13,101 µm² in run R, over the 10,000 µm² of
-the stretch row (`tia.area_um2`), against 10,802 µm² for the first layout.
-The spines of the mesh at both sides, the six-unit Rs and the taller Cs add
-to the channels, which take about 40 % of the height, because every net
-gets its own track in each channel it reaches.
+The block's bounding box is 11,319 µm² (101.8 µm by 111.2 µm) at commit
+0be74d6, from `signoff run signoff/tia.toml --only drc,lvs,pex -j 2` on
+2026-12-23, over the 10,000 µm² of the stretch row (`tia.area_um2`). It was
+13,101 µm² in runs R and S and 10,802 µm² for the first layout. The MIM
+banks set what is left: Cs (two 14.14 µm squares in a column) the height of
+the bottom tier, Cc that of the signal tier and Ct the block's width. The
+channels still take about a third of the height, because every net gets its
+own track in each channel it reaches.
 
 A whole `.ci/run` on a clean clone, limited to two cores with `taskset -c
 0,1` and an empty HOME, took 11 min 55 s on 2026-12-22 at the commit that
@@ -476,6 +492,109 @@ was judged by the ac bench at ss_hot on the netlist that signoff extracted.
 All were run on 2026-12-22. Steps 4 and 5 trade transimpedance and group-delay
 ripple for bandwidth: the larger Cs raises the ripple from about 33 ps to
 about 43 ps at ss_cold. The ripple is a stretch row and was missed before.
+
+### The signal path redrawn with R and C
+
+Run S (commit 605a82b) met every binding row but the bandwidth, which its
+wiring's resistance and capacitance held to 6.10 GHz at ss_hot. We redrew
+the signal tier in four attempts, each a committed layout change with a
+predicted gain. The `in` path came first, because
+shorting its wiring alone gave back 0.40 GHz and 0.9 dB, then `n1`, then the
+capacitance of g2 and `out`, and last the floorplan. No device size was
+changed.
+
+| Attempt | Commit | What changed | Predicted at ss_hot | ss_hot, R and C | ss_hot, C only | Worst transimpedance | Area |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| run S | 605a82b | the layout with the return sheet of Cs and Rs | | 6.096 GHz | 6.749 GHz | 48.67 dBΩ (ff_hot) | 13,101 µm² |
+| 1 | 60f399f | Rf beside Cc, `in` from Cc's plate down a via array onto one Metal2 sheet under Rf's in end into M1's gate pad, gate pads of four cuts, Rf's ends grown for via arrays | +0.3 GHz, −0.8 dB | 6.455 GHz | 6.724 GHz | 47.80 dBΩ (ff_hot) | 13,018 µm² |
+| 2 | 4a2123b | gate pads of four cuts on M3 and M4, `n1` as tall as the output bar from the bar to M3's gate, `n2` on its 0.6 µm piece and a Via2 array into M4's gate | +0.08 GHz | 6.491 GHz | 6.722 GHz | 47.81 dBΩ (ff_hot) | 13,018 µm² |
+| 3 | d7a6f0a | g2 on a Metal5 strap from Cc's bottom plate to M2's gate pad and straight up from Rb and the wake switches, `out`'s pin over M4's source, its strap to the sink 1 µm wide | +0.2 GHz | 6.737 GHz | 6.980 GHz | 47.82 dBΩ (ff_hot) | 12,977 µm² |
+| 4 | 0be74d6 | the one-shot's and the boost's switches and logic moved into the upper tiers out to the bottom tier's width, the top tier and its channel taken out | no change, −13 % area | 6.741 GHz | 6.986 GHz | 47.82 dBΩ (ff_hot) | 11,319 µm² |
+
+Every figure of the attempts was taken on 2026-12-23. The bandwidth with R
+and C and the worst transimpedance come from `signoff sim signoff/tia.toml ac
+--corner ss_hot,ff_hot --samples 0 -j 2`, the bandwidth with capacitance only
+from `signoff sim signoff/tia_c.toml ac --corner ss_hot --samples 0 -j 2`,
+and the area from `signoff run signoff/tia.toml --only drc,lvs,pex -j 2`,
+which passed DRC and LVS at every attempt. Run S's row is its own whole run,
+and its capacitance-only figure is the same command on its layout. The
+predictions of attempts 3 and 4 were written down after a first run of their
+g2 part and of the new floorplan, so only those of attempts 1 and 2 were
+made blind.
+
+After attempt 4 the ac bench at every corner (`signoff sim
+signoff/tia.toml ac --samples 0 -j 2`, 2026-12-23) gives these figures with
+R and C.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bandwidth | 7.62 GHz | 7.12 GHz | 6.74 GHz | 8.51 GHz | 8.09 GHz | 7.57 GHz | 7.73 GHz |
+| transimpedance | 48.80 dBΩ | 49.60 dBΩ | 48.83 dBΩ | 48.58 dBΩ | 47.82 dBΩ | 48.82 dBΩ | 48.89 dBΩ |
+
+Only ss_hot stays under 7 GHz, against five corners in run S. The same day
+the wake bench at ss_cold gave 17.76 ns, and noise and dc at ff_hot gave
+1.61 µA, 5.57 mW and 1.87 µA powered down (`signoff sim signoff/tia.toml
+wake --corner ss_cold` and `noise dc --corner ff_hot`, both with `--samples
+0 -j 2`). The mismatch samples, the other corners of those benches and the
+faults were not run, so these figures are no sign-off.
+
+The effective resistance of each signal net between its kept terminals,
+from the netlist that `signoff run --only pex` extracted, with the source
+wiring solver's `solve` over each net's resistors (each end's nodes joined):
+
+| Net | Path | Allowance | Run S | Attempt 4 |
+| --- | --- | --- | --- | --- |
+| `in` | pin on Cc's plate to M1's gates | about 4 Ω | 42.9 Ω | 8.9 Ω |
+| `in` | M1's gates to Rf's in end | about 4 Ω | 37.4 Ω | 12.8 Ω |
+| `n1` | inverter drains to M3's gates | 2 Ω | 17.9 Ω | 7.1 Ω |
+| `n1` | inverter drains to Rf's n1 end | 2 Ω | 17.7 Ω | 10.8 Ω |
+| g2 | Cc's bottom plate to M2's gates | 10 Ω | 99.0 Ω | 10.6 Ω |
+| `n2` | M3's drains to M4's gates | 4 Ω | 26.3 Ω | 11.6 Ω |
+| `n2` | M3's drains to RL's end | 4 Ω | 6.4 Ω | 6.4 Ω |
+| `out` | M4's sources to the pin | 4 Ω | 12.1 Ω | 2.1 Ω |
+| `out` | M4's sources to the sink's drains | | 4.0 Ω | 7.8 Ω |
+
+`tests/test_signal_paths.py` holds each of these paths but the sink's to
+its allowance on signoff's netlist after `signoff run`, and marks the five
+that are over theirs as expected failures, each with its figure. What is
+left sits mostly inside the primitives, where the block's wiring cannot
+reach it. Every gate finger has one contact of 17 Ω, so eight fingers
+give about 2 Ω, and the Metal1 gate track and the pad's four Via1 cuts add
+about 3 Ω more. Rf is one 1 µm unit, whose head holds one contact bar worth
+about two cuts, so about 8.5 Ω at each end lies in the paths to Rf's ends
+(an estimate from the kit's 17 Ω a contact). The sink's drains now hang
+7.8 Ω behind `out`'s pin on the narrower strap, which only isolates their
+capacitance. M3's loops to `vss`
+through Rs and Cs stay at 2.41 Ω and 1.25 Ω (`python -m
+horizon_rx.measure.source_wiring`), and `python -m horizon_rx.measure.ir_drop`
+on the dc deck at tt gives gm·R of 0.0192 at most and every source within
+5 mV.
+
+The extracted wiring capacitance of each net with capacitance only at
+ss_hot, summed from the same runs:
+
+| Net | Run S | Attempt 4 | Largest part at attempt 4 |
+| --- | --- | --- | --- |
+| g2 | 39.97 fF | 22.73 fF | 11.65 fF to `vss`, Cc's own bottom plate and the taps under it |
+| `out` | 38.52 fF | 29.36 fF | 15.50 fF to `vss` and 8.83 fF to `vdd`, inside the sink and M4 |
+| `n2` | 13.42 fF | 13.73 fF | 8.19 fF to `s3`, between M3's strapped drain and source columns |
+| `in` | 13.97 fF | 14.80 fF | 6.25 fF to `vss`, 4.25 fF to g2 beside Cc |
+| `s3` | 43.77 fF | 45.01 fF | 32.84 fF to `vss`, Cs's plate and the return sheet |
+| `n1` | 21.92 fF | 23.10 fF | 11.59 fF to `vss` and 8.43 fF to `vdd`, inside the input stage |
+
+The bandwidth with R and C rose by 0.64 GHz, of which the resistance gave
+about 0.40 GHz and the capacitance about 0.24 GHz. The loss to resistance
+at ss_hot fell from 9.7 % to 3.5 % of the capacitance-only bandwidth, still
+over the plan's 2 % to 2.5 %. Most of the capacitance that is left belongs
+to strapped drain and source columns next to each other at the gate pitch,
+M3's on `n2`, M4's and the sink's on `out` and the input stage's on `n1`. A
+strapped row whose drain columns carry Metal2 only where the drain wire
+lands would take away the Metal2 part of that coupling on M3, M4 and the
+sink, whose drain columns carry at most about 0.27 mA at ff_hot against
+0.36 mA for their Metal1 alone. It is a new option of the MOS row with its
+own current-density case, and it was not tried here. The area stays over the stretch row's 10,000 µm²,
+because the three MIM banks set the height of two tiers and Ct the width of
+the bottom one.
 
 ## Planted faults
 
