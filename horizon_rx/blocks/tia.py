@@ -3,8 +3,8 @@
 Each instance is one of the library's primitives. The netlist holds every
 primitive's own subcircuit once, followed by the `tia` subcircuit that
 instantiates them by name. The layout places the same instances in tiers,
-draws in, n1 and n2 on fixed paths along the signal tier, and routes the rest
-through the channels between the tiers (see floor.py).
+draws in, n1, g2, n2 and out on fixed paths in and around the signal tier,
+and routes the rest through the channels between the tiers (see floor.py).
 """
 
 from ..layout import box as db_box
@@ -98,9 +98,9 @@ ANCHOR_OVERLAP = 2000
 # s3 sheet lands on the plate without crossing in
 PLATE_PAST_IN = ("cs", "top", "input", "gn", 1000)
 # Rb and the wake switches sit at the top of their tier too, so that their g2 pins
-# reach the channel under Cc on short exits
+# reach Cc's bottom plate on short taps
 TOP_ALIGNED = {"rs", "rb", "wake_n", "wake_p"}
-# pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
+# pins on fixed paths: the signal nets stay short, and in and n1 on Metal1 and Metal2
 FIXED_PATHS = {("cc", "top"), ("cc", "bot"), ("input", "gn"), ("input", "gp"), ("input", "y"), ("rf", "a"),
                ("rf", "b"), ("m3", "g"), ("m3", "d"), ("rl", "b"), ("m4", "g"), ("m4", "s"), ("m3", "s"), ("rs", "a"),
                ("cs", "top"), ("sink", "out"), ("rb", "b"), ("wake_n", "s"), ("wake_p", "s")}
