@@ -3,8 +3,8 @@
 Each instance is one of the library's primitives. The netlist holds every
 primitive's own subcircuit once, followed by the `tia` subcircuit that
 instantiates them by name. The layout places the same instances in tiers,
-draws in, n1 and n2 on fixed paths along the signal tier, and routes the rest
-through the channels between the tiers (see floor.py).
+draws in, n1, g2, n2 and out on fixed paths in and around the signal tier,
+and routes the rest through the channels between the tiers (see floor.py).
 """
 
 from ..layout import box as db_box
@@ -76,15 +76,16 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 
 # layout
 
-# tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2
+# tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2.
+# The block is as wide as the bottom tier, so the switches and logic of the one-shot and the boost
+# fill the upper tiers out to that width, beyond the devices of each tier's own path
 TIERS = (
     (("rb", True), ("wake_n", True), ("wake_p", False), ("cs", False), ("rs", True), ("ct", False)),
-    (("cc", False), ("input", False), ("rf", True), ("m3", False), ("rl", False), ("m4", True)),
-    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True)),
+    (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True), ("gd_off", False),
+     ("precharge", False)),
+    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True), ("inv_pd", False), ("inv_wk", False)),
     (("pb_sink", False), ("diode", False), ("pb_off", False), ("boost_sink", False), ("boost_diode", False),
-     ("timer", False)),
-    (("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False), ("gd_off", False),
-     ("precharge", False), ("inv_pd", False), ("inv_wk", False)),
+     ("timer", False), ("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False)),
 )
 SIGNAL_TIER = 1
 # Rs sits under M3's source rail, its s3 end at the top of its tier, and the
@@ -93,19 +94,33 @@ SIGNAL_TIER = 1
 # channel between them
 ANCHORS = {"rs": ("m3", "s", "a"), "sink": ("m4", "s", "out")}
 ANCHOR_OVERLAP = 2000
-# Cs's top plate reaches this far right of Rf's in end, where in rises to Rf,
-# so the s3 sheet lands on the plate without crossing in
-PLATE_PAST_IN = ("cs", "top", "rf", "b", 1000)
-TOP_ALIGNED = {"rs"}
-# pins on fixed paths: in, n1 and n2 stay short, and in and n1 on Metal1 and Metal2
-FIXED_PATHS = {("cc", "top"), ("input", "gn"), ("input", "y"), ("rf", "a"), ("rf", "b"), ("m3", "g"), ("m3", "d"),
-               ("rl", "b"), ("m4", "g"), ("m3", "s"), ("rs", "a"), ("cs", "top")}
-# the width of the Metal4 strap that joins M4's source to the sink's output bar
-OUT_WIDTH = 2000
+# Cs's top plate reaches this far right of M1's gate pad, where in ends, so the
+# s3 sheet lands on the plate without crossing in
+PLATE_PAST_IN = ("cs", "top", "input", "gn", 1000)
+# Rb and the wake switches sit at the top of their tier too, so that their g2 pins
+# reach Cc's bottom plate on short taps
+TOP_ALIGNED = {"rs", "rb", "wake_n", "wake_p"}
+# pins on fixed paths: the signal nets stay short, and in and n1 on Metal1 and Metal2
+FIXED_PATHS = {("cc", "top"), ("cc", "bot"), ("input", "gn"), ("input", "gp"), ("input", "y"), ("rf", "a"),
+               ("rf", "b"), ("m3", "g"), ("m3", "d"), ("rl", "b"), ("m4", "g"), ("m4", "s"), ("m3", "s"), ("rs", "a"),
+               ("cs", "top"), ("sink", "out"), ("rb", "b"), ("wake_n", "s"), ("wake_p", "s")}
+# g2's pins in the tier below Cc, each joined straight up to Cc's bottom plate
+G2_TAPS = (("rb", "b"), ("wake_n", "s"), ("wake_p", "s"))
+# the width of the Metal4 strap that joins M4's source to the sink's output bar, over
+# twice the sink's current at the kit's limits and narrow for the supply straps it crosses
+OUT_WIDTH = 1000
 # from the tracks of the channel below M3 to its grown source rail
 RAIL_DROP_SPACE = 300
 # half the height of n2's piece from M3's drain bar to RL, which carries M3's current
 N2_HALF = 300
+# half the height of the Via2 array on M4's gate pad, whose own Metal2 holds no Via2
+GATE_ARRAY_HALF = 200
+# half the height of g2's Metal5 strap from Cc's bottom plate to M2's gate pad
+G2_HALF = 400
+# in's stack from TopMetal1 to its Metal2 sheet, this wide and this far right of Cc's
+# bottom plate (g2)
+IN_STACK_WIDTH = 2000
+IN_STACK_CLEAR = 500
 
 
 def _pin_after(cell, port, mirror):
@@ -127,7 +142,9 @@ def _signal_offsets(built):
     offsets["rl"] = n2 - centre("rl", "b")
     offsets["m4"] = n2 - centre("m4", "g")
     input_bottom = built["input"][0].drawing.bbox().bottom
-    offsets["cc"] = input_bottom - built["cc"][0].drawing.bbox().bottom
+    for name, mirror in TIERS[SIGNAL_TIER]:
+        if name not in offsets:
+            offsets[name] = input_bottom - Placed(name, built[name][0], {}, SIGNAL_TIER, mirror).moved_bbox().bottom
     return offsets
 
 
@@ -278,48 +295,73 @@ def _draw(tech, built, heights):
 def _fixed_paths(floor, items):
     cc, inv, rf, m3, rl, m4 = (items[name] for name in ("cc", "input", "rf", "m3", "rl", "m4"))
 
-    # in: Cc's top plate on TopMetal1 down to Metal2 beside the pair, to M1's gate and under the pair to Rf
+    # in: Cc's top plate over to a via array beside the bank, down to one Metal2 sheet that
+    # runs under Rf's in end into M1's gate pad
     plate = cc.pin("top")[1]
     gate = inv.pin("gn")[1]
-    metal5 = max(shape.right for layer, shape in cc.drawing.rects if layer == "Metal5")
-    x_stack = snap(metal5 + 1000)
-    y_gate = gate.center().y
-    floor.add("TopMetal1", plate.right - 200, y_gate - TOP_WIDTH // 2, x_stack + TOP_WIDTH // 2,
-              y_gate + TOP_WIDTH // 2, "in")
-    floor.via("Metal2", "TopMetal1", x_stack, y_gate, "in", fit=["Metal3", "Metal4", "Metal5"])
-    floor.add("Metal2", x_stack - 100, y_gate - 100, gate.right, y_gate + 100, "in")
-    x_gate = gate.center().x
-    y_line = min(item.bbox().bottom for item in (cc, inv, rf, m3, rl, m4)) - 800
-    floor.add("Metal2", x_gate - 100, y_line - 100, x_gate + 100, gate.bottom, "in")
-    bar = rf.pin("b")[1]
-    x_rf = bar.center().x
-    floor.add("Metal2", x_gate - 100, y_line - 100, x_rf + 100, y_line + 100, "in")
-    floor.via("Metal1", "Metal2", x_rf, bar.center().y, "in")
-    floor.add("Metal2", x_rf - 100, y_line - 100, x_rf + 100, bar.center().y, "in")
+    end = rf.pin("b")[1]
+    head = rf.pin("a")[1]
+    metal5 = _extent(cc, "Metal5")
+    x_stack = snap(metal5.right + IN_STACK_CLEAR)
+    bottom = min(end.bottom, gate.bottom)
+    # the sheet keeps Metal2's space below the array on Rf's n1 end
+    top = head.bottom - floor_module.SPACES["Metal2"]
+    if not bottom < gate.bottom < top:
+        raise BlockError(f"in's sheet from {bottom} to {top} nm misses M1's gate pad at {gate}")
+    stack = db_box(x_stack, bottom, x_stack + IN_STACK_WIDTH, top)
+    floor.add("TopMetal1", plate.right - 200, stack.bottom, stack.right, stack.top, "in")
+    floor.array("Metal2", "TopMetal1", stack, "in")
+    floor.add("Metal2", stack.left, bottom, gate.right, top, "in")
+    floor.array("Metal1", "Metal2", end, "in")
 
-    # n1: the pair's output bar straight over Rf's end to M3's gate
+    # g2: Cc's bottom plate on Metal5 straight over Rf to M2's gate pad
+    gate_p = inv.pin("gp")[1]
+    y_g2 = gate_p.center().y
+    floor.add("Metal5", metal5.right - 200, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF, "g2")
+    floor.array("Metal2", "Metal5", db_box(gate_p.left, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF), "g2")
+
+    # n1: Rf's other end between the gate pads to the pair's output bar, and from the
+    # bar as tall as the bar over M3's whole gate pad
     output = inv.pin("y")[1]
     y_n1 = output.center().y
     pad = m3.pin("g")[1]
-    floor.add("Metal2", output.left, y_n1 - 100, pad.center().x, y_n1 + 100, "n1")
-    end = rf.pin("a")[1]
-    floor.via("Metal1", "Metal2", end.center().x, y_n1, "n1")
+    floor.array("Metal1", "Metal2", head, "n1")
+    floor.add("Metal2", head.left, y_n1 - 100, output.left, y_n1 + 100, "n1")
+    floor.add("Metal2", output.left, output.bottom, pad.right, output.top, "n1")
 
-    # n2: M3's drain bar on Metal3 over RL's end to M4's gate
+    # n2: M3's drain bar on Metal3 over RL's end to M4's gate, as wide as the piece
+    # that carries M3's current to RL
     drain = m3.pin("d")[1]
     y_n2 = drain.center().y
     pad4 = m4.pin("g")[1]
     end = rl.pin("b")[1]
-    floor.add("Metal3", drain.left, y_n2 - 100, pad4.center().x + 145, y_n2 + 100, "n2")
-    # M3's current reaches RL on a wide piece and a via array
-    floor.add("Metal3", drain.left, y_n2 - N2_HALF, end.right, y_n2 + N2_HALF, "n2")
+    floor.add("Metal3", drain.left, y_n2 - N2_HALF, pad4.right, y_n2 + N2_HALF, "n2")
     floor.array("Metal1", "Metal3", end, "n2")
-    floor.via("Metal2", "Metal3", pad4.center().x, y_n2, "n2")
+    floor.array("Metal2", "Metal3", db_box(pad4.left, y_n2 - GATE_ARRAY_HALF, pad4.right, y_n2 + GATE_ARRAY_HALF), "n2")
 
     _dc_paths(floor, items)
+    _g2_taps(floor, items)
 
     floor.forbidden.append((x_stack - 1000, pad.right + 500))
-    floor.pin("in", "TopMetal1", db_box(plate.left, y_gate - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_gate + TOP_WIDTH // 2))
+    y_pin = stack.center().y
+    floor.pin("in", "TopMetal1", db_box(plate.left, y_pin - TOP_WIDTH // 2, plate.left + TOP_WIDTH, y_pin + TOP_WIDTH // 2))
+
+
+def _g2_taps(floor, items):
+    """Rb's end and the wake switches' sources joined to Cc's bottom plate, each by a Metal2
+    wire straight up across the channel and a via stack onto the plate's strip below the
+    top plate, so that g2 takes no channel track."""
+    strip = items["cc"].pin("bot")[1]
+    y = snap(strip.center().y)
+    for name, port in G2_TAPS:
+        layer, pin = items[name].pin(port)
+        x = snap(pin.center().x)
+        if not strip.left + 500 <= x <= strip.right - 500:
+            raise BlockError(f"{name}'s g2 pin at {pin} does not lie under Cc's bottom plate {strip}")
+        if layer == "Metal1":
+            floor.via("Metal1", "Metal2", x, pin.center().y, "g2")
+        floor.add("Metal2", x - 100, pin.center().y, x + 100, y, "g2")
+        floor.via("Metal2", "Metal5", x, y, "g2", fit=["Metal3", "Metal4"])
 
 
 def _dc_paths(floor, items):
@@ -370,6 +412,8 @@ def _dc_paths(floor, items):
     floor.array("Metal3", "Metal4", db_box(x0, bar.bottom, x1, bar.top), "out")
     floor.add("Metal4", x0, min(rail.bottom, bar.bottom), x1, max(rail.top, bar.top), "out")
     floor.forbidden.append((x0, x1))
+    # the pin sits over M4's source, so the load hangs on no wiring of its own
+    floor.pin("out", "Metal3", db_box(x0, rail.bottom, x1, rail.top))
 
 
 def _returns(floor, items, straps):
@@ -430,13 +474,12 @@ def _draw_pins(floor, items, strap_x, channels):
         if not found:
             raise BlockError(f"the input stage has no {net} rail strap for the pin")
         floor.pin(net, "Metal5", max(found, key=lambda shape: shape.width()))
-    for net in ("out", "pd"):
-        found = [(key, value) for key, value in floor.tracks.items() if key[1] == net]
-        if not found:
-            raise BlockError(f"the port {net} has no track")
-        (channel, _), (y, width, x0, x1) = found[0]
-        x0 = min(x0, x1)
-        floor.pin(net, "Metal3", db_box(x0 - 145, y - width // 2, x0 + 145, y + width // 2))
+    found = [(key, value) for key, value in floor.tracks.items() if key[1] == "pd"]
+    if not found:
+        raise BlockError("the port pd has no track")
+    (channel, _), (y, width, x0, x1) = found[0]
+    x0 = min(x0, x1)
+    floor.pin("pd", "Metal3", db_box(x0 - 145, y - width // 2, x0 + 145, y + width // 2))
 
 
 def wires(floor):

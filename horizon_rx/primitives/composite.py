@@ -11,7 +11,7 @@ unit of its inverter.
 import numpy as np
 from laygo2.object.physical import Pin, Rect
 
-from ..layout import LayoutError, Primitive, check_name, flatten, new_design
+from ..layout import LayoutError, Primitive, check_count, check_name, flatten, new_design
 from ..tech import METALS, placement_grid, routing_grid, routing_pitch, snap
 from .mos import MosRow, check_finger, check_kind, check_length, check_straps, single_device, um
 from .rings import Ring, check_ring_width
@@ -125,20 +125,24 @@ class RingedDevice(Primitive):
     own_source = False
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech)
         check_device(tech, kind, width, length, ring_width, name)
         check_straps(tech, straps, rail_width)
         self.straps, self.rail_width = straps, rail_width
         if gate_pin not in GATE_PINS:
             raise LayoutError(f"gate_pin must be one of {', '.join(GATE_PINS)}, not {gate_pin!r}")
-        self.ring_width, self.gate_pin = ring_width, gate_pin
+        check_count("gate_cuts", gate_cuts, 1, "a gate pad needs at least one Via1 cut")
+        if gate_cuts > 1 and gate_pin != "left":
+            raise LayoutError("only a gate pin at the left end holds more than one cut")
+        self.ring_width, self.gate_pin, self.gate_cuts = ring_width, gate_pin, gate_cuts
         self.kind, self.width, self.fingers, self.length = kind, width, fingers, length
         rail = "vss" if kind == "nmos" else "vdd"
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
         kind_name = kind + ("s" if self.own_source else "")
         self.cell = name or (f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
-                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width))
+                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width)
+                             + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row",
                           straps=straps, rail_width=rail_width)
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
@@ -176,12 +180,14 @@ class RingedDevice(Primitive):
 
         gate_pin="left" runs the track past the end dummy to a Metal2 pad one
         column beyond, so a wire can reach the gate from the side without
-        crossing the drains' Metal2."""
+        crossing the drains' Metal2. Further cuts run on along the track to the left."""
         if self.gate_pin != "left":
             return None
         x = -self.row.pitch
         _rect(design, "Metal1", x - 145, gate_y - 80, gate_x, gate_y + 80)
-        stack = _via(design, self.tech, "Metal1", "Metal2", x, gate_y, "v1_gate", fit_area=["Metal2"])
+        x -= (self.gate_cuts - 1) * (self.tech.via_size("Via1") + self.tech.via_space("Via1")) // 2
+        stack = _via(design, self.tech, "Metal1", "Metal2", x, gate_y, "v1_gate", columns=self.gate_cuts,
+                     fit_area=["Metal2"])
         pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
         _pin(design, "g", "Metal2", x + pad.left, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
         return (x + pad.left - 300, gate_y + pad.bottom, x + pad.right, gate_y + pad.top)
@@ -207,9 +213,9 @@ class Transistor(RingedDevice):
     own_source = True
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin,
-                         straps=straps, rail_width=rail_width)
+                         straps=straps, rail_width=rail_width, gate_cuts=gate_cuts)
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s",
                                        dummies=False)
         self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row",
@@ -506,7 +512,7 @@ class Inverter(Primitive):
     ports = ("gn", "gp", "y", "vdd", "vss")
 
     def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None,
-                 straps=False, rail_width=None):
+                 straps=False, rail_width=None, gate_cuts=1):
         super().__init__(tech)
         check_straps(tech, straps, rail_width)
         self.straps, self.rail_width = straps, rail_width
@@ -514,10 +520,12 @@ class Inverter(Primitive):
         check_finger(tech, width_p, "width_p")
         check_length(tech, length)
         check_name("name", name, optional=True)
+        check_count("gate_cuts", gate_cuts, 1, "a gate pad needs at least one Via1 cut")
         self.width_n, self.width_p, self.length = width_n, width_p, length
         self.fingers_n, self.fingers_p = fingers_n, fingers_p
+        self.gate_cuts = gate_cuts
         self.cell = name or (f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
-                             + strap_suffix(straps, rail_width))
+                             + strap_suffix(straps, rail_width) + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.rows = {}
         for kind, width, fingers, gate, rail in (("nmos", width_n, fingers_n, "gn", "vss"),
                                                  ("pmos", width_p, fingers_p, "gp", "vdd")):
@@ -564,17 +572,21 @@ class Inverter(Primitive):
         _rect(design, "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
         _pin(design, "y", "Metal2", min(xs) - grow, bar_y - half, max(xs) + grow, bar_y + half)
 
-        # gates out at the left end, one column past the end dummy
+        # gates out at the left end, one column past the end dummy; further cuts run on
+        # along the track to the left, so the pad grows only away from the rows
         strap_x = -pitch if offset >= 0 else offset - pitch
+        cut_pitch = tech.via_size("Via1") + tech.via_space("Via1")
+        pad_x = strap_x - (self.gate_cuts - 1) * cut_pitch // 2
         for row, net, dx, dy in ((nrow, "gn", 0, 0), (prow, "gp", offset, prow_y)):
             y = row.track_y(net) + dy
             gate_xs = [x + dx for x in row.gate_pad_x(net)]
             _rect(design, "Metal1", strap_x - 145, y - 80, max(gate_xs), y + 80)
-            stack = _via(design, tech, "Metal1", "Metal2", strap_x, y, f"v1_{net}", fit_area=["Metal2"])
+            stack = _via(design, tech, "Metal1", "Metal2", pad_x, y, f"v1_{net}", columns=self.gate_cuts,
+                         fit_area=["Metal2"])
             pad = [shape for layer, shape in stack.drawing.rects if layer == "Metal2"][0]
-            _pin(design, net, "Metal2", strap_x + pad.left, y + pad.bottom, strap_x + pad.right, y + pad.top)
+            _pin(design, net, "Metal2", pad_x + pad.left, y + pad.bottom, pad_x + pad.right, y + pad.top)
 
-        left = min(nx0, px0, strap_x - 300) - RING_CLEARANCE
+        left = min(nx0, px0, strap_x - 300 - (self.gate_cuts - 1) * cut_pitch) - RING_CLEARANCE
         self.well, self.ring = _two_row_rings(design, tech, nrow, prow, prow_y, (left, inner_y0, max(nx1, px1) + RING_CLEARANCE,
                                                                             prow_y + py1 + RING_CLEARANCE), ring_width,
                                               offset)
