@@ -43,7 +43,7 @@ def test_paths_against_hand_calculation():
         "n1-inv-m3": 0.1 + 170 / 71, "n1-inv-rf": 0.1 + 1.5,
         "g2-cc-m2": 1 + 1.5,
         "n2-m3-m4": 3, "n2-m3-rl": 1.5,
-        "out-m4-pin": 3.5, "out-m4-sink": 1,
+        "out-m4-pin": 3.5,
     }
     assert float(bridge(1, 2, 3, 4, 5)) == pytest.approx(170 / 71)
     ohms, _ = paths_and_figures(TINY)

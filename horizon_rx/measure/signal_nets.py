@@ -97,8 +97,9 @@ PATHS = (
     KeptPath("n2-m3-m4", "n2", ends("M3", label="M3 drains"), gates("M4")),
     KeptPath("n2-m3-rl", "n2", ends("M3", label="M3 drains"), ends("RL", label="RL n2 end")),
     KeptPath("out-m4-pin", "out", ends("M4", label="M4 sources"), PIN_END),
-    KeptPath("out-m4-sink", "out", ends("M4", label="M4 sources"), ends("sink", label="sink drains")),
 )
+# The sink's drains are not a kept end of out: they carry only the follower's bias
+# current, and wiring in front of them isolates their capacitance from the output.
 
 
 def fingers(netlist, name):

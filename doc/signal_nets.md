@@ -19,9 +19,8 @@ A net's resistance is taken between the terminals that the signal must reach, no
 | `n2-m3-m4` | `n2` | M3's drains | M4's gates | the post-amplifier drives the follower |
 | `n2-m3-rl` | `n2` | M3's drains | RL's `n2` end | the load that sets M3's gain |
 | `out-m4-pin` | `out` | M4's sources | the pin | the output drives its 50 fF load |
-| `out-m4-sink` | `out` | M4's sources | the sink's drains | the follower's bias current |
 
-A net's resistance figure is its worst path. Its capacitance figure is the sum of every extracted capacitor with one end on the net and the other on another net, and the part of it to `vss` is printed beside it. A capacitor with both ends on one net holds no charge and counts nowhere.
+The sink's drains are no kept end of `out`. They carry only the follower's bias current, and wiring in front of them isolates their drain capacitance from the output, so it helps the bandwidth. A net's resistance figure is its worst path. Its capacitance figure is the sum of every extracted capacitor with one end on the net and the other on another net, and the part of it to `vss` is printed beside it. A capacitor with both ends on one net holds no charge and counts nowhere.
 
 ## Allowances
 
@@ -86,7 +85,6 @@ The plan's figures are not in proportion to the slopes. `in` holds more than hal
 | `n2` | `n2-m3-m4` | 26.29 Ω | 4 Ω |
 | `n2` | `n2-m3-rl` | 6.43 Ω | 4 Ω |
 | `out` | `out-m4-pin` | 12.12 Ω | 4 Ω |
-| `out` | `out-m4-sink` | 4.05 Ω | 4 Ω |
 | `g2` | wiring capacitance (to `vss`) | 39.97 fF (22.89 fF) | 12.9 fF |
 | `out` | wiring capacitance (to `vss`) | 38.52 fF (19.71 fF) | 12.4 fF |
 | `n2` | wiring capacitance (to `vss`) | 13.42 fF (3.33 fF) | 4.3 fF |

@@ -554,10 +554,10 @@ wiring solver's `solve` over each net's resistors (each end's nodes joined):
 | `out` | M4's sources to the pin | 4 Ω | 12.1 Ω | 2.1 Ω |
 | `out` | M4's sources to the sink's drains | | 4.0 Ω | 7.8 Ω |
 
-`tests/test_signal_paths.py` holds each of these paths but the sink's to
-its allowance on signoff's netlist after `signoff run`, and marks the five
-that are over theirs as expected failures, each with its figure. What is
-left sits mostly inside the primitives, where the block's wiring cannot
+`make signal-nets` holds each of these paths but the sink's to its
+allowance on signoff's netlist (document Signal nets of the front-end), and
+every path over its allowance stands in `signoff/pending` with its figure.
+What is left sits mostly inside the primitives, where the block's wiring cannot
 reach it. Every gate finger has one contact of 17 Ω, so eight fingers
 give about 2 Ω, and the Metal1 gate track and the pad's four Via1 cuts add
 about 3 Ω more. Rf is one 1 µm unit, whose head holds one contact bar worth
