@@ -78,6 +78,12 @@ def catalogue(tech=None):
         InverterPair(tech, 2, 2, 1000, 2000, 130, gates="common", straps=True),
         CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110),
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
+        # drain columns with Metal2 only at their gate-side end, where the drain wire lands:
+        # M3 and M4, the sink, and the input stage over a longer end for its larger current
+        Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110, gate_cuts=4,
+                   drain_strap=720),
+        CurrentMirror(tech, "nmos", 1500, 500, units=2, ratio=11, straps=True, rail_width=1110, drain_strap=720),
+        Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110, gate_cuts=4, drain_strap=2000),
         # Rf, RL and Rs with their ends grown for via arrays
         RppdArray(tech, 1000, 1100, 1, "parallel", pad_length=1110),
         RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),

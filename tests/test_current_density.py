@@ -12,6 +12,7 @@ from horizon_rx.checks import current_density as cd
 from horizon_rx.checks.current_density import CurrentDensityError
 from horizon_rx.layout import write_gds
 from horizon_rx.magic_rules import EXTRACT_FILE, magic_folder
+from horizon_rx.primitives.composite import Transistor
 from horizon_rx.tech import METALS, VIAS
 
 CASES = Path(__file__).parent / "cases"
@@ -188,6 +189,52 @@ def test_over_items_make_the_command_fail(tmp_path, tech, capsys, monkeypatch):
     monkeypatch.setattr(cd, "operating_point", lambda *arguments, **options: (currents[0] | {
         ("m.XM0", "d"): 0.3, ("m.XM0", "s"): -0.3}, {"vdd": 0.3, "vss": 0.3}))
     assert cd.main([str(gds), str(terminals), str(netlist), "--runs", str(tmp_path / "op")]) == 0
+
+
+# a strapped row whose drain columns carry Metal2 only at their gate-side end
+
+def short_strap_case(folder, tech, current, drain_strap=720):
+    """M3's cell at `current` from vdd on its drains to vss on its source rail, with its
+    drain bar and rail relabelled as the supply pins."""
+    cell = Transistor(tech, "nmos", 4000, 8, 130, gate_pin="left", straps=True, rail_width=1110, gate_cuts=4,
+                      drain_strap=drain_strap)
+    drawing = cell.drawing
+    drawing.pins = {"vdd": drawing.pins["d"], "vss": drawing.pins["s"]}
+    gds = folder / "tia.gds"
+    write_gds(drawing, tech, "tia", gds)
+    nets = {"d": "vdd", "s": "vss"}
+    record = [dict(entry, device="m." + entry["device"], net=nets[entry["net"]]) for entry in cell.row.terminals("M")]
+    terminals = folder / "tia_terminals.json"
+    terminals.write_text(json.dumps(record))
+    netlist = folder / "tia.spice"
+    netlist.write_text(cell.subckt() + f".subckt tia in out pd vdd vss\nXm vdd g vss vss {cell.cell}\n.ends tia\n")
+    currents = ({("m.XM0", "d"): current, ("m.XM0", "s"): -current}, {"vdd": current, "vss": current})
+    return cell, cd.check(gds, terminals, netlist, currents=currents)
+
+
+# Each of the four drain columns carries a quarter of the device's current. Below its lowest
+# cut the Metal1 alone carries what nine of its eleven contacts bring, so the device may draw
+# 0.36 mA x 4 x 11 / 9 = 1.76 mA.
+SHORT_STRAP_LIMIT = 0.36 * 4 * 11 / 9
+
+
+@pytest.mark.parametrize("scale, over", [(1.01, True), (0.99, False)], ids=["just past", "just under"])
+def test_a_short_drain_strap_leaves_the_column_current_to_metal1(tmp_path, tech, scale, over):
+    cell, result = short_strap_case(tmp_path, tech, SHORT_STRAP_LIMIT * scale)
+    g = cell.row.geometry
+    lowest = min(g.drain_cuts)
+    below = [k for k in range(g.contacts) if g.first_contact + k * (g.cont + g.cont_space) + g.cont <= lowest]
+    assert (len(below), g.contacts) == (9, 11)
+    worst, _ = result.worst()[("vdd", "Metal1")]
+    assert abs(worst.current) == pytest.approx(SHORT_STRAP_LIMIT * scale / 4 * 9 / 11, rel=1e-6)
+    found = result.over()
+    assert bool(found) == over
+    assert {(item.net, item.layer, item.limit) for item in found} <= {("vdd", "Metal1", 0.36)}
+
+
+def test_the_whole_strap_carries_the_same_current_within_the_limits(tmp_path, tech):
+    _, result = short_strap_case(tmp_path, tech, SHORT_STRAP_LIMIT * 1.01, drain_strap=None)
+    assert result.over() == []
 
 
 # two paths of unequal resistance

@@ -134,6 +134,80 @@ def test_terminals_share_each_device_over_its_columns(tech):
     assert all(entry["of"] == 8 for entry in found)
 
 
+# short drain straps
+
+def metal2_over(drawing, x, low, high):
+    """Metal2 shapes that cover the column at x somewhere between low and high."""
+    return [shape for name, shape in drawing.rects if name == "Metal2" and shape.left < x < shape.right
+            and shape.bottom < high and shape.top > low]
+
+
+def test_short_drain_straps_keep_metal2_and_cuts_to_the_gate_side_end(tech):
+    strapped = MosRow(tech, "nmos", 4000, 130, *single_device(tech, "nmos", 4000, 8, 130, drain="d", gate="g",
+                                                                source="vss"), rail="vss", straps=True,
+                      drain_strap=720)
+    g = strapped.geometry
+    assert g.drain_span == (g.strap_span[1] - 720, g.strap_span[1])
+    via1 = cuts(strapped.drawing, "Via1")
+    for index, net in enumerate(strapped.columns):
+        x = strapped.column_x(index)
+        metal2 = metal2_over(strapped.drawing, x, g.strap_span[0], g.strap_span[1])
+        column = [shape for shape in via1 if shape.left < x < shape.right and shape.bottom >= g.strap_span[0]]
+        metal1 = [shape for name, shape in strapped.drawing.rects if name == "Metal1" and shape.left < x < shape.right
+                  and shape.bottom <= g.strip[0] and shape.top >= g.strip[1]]
+        assert metal1
+        if net == "d":
+            assert [(shape.bottom, shape.top) for shape in metal2] == [g.drain_span]
+            # the two top cuts of the column's nine
+            assert len(column) == 2 and min(shape.bottom for shape in column) >= g.drain_span[0] + 50
+        else:
+            assert any(shape.bottom <= g.strap_span[0] and shape.top >= g.strap_span[1] for shape in metal2)
+            assert len(column) == 9
+
+
+@pytest.mark.parametrize("cell, arguments", [
+    ("transistor", {"kind": "nmos", "width": 4000, "fingers": 8, "gate_pin": "left", "rail_width": 1110,
+                    "gate_cuts": 4, "drain_strap": 720}),
+    ("mirror", {"kind": "nmos", "width": 1500, "length": 500, "units": 2, "ratio": 11, "rail_width": 1110,
+                "drain_strap": 720}),
+    ("inverter", {"width_n": 4000, "fingers_n": 8, "width_p": 3375, "fingers_p": 8, "rail_width": 1110,
+                  "gate_cuts": 4, "drain_strap": 2000}),
+])
+def test_drain_wires_of_a_cell_leave_the_column_below_its_strap_bare(tech, cell, arguments):
+    from horizon_rx.primitives.composite import Inverter, Transistor
+    from horizon_rx.primitives.mirror import CurrentMirror
+    made = {"transistor": Transistor, "mirror": CurrentMirror, "inverter": Inverter}[cell](tech, straps=True,
+                                                                                          **arguments)
+    assert made.cell.endswith(f"_ds{arguments['drain_strap']}" + ("_gc4" if "gate_cuts" in arguments else ""))
+    checked = 0
+    for row, _, dx, dy in made.row_places():
+        g = row.geometry
+        # the bare part of each drain column, after the PMOS row's mirror and the row's place
+        foot = row._y(g.drain_span[0]) + dy
+        low, high = sorted((row._y(g.strap_span[0]) + dy, foot))
+        inside = row._y(g.drain_span[0] + 100) + dy
+        for index, net in enumerate(row.columns):
+            if net == row.rail:
+                continue
+            x = row.column_x(index) + dx
+            assert metal2_over(made.drawing, x, low + 5, high - 5) == []
+            assert metal2_over(made.drawing, x, *sorted((foot, inside)))
+            checked += 1
+    assert checked >= 4
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"straps": False, "drain_strap": 720}, "needs straps=True"),
+    ({"drain_strap": 715}, "drain_strap 715 nm is under 720 nm"),
+    ({"drain_strap": 722}, "off the 5 nm grid"),
+    ({"drain_strap": 3570}, "not shorter than the 3570 nm column"),
+])
+def test_drain_strap_refusals_name_the_parameter(tech, arguments, message):
+    values = {"straps": True, **arguments}
+    with pytest.raises(LayoutError, match=message):
+        RingedDevice(tech, "nmos", 4000, 8, 130, **values)
+
+
 # grown resistor ends
 
 def test_grown_ends_hold_three_rows_of_cuts(tech):

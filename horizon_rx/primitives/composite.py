@@ -78,7 +78,7 @@ def _reach(geometry):
     It stops at the foot of the column's own Metal2. A column shorter than WIDE_REACH
     would otherwise let the wire run past it onto the Metal2 rail, which shorts the
     drain to the supply at fingers under about 1 um."""
-    bottom, top = geometry.strap_span
+    bottom, top = geometry.drain_span
     return max(top - WIDE_REACH, bottom)
 
 
@@ -92,7 +92,7 @@ def _drain_bar(design, tech, row, net):
     bar_y = snap(y1 + reach) if row.kind == "nmos" else snap(y0 - reach, up=False)
     xs = row.drain_columns(net)
     for x in xs:
-        _rect(design, "Metal2", x - 100, row.via_y(), x + 100, bar_y)
+        _rect(design, "Metal2", x - 100, row.landing_y(), x + 100, bar_y)
         if wide:
             start = row._y(row.geometry.strap_span[1])
             _rect(design, "Metal2", x - WIDE_DRAIN // 2, start, x + WIDE_DRAIN // 2, bar_y + (half if bar_y > start else -half))
@@ -125,11 +125,11 @@ class RingedDevice(Primitive):
     own_source = False
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1, drain_strap=None):
         super().__init__(tech)
         check_device(tech, kind, width, length, ring_width, name)
-        check_straps(tech, straps, rail_width)
-        self.straps, self.rail_width = straps, rail_width
+        check_straps(tech, straps, rail_width, drain_strap)
+        self.straps, self.rail_width, self.drain_strap = straps, rail_width, drain_strap
         if gate_pin not in GATE_PINS:
             raise LayoutError(f"gate_pin must be one of {', '.join(GATE_PINS)}, not {gate_pin!r}")
         check_count("gate_cuts", gate_cuts, 1, "a gate pad needs at least one Via1 cut")
@@ -141,10 +141,10 @@ class RingedDevice(Primitive):
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source=rail)
         kind_name = kind + ("s" if self.own_source else "")
         self.cell = name or (f"{kind_name}_w{width}_nf{fingers}_l{length}" + (f"_r{ring_width}" if ring_width else "")
-                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width)
+                             + ("_gl" if gate_pin == "left" else "") + strap_suffix(straps, rail_width, drain_strap)
                              + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.row = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row",
-                          straps=straps, rail_width=rail_width)
+                          straps=straps, rail_width=rail_width, drain_strap=drain_strap)
         self.ports = ("d", "g", "vdd", "vss") if kind == "pmos" else ("d", "g", "vss")
 
     def draw(self):
@@ -213,13 +213,13 @@ class Transistor(RingedDevice):
     own_source = True
 
     def __init__(self, tech, kind="nmos", width=1000, fingers=2, length=130, ring_width=None, name=None,
-                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1):
+                 gate_pin="track", straps=False, rail_width=None, gate_cuts=1, drain_strap=None):
         super().__init__(tech, kind, width, fingers, length, ring_width, name=name, gate_pin=gate_pin,
-                         straps=straps, rail_width=rail_width, gate_cuts=gate_cuts)
+                         straps=straps, rail_width=rail_width, gate_cuts=gate_cuts, drain_strap=drain_strap)
         gates, columns = single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s",
                                        dummies=False)
         self.row = MosRow(tech, kind, width, length, gates, columns, rail="s", name=f"{self.cell}_row",
-                          straps=straps, rail_width=rail_width)
+                          straps=straps, rail_width=rail_width, drain_strap=drain_strap)
         self.ports = ("d", "g", "s", "vdd", "vss") if kind == "pmos" else ("d", "g", "s", "vss")
 
     def rings(self, design, inner):
@@ -320,9 +320,10 @@ def rail_x(row, dx=0):
     return shape.left + dx, shape.right + dx
 
 
-def strap_suffix(straps, rail_width):
-    """The part of a cell's name that strapped columns and a rail width add."""
-    return ("_st" if straps else "") + (f"_rw{rail_width}" if rail_width is not None else "")
+def strap_suffix(straps, rail_width, drain_strap=None):
+    """The part of a cell's name that strapped columns, a rail width and short drain straps add."""
+    return (("_st" if straps else "") + (f"_rw{rail_width}" if rail_width is not None else "")
+            + (f"_ds{drain_strap}" if drain_strap is not None else ""))
 
 
 def _bottom_side(ring):
@@ -512,10 +513,10 @@ class Inverter(Primitive):
     ports = ("gn", "gp", "y", "vdd", "vss")
 
     def __init__(self, tech, width_n=1000, fingers_n=2, width_p=2000, fingers_p=2, length=130, name=None,
-                 straps=False, rail_width=None, gate_cuts=1):
+                 straps=False, rail_width=None, gate_cuts=1, drain_strap=None):
         super().__init__(tech)
-        check_straps(tech, straps, rail_width)
-        self.straps, self.rail_width = straps, rail_width
+        check_straps(tech, straps, rail_width, drain_strap)
+        self.straps, self.rail_width, self.drain_strap = straps, rail_width, drain_strap
         check_finger(tech, width_n, "width_n")
         check_finger(tech, width_p, "width_p")
         check_length(tech, length)
@@ -525,13 +526,13 @@ class Inverter(Primitive):
         self.fingers_n, self.fingers_p = fingers_n, fingers_p
         self.gate_cuts = gate_cuts
         self.cell = name or (f"inv_n{width_n}x{fingers_n}_p{width_p}x{fingers_p}" + (f"_l{length}" if length != 130 else "")
-                             + strap_suffix(straps, rail_width) + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
+                             + strap_suffix(straps, rail_width, drain_strap) + (f"_gc{gate_cuts}" if gate_cuts > 1 else ""))
         self.rows = {}
         for kind, width, fingers, gate, rail in (("nmos", width_n, fingers_n, "gn", "vss"),
                                                  ("pmos", width_p, fingers_p, "gp", "vdd")):
             gates, columns = single_device(tech, kind, width, fingers, length, drain="y", gate=gate, source=rail)
             self.rows[kind] = MosRow(tech, kind, width, length, gates, columns, rail=rail, name=f"{self.cell}_row_{kind}",
-                                     straps=straps, rail_width=rail_width)
+                                     straps=straps, rail_width=rail_width, drain_strap=drain_strap)
 
     def draw(self):
         tech = self.tech
@@ -557,8 +558,8 @@ class Inverter(Primitive):
         px0, px1 = px0 + offset, px1 + offset
 
         # drain comb
-        columns = [(x, nrow.via_y()) for x in nrow.drain_columns("y")]
-        columns += [(x + offset, prow.via_y() + prow_y) for x in prow.drain_columns("y")]
+        columns = [(x, nrow.landing_y()) for x in nrow.drain_columns("y")]
+        columns += [(x + offset, prow.landing_y() + prow_y) for x in prow.drain_columns("y")]
         # the wide wire reaches into each column for less than the 1 um run of Mn.e, where
         # the column's Metal2 alone carries its whole current
         ends = {"nmos": nrow._y(_reach(nrow.geometry)) if wide else None,

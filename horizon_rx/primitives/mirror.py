@@ -22,10 +22,10 @@ class CurrentMirror(Primitive):
     a PMOS mirror's substrate ring."""
 
     def __init__(self, tech, kind="nmos", width=2000, length=500, units=1, ratio=1, pattern=None,
-                 ring_width=None, name=None, straps=False, rail_width=None):
+                 ring_width=None, name=None, straps=False, rail_width=None, drain_strap=None):
         super().__init__(tech)
-        check_straps(tech, straps, rail_width)
-        self.straps, self.rail_width = straps, rail_width
+        check_straps(tech, straps, rail_width, drain_strap)
+        self.straps, self.rail_width, self.drain_strap = straps, rail_width, drain_strap
         check_kind(kind)
         check_finger(tech, width)
         check_length(tech, length)
@@ -51,9 +51,9 @@ class CurrentMirror(Primitive):
             drawn += f"_{self.pattern.lower()}"
         if ring_width is not None:
             drawn += f"_ring{ring_width}"
-        self.cell = name or drawn + strap_suffix(straps, rail_width)
+        self.cell = name or drawn + strap_suffix(straps, rail_width, drain_strap)
         self.row = MosRow(tech, kind, width, length, gates, columns, rail=self.rail, name=f"{self.cell}_row",
-                          straps=straps, rail_width=rail_width)
+                          straps=straps, rail_width=rail_width, drain_strap=drain_strap)
         self.ports = ("ref", "out", "vss") if kind == "nmos" else ("ref", "out", "vdd", "vss")
 
     def draw(self):
@@ -62,11 +62,11 @@ class CurrentMirror(Primitive):
         _place(design, tech, row, 0, 0, "row")
         x0, y0, x1, y1 = _row_extent(row)
         gate_y = row.track_y("ref")
-        via_y = row.via_y()
+        landing = row.landing_y()
 
         # diode drains: Metal2 up to the gate track, Via1 onto it
         for x in row.drain_columns("ref"):
-            _rect(design, "Metal2", x - 100, via_y, x + 100, gate_y)
+            _rect(design, "Metal2", x - 100, landing, x + 100, gate_y)
             _via(design, tech, "Metal1", "Metal2", x, gate_y, f"v1_ref_{x}")
 
         # output drains: Metal2 past the gate track, joined on Metal3

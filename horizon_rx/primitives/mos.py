@@ -59,9 +59,12 @@ class RowGeometry:
 
     With straps, every column is a Metal1 strip as wide as a Via1 landing with
     Via1 cuts along it under a Metal2 strip, so a column carries its current on
-    both metals, and the rail is Metal1 and Metal2 joined by cuts."""
+    both metals, and the rail is Metal1 and Metal2 joined by cuts. A drain strap
+    keeps a drain column's Metal2 and cuts to its gate-side end, where the drain
+    wire lands, so the drain couples less to the source columns beside it and
+    its Metal1 carries the current of the rest of the column."""
 
-    def __init__(self, tech, width, tracks, straps=False, rail_width=None):
+    def __init__(self, tech, width, tracks, straps=False, rail_width=None, drain_strap=None):
         self.tech = tech
         rule = tech.rule
         self.cont, self.cont_space = rule("Cnt_a"), rule("Cnt_b")
@@ -90,6 +93,7 @@ class RowGeometry:
         rail_space = self.m1_space
         if straps:
             self._straps(tech, strip_bottom, strip_top, middle)
+            self._drain_straps(tech, drain_strap)
             # a rail wider than 0.3 um keeps the wide-line spaces (M1.e, Mn.e) from the columns
             rail_space = max(rule("M1_e"), rule("Mn_e"), rule("Mn_b"))
         # rail below the row: Metal1 space to drain strips, Cnt.e for the dummy gate contacts
@@ -126,6 +130,17 @@ class RowGeometry:
         self.strip = (min(strip_bottom, self.strap_span[0]), max(strip_top, self.strap_span[1]))
         self.drain_strip = self.strip
 
+    def _drain_straps(self, tech, length):
+        """The part of a drain column that carries Metal2: the whole strap, or only the
+        `length` nm at its gate-side end with the cuts inside it."""
+        if length is None:
+            self.drain_span, self.drain_cuts = self.strap_span, self.strap_cuts
+            return
+        end = tech.enclosure("Via1", "Metal2")[1]
+        top = self.strap_span[1]
+        self.drain_span = (top - length, top)
+        self.drain_cuts = [y for y in self.strap_cuts if y - end >= top - length]
+
     def track_center(self, index):
         return self.track_bottoms[index] + self.cont // 2
 
@@ -146,7 +161,7 @@ class MosRow(Primitive):
     """
 
     def __init__(self, tech, kind, width, length, gates, columns, rail, body=None, name="mosrow", straps=False,
-                 rail_width=None):
+                 rail_width=None, drain_strap=None):
         super().__init__(tech)
         check_kind(kind)
         check_finger(tech, width)
@@ -164,8 +179,8 @@ class MosRow(Primitive):
         check_name("rail", rail)
         check_name("body", body, optional=True)
         check_name("name", name)
-        check_straps(tech, straps, rail_width)
-        self.straps, self.rail_width = straps, rail_width
+        check_straps(tech, straps, rail_width, drain_strap)
+        self.straps, self.rail_width, self.drain_strap = straps, rail_width, drain_strap
         self.kind, self.width, self.length = kind, width, length
         self.gates, self.columns, self.rail = list(gates), list(columns), rail
         self.body = body or rail
@@ -175,7 +190,12 @@ class MosRow(Primitive):
         for net in self.gates:
             if net is not None and net not in self.track_nets:
                 self.track_nets.append(net)
-        self.geometry = RowGeometry(tech, width, len(self.track_nets), straps, rail_width)
+        self.geometry = RowGeometry(tech, width, len(self.track_nets), straps, rail_width, drain_strap)
+        if drain_strap is not None:
+            whole = self.geometry.strap_span[1] - self.geometry.strap_span[0]
+            if drain_strap >= whole:
+                raise LayoutError(f"drain_strap {drain_strap} nm is not shorter than the {whole} nm column of a "
+                                  f"{width} nm finger, so leave it out")
         self.drain_nets = []
         for net in self.columns:
             if net != rail and net not in self.drain_nets:
@@ -275,14 +295,18 @@ class MosRow(Primitive):
         return d
 
     def _strap(self, d, x, on_rail):
-        """A strapped column at x: Metal1 and Metal2 along it, joined by its cuts."""
+        """A strapped column at x: Metal1 along it, and Metal2 along it or along the drain's
+        strap, joined by the cuts under the Metal2."""
         g, tech = self.geometry, self.tech
         half1, half2 = g.strap_metal1 // 2, g.strap_width // 2
         bottom = g.rail_top - 5 if on_rail else g.strip[0]
         d.rect("Metal1", x - half1, bottom, x + half1, g.strip[1])
-        d.rect("Metal2", x - half2, g.rail_top - 5 if on_rail else g.strap_span[0], x + half2, g.strap_span[1])
+        if on_rail:
+            d.rect("Metal2", x - half2, g.rail_top - 5, x + half2, g.strap_span[1])
+        else:
+            d.rect("Metal2", x - half2, g.drain_span[0], x + half2, g.drain_span[1])
         cut = tech.via_size("Via1")
-        for y in g.strap_cuts:
+        for y in (g.strap_cuts if on_rail else g.drain_cuts):
             d.rect("Via1", x - cut // 2, y, x + cut // 2, y + cut)
 
     def _rail_cuts(self, d, x0, x1):
@@ -323,6 +347,13 @@ class MosRow(Primitive):
 
     def via_y(self):
         return self._y(self.geometry.via_center)
+
+    def landing_y(self):
+        """Where a drain wire starts on a drain column: its Via1 stub, or the foot of a
+        short drain strap."""
+        if self.drain_strap is None:
+            return self.via_y()
+        return self._y(self.geometry.drain_span[0])
 
     def drain_columns(self, net):
         return [self.column_x(i) for i, column in enumerate(self.columns) if column == net]
@@ -375,9 +406,17 @@ class MosRow(Primitive):
         return lines
 
 
-def check_straps(tech, straps, rail_width):
+def check_straps(tech, straps, rail_width, drain_strap=None):
     if not isinstance(straps, bool):
         raise LayoutError(f"straps must be True or False, not {straps!r}")
+    if drain_strap is not None:
+        if not straps:
+            raise LayoutError("drain_strap shortens the Metal2 of strapped drain columns, so it needs straps=True")
+        check_size("drain_strap", drain_strap)
+        least = least_drain_strap(tech)
+        if drain_strap < least:
+            raise LayoutError(f"drain_strap {drain_strap} nm is under {least} nm, the Metal2 that meets the area "
+                              "rule alone and holds a Via1 cut (Mn.d, Vn.c1)")
     if rail_width is None:
         return
     check_size("rail_width", rail_width)
@@ -385,6 +424,14 @@ def check_straps(tech, straps, rail_width):
     if rail_width < least:
         raise LayoutError(f"rail_width {rail_width} nm is under {least} nm, the Metal1 that holds a dummy gate's "
                           "contact (Cnt.a, M1.c1)")
+
+
+def least_drain_strap(tech):
+    """The shortest drain strap: a Metal2 strip of the strap's width over the area rule, with room for a cut."""
+    cut, space = tech.via_size("Via1"), tech.via_space("Via1")
+    width = max(cut + 2 * tech.enclosure("Via1", "Metal2")[0], tech.metal_width("Metal2"))
+    area = snap(-(-tech.metal_area("Metal2") // width), 2 * MANUFACTURING_GRID)
+    return max(area, cut + space + cut + 2 * tech.enclosure("Via1", "Metal2")[1])
 
 
 def single_device(tech, kind, width, fingers, length, drain="d", gate="g", source="s", dummies=True):
