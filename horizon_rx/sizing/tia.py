@@ -168,6 +168,15 @@ class Sizing:
     # row, because a single cut is 9 ohm in series with the photodiode and Rf
     # on in, and with the gates of M3 on n1 and M4 on n2
     gate_cuts: int = 4
+    # the drain columns of M3, M4 and the sink carry Metal2 only over this much
+    # of their gate-side end, where the drain wire lands, because Metal2 along
+    # the whole column couples the drain to the source columns beside it; their
+    # Metal1 alone carries a column's 0.27 mA at ff_hot, under the kit's 0.36 mA
+    drain_strap: int = 720
+    # the input stage's drain columns carry 0.56 mA at ff_hot, so their Metal2
+    # runs further down the column; 2 um leaves about 0.26 mA on the Metal1
+    # below it, where 1.6 um left 0.33 mA with little room for a sizing change
+    input_drain_strap: int = 2000
 
     # checks of the sizing's own relations
     def rb_cc_ns(self, sheet=RPPD_SHEET_BCS, capacitance=CMIM_BCS):
@@ -204,6 +213,10 @@ class Sizing:
             found = {"straps": True} if self.straps else {}
             if self.straps and name in wide:
                 found["rail_width"] = self.rail_width
+            if self.straps and name in ("m3", "m4", "sink") and self.drain_strap is not None:
+                found["drain_strap"] = self.drain_strap
+            if self.straps and name == "input" and self.input_drain_strap is not None:
+                found["drain_strap"] = self.input_drain_strap
             return found
 
         def mos(name, device, d, g, s=None, gate_pin="track"):
