@@ -35,6 +35,13 @@ def test_g2_reaches_m2_from_cc_without_a_channel(floor):
     assert not [key for key in floor.tracks if key[1] == "g2"]
 
 
+def test_g2_lands_on_m2_gate_pad_through_twelve_cuts_at_each_level(floor):
+    pad = items(floor)["input"].pin("gp")[1]
+    for via in ("Via2", "Via3", "Via4"):
+        cuts = [shape for shape in drawn(floor, "g2", via) if pad.left <= shape.left and shape.right <= pad.right]
+        assert len(cuts) >= 12
+
+
 def test_out_pin_sits_over_m4_source(floor):
     layer, pin = floor.drawing.pins["out"]
     rail = items(floor)["m4"].pin("s")[1]

@@ -115,11 +115,14 @@ RAIL_DROP_SPACE = 300
 N2_HALF = 300
 # half the height of the Via2 array on M4's gate pad, whose own Metal2 holds no Via2
 GATE_ARRAY_HALF = 200
-# half the height of g2's Metal5 strap from Cc's bottom plate to M2's gate pad
+# half the height of g2's Metal5 strap from Cc's bottom plate to M2's gate pad, and of
+# the via array under it on the pad, which grows past the pad on Metal2 where nothing
+# else runs, for more cuts at each level
 G2_HALF = 400
+G2_ARRAY_HALF = 600
 # in's stack from TopMetal1 to its Metal2 sheet, this wide and this far right of Cc's
 # bottom plate (g2)
-IN_STACK_WIDTH = 2000
+IN_STACK_WIDTH = 3000
 IN_STACK_CLEAR = 500
 
 
@@ -318,7 +321,8 @@ def _fixed_paths(floor, items):
     gate_p = inv.pin("gp")[1]
     y_g2 = gate_p.center().y
     floor.add("Metal5", metal5.right - 200, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF, "g2")
-    floor.array("Metal2", "Metal5", db_box(gate_p.left, y_g2 - G2_HALF, gate_p.right, y_g2 + G2_HALF), "g2")
+    floor.array("Metal2", "Metal5", db_box(gate_p.left, y_g2 - G2_ARRAY_HALF, gate_p.right, y_g2 + G2_ARRAY_HALF),
+                "g2")
 
     # n1: Rf's other end between the gate pads to the pair's output bar, and from the
     # bar as tall as the bar over M3's whole gate pad
