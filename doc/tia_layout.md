@@ -522,6 +522,22 @@ predictions of attempts 3 and 4 were written down after a first run of their
 g2 part and of the new floorplan, so only those of attempts 1 and 2 were
 made blind.
 
+A second round drew the MOS rows of M3, M4, the sink and the input stage with
+the Metal2 of their drain columns kept only toward the gate-side end where the
+drain wire lands (a new option of the MOS row, with its cells signed off),
+then widened g2's and `in`'s via arrays, and then worked on the area. The
+columns are those of the first round.
+
+| Attempt | Commit | What changed | Predicted at ss_hot | ss_hot, R and C | ss_hot, C only | Worst transimpedance | Area |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 5 | bfcf4f5 | 0.72 µm of drain Metal2 on M3, M4 and the sink, 2 µm on the input stage | none written | 6.900 GHz | 7.152 GHz | 47.82 dBΩ (ff_hot) | 11,319 µm² |
+| 6 | a4a66c8 | g2's via array on M2's gate pad 1.2 µm tall for twelve cuts a level, `in`'s stack from TopMetal1 3 µm wide | | 6.908 GHz | 7.147 GHz | 47.81 dBΩ (ff_hot) | 11,319 µm² |
+| 7 | | the Metal4 supply straps at the right edge left out, so the tracks end under the spine, and the bottom channel left out, so every pin of the bottom tier leaves upward and Rs's vss rail jogs up onto the return sheet | no change within 0.02 GHz, about 10,050 µm² (95.8 µm by about 105 µm) | | | | |
+
+Attempt 7's prediction was committed before its layout was built. The loop
+from M3 through Rs to `vss` is expected to rise by at most 0.05 Ω, because
+Rs's vss end loses its jog down to the bottom channel's strap.
+
 After attempt 4 the ac bench at every corner (`signoff sim
 signoff/tia.toml ac --samples 0 -j 2`, 2026-12-23) gives these figures with
 R and C.
