@@ -119,15 +119,20 @@ class Floor:
 
     def margins(self, items, tiers, skip=()):
         """(bottom, top) margin of every channel: wide on the side that a MIM plate leaves
-        by on a TopMetal1 stack."""
+        by on a TopMetal1 stack, less the room that its tier leaves beyond the plate's bank."""
+        items = list(items)
         margins = [[CHANNEL_MARGIN, CHANNEL_MARGIN] for _ in range(tiers + 1)]
+        tops = {item.tier: max(other.bbox().top for other in items if other.tier == item.tier) for item in items}
+        bottoms = {item.tier: min(other.bbox().bottom for other in items if other.tier == item.tier) for item in items}
         for item in items:
             for port, (layer, pin) in item.drawing.pins.items():
                 if layer == "TopMetal1" and (item.name, port) not in skip:
                     if pin.center().y > item.bbox().center().y:
-                        margins[item.tier + 1][0] = STACK_MARGIN
+                        room = tops[item.tier] - item.bbox().top
+                        margins[item.tier + 1][0] = max(margins[item.tier + 1][0], STACK_MARGIN - room)
                     else:
-                        margins[item.tier][1] = STACK_MARGIN
+                        room = item.bbox().bottom - bottoms[item.tier]
+                        margins[item.tier][1] = max(margins[item.tier][1], STACK_MARGIN - room)
         return margins
 
     def pin(self, net, layer, shape):
