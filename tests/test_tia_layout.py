@@ -1,5 +1,6 @@
 import pytest
 
+from horizon_rx.blocks import floor as floor_module
 from horizon_rx.blocks import tia
 from horizon_rx.blocks.floor import Floor
 from horizon_rx.layout import box
@@ -66,6 +67,45 @@ def test_cs_and_rs_return_on_one_metal5_sheet_to_the_strap_above(floor):
               and shape.bottom <= end.bottom and shape.bottom < plate_top and shape.top > cs.bbox().top]
     assert any(sheet.top == strap.bottom and strap.left <= sheet.left and strap.right >= sheet.right
                for sheet in sheets for strap in straps)
+
+
+def test_bottom_tier_leaves_upward_with_no_channel_below_it(floor):
+    bottom, top = floor.channels[tia.UPWARD_TIER]
+    assert bottom == top == 0
+    assert not [key for key in floor.tracks if key[0] == tia.UPWARD_TIER]
+    tier = [item for item in floor.placed if item.tier == tia.UPWARD_TIER]
+    assert min(item.bbox().bottom for item in tier) == 0
+    assert not [found for found in floor.exits if found.channel == tia.UPWARD_TIER]
+
+
+def test_supply_tracks_end_under_the_right_spine(floor):
+    outline = floor.drawing.bbox()
+    spines = [shape for layer, shape, net in floor.drawn if net in ("vdd", "vss")
+              and layer in ("Metal5", "TopMetal1") and shape.right == outline.right and shape.height() > 50000]
+    assert spines
+    tracks = [shape for layer, shape, net in floor.drawn if net in ("vdd", "vss") and layer == "Metal3"
+              and shape.height() == 1000 and shape.width() > 10000]
+    assert tracks and all(spines[0].left < shape.right <= outline.right for shape in tracks)
+    # no supply strap on Metal4 beside the spines
+    assert not [shape for layer, shape, net in floor.drawn if net in ("vdd", "vss") and layer == "Metal4"
+                and shape.left > floor.channels["width"]]
+
+
+def test_ct_exit_leaves_the_channel_above_its_tier_at_the_usual_margin(floor):
+    ct = next(item for item in floor.placed if item.name == "ct")
+    bottom, _ = floor.channels[ct.tier + 1]
+    assert floor.zones[ct.tier + 1][0] - bottom == floor_module.CHANNEL_MARGIN
+
+
+def test_wake_switch_taps_keep_off_their_own_exits(floor):
+    taps = [shape for layer, shape, net in floor.drawn if net == "g2" and layer == "Metal4" and shape.height() > 5000]
+    assert len(taps) == 2
+    for name in ("wake_n", "wake_p"):
+        switch = next(item for item in floor.placed if item.name == name).bbox()
+        exits = [found.x for found in floor.exits if switch.left <= found.x <= switch.right
+                 and found.edge == switch.top]
+        tap = next(shape for shape in taps if switch.left <= shape.center().x <= switch.right)
+        assert exits and min(abs(x - tap.center().x) for x in exits) >= 400
 
 
 def test_clear_keeps_other_nets_apart(tech):

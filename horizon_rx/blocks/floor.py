@@ -1,14 +1,15 @@
 """Placement of primitives in tiers and channel routing between them.
 
-Instances sit in tiers with a channel below and above every tier. Each pin
-leaves its instance straight up or down on Metal2 into the nearer channel,
-at the first position whose path and vias keep clear of the instance's
-other shapes and of everything routed so far. In a channel each net gets a
-Metal3 track on the Metal2-Metal3 routing grid, packed left to right, and a
-net that reaches more than one channel joins its tracks with a Metal4
-riser. Supply tracks are wide and end on Metal4 straps at the block's right
-edge. A block draws its critical nets on fixed paths first, and those shapes are
-obstacles like any other.
+Instances sit in tiers with a channel below and above every tier, except
+that a block may leave out the channel below its bottom tier and send every
+pin of that tier upward. Each pin leaves its instance straight up or down on
+Metal2 into the nearer channel, at the first position whose path and vias
+keep clear of the instance's other shapes and of everything routed so far.
+In a channel each net gets a Metal3 track on the Metal2-Metal3 routing grid,
+packed left to right, and a net that reaches more than one channel joins its
+tracks with a Metal4 riser. Supply tracks are wide and end under the supply
+spines at the block's right edge. A block draws its critical nets on fixed
+paths first, and those shapes are obstacles like any other.
 """
 
 from dataclasses import dataclass
@@ -31,7 +32,6 @@ SPACES = {"Via1": 220, "Via2": 220, "Via3": 220, "Via4": 220, "TopVia1": 420,
           "Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210, "TopMetal1": 1640}
 EXIT_SPACE = 510         # between exits into one channel: Via2 pads 290 nm along a track, Mn.b apart
 RISER_WIDTH = 300
-STRAP_WIDTH = 2000       # supply straps on Metal4
 STRAP_SPACE = 1000
 TOP_WIDTH = 1640         # TopMetal1 stubs at TM1.a
 SUPPLIES = ("vss", "vdd")
@@ -347,7 +347,7 @@ class Floor:
                 raise FloorError(f"no clear riser for {net}")
         return chosen
 
-    def pack(self, channel, risers, strap_x):
+    def pack(self, channel, risers, track_end):
         """Track rows of one channel, bottom up: vss, the signals packed left to right, vdd.
         Returns [(offset of the row's centre, width, [(net, x0, x1)])] and the rows' height."""
         spans = {}
@@ -369,10 +369,10 @@ class Floor:
                 rows.append([(net, x0, x1)])
         layout = []
         if "vss" in spans:
-            layout.append((SUPPLY_WIDTH, [("vss", spans["vss"][0], strap_x["vss"])]))
+            layout.append((SUPPLY_WIDTH, [("vss", spans["vss"][0], track_end["vss"])]))
         layout += [(SIGNAL_WIDTH, row) for row in rows]
         if "vdd" in spans:
-            layout.append((SUPPLY_WIDTH, [("vdd", spans["vdd"][0], strap_x["vdd"])]))
+            layout.append((SUPPLY_WIDTH, [("vdd", spans["vdd"][0], track_end["vdd"])]))
         pitch = int(routing_grid(self.tech, "Metal2", "Metal3").hgrid.range[1])
         placed, y, previous = [], 0, None
         for width, members in layout:

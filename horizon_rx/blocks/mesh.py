@@ -92,6 +92,8 @@ def channel_straps(floor, left, right):
     spine, split where something else holds the layer. Returns {(channel, net): [box]}."""
     found = {}
     for channel, (bottom, top) in sorted((key, value) for key, value in floor.channels.items() if key != "width"):
+        if top <= bottom:
+            continue
         low, high = floor.zones[channel]
         for net in SUPPLIES:
             layer = STRAP_LAYER[net]
@@ -146,6 +148,9 @@ def jogs(floor, rail_straps_, channel_straps_):
     for item, net, shape in rail_straps_:
         outline = item.bbox()
         up = shape.center().y > outline.center().y
+        if not channel_straps_.get((item.tier + 1 if up else item.tier, net)):
+            # no strap on the nearer side, as below a bottom tier without a channel
+            up = not up
         channel = item.tier + 1 if up else item.tier
         targets = channel_straps_.get((channel, net), [])
         layer = STRAP_LAYER[net]

@@ -13,11 +13,11 @@ from ..primitives.composite import Inverter, InverterPair, RingedDevice, Transis
 from ..primitives.mirror import CurrentMirror
 from ..primitives.rppd import RppdArray
 from ..sizing.tia import SIZING
-from ..tech import snap
+from ..tech import METALS, snap
 from . import floor as floor_module
 from . import mesh
 from ..primitives.mesh import top_vias
-from .floor import GAP, RISER_WIDTH, STRAP_SPACE, STRAP_WIDTH, SUPPLIES, TOP_WIDTH, Floor, Placed
+from .floor import GAP, RISER_WIDTH, STRAP_SPACE, SUPPLIES, TOP_WIDTH, Floor, Placed
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
 
@@ -80,7 +80,7 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 # The block is as wide as the bottom tier, so the switches and logic of the one-shot and the boost
 # fill the upper tiers out to that width, beyond the devices of each tier's own path
 TIERS = (
-    (("rb", True), ("wake_n", True), ("wake_p", False), ("cs", False), ("rs", True), ("ct", False)),
+    (("rb", True), ("wake_n", False), ("wake_p", True), ("cs", False), ("rs", True), ("ct", False)),
     (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True), ("gd_off", False),
      ("precharge", False)),
     (("nb_off", False), ("rref", False), ("enable", False), ("sink", True), ("inv_pd", False), ("inv_wk", False)),
@@ -88,6 +88,8 @@ TIERS = (
      ("timer", False), ("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False)),
 )
 SIGNAL_TIER = 1
+# every pin of the bottom tier leaves upward, so the block has no channel below it
+UPWARD_TIER = 0
 # Rs sits under M3's source rail, its s3 end at the top of its tier, and the
 # sink's output bar over M4's source, each overlapping by at least
 # ANCHOR_OVERLAP, so the DC paths of s3 and out are straight straps across the
@@ -104,8 +106,12 @@ TOP_ALIGNED = {"rs", "rb", "wake_n", "wake_p"}
 FIXED_PATHS = {("cc", "top"), ("cc", "bot"), ("input", "gn"), ("input", "gp"), ("input", "y"), ("rf", "a"),
                ("rf", "b"), ("m3", "g"), ("m3", "d"), ("rl", "b"), ("m4", "g"), ("m4", "s"), ("m3", "s"), ("rs", "a"),
                ("cs", "top"), ("sink", "out"), ("rb", "b"), ("wake_n", "s"), ("wake_p", "s")}
-# g2's pins in the tier below Cc, each joined straight up to Cc's bottom plate
-G2_TAPS = (("rb", "b"), ("wake_n", "s"), ("wake_p", "s"))
+# g2's pins in the tier below Cc, each joined straight up to Cc's bottom plate on the layer
+# given. The wake switches face down, so that their gates and drains leave upward. Their
+# taps cross them on Metal4 from the left end of the source bar, away from those exits,
+# because a tap over an exit couples g2 to wk or wkb along the whole switch. On Metal5
+# they would split the vss strap of the channel above
+G2_TAPS = (("rb", "b", "Metal2"), ("wake_n", "s", "Metal4"), ("wake_p", "s", "Metal4"))
 # the width of the Metal4 strap that joins M4's source to the sink's output bar, over
 # twice the sink's current at the kit's limits and narrow for the supply straps it crosses
 OUT_WIDTH = 1000
@@ -157,7 +163,7 @@ def layout(tech, sizing=SIZING):
     placed = {name for tier in TIERS for name, _ in tier}
     if placed != set(built):
         raise BlockError(f"the floorplan places {', '.join(sorted(placed ^ set(built)))} wrongly")
-    heights = [2 * floor_module.STACK_MARGIN + 4000] * (len(TIERS) + 1)
+    heights = [0] + [2 * floor_module.STACK_MARGIN + 4000] * len(TIERS)
     # channel heights follow the tracks they hold, which depend a little on where the tiers end up
     for attempt in range(8):
         floor, needed = _draw(tech, built, heights)
@@ -245,8 +251,9 @@ def _draw(tech, built, heights):
         tiers.append(row)
     channels[len(TIERS)] = (y, y + heights[-1])
     right = max(item.bbox().right for item in items.values())
-    strap_x = {"vss": right + STRAP_SPACE + STRAP_WIDTH // 2,
-               "vdd": right + 2 * STRAP_SPACE + STRAP_WIDTH + STRAP_WIDTH // 2}
+    # the supply tracks end under the spines at the right edge
+    spine = right + STRAP_SPACE + mesh.SPINE_WIDTH // 2
+    track_end = {"vss": spine, "vdd": spine}
     channels["width"] = right
     floor.channels = channels
     margins = floor.margins(items.values(), len(TIERS), FIXED_PATHS)
@@ -271,27 +278,32 @@ def _draw(tech, built, heights):
                     if mesh.stacked(floor, item, port):
                         # a rail that reaches the mesh on via arrays needs no channel exit
                         continue
-                    floor.exit(item, port)
+                    floor.exit(item, port, up=True if item.tier == UPWARD_TIER else None)
     for row in tiers:
         for item in row:
             if not mesh.stacked(floor, item, "vss"):
-                floor.exit(item, "vss", optional=True)
+                floor.exit(item, "vss", up=True if item.tier == UPWARD_TIER else None, optional=True)
 
     risers = floor.risers(channels)
     needed = []
     for channel in range(len(TIERS) + 1):
-        rows, height = floor.pack(channel, risers, strap_x)
+        rows, height = floor.pack(channel, risers, track_end)
+        if channel == UPWARD_TIER:
+            if rows:
+                raise BlockError(f"channel {channel} below the bottom tier holds tracks")
+            needed.append(0)
+            continue
         needed.append(height + sum(margins[channel]))
         low = floor.zones[channel][0]
         for centre, width, members in rows:
             for net, x0, x1 in members:
                 floor.tracks[(channel, net)] = (low + centre, width, x0, x1)
-    _draw_tracks(floor, risers, strap_x, channels)
+    _draw_tracks(floor, risers)
     left = -mesh.SPINE_WIDTH - STRAP_SPACE
-    right = strap_x["vdd"] + STRAP_WIDTH // 2 + STRAP_SPACE + mesh.SPINE_WIDTH
+    right = spine + mesh.SPINE_WIDTH // 2
     straps = mesh.draw(floor, floor.rail_straps, left, right, channels[0][0], channels[len(TIERS)][1])
     _returns(floor, items, straps)
-    _draw_pins(floor, items, strap_x, channels)
+    _draw_pins(floor, items, track_end, channels)
     return floor, needed
 
 
@@ -352,20 +364,26 @@ def _fixed_paths(floor, items):
 
 
 def _g2_taps(floor, items):
-    """Rb's end and the wake switches' sources joined to Cc's bottom plate, each by a Metal2
-    wire straight up across the channel and a via stack onto the plate's strip below the
-    top plate, so that g2 takes no channel track."""
+    """Rb's end and the wake switches' sources joined to Cc's bottom plate, each by a wire
+    straight up across the channel and a via stack onto the plate's strip below the top
+    plate, so that g2 takes no channel track."""
     strip = items["cc"].pin("bot")[1]
     y = snap(strip.center().y)
-    for name, port in G2_TAPS:
+    for name, port, wire in G2_TAPS:
         layer, pin = items[name].pin(port)
-        x = snap(pin.center().x)
+        crossing = wire != "Metal2"
+        x = snap(pin.left + 150) if crossing else snap(pin.center().x)
         if not strip.left + 500 <= x <= strip.right - 500:
             raise BlockError(f"{name}'s g2 pin at {pin} does not lie under Cc's bottom plate {strip}")
-        if layer == "Metal1":
-            floor.via("Metal1", "Metal2", x, pin.center().y, "g2")
-        floor.add("Metal2", x - 100, pin.center().y, x + 100, y, "g2")
-        floor.via("Metal2", "Metal5", x, y, "g2", fit=["Metal3", "Metal4"])
+        if layer != wire:
+            floor.via(layer, wire, x, pin.center().y, "g2", fit=_between(layer, wire))
+        floor.add(wire, x - 100, pin.center().y, x + 100, y, "g2")
+        if wire != "Metal5":
+            floor.via(wire, "Metal5", x, y, "g2", fit=_between(wire, "Metal5"))
+
+
+def _between(bottom, top):
+    return METALS[METALS.index(bottom) + 1:METALS.index(top)]
 
 
 def _dc_paths(floor, items):
@@ -448,7 +466,7 @@ def _extent(item, layer):
                   max(s.right for s in shapes), max(s.top for s in shapes))
 
 
-def _draw_tracks(floor, risers, strap_x, channels):
+def _draw_tracks(floor, risers):
     for (channel, net), (y, width, x0, x1) in floor.tracks.items():
         x0, x1 = min(x0, x1) - 145, max(x0, x1) + 145
         floor.add("Metal3", x0, y - width // 2, x1, y + width // 2, net)
@@ -462,16 +480,9 @@ def _draw_tracks(floor, risers, strap_x, channels):
         floor.add("Metal4", x - RISER_WIDTH // 2, min(ys) - 150, x + RISER_WIDTH // 2, max(ys) + 150, net)
         for y in ys:
             floor.via("Metal3", "Metal4", x, y, net)
-    # the vdd tracks pass under the vss strap to reach their own
-    bottom, top = channels[0][0], channels[len(TIERS)][1]
-    for net, x in strap_x.items():
-        floor.add("Metal4", x - STRAP_WIDTH // 2, bottom, x + STRAP_WIDTH // 2, top, net)
-        for (channel, name), (y, *_rest) in floor.tracks.items():
-            if name == net:
-                floor.via("Metal3", "Metal4", x, y, net, rows=2, columns=4)
 
 
-def _draw_pins(floor, items, strap_x, channels):
+def _draw_pins(floor, items, track_end, channels):
     # the supply pins sit on the rail straps of the input stage, which draws most current
     for net in SUPPLIES:
         found = [shape for item, name, shape in floor.rail_straps if item.name == "input" and name == net]
