@@ -3,7 +3,8 @@
 The front-end `tia` is drawn entirely from the library's primitives by
 `horizon_rx/blocks/tia.py`, from the same parameter set that writes its
 netlist. The block places the primitives in four tiers with a routing
-channel below and above each tier (`horizon_rx/blocks/floor.py`). The
+channel above each tier (`horizon_rx/blocks/floor.py`). Every pin of the
+bottom tier leaves upward, so no channel runs below it. The
 nets that set the bandwidth (`in`, `n1`, M2's gate g2, `n2` and `out`) are
 drawn on fixed paths in and around the signal tier. Every other pin leaves its instance straight up or down on
 Metal2 into the nearer channel. There each net runs on a Metal3 track of
@@ -262,9 +263,11 @@ an extraction at each corner's own variant.
 | 1 (signal) | Cc, Rf, input inverter, M3, RL, M4, then the pull-up of gd and the precharge switch | the signal path from `in` at the left to `out`, and two switches of the one-shot and the boost beyond it |
 | 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct | Rb and the wake switch under Cc's bottom plate, at the top of the tier, Cs and Rs under M3 |
 
-The block is as wide as the bottom tier, which Ct sets, so the switches and
-logic of the one-shot and the boost fill the upper tiers out to that width
-instead of a tier of their own.
+The bottom tier, which Ct sets, and the reference's tier are about equally
+wide (86.9 µm and 87.8 µm), so the switches and logic of the one-shot and the
+boost fill the upper tiers out to that width instead of a tier of their own.
+The wake switches face down, so that their gates and drains leave upward
+like every other pin of the bottom tier.
 
 The input inverter is one primitive (`Inverter`): the NMOS row in the
 substrate ring, the PMOS row in an n-well ring within it, the drains joined
@@ -279,10 +282,11 @@ two gate pads to the inverter's drain bar, and from the bar runs as tall as
 the bar over M3's gate pad, which the post-amplifier brings out at its left
 end (`gate_pin="left"`, also with four cuts) so that the wire crosses no
 drain wiring. M2's gate g2 is Cc's bottom plate. A 0.8 µm Metal5 strap runs
-from the plate over Rf to a via array on M2's gate pad, and Rb's end and the
-wake switches' sources, at the top of the tier below, each rise on a Metal2
-wire straight across the channel to a via stack on the plate's strip, so g2
-takes no channel track. `n2` runs on a 0.6 µm Metal3 piece from M3's drain
+from the plate over Rf to a via array on M2's gate pad. Rb's end rises on a
+Metal2 wire straight across the channel to a via stack on the plate's
+strip, and each wake switch's source rises the same way on Metal4 from the
+left end of its source bar, across the switch and clear of its gate and
+drain exits, so g2 takes no channel track. `n2` runs on a 0.6 µm Metal3 piece from M3's drain
 bar over RL's end to a Via2 array on M4's gate pad. `out`'s pin sits on the
 via array over M4's source rail, from where the Metal4 strap rises to the
 sink's output bar. No riser may cross the part of the
@@ -290,14 +294,18 @@ tier that holds `in` and `n1`, and no other routed shape crosses their
 Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
 joined by Metal1 bridges wherever their sides face with nothing between.
 
-The block's bounding box is 11,319 µm² (101.8 µm by 111.2 µm) at commit
-0be74d6, from `signoff run signoff/tia.toml --only drc,lvs,pex -j 2` on
-2026-12-23, over the 10,000 µm² of the stretch row (`tia.area_um2`). It was
-13,101 µm² in runs R and S and 10,802 µm² for the first layout. The MIM
-banks set what is left: Cs (two 14.14 µm squares in a column) the height of
-the bottom tier, Cc that of the signal tier and Ct the block's width. The
-channels still take about a third of the height, because every net gets its
-own track in each channel it reaches.
+The block's bounding box is 9,966 µm² (95.8 µm by 104.1 µm) at commit
+ce8c405, from `signoff run signoff/tia.toml --only drc,lvs,pex -j 2` on
+2026-12-23, under the 10,000 µm² of the stretch row (`tia.area_um2`). It was
+11,319 µm² after the first round of the signal-path redraw, 13,101 µm² in
+runs R and S and 10,802 µm² for the first layout. The MIM banks set most of
+what is left: Cs (two 14.14 µm squares in a column) the height of the bottom
+tier, Cc that of the signal tier and Ct the width of the bottom tier. The
+four channels take 28 % of the height, because every net gets its own track
+in each channel it reaches. The supply tracks end under the spine at the
+right edge, with no Metal4 straps beside it, and a channel widens beside a
+MIM bank's TopMetal1 exit only by what the tier leaves free beyond the bank,
+so Ct's exit runs in the room over Ct.
 
 A whole `.ci/run` on a clean clone, limited to two cores with `taskset -c
 0,1` and an empty HOME, took 11 min 55 s on 2026-12-22 at the commit that
@@ -526,17 +534,49 @@ A second round drew the MOS rows of M3, M4, the sink and the input stage with
 the Metal2 of their drain columns kept only toward the gate-side end where the
 drain wire lands (a new option of the MOS row, with its cells signed off),
 then widened g2's and `in`'s via arrays, and then worked on the area. The
-columns are those of the first round.
+columns and commands are those of the first round, and every figure was
+taken on 2026-12-23.
 
 | Attempt | Commit | What changed | Predicted at ss_hot | ss_hot, R and C | ss_hot, C only | Worst transimpedance | Area |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | 5 | bfcf4f5 | 0.72 µm of drain Metal2 on M3, M4 and the sink, 2 µm on the input stage | none written | 6.900 GHz | 7.152 GHz | 47.82 dBΩ (ff_hot) | 11,319 µm² |
-| 6 | a4a66c8 | g2's via array on M2's gate pad 1.2 µm tall for twelve cuts a level, `in`'s stack from TopMetal1 3 µm wide | | 6.908 GHz | 7.147 GHz | 47.81 dBΩ (ff_hot) | 11,319 µm² |
-| 7 | | the Metal4 supply straps at the right edge left out, so the tracks end under the spine, and the bottom channel left out, so every pin of the bottom tier leaves upward and Rs's vss rail jogs up onto the return sheet | no change within 0.02 GHz, about 10,050 µm² (95.8 µm by about 105 µm) | | | | |
+| 6 | a4a66c8 | g2's via array on M2's gate pad 1.2 µm tall for twelve cuts a level, `in`'s stack from TopMetal1 3 µm wide | none written for the bandwidth | 6.908 GHz | 7.147 GHz | 47.81 dBΩ (ff_hot) | 11,319 µm² |
+| 7 | 50b4090, ce8c405 | no channel below the bottom tier, whose pins all leave upward, and no Metal4 supply straps at the right edge, then Ct's exit in the room over Ct and the wake switches facing down with their g2 taps on Metal4 | no change within 0.02 GHz, about 10,050 µm² | 6.905 GHz | 7.143 GHz | 47.80 dBΩ (ff_hot) | 9,966 µm² |
 
-Attempt 7's prediction was committed before its layout was built. The loop
-from M3 through Rs to `vss` is expected to rise by at most 0.05 Ω, because
-Rs's vss end loses its jog down to the bottom channel's strap.
+No prediction was written for attempt 5 before it was measured. Its shorter
+drain Metal2 also raised both paths of `n2` by 0.8 Ω (tables below). The
+commit of attempt 6 gives no bandwidth figure, only that g2's path falls
+under its 10 Ω allowance, which it does (9.47 Ω from 10.62 Ω). Attempt 7's prediction was made blind, in commit
+7c36c50 before its layout was built, and covers the first two changes of
+its row. The other two came after the first build. The wake switches'
+gates and drains could not leave upward past their own source bars, so the
+switches now face down and their g2 taps cross them. Ct's TopMetal1 exit
+widened the channel above its tier by 2 µm, although it runs in the room
+over Ct. With the taps over the middle of each switch, straight over its
+gate and drain exits, the layout gave 6.901 GHz and 7.140 GHz, and taps from
+the left end of the source bar gave back 0.0035 GHz.
+
+Attempt 7 takes 12 % off the area, which now meets the stretch row, and
+costs 0.003 GHz at ss_hot with R and C and 0.0035 GHz with C only, within
+its prediction. `in` gains 0.13 fF and g2 0.08 fF, because the vdd track that
+the wake switch's n-well and Ct's lower plate now need in the channel under
+the signal tier couples 0.24 fF more of `in` and 0.39 fF more of g2 to
+`vdd`, while less of them reaches `vss` (the pex netlists of attempts 6 and 7
+summed by net). The first build with those two pins left unconnected, which
+LVS fails, gave 7.155 GHz with C only. M3's loop through Rs to `vss` rose from 2.408 Ω to
+2.467 Ω, 0.059 Ω where at most 0.05 Ω was predicted, and the loop through Cs
+from 1.246 Ω to 1.291 Ω (`python -m horizon_rx.measure.source_wiring`), so
+the loop through Rs keeps 1.3 % under its 2.5 Ω. On the dc deck at tt
+(`signoff sim signoff/tia.toml dc --corner tt --samples 0`), `python -m
+horizon_rx.measure.ir_drop` gives gm·R of 0.0197 at most, on that loop, and
+every source within 5 mV. After attempt 7 the ac
+bench at every corner (`signoff sim signoff/tia.toml ac --samples 0 -j 2`)
+gives 6.90 GHz at ss_hot and 7.29 GHz at ss_cold, every other corner 7.75 GHz
+or more, and 47.80 dBΩ at ff_hot as the least transimpedance. The last
+columns of the two tables of signal nets below are attempt 7's, from
+`python -m horizon_rx.measure.signal_nets` on the netlist of `signoff run
+signoff/tia.toml --only drc,lvs,pex -j 2` at commit ce8c405, with the sink's
+path, which that command no longer keeps, solved the same way.
 
 After attempt 4 the ac bench at every corner (`signoff sim
 signoff/tia.toml ac --samples 0 -j 2`, 2026-12-23) gives these figures with
@@ -558,17 +598,17 @@ The effective resistance of each signal net between its kept terminals,
 from the netlist that `signoff run --only pex` extracted, with the source
 wiring solver's `solve` over each net's resistors (each end's nodes joined):
 
-| Net | Path | Allowance | Run S | Attempt 4 |
-| --- | --- | --- | --- | --- |
-| `in` | pin on Cc's plate to M1's gates | about 4 Ω | 42.9 Ω | 8.9 Ω |
-| `in` | M1's gates to Rf's in end | about 4 Ω | 37.4 Ω | 12.8 Ω |
-| `n1` | inverter drains to M3's gates | 2 Ω | 17.9 Ω | 7.1 Ω |
-| `n1` | inverter drains to Rf's n1 end | 2 Ω | 17.7 Ω | 10.8 Ω |
-| g2 | Cc's bottom plate to M2's gates | 10 Ω | 99.0 Ω | 10.6 Ω |
-| `n2` | M3's drains to M4's gates | 4 Ω | 26.3 Ω | 11.6 Ω |
-| `n2` | M3's drains to RL's end | 4 Ω | 6.4 Ω | 6.4 Ω |
-| `out` | M4's sources to the pin | 4 Ω | 12.1 Ω | 2.1 Ω |
-| `out` | M4's sources to the sink's drains | | 4.0 Ω | 7.8 Ω |
+| Net | Path | Allowance | Run S | Attempt 4 | Attempt 7 |
+| --- | --- | --- | --- | --- | --- |
+| `in` | pin on Cc's plate to M1's gates | about 4 Ω | 42.9 Ω | 8.9 Ω | 7.6 Ω |
+| `in` | M1's gates to Rf's in end | about 4 Ω | 37.4 Ω | 12.8 Ω | 12.8 Ω |
+| `n1` | inverter drains to M3's gates | 2 Ω | 17.9 Ω | 7.1 Ω | 7.2 Ω |
+| `n1` | inverter drains to Rf's n1 end | 2 Ω | 17.7 Ω | 10.8 Ω | 10.8 Ω |
+| g2 | Cc's bottom plate to M2's gates | 10 Ω | 99.0 Ω | 10.6 Ω | 9.5 Ω |
+| `n2` | M3's drains to M4's gates | 4 Ω | 26.3 Ω | 11.6 Ω | 12.4 Ω |
+| `n2` | M3's drains to RL's end | 4 Ω | 6.4 Ω | 6.4 Ω | 7.2 Ω |
+| `out` | M4's sources to the pin | 4 Ω | 12.1 Ω | 2.1 Ω | 2.1 Ω |
+| `out` | M4's sources to the sink's drains | | 4.0 Ω | 7.8 Ω | 7.9 Ω |
 
 `make signal-nets` holds each of these paths but the sink's to its
 allowance on signoff's netlist (document Signal nets of the front-end), and
@@ -589,14 +629,14 @@ on the dc deck at tt gives gm·R of 0.0192 at most and every source within
 The extracted wiring capacitance of each net with capacitance only at
 ss_hot, summed from the same runs:
 
-| Net | Run S | Attempt 4 | Largest part at attempt 4 |
-| --- | --- | --- | --- |
-| g2 | 39.97 fF | 22.73 fF | 11.65 fF to `vss`, Cc's own bottom plate and the taps under it |
-| `out` | 38.52 fF | 29.36 fF | 15.50 fF to `vss` and 8.83 fF to `vdd`, inside the sink and M4 |
-| `n2` | 13.42 fF | 13.73 fF | 8.19 fF to `s3`, between M3's strapped drain and source columns |
-| `in` | 13.97 fF | 14.80 fF | 6.25 fF to `vss`, 4.25 fF to g2 beside Cc |
-| `s3` | 43.77 fF | 45.01 fF | 32.84 fF to `vss`, Cs's plate and the return sheet |
-| `n1` | 21.92 fF | 23.10 fF | 11.59 fF to `vss` and 8.43 fF to `vdd`, inside the input stage |
+| Net | Run S | Attempt 4 | Largest part at attempt 4 | Attempt 7 |
+| --- | --- | --- | --- | --- |
+| g2 | 39.97 fF | 22.73 fF | 11.65 fF to `vss`, Cc's own bottom plate and the taps under it | 22.99 fF |
+| `out` | 38.52 fF | 29.36 fF | 15.50 fF to `vss` and 8.83 fF to `vdd`, inside the sink and M4 | 24.87 fF |
+| `n2` | 13.42 fF | 13.73 fF | 8.19 fF to `s3`, between M3's strapped drain and source columns | 10.47 fF |
+| `in` | 13.97 fF | 14.80 fF | 6.25 fF to `vss`, 4.25 fF to g2 beside Cc | 15.17 fF |
+| `s3` | 43.77 fF | 45.01 fF | 32.84 fF to `vss`, Cs's plate and the return sheet | 41.77 fF |
+| `n1` | 21.92 fF | 23.10 fF | 11.59 fF to `vss` and 8.43 fF to `vdd`, inside the input stage | 19.88 fF |
 
 The bandwidth with R and C rose by 0.64 GHz, of which the resistance gave
 about 0.40 GHz and the capacitance about 0.24 GHz. The loss to resistance
@@ -608,9 +648,10 @@ strapped row whose drain columns carry Metal2 only where the drain wire
 lands would take away the Metal2 part of that coupling on M3, M4 and the
 sink, whose drain columns carry at most about 0.27 mA at ff_hot against
 0.36 mA for their Metal1 alone. It is a new option of the MOS row with its
-own current-density case, and it was not tried here. The area stays over the stretch row's 10,000 µm²,
-because the three MIM banks set the height of two tiers and Ct the width of
-the bottom one.
+own current-density case, and the second round above tried it. After
+attempt 4 the area stayed over the stretch row's 10,000 µm², because the
+three MIM banks set the height of two tiers and Ct the width of the bottom
+one.
 
 ## Planted faults
 
@@ -638,11 +679,12 @@ An extraction cannot see a missing guard ring, so `make rings`
 and M2 inside the input inverter's placed outline, and finds the substrate
 ring around both and the n-well ring around M2. A ring counts only where
 its diffusion and its Metal1 each close into one loop around the devices,
-with contacts along every side. On the built layout it prints:
+with contacts along every side. On the layout of commit ce8c405 it prints
+(`make rings`, 2026-12-23):
 
 ```
-substrate closed, box 23.600 41.480 32.840 55.560 um
-nwell     closed, box 24.740 48.220 31.700 54.420 um
+substrate closed, box 30.160 40.690 40.830 55.710 um
+nwell     closed, box 31.300 48.660 39.690 54.570 um
 ```
 
 Both boxes equal the rings' inner boxes that the generator placed, which a
