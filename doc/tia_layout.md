@@ -569,7 +569,10 @@ from 1.246 Ω to 1.291 Ω (`python -m horizon_rx.measure.source_wiring`), so
 the loop through Rs keeps 1.3 % under its 2.5 Ω. On the dc deck at tt
 (`signoff sim signoff/tia.toml dc --corner tt --samples 0`), `python -m
 horizon_rx.measure.ir_drop` gives gm·R of 0.0197 at most, on that loop, and
-every source within 5 mV. After attempt 7 the ac
+every source within 5 mV. The wake switches now face down with their taps
+across them, and the wake bench at ss_cold gives 17.56 ns against 17.76 ns
+after attempt 4 (`signoff sim signoff/tia.toml wake --corner ss_cold
+--samples 0 -j 2` at commit 9b251b1). After attempt 7 the ac
 bench at every corner (`signoff sim signoff/tia.toml ac --samples 0 -j 2`)
 gives 6.90 GHz at ss_hot and 7.29 GHz at ss_cold, every other corner 7.75 GHz
 or more, and 47.80 dBΩ at ff_hot as the least transimpedance. The last
