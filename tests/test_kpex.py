@@ -2,10 +2,11 @@
 
 import pytest
 
+from horizon_rx.measure import kpex
 from horizon_rx.measure.compare_extraction import (
-    ComparisonError, compare, feedback_wiring, main, read_extraction, resistance_to,
+    ComparisonError, compare, feedback_wiring, main, path_terminals, read_extraction, resistance_to, signal_paths,
 )
-from horizon_rx.measure.kpex import ExtractionError, convert, node_name
+from horizon_rx.measure.kpex import ExtractionError, change, convert, flagged, limit_corners, node_name, report
 from horizon_rx.measure.kpex_label import LabelError, label_points
 
 FEMTO = 1e-15
@@ -91,7 +92,8 @@ def test_command_fails_on_a_missing_netlist(cases, tmp_path, capsys):
 
 def test_command_prints_both(cases, capsys):
     assert main([str(cases / "extraction_magic.spice"), str(cases / "extraction_klayout.spice"),
-                 "--nets", "in", "out", "--resistor", "out", "in", "--labels", "magic", "klayout"]) == 0
+                 "--nets", "in", "out", "--resistor", "out", "in", "--labels", "magic", "klayout",
+                 "--no-paths"]) == 0
     printed = capsys.readouterr().out
     assert "in to out" in printed and "-50.0 %" in printed
     assert "magic: no wiring resistors" in printed
@@ -127,6 +129,7 @@ KPEX = """\
 X$1 \\$24 g2.P1.GatPoly in vss sg13_lv_nmos w=1e-06 l=1.3e-07
 + as=1.9e-13 ad=1.9e-13
 X$2 in.P0.MIM g2.P0.Metal5 cap_cmim w=9.1e-06 l=9.1e-06 m=1
+X$3 in.P8.GatPoly out.P8.GatPoly vss rppd w=1e-06 l=1.1e-06 ps=0 b=0 m=1
 Rext_1 \\$24 \\$24.$3.Metal1 17
 Cext_1 g2 vss 0.25f
 .ENDS tia
@@ -139,8 +142,15 @@ def test_convert():
     assert lines[2] == ("X1 net24 g2.P1.GatPoly in vss sg13_lv_nmos w=1e-06 l=1.3e-07 "
                         "as=1.9e-13 ad=1.9e-13 pre_layout=0")
     assert lines[3] == "X2 in.P0.MIM g2.P0.Metal5 cap_cmim w=9.1e-06 l=9.1e-06 m=1"
-    assert lines[4] == "Rext_1 net24 net24.x3.Metal1 17"
+    assert lines[4] == "X3 in.P8.GatPoly out.P8.GatPoly vss rppd w=1e-06 l=1.1e-06 ps=0 b=0 m=1 postsim=1"
+    assert lines[5] == "Rext_1 net24 net24.x3.Metal1 17"
     assert lines[-1] == ".ends tia"
+
+
+def test_convert_keeps_one_postsim():
+    text = KPEX.replace("b=0 m=1", "b=0 m=1 postsim=0")
+    line = next(line for line in convert(text).splitlines() if " rppd " in line)
+    assert line.endswith("m=1 postsim=1") and line.count("postsim") == 1
 
 
 def test_node_names():
@@ -169,3 +179,186 @@ def test_label_points():
 def test_label_needs_metal():
     with pytest.raises(LabelError, match="no Metal1 or Metal2 box"):
         label_points({"n1": {"routed": [["Metal3", 0, 0, 10, 10]]}})
+
+
+# signal paths
+
+PATHS = """\
+.subckt tia in out n1 g2 vdd vss
+X1 n1.p0.nsd in.p0.gatpoly vss vss sg13_lv_nmos w=1e-06 l=1.3e-07
+X2 n1.p1.psd g2.p0.gatpoly vdd vdd sg13_lv_pmos w=1e-06 l=1.3e-07
+X3 in.p1.gatpoly n1.p2.gatpoly vss rppd w=1e-06 l=1.1e-06
+X4 in.p2.mim g2.p1.metal5 cap_cmim w=9.1e-06 l=9.1e-06
+C1 in.x1.metal1 vss 1f
+R1 in in.x1.metal1 10
+R2 in.x1.metal1 in.p1.gatpoly 20
+R3 in.x1.metal1 in.p0.gatpoly 30
+R4 in in.p2.mim 4
+R5 n1.p0.nsd n1.x2.metal1 6
+R6 n1.p1.psd n1.x2.metal1 6
+R7 n1.x2.metal1 n1.p2.gatpoly 12
+R8 g2.p1.metal5 g2.p0.gatpoly 50
+.ends tia
+"""
+SOME_PATHS = (
+    ("in", ("pin",), ("Rf",)),
+    ("in", ("pin",), ("M1",)),
+    ("in", ("pin",), ("Cc",)),
+    ("n1", ("M1", "M2"), ("Rf",)),
+    ("g2", ("Cc",), ("M2",)),
+)
+
+
+@pytest.fixture
+def paths_netlist(tmp_path):
+    path = tmp_path / "paths.spice"
+    path.write_text(PATHS)
+    return read_extraction(path)
+
+
+def test_signal_paths(paths_netlist):
+    # the two drains of n1 are joined, so their 6 ohm arms count as 3
+    assert signal_paths(paths_netlist, SOME_PATHS) == [
+        ("in", "pin", "Rf", pytest.approx(30.0)),
+        ("in", "pin", "M1", pytest.approx(40.0)),
+        ("in", "pin", "Cc", pytest.approx(4.0)),
+        ("n1", "M1+M2", "Rf", pytest.approx(15.0)),
+        ("g2", "Cc", "M2", pytest.approx(50.0)),
+    ]
+
+
+def test_command_fails_without_the_signal_paths(cases, capsys):
+    assert main([str(cases / "extraction_magic.spice"), str(cases / "extraction_klayout.spice"),
+                 "--nets", "in", "out", "--resistor", "out", "in"]) == 1
+    assert "has no rppd for Rf" in capsys.readouterr().err
+
+
+def test_signal_paths_without_resistors(magic):
+    assert signal_paths(magic) == []
+
+
+def test_signal_path_needs_its_device(paths_netlist):
+    with pytest.raises(ComparisonError, match="no sg13_lv_nmos for M3"):
+        signal_paths(paths_netlist, (("n1", ("M1",), ("M3",)),))
+
+
+def test_signal_path_needs_a_pin(paths_netlist):
+    with pytest.raises(ComparisonError, match="s3 is not a port"):
+        path_terminals(paths_netlist, "s3", ("pin",))
+
+
+def test_signal_path_cut_in_two(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(PATHS.replace("R8 g2.p1.metal5 g2.p0.gatpoly 50\n", "R8 g2.p1.metal5 g2.x9.metal5 50\n"))
+    with pytest.raises(ComparisonError, match="g2 from Cc to M2: .* not connected"):
+        signal_paths(read_extraction(path), (("g2", ("Cc",), ("M2",)),))
+
+
+# rows on both netlists
+
+LIMITS = """\
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_hot"
+
+[[spec]]
+name = "bandwidth"
+figure = "ac.bw_ghz"
+unit = "GHz"
+
+[[spec]]
+name = "transimpedance"
+figure = "ac.zt_dbohm"
+unit = "dBohm"
+
+[[spec]]
+name = "bandwidth_mc"
+figure = "ac.bw_ghz"
+samples = 30
+"""
+
+
+@pytest.fixture
+def limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return path
+
+
+def test_corners_of_the_limits(limits):
+    assert limit_corners(limits) == ["tt", "ss_hot"]
+    assert kpex.spec_rows(limits) == [("bandwidth", "ac", "bw_ghz", "GHz"),
+                                      ("transimpedance", "ac", "zt_dbohm", "dBohm")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the limits"),
+    ("[[corner]\nname = ", "cannot read the limits"),
+    ('[[spec]]\nname = "bandwidth"\n', "names no corners"),
+    ('[[corner]]\ntemp = 27\n', "a corner without a name"),
+])
+def test_bad_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ExtractionError, match=message):
+        limit_corners(path)
+
+
+def test_flag_just_past_the_limit():
+    assert flagged(10.0, 10.501, "GHz", 5)
+    assert not flagged(10.0, 10.499, "GHz", 5)
+    assert flagged(10.0, 9.499, "GHz", 5)
+    assert not flagged(10.0, 9.501, "GHz", 5)
+    assert not flagged(10.0, 10.5, "GHz", 5)
+    # dB figures are compared in dB and never marked
+    assert change(49.5, 50.0, "dBohm") == pytest.approx(0.5)
+    assert not flagged(40.0, 50.0, "dBohm", 5)
+    assert not flagged(None, 10.0, "GHz", 5)
+
+
+def test_report_marks_and_fails_on_a_missing_figure(capsys):
+    rows = [("bandwidth", "tt", "GHz", 6.84, 7.25), ("bandwidth", "ss_hot", "GHz", 6.10, 6.30),
+            ("transimpedance", "tt", "dBohm", 49.56, 49.73)]
+    assert report(rows, {}, 5)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].endswith("+6.0 %  over 5 %")
+    assert printed[2].endswith("+3.3 %")
+    assert printed[3].endswith("+0.17 dB")
+    assert not report(rows + [("bandwidth", "ff_hot", "GHz", None, 7.0)], {}, 5)
+    assert not report([("bandwidth", "ff_hot", "GHz", 7.0, None)], {}, 5)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"corners": ["tt", "ff_cold"]}, "ff_cold is no corner"),
+    ({"benches": ["ac", "eye"]}, "no bench eye"),
+    ({"jobs": 0}, "0 jobs"),
+])
+def test_rerun_refuses_what_it_cannot_run(tmp_path, limits, arguments, message):
+    with pytest.raises(ExtractionError, match=message):
+        kpex.rerun(tmp_path, tmp_path / "tia.spice", tmp_path / "out", limits=limits, **arguments)
+
+
+def test_rerun_needs_the_netlist_and_the_decks(tmp_path, limits, monkeypatch):
+    with pytest.raises(ExtractionError, match="cannot read the netlist"):
+        kpex.rerun(tmp_path, tmp_path / "absent.spice", tmp_path / "out", limits=limits)
+    netlist = tmp_path / "tia.spice"
+    netlist.write_text(".subckt tia in out pd vdd vss\n.ends tia\n")
+    monkeypatch.setattr(kpex, "spiceinit", lambda: "")
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value\n")
+    with pytest.raises(ExtractionError, match="no deck .*ac/tt_cload_50f_cpd_100f"):
+        kpex.rerun(tmp_path, netlist, tmp_path / "out", limits=limits)
+
+
+def test_rerun_needs_signoffs_figures(tmp_path, limits, monkeypatch):
+    netlist = tmp_path / "tia.spice"
+    netlist.write_text(".subckt tia in out pd vdd vss\n.ends tia\n")
+    monkeypatch.setattr(kpex, "spiceinit", lambda: "")
+    with pytest.raises(ExtractionError, match="cannot read signoff's figures"):
+        kpex.rerun(tmp_path, netlist, tmp_path / "out", limits=limits)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value\nbandwidth,tt,fast\n")
+    with pytest.raises(ExtractionError, match="cannot read signoff's figures"):
+        kpex.rerun(tmp_path, netlist, tmp_path / "out", limits=limits)

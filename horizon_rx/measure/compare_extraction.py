@@ -6,10 +6,11 @@ dot, so a capacitor between two nodes of one net adds nothing.  Where a
 netlist has wiring resistors, the series resistance of the feedback resistor's
 wiring is found on each side by solving that net's resistor network from the
 resistor's terminal to every other device terminal on the net, shorted
-together.
+together.  The signal paths are solved the same way, between the joined
+terminals of the devices (or the pin) at their two ends.
 
-    python -m horizon_rx.measure.compare_extraction FIRST SECOND [--nets in n1 g2 n2 out]
-        [--ground vss] [--resistor n1 in] [--labels FIRST SECOND]
+    python -m horizon_rx.measure.compare_extraction FIRST SECOND [--nets in n1 g2 n2 out s3]
+        [--ground vss] [--resistor n1 in] [--labels FIRST SECOND] [--no-paths]
 """
 
 import argparse
@@ -21,11 +22,35 @@ from pathlib import Path
 import numpy
 
 from .capacitance import CapacitanceError, logical_lines, spice_value
+from .source_wiring import MOS_MODELS, ROLES, Resistor, Role, SourceWiringError, solve
 
-NETS = ("in", "n1", "g2", "n2", "out")
+NETS = ("in", "n1", "g2", "n2", "out", "s3")
 GROUND = "vss"
 FEEDBACK = ("n1", "in")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+PIN = "pin"
+
+SIGNAL_ROLES = {
+    **ROLES,
+    "Rf": Role("rppd", frozenset({"in", "n1"})),
+    "Cc": Role("cap_cmim", frozenset({"in", "g2"})),
+}
+
+# (net, one end, other end); an end is the pin or the roles whose terminals on the net are joined
+SIGNAL_PATHS = (
+    ("in", (PIN,), ("Rf",)),
+    ("in", (PIN,), ("M1",)),
+    ("in", (PIN,), ("Cc",)),
+    ("n1", ("M1", "M2"), ("Rf",)),
+    ("n1", ("M1", "M2"), ("M3",)),
+    ("g2", ("Cc",), ("M2",)),
+    ("n2", ("M3",), ("M4",)),
+    ("n2", ("RL",), ("M3",)),
+    ("out", ("M4",), (PIN,)),
+    ("out", ("sink",), (PIN,)),
+    ("s3", ("M3",), ("Rs",)),
+    ("s3", ("M3",), ("Cs",)),
+)
 
 
 class ComparisonError(ValueError):
@@ -177,6 +202,66 @@ def feedback_wiring(extraction, feedback=FEEDBACK):
     return wiring
 
 
+def role_devices(extraction, role):
+    """The nodes of every device of the extraction that plays `role`: a MOS finger by its
+    model, the nets of its drain and source and of its gate, a resistor or capacitor by
+    its model and the nets of its two ends."""
+    wanted = SIGNAL_ROLES[role]
+    found = []
+    for model, nodes in extraction.devices:
+        if model != wanted.model:
+            continue
+        ends = (nodes[0], nodes[2]) if model in MOS_MODELS else tuple(nodes[:2])
+        if frozenset(map(net_of, ends)) != wanted.ends:
+            continue
+        if wanted.gate is not None and net_of(nodes[1]) != wanted.gate:
+            continue
+        found.append(nodes)
+    if not found:
+        raise ComparisonError(f"{extraction.name} has no {wanted.model} for {role} between "
+                              f"{' and '.join(sorted(wanted.ends))}")
+    return found
+
+
+def path_terminals(extraction, net, end):
+    """The nodes on `net` of the pin or of every device of the end's roles, joined."""
+    if end == (PIN,):
+        if net not in extraction.ports:
+            raise ComparisonError(f"{net} is not a port of {extraction.name}, so it has no pin")
+        return {net}
+    found = set()
+    for role in end:
+        for nodes in role_devices(extraction, role):
+            # a transistor's bulk is never a signal terminal
+            terminals = nodes[:3] if len(nodes) == 4 else nodes[:2]
+            found |= {node for node in terminals if net_of(node) == net}
+    if not found:
+        raise ComparisonError(f"{extraction.name}: {' and '.join(end)} have no terminal on {net}")
+    return found
+
+
+def describe(end):
+    return "pin" if end == (PIN,) else "+".join(end)
+
+
+def signal_paths(extraction, paths=SIGNAL_PATHS):
+    """Rows (net, from, to, ohms) of each signal path, or [] when the netlist has no resistors."""
+    if not extraction.resistors:
+        return []
+    rows = []
+    for net, first, second in paths:
+        resistors = [Resistor(f"R{index}", a, b, ohms) for index, (a, b, ohms) in enumerate(extraction.resistors)
+                     if net_of(a) == net]
+        try:
+            ohms, _ = solve(resistors, path_terminals(extraction, net, first),
+                            path_terminals(extraction, net, second))
+        except SourceWiringError as error:
+            raise ComparisonError(f"{extraction.name}, {net} from {describe(first)} to {describe(second)}: "
+                                  f"{error}") from None
+        rows.append((net, describe(first), describe(second), ohms))
+    return rows
+
+
 # report
 
 def compare(first, second, nets=NETS, ground=GROUND):
@@ -207,12 +292,15 @@ def main(argv=None):
     parser.add_argument("--labels", nargs=2, default=["first", "second"], metavar=("FIRST", "SECOND"))
     parser.add_argument("--resistor", nargs=2, default=list(FEEDBACK), metavar=("NET", "NET"),
                         help="the two nets of the resistor whose wiring is reported")
+    parser.add_argument("--paths", action=argparse.BooleanOptionalAction, default=True,
+                        help="the front-end's signal paths, from in to s3")
     arguments = parser.parse_args(argv)
     try:
         first, second = read_extraction(arguments.first), read_extraction(arguments.second)
         rows = compare(first, second, [net.lower() for net in arguments.nets], arguments.ground.lower())
         wiring = [feedback_wiring(extraction, [net.lower() for net in arguments.resistor])
                   for extraction in (first, second)]
+        paths = [signal_paths(extraction) if arguments.paths else [] for extraction in (first, second)]
     except ComparisonError as error:
         print(f"extraction comparison failed: {error}", file=sys.stderr)
         return 1
@@ -228,6 +316,11 @@ def main(argv=None):
             continue
         parts = ", ".join(f"{net} side {ohms:.1f} ohm" for net, ohms in sides.items())
         print(f"{name}: feedback resistor wiring {parts}, {sum(sides.values()):.1f} ohm in series")
+    if all(paths):
+        print(f"\n{'path, ohm':<24} {names[0][:14]:>14} {names[1][:14]:>14} {'change':>9}")
+        for (net, first, second, before), (*_, after) in zip(*paths):
+            change = f"{100 * (after - before) / before:+.1f} %" if before else ""
+            print(f"{net + ' ' + first + ' to ' + second:<24} {before:>14.2f} {after:>14.2f} {change:>9}")
     return 0
 
 

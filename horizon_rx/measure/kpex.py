@@ -2,14 +2,19 @@
 
 `netlist` turns the SPICE netlist that KLayout-PEX writes into one that the
 benches can include in place of signoff's cells.spice: the ports in signoff's
-order, node names that ngspice reads, and the transistors marked as laid out
-like Magic's.  `rerun` copies signoff's decks of the chosen benches and
+order, node names that ngspice reads, and the transistors and poly resistors
+marked as laid out like Magic's.  `rerun` copies signoff's decks of the chosen benches and
 corners, runs each with the new netlist on one ngspice thread, and prints every
 figure next to the same figure from signoff's run.
 
     python -m horizon_rx.measure.kpex netlist KPEX_NETLIST OUTPUT [--ports in out pd vdd vss]
     python -m horizon_rx.measure.kpex rerun SIGNOFF_CELL_FOLDER NETLIST OUTPUT_FOLDER
-        [--benches ac noise dc wake] [--corners tt ss_cold ff_hot] [--jobs N]
+        [--benches ac dc] [--corners tt ss_hot ...] [--jobs 2] [--limits signoff/tia.limits.toml]
+        [--flag 5]
+
+By default `rerun` runs ac and dc at every corner of the limits file. A figure
+that moves by more than the --flag percentage is marked; figures in dB are
+compared in dB and never marked.
 """
 
 import argparse
@@ -29,11 +34,15 @@ from .wake_runs import run_figures, worst
 
 PORTS = ("in", "out", "pd", "vdd", "vss")
 BENCHES = ("ac", "noise", "dc", "wake")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+DEFAULT_BENCHES = ("ac", "dc")
+LIMITS = "signoff/tia.limits.toml"
+JOBS = 2
+FLAG_PERCENT = 5.0
 LOADS = "cload_50f_cpd_100f"
 LOADS_WHERE = "cload=50f cpd=100f"
 KIT = "ihp-sg13g2"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+POST_LAYOUT_RESISTORS = ("rppd", "rsil", "rhigh")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -103,6 +112,11 @@ def convert(text, ports=PORTS, source="netlist"):
             # Magic marks every laid-out transistor so, and the kit's models expect it.
             if model in MOS_MODELS:
                 parameters.append("pre_layout=0")
+            # The extraction already holds the contact bar of each rppd head, so the
+            # model must leave out its own share of the head (rqrc), as it does for Magic.
+            if model in POST_LAYOUT_RESISTORS:
+                parameters = [field for field in parameters if not field.lower().startswith("postsim=")]
+                parameters.append("postsim=1")
             instance = "X" + fields[0][1:].replace("$", "")
             body.append(" ".join([instance, *map(node_name, nodes), model, *parameters]))
         else:
@@ -124,15 +138,46 @@ def write_netlist(source, output, ports=PORTS):
 
 # benches
 
+def read_limits(limits):
+    path = Path(limits)
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ExtractionError(f"cannot read the limits {path}: {error}") from None
+
+
 def spec_rows(limits):
-    """(row, bench, figure) of each corner row of the limits file, in its order."""
+    """(row, bench, figure, unit) of each corner row of the limits file, in its order."""
     rows = []
-    for spec in tomllib.loads(Path(limits).read_text()).get("spec", []):
+    for spec in read_limits(limits).get("spec", []):
         if "samples" in spec or "." not in spec.get("figure", ""):
             continue
         bench, figure = spec["figure"].split(".", 1)
-        rows.append((spec["name"], bench, figure))
+        rows.append((spec["name"], bench, figure, spec.get("unit", "")))
     return rows
+
+
+def limit_corners(limits):
+    """The corner names of the limits file, in its order."""
+    names = [corner.get("name") for corner in read_limits(limits).get("corner", [])]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise ExtractionError(f"{limits} names no corners, or a corner without a name")
+    return names
+
+
+def change(before, after, unit):
+    """The move from signoff's figure to this run's, in dB for dB figures and in percent otherwise,
+    or None when either is missing or signoff's is zero."""
+    if before is None or after is None:
+        return None
+    if unit.lower().startswith("db"):
+        return after - before
+    return 100 * (after - before) / before if before else None
+
+
+def flagged(before, after, unit, percent=FLAG_PERCENT):
+    moved = change(before, after, unit)
+    return moved is not None and not unit.lower().startswith("db") and abs(moved) > percent
 
 
 def signoff_values(cell_folder):
@@ -177,13 +222,28 @@ def run_bench(deck_folder, folder, bench, netlist, init):
     return figures, time.monotonic() - start
 
 
-def rerun(cell_folder, netlist_path, output, benches=BENCHES, corners=CORNERS, jobs=4,
-          limits="signoff/tia.limits.toml"):
-    """(row, corner, signoff's figure, this run's figure) for every row, and the seconds of each run."""
+def rerun(cell_folder, netlist_path, output, benches=DEFAULT_BENCHES, corners=None, jobs=JOBS, limits=LIMITS):
+    """(row, corner, unit, signoff's figure, this run's figure) for every row, and the seconds of each run.
+
+    `corners` None means every corner of the limits file."""
     cell_folder, output = Path(cell_folder), Path(output)
-    netlist = Path(netlist_path).read_text()
+    known = limit_corners(limits)
+    corners = list(known if corners is None else corners)
+    unknown = [corner for corner in corners if corner not in known]
+    if unknown:
+        raise ExtractionError(f"{', '.join(unknown)} is no corner of {limits}; the corners are {', '.join(known)}")
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        raise ExtractionError(f"no bench {', '.join(unknown)}; the benches are {', '.join(BENCHES)}")
+    if jobs < 1:
+        raise ExtractionError(f"{jobs} jobs cannot run anything")
+    try:
+        netlist = Path(netlist_path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"cannot read the netlist {netlist_path}: {error}") from None
     init = spiceinit()
     values = signoff_values(cell_folder)
+    rows_of_limits = spec_rows(limits)
     runs = {}
     for bench in benches:
         for corner in corners:
@@ -198,15 +258,35 @@ def rerun(cell_folder, netlist_path, output, benches=BENCHES, corners=CORNERS, j
         results = {key: future.result() for key, future in futures.items()}
 
     rows = []
-    for row, bench, figure in spec_rows(limits):
+    for row, bench, figure, unit in rows_of_limits:
         if bench not in benches:
             continue
         for corner in corners:
             before = values.get((row, f"{corner} {LOADS_WHERE}"))
             after = results[bench, corner][0].get(figure)
-            rows.append((row, corner, before, after))
+            rows.append((row, corner, unit, before, after))
     seconds = {key: result[1] for key, result in results.items()}
     return rows, seconds
+
+
+def report(rows, seconds, percent=FLAG_PERCENT, stream=None):
+    """Print the rows side by side; True when every figure was found on both sides."""
+    print(f"{'row':<20} {'corner':<8} {'signoff':>10} {'klayout':>10} {'change':>9}", file=stream)
+    complete = True
+    for row, corner, unit, before, after in rows:
+        moved = change(before, after, unit)
+        complete &= before is not None and after is not None
+        if moved is None:
+            shown = ""
+        elif unit.lower().startswith("db"):
+            shown = f"{moved:+.2f} dB"
+        else:
+            shown = f"{moved:+.1f} %"
+        mark = f"  over {percent:g} %" if flagged(before, after, unit, percent) else ""
+        print(f"{row:<20} {corner:<8} {number(before):>10} {number(after):>10} {shown:>9}{mark}", file=stream)
+    for (bench, corner), spent in sorted(seconds.items()):
+        print(f"run {bench} {corner}: {spent:.0f} s", file=stream)
+    return complete
 
 
 def number(value):
@@ -224,9 +304,12 @@ def main(argv=None):
     rerun_parser.add_argument("cell_folder", help="signoff's run folder of the cell, holding spec/")
     rerun_parser.add_argument("netlist")
     rerun_parser.add_argument("output")
-    rerun_parser.add_argument("--benches", nargs="+", default=list(BENCHES))
-    rerun_parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    rerun_parser.add_argument("--jobs", type=int, default=4)
+    rerun_parser.add_argument("--benches", nargs="+", default=list(DEFAULT_BENCHES))
+    rerun_parser.add_argument("--corners", nargs="+", help="corners of the limits file; every one by default")
+    rerun_parser.add_argument("--jobs", type=int, default=JOBS)
+    rerun_parser.add_argument("--limits", default=LIMITS)
+    rerun_parser.add_argument("--flag", type=float, default=FLAG_PERCENT, metavar="PERCENT",
+                              help="mark a figure that moves by more than this")
     arguments = parser.parse_args(argv)
 
     try:
@@ -234,20 +317,15 @@ def main(argv=None):
             write_netlist(arguments.source, arguments.output, arguments.ports)
             return 0
         rows, seconds = rerun(arguments.cell_folder, arguments.netlist, arguments.output,
-                              arguments.benches, arguments.corners, arguments.jobs)
+                              arguments.benches, arguments.corners, arguments.jobs, arguments.limits)
     except ExtractionError as error:
         print(f"kpex: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'row':<20} {'corner':<8} {'signoff':>10} {'klayout':>10} {'change':>8}")
-    failed = False
-    for row, corner, before, after in rows:
-        change = f"{100 * (after - before) / before:+.1f} %" if before and after is not None else ""
-        failed |= after is None
-        print(f"{row:<20} {corner:<8} {number(before):>10} {number(after):>10} {change:>8}")
-    for (bench, corner), spent in sorted(seconds.items()):
-        print(f"run {bench} {corner}: {spent:.0f} s")
-    return 1 if failed else 0
+    if not report(rows, seconds, arguments.flag):
+        print("kpex: a figure is missing on one side", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
