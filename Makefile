@@ -125,7 +125,9 @@ $(PEX_STAMP):
 
 # the front-end extracted with R and C by the 2.5D engine of KLayout-PEX, with
 # the MIM capacitors kept as kit devices, from a copy of the layout that names
-# every routed net
+# every routed net; its log says "Netlists don't match" because its own LVS run
+# compares the layout with an empty schematic that it writes itself, and only
+# the layout's connectivity is used
 build/kpex/tia.spice: build/gds/tia.gds build/gds/tia_wires.json $(PEX_STAMP)
 	$(PY) -m horizon_rx.measure.kpex_label build/gds/tia.gds build/gds/tia_wires.json build/kpex/tia_labelled.gds
 	rm -rf build/kpex/run
@@ -135,14 +137,19 @@ build/kpex/tia.spice: build/gds/tia.gds build/gds/tia_wires.json $(PEX_STAMP)
 
 kpex: build/kpex/tia.spice
 
-# signoff's decks of ac, noise, dc and wake run again on the KLayout netlist
+# signoff's decks run again on the KLayout netlist, by default ac and dc at every
+# corner of the limits file, two at a time; KPEX_BENCHES and KPEX_CORNERS choose
+# others (noise adds about 4 minutes a corner, wake about 12)
+KPEX_BENCHES ?= ac dc
+KPEX_CORNERS ?=
 kpex-rerun: kpex
-	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun
+	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun \
+		--benches $(KPEX_BENCHES) $(if $(KPEX_CORNERS),--corners $(KPEX_CORNERS)) --jobs 2
 
-# the benches that the comparison reads, at tt only, run outside CI
+# ac, noise and dc at tt only
 kpex-rerun-tt: kpex
 	$(PY) -m horizon_rx.measure.kpex rerun $(SIGNOFF_RUN) build/kpex/tia.spice build/kpex/rerun_tt \
-		--benches ac noise dc --corners tt
+		--benches ac noise dc --corners tt --jobs 2
 
 kpex-compare: kpex
 	$(PY) -m horizon_rx.measure.compare_extraction $(SIGNOFF_RUN)/netlists/tia.spice build/kpex/tia.spice \
