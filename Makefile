@@ -139,7 +139,7 @@ kpex: build/kpex/tia.spice
 
 # signoff's decks run again on the KLayout netlist, by default ac and dc at every
 # corner of the limits file, two at a time; KPEX_BENCHES and KPEX_CORNERS choose
-# others (noise adds about 4 minutes a corner, wake about 12)
+# others (noise adds about 10 minutes a corner, wake about 12)
 KPEX_BENCHES ?= ac dc
 KPEX_CORNERS ?=
 kpex-rerun: kpex

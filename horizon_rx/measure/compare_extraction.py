@@ -319,8 +319,7 @@ def main(argv=None):
     if all(paths):
         print(f"\n{'path, ohm':<24} {names[0][:14]:>14} {names[1][:14]:>14} {'change':>9}")
         for (net, first, second, before), (*_, after) in zip(*paths):
-            change = f"{100 * (after - before) / before:+.1f} %" if before else ""
-            print(f"{net + ' ' + first + ' to ' + second:<24} {before:>14.2f} {after:>14.2f} {change:>9}")
+            print(f"{net + ' ' + first + ' to ' + second:<24} {before:>14.2f} {after:>14.2f} {after - before:>+9.2f}")
     return 0
 
 
