@@ -1,175 +1,278 @@
 # Extraction of the front-end by Magic and by KLayout-PEX
 
-The front-end `tia` is signed off on the netlist that Magic extracts from
-its layout, with capacitance only. This note compares it with a second
-extraction by KLayout-PEX, which adds the resistance of the wiring, and
-with signoff's benches run again on that second netlist.
+The front-end `tia` is signed off on the netlist that Magic extracts from its
+layout with the wiring's resistance and capacitance (`parasitics = "rc"`).
+KLayout-PEX extracts the same layout a second time, with its own engine and
+its own copy of the kit's layer stack, and signoff's benches are run again on
+that second netlist. This note compares the two on the layout with the supply
+mesh and the return paths of Cs and Rs, explains where they differ and which
+of them is nearer the truth, and records two findings about KLayout-PEX
+itself.
+
+The two extractions agree on the wiring's resistance to within a few tenths
+of an ohm once each tool's own additions are set aside, and they disagree on
+the side-to-side capacitance between wires of one layer by a factor of two.
+That factor is the whole of the difference in bandwidth, which stays under
+5 % at every corner.
 
 ## The two runs
 
-The Magic netlist is the one of signoff's CI run of 2026-12-22
-(`signoff run signoff/tia.toml`). The KLayout netlist is from KLayout-PEX
-0.6.12 on Python 3.13, run on 2026-12-22 with its 2.5D engine in RC mode
-(`make kpex`). Both were extracted from the same built layout.
+Every figure here is from the layout of commit 605a82b.
 
-KLayout-PEX brings its own technology description of SG13G2, with its own
-copy of the kit's LVS deck, and the kit ships none. Two settings matter:
+| Side | Run | Tool |
+| --- | --- | --- |
+| Magic | run S, `signoff run signoff/tia.toml` on 2026-12-23 at commit 605a82b, its netlist and `spec/values.csv` | Magic 8.3.629, signoff's RC extraction |
+| KLayout | `make layouts kpex` on 2026-12-23 in a worktree at commit 1223f66, whose layout sources are those of 605a82b, then `python -m horizon_rx.measure.kpex rerun` on run S's folder | KLayout-PEX 0.6.12 on Python 3.13, 2.5D engine, mode RC, MIM capacitors kept as kit devices |
 
-- The MIM capacitors stay kit devices (`--blackbox true`), as in the Magic
-  netlist, so their corner models apply. Left as geometry, the engine
-  replaces them by its own plate capacitance.
-- KLayout-PEX names a net only from a label on it, and the built layout
-  labels only its pins. `horizon_rx.measure.kpex_label` therefore labels a
-  copy of the layout with every net of the routing record, so the netlist
-  carries `n1`, `g2`, `n2` and the other schematic names.
+Both sides extracted one layout. The GDS that `make layouts` builds differs
+from run S's only in the time stamp that the writer puts in its library and
+cell records. With that stamp set to run S's build time (08:53:53), the built
+`build/gds/tia.gds` has exactly the SHA-256 that run S's `report.json` lists
+for it (`db2bf25e…`). Both netlists also hold the same 234 devices (142 NMOS,
+54 PMOS, 28 rppd units, dummies included, and 10 MIM capacitors) with the
+same widths and lengths.
 
-The extraction takes 70 to 90 s on one core of the development machine.
-`horizon_rx.measure.kpex netlist` then puts the ports in signoff's order
-(`in out pd vdd vss`), renames the nodes that ngspice would misread and
-marks the transistors as laid out, as Magic does.
-
-## Capacitance of the nets that set the bandwidth
-
-Totals hold every capacitor on the net, to ground and to other nets. Ground
-is `vss`, which carries the substrate in both netlists. The estimate is
-`make capacitance`'s hand estimate, each traced wire priced alone over the
-substrate with the kit's Magic area and perimeter values.
-
-| Net | Magic, fF | KLayout, fF | Change | Estimate, fF |
-| --- | ---: | ---: | ---: | ---: |
-| in, total | 11.63 | 11.10 | −4.6 % | 8.91 |
-| n1, total | 11.23 | 8.53 | −24.0 % | 6.86 |
-| g2, total | 31.56 | 27.35 | −13.4 % | 18.09 |
-| n2, total | 7.86 | 6.16 | −21.7 % | 5.27 |
-| out, total | 20.11 | 15.36 | −23.6 % | 14.00 |
-| in to vss | 6.63 | 5.91 | −10.9 % | |
-| n1 to vss | 5.90 | 4.13 | −30.0 % | |
-| g2 to vss | 18.74 | 16.94 | −9.6 % | |
-| n2 to vss | 2.93 | 2.51 | −14.6 % | |
-| out to vss | 11.20 | 8.37 | −25.3 % | |
-| in to n1 | 0.683 | 0.734 | +7.5 % | |
-| in to g2 | 3.866 | 4.027 | +4.2 % | |
-| n1 to g2 | 0.450 | 0.522 | +15.8 % | |
-| n1 to n2 | 0.446 | 0.530 | +18.7 % | |
-| n2 to out | 0.370 | 0.456 | +23.1 % | |
-
-The other pairs among these five nets are below 0.01 fF in both. Magic's
-netlist has no wiring resistors. In the KLayout netlist the wiring of Rf
-adds 36.1 Ω on the side of `in` and 16.2 Ω on the side of `n1`, 52.3 Ω in
-series with the resistor body, counted from each end of Rf to the other
-device terminals of its net.
-
-## Which capacitance is right
-
-On `n1`, `n2` and `out` the two disagree by more than 15 %, KLayout lower.
-The hand estimate cannot settle this. It prices each wire as if alone over
-the substrate, so it should lie between a net's capacitance to ground, which
-neighbours shield, and its total, which adds the coupling to them. Both
-extractions bracket it on all three nets. For `n1`, for example, 6.86 fF
-lies between 5.90 and 11.23 fF for Magic and between 4.13 and 8.53 fF for
-KLayout. The wiring of `n1` is 5.6 µm² of Metal1 with 70 µm of edge and
-7.9 µm² of Metal2 with 79 µm of edge, plus 1.4 µm² of gate poly off the
-active area. At the kit's 35.0 aF/µm² and 39.6 aF/µm for Metal1 and
-18.2 aF/µm² and 34.8 aF/µm for Metal2 this gives 3.0 and 2.9 fF.
-
-The difference in capacitance matters little to the bandwidth. With the
-KLayout netlist extracted with capacitance only (mode CC), the ac bench at
-tt gives 48.44 dBΩ and 8.45 GHz against signoff's 48.43 dBΩ and 8.26 GHz.
-The lower capacitance is worth 2.3 % of bandwidth.
+KLayout-PEX names a net only from a label on it, so
+`horizon_rx.measure.kpex_label` labels a copy of the layout with every net of
+the routing record. `horizon_rx.measure.kpex netlist` then puts the ports in
+signoff's order, renames the nodes that ngspice would misread, and marks the
+devices as laid out as Magic does (`pre_layout=0` on the transistors,
+`postsim=1` on the poly resistors, see the rppd heads below). The extraction
+took 5.5 minutes, on one core in effect although it was given two, against
+70 s to 90 s on the first layout.
 
 ## The rows on both netlists
 
-Signoff's figure comes from the Magic netlist. The KLayout figure is from
-the same deck with the KLayout netlist as its cells (`make kpex-rerun`).
+The KLayout figures come from signoff's own decks of run S with the KLayout
+netlist as their cells. Noise was run as well as ac and dc. The wake bench
+was not run.
 
-| Row | Corner | Magic | KLayout | Change |
-| --- | --- | ---: | ---: | ---: |
-| transimpedance, dBΩ | tt | 48.43 | 46.78 | −1.65 dB |
-| | ss_cold | 49.35 | 47.83 | −1.51 dB |
-| | ff_hot | 47.38 | 45.61 | −1.77 dB |
-| bandwidth, GHz | tt | 8.26 | 6.06 | −26.6 % |
-| | ss_cold | 7.65 | 5.75 | −24.9 % |
-| | ff_hot | 8.83 | 6.38 | −27.8 % |
-| group delay ripple, ps | tt | 36.4 | 46.7 | +28.5 % |
-| | ss_cold | 42.8 | 52.0 | +21.6 % |
-| | ff_hot | 34.2 | 41.9 | +22.5 % |
-| noise, µA | tt | 1.445 | 1.456 | +0.8 % |
-| | ss_cold | 1.266 | 1.267 | +0.1 % |
-| | ff_hot | 1.738 | 1.756 | +1.1 % |
-| power, mW | tt | 4.456 | 3.711 | −16.7 % |
-| | ss_cold | 3.624 | 3.075 | −15.1 % |
-| | ff_hot | 5.514 | 4.474 | −18.9 % |
-| current powered down, µA | tt | 0.0357 | 0.0357 | 0.0 % |
-| | ss_cold | 0.00109 | 0.00109 | 0.0 % |
-| | ff_hot | 1.861 | 1.861 | 0.0 % |
-| wake-up, ns | tt | 14.35 | 13.10 | −8.7 % |
-| | ss_cold | 18.08 | 16.62 | −8.1 % |
-| | ff_hot | 11.44 | 10.42 | −8.9 % |
+| Corner | Bandwidth, GHz, Magic | KLayout | Change | Transimpedance, dBΩ, Magic | KLayout | Change |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 6.840 | 7.139 | +4.4 % | 49.56 | 49.43 | −0.13 dB |
+| ss_cold | 6.436 | 6.724 | +4.5 % | 50.31 | 50.19 | −0.12 dB |
+| ss_hot | 6.096 | 6.380 | +4.7 % | 49.56 | 49.43 | −0.12 dB |
+| ff_cold | 7.572 | 7.883 | +4.1 % | 49.41 | 49.26 | −0.14 dB |
+| ff_hot | 7.204 | 7.519 | +4.4 % | 48.67 | 48.52 | −0.14 dB |
+| sf | 6.800 | 7.100 | +4.4 % | 49.59 | 49.46 | −0.13 dB |
+| fs | 6.929 | 7.228 | +4.3 % | 49.65 | 49.52 | −0.13 dB |
 
-The wake-up figures come from `python -m horizon_rx.measure.kpex rerun
-... --benches wake --corners tt ss_cold ff_hot`, run once on 2026-12-22. On
-the KLayout netlist, with about 4400 resistors, each corner of the wake
-bench took about 12 minutes, so CI runs only ac, noise and dc at tt on it
-(`make kpex-rerun-tt`, about 2 minutes).
+| Corner | Power, mW, Magic | KLayout | Change | Noise, µA, Magic | KLayout | Change |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 4.459 | 4.472 | +0.3 % | 1.257 | 1.314 | +4.6 % |
+| ss_cold | 3.623 | 3.633 | +0.3 % | 1.116 | 1.165 | +4.4 % |
+| ss_hot | 3.772 | 3.782 | +0.3 % | 1.307 | 1.366 | +4.5 % |
+| ff_cold | 5.364 | 5.383 | +0.3 % | 1.270 | 1.328 | +4.5 % |
+| ff_hot | 5.519 | 5.537 | +0.3 % | 1.488 | 1.555 | +4.5 % |
+| sf | 4.359 | 4.372 | +0.3 % | 1.252 | 1.308 | +4.5 % |
+| fs | 4.547 | 4.561 | +0.3 % | 1.258 | 1.313 | +4.4 % |
 
-With resistance, the front-end misses the bandwidth row (7 GHz) at every
-corner and the transimpedance row (46 dBΩ) at ff_hot. The supply power falls
-by about 17 % at once, so the resistors change the bias, and not only the
-signal path. The next section shows that signoff's own extraction agrees
-once it extracts resistance, and finds most of the loss in the supply exits
-and in the wires of `in` and `out`. Whether the engine also counts the
-resistance of the polysilicon resistors' heads twice (the kit's resistor
-model holds a contact term) was not checked.
+The current powered down agrees within 0.5 % at every corner, and the
+group-delay ripple within 3 %. The noise bench integrates up to the measured
+bandwidth, so its figure follows the bandwidth. On KLayout's netlist the
+front-end reaches 7 GHz at tt, ff_cold, ff_hot, sf and fs and still misses at
+ss_cold and ss_hot.
 
-## Magic with resistance, and where the resistance costs
+A first KLayout netlist, written before the poly resistors were marked as
+laid out, gave 2.6 % to 3.5 % more bandwidth than Magic and 0.16 dB to
+0.18 dB more transimpedance. Marking them took 9 Ω out of Rf and moved ss_hot
+from 6.310 GHz and 49.70 dBΩ to 6.380 GHz and 49.43 dBΩ.
 
-Signoff's own extraction gives the same picture once it extracts resistance,
-as runs on 2026-12-22 show. With `parasitics = "rc"` in a copy of `signoff/tia.toml`, `signoff sim
-... dc --corner tt --samples 0` gives 3.68 mW at tt (KLayout 3.71 mW,
-capacitance only 4.46 mW), and the ac bench at ss_hot gives 5.44 GHz and
-47.15 dBΩ. Two extractors agreeing makes the loss a property of the layout,
-not of one tool.
+## Capacitance of the signal nets
 
-An operating point of the KLayout netlist at tt, run on 2026-12-22, shows where the current goes.
-The supply reaches the PMOS sources at 1.144 V, 56 mV under the pin, and
-ground rises by up to 18 mV at the NMOS sources. Every supply pin of an
-instance leaves on one 200 nm Metal2 wire with a single cut, so the input
-pair's and the follower's currents cross a few tens of ohms.
+Totals hold every capacitor on the net, to ground and to other nets. Ground
+is `vss`, which carries the substrate in both netlists.
 
-Shorting the wiring resistance of one net at a time in the KLayout netlist
-(resistors whose two ends lie on that net) gives each net's share at ss_hot,
-where the bandwidth is 5.49 GHz with all resistance and 7.36 GHz with none.
-These runs used the ac deck of signoff's CI run at ss_hot, on 2026-12-22.
+| Net | Magic, fF | KLayout, fF | Change | To `vss`, Magic | To `vss`, KLayout |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| `in` | 13.97 | 12.79 | −8.4 % | 6.08 | 5.97 |
+| `n1` | 21.92 | 14.58 | −33.5 % | 11.25 | 6.99 |
+| `g2` | 39.98 | 33.04 | −17.4 % | 22.89 | 19.81 |
+| `n2` | 13.42 | 9.55 | −28.8 % | 3.33 | 3.02 |
+| `out` | 38.52 | 28.09 | −27.1 % | 19.71 | 15.17 |
+| `s3` | 43.77 | 38.33 | −12.4 % | 32.10 | 32.07 |
 
-| Net shorted | Bandwidth at ss_hot | Gain |
-| --- | --- | --- |
-| `vdd` | 5.84 GHz | 0.36 GHz |
-| `in` | 5.77 GHz | 0.29 GHz |
-| `out` | 5.72 GHz | 0.24 GHz |
-| `vss` | 5.64 GHz | 0.16 GHz |
-| `n1` | 5.64 GHz | 0.15 GHz |
-| `n2` | 5.59 GHz | 0.10 GHz |
-| `s3` | 5.56 GHz | 0.07 GHz |
-| M2 gate (g2), `pb`, `nb` | 5.47 GHz to 5.51 GHz | under 0.03 GHz |
+The largest single differences are between the interleaved drain and source
+columns of the devices. Between `n2` and `s3` (M3's drain and source) Magic
+has 8.19 fF and KLayout 4.46 fF, between `n1` and `vdd` 8.35 fF and 4.88 fF,
+and between `out` and `vdd` 8.82 fF and 5.28 fF. Signoff's RC netlist takes
+its capacitors from a capacitance-only extraction, as the totals of `in` and
+`out` show (equal in both of Magic's runs), so no coupling is counted twice
+on the Magic side.
 
-One attempt was made. Four exits for every supply pin instead of one, in
-parallel, raised the power at tt under Magic's RC extraction from 3.68 mW to
-3.93 mW and the bandwidth at ss_hot from 5.44 GHz to 5.65 GHz, while the
-capacitance-only bandwidth at ss_hot fell from 7.19 GHz to 7.14 GHz. It
-closed too little of the loss to be kept in this release. The supply needs
-wider rails into the rings and multi-cut exits, and `in`, `n1` and `out`
-need wider wires with more cuts, each weighed against the capacitance it
-adds. Until then the front-end meets its rows on signoff's extraction,
-which has capacitance only, and misses the bandwidth with resistance.
+## Resistance of the signal paths
+
+Each path is solved through the net's resistor network between the joined
+terminals at its two ends (all fingers of a device together, or the pin).
+
+| Path | Magic, Ω | KLayout, Ω | KLayout without gate poly, Ω |
+| --- | ---: | ---: | ---: |
+| `in`, pin to Rf | 55.48 | 53.32 | 53.32 |
+| `in`, pin to M1's gates | 42.93 | 57.13 | 42.92 |
+| `in`, pin to Cc | 0.00 | 0.07 | 0.07 |
+| `n1`, M1 and M2 drains to Rf | 17.69 | 15.46 | 15.46 |
+| `n1`, M1 and M2 drains to M3's gates | 17.92 | 32.09 | 17.88 |
+| `g2`, Cc to M2's gates | 99.05 | 111.10 | 98.97 |
+| `n2`, M3's drains to M4's gates | 26.29 | 40.36 | 26.16 |
+| `n2`, RL to M3's drains | 6.43 | 5.06 | 5.06 |
+| `out`, M4's sources to the pin | 12.12 | 12.06 | 12.06 |
+| `out`, the sink's drains to the pin | 11.74 | 11.69 | 11.69 |
+| `s3`, M3's sources to Rs | 1.52 | 1.29 | 1.29 |
+| `s3`, M3's sources to Cs | 1.06 | 1.10 | 1.10 |
+
+Rf's own wiring adds 50.7 Ω (Magic) and 52.1 Ω (KLayout) in series with it.
+
+The metal and cut resistance is the same in both, because KLayout-PEX carries
+the kit's Magic values (110 mΩ/sq on Metal1, 88 mΩ/sq on Metal2 to Metal5,
+15 Ω a poly contact, 17 Ω a diffusion contact). Two things differ.
+
+- KLayout-PEX extracts the gate poly at 7 Ω/sq and puts each finger's gate
+  terminal at the middle of the finger, about 113 Ω from its contact for a
+  4 µm finger, where Magic extracts no poly resistance. This adds 12 Ω to
+  14 Ω to every path into a gate. A distributed gate contacted at one end is
+  worth a third of the finger, about 72 Ω a finger, so the lumped value is
+  about 1.5 times too high. Shorting the gate poly in the first KLayout
+  netlist moved ss_hot from 6.310 GHz to 6.363 GHz, which agrees with the
+  layout document's hand estimate of under 0.05 GHz.
+- The paths that end at an rppd head differ by the head's contact, which
+  each tool prices its own way (see below).
+
+## Why the bandwidths differ
+
+Every corner differs by less than 5 %, and the difference comes from the
+capacitance. At ss_hot, with every wiring resistor shorted, the Magic netlist
+gives 6.829 GHz and the first KLayout netlist 7.086 GHz (+3.8 %), and the
+resistance costs each of them about the same (0.73 GHz and 0.78 GHz).
+
+Both tools read the same coefficients. KLayout-PEX's technology file holds
+the kit's Magic values for area, fringe and side-to-side capacitance,
+including 28.735 aF/µm over (s − 0.057 µm) for two Metal1 wires at spacing s.
+They apply the side-to-side rule differently. Two 20 µm Metal1 wires at
+0.2 µm, extracted on 2026-12-23 by both tools in the same way as the block,
+gave these couplings.
+
+| Pair | Magic 8.3.629 | KLayout-PEX 0.6.12 | Field solution, 2D |
+| --- | ---: | ---: | ---: |
+| Metal1, 0.2 µm apart | 191.6 aF/µm | 100.5 aF/µm | 121 aF/µm |
+| Metal2, 0.2 µm apart | 241.1 aF/µm | 122.7 aF/µm | 140 aF/µm |
+| Metal1, 0.6 µm apart | 52.2 aF/µm | 26.5 aF/µm | 51 aF/µm |
+
+Magic applies the full coefficient to a pair of facing edges (with the offset
+rounded to 0.05 µm). KLayout-PEX divides it by two, because its authors read
+the coefficient as the value for both edges together. A comment in its source
+says that Magic also halves it from release 8.3.679 on, which could not be
+checked here because the machine has 8.3.629 only. Doubling every same-layer
+coupling capacitor of the KLayout netlist brings each net's total to 3 % to
+10 % above Magic's
+(`n2` to `s3` becomes 8.62 fF against Magic's 8.19 fF), and brings ss_hot to
+6.010 GHz against Magic's 6.096 GHz. So the factor of two explains the whole
+gap, and the rppd heads, the MIM plates and the via arrays play no visible
+part in it (the MIM plates are kit devices in both, and `s3` to `vss`, which
+is mostly Cs's plate, differs by 0.1 %).
+
+Neither rule is right everywhere. The last column of the table is a finite
+difference solution of the cross-section, two 0.2 µm wires 0.42 µm (Metal1) or
+0.49 µm (Metal2) thick at the stack's heights over a grounded substrate in a
+uniform dielectric of k = 4.1, with nothing above. It agrees with the kit's
+area and fringe values (57 aF/µm to ground against Magic's 57.4 aF/µm for the
+wire 0.6 µm from its neighbour). At 0.2 µm Magic is 58 % to 72 % high and
+KLayout 13 % to 17 % low, and at 0.6 µm Magic is right and KLayout half. The
+device columns of this block face each other at 0.3 µm (about 30 µm of facing
+edge on each of Metal1 and Metal2 for each of the pairs above), where the
+solution gives 83 aF/µm on Metal1 against 115 aF/µm (Magic) and 59 aF/µm
+(KLayout).
+
+Pricing every facing Metal1 and Metal2 edge of the six signal nets (found in
+KLayout-PEX's LVS database, up to 8 µm apart) by the solution instead gives 36
+% to 59 % of the way from KLayout's coupling to Magic's (for `n1`, 11.5 fF
+between Magic's 16.8 fF and KLayout's 8.5 fF). With KLayout's same-layer
+coupling scaled by the block's average of 1.45, ss_hot comes to 6.209 GHz. We
+therefore expect the front-end's true bandwidth to lie about 2 % above
+signoff's figure and about 3 % below KLayout's. Signoff's extraction is the
+pessimistic one, which is the safe side for a binding row. The estimate leaves
+out the layers above and the neighbours beyond the nearest, so it settles the
+direction and not the last percent.
+
+## KLayout-PEX's "Netlists don't match"
+
+The message comes from the KLayout LVS deck that KLayout-PEX runs first to
+get the connectivity (its own copy of the kit's deck, `sg13g2.lvs` in its
+package). Given no `--schematic`, KLayout-PEX writes a schematic of its own
+that holds only `.subckt tia VDD VSS` and no device, so the comparison always
+fails and the deck prints `ERROR : Netlists don't match`. KLayout-PEX then
+logs "klayout LVS succeeded" and uses only the layout side of the database.
+
+Giving it the real schematic does not remove the message. KLayout-PEX runs
+the deck with device combining and simplification turned off, so the layout
+side keeps every finger and the dummy rppd units as devices of their own.
+Run once on 2026-12-23 with `build/spice/tia.spice` as the schematic, the
+deck found no match for any of the 234 layout devices. The message is
+therefore harmless and cannot be silenced from the project. LVS is signoff's
+(netgen against the schematic), and the device comparison above shows that
+KLayout-PEX extracted the same devices as Magic. A comment in the Makefile
+says so beside `make kpex`.
+
+The same deck runs with 22 threads, which KLayout-PEX sets itself whatever
+`--threads` says. It runs for about 2 s.
+
+## The rppd heads
+
+The kit's rppd model holds the resistance of each head, rzspec/W with rzspec
+of 35 Ω·µm, and `horizon_rx/sizing/predict.py` uses exactly that. With
+`postsim=1` the model leaves out rqrc/W of each head (rqrc = 4.5 Ω·µm) and
+some of its own parasitic capacitance, because a layout extraction is
+expected to supply the contact. Both extractors put the device's terminal on
+the head's poly and add one resistor for the contact bar to the Metal1 pad.
+
+| Unit width | Head in the model, Ω | Left to the extraction, Ω | Magic's contact, Ω | KLayout's contact, Ω |
+| --- | ---: | ---: | ---: | ---: |
+| 0.5 µm (Rb, Rref) | 70.0 | 9.0 | 15.4 | 6.67 |
+| 1 µm (Rf) | 35.0 | 4.5 | 5.50 | 2.79 |
+| 2 µm (RL, Rs) | 17.5 | 2.25 | 3.18 | 1.29 |
+
+KLayout prices the contact bar as 15 Ω for a 0.16 µm square cut scaled by
+area (15 Ω × 0.16/0.86 for Rf's bar). Magic's values are read from the
+resistors next to the dummy units' terminals in run S's unreduced network.
+
+Magic writes `postsim=1`. KLayout-PEX writes no `postsim`, so its netlist
+counted the contact twice, once in the model's full head and once as wiring.
+For Rf at tt this gave 358.2 Ω against the model's 352.6 Ω (+1.6 %), and
+Magic gives 354.6 Ω (+0.6 %). The netlist conversion now adds `postsim=1` to
+every poly resistor, so KLayout's Rf is 349.2 Ω (−1.0 %). Rf's 5.4 Ω less
+than Magic is the −0.13 dB of transimpedance in the table above, and the
+same heads explain the paths that end at Rf, RL and Rs in the resistance
+table. Neither extractor reproduces the kit's split exactly, and the
+remaining error is 1 % of Rf on either side.
+
+## The first layout
+
+On the first layout (2026-12-22), signoff extracted capacitance only, and the
+comparison with KLayout's RC netlist showed what the wiring's resistance
+costs. That finding now stands in the layout document's section on
+interconnect, and both extractions carry resistance, so its tables are not
+repeated here.
 
 ## Running it
 
-| Target | What it does | Time |
-| --- | --- | --- |
-| `make kpex` | creates `.venv-pex`, labels the layout and extracts `build/kpex/tia.spice` | about 90 s, plus the first install |
-| `make kpex-compare` | the capacitance table and Rf's wiring | about 1 s |
-| `make kpex-rerun-tt` | ac, noise and dc at tt, run by `make` and `make test` after signoff | about 2 minutes, mostly noise |
-| `make kpex-rerun` | the four benches at tt, ss_cold and ff_hot | as above, three corners at a time |
+None of these targets runs in CI. `SIGNOFF_RUN` names signoff's run folder of
+the front-end (default `build/signoff/tia`), which must come from the same
+layout.
 
-`SIGNOFF_RUN` names signoff's run folder of the front-end, by default
-`build/signoff/tia`.
+| Target | What it does | Time on the shared machine |
+| --- | --- | --- |
+| `make kpex` | creates `.venv-pex`, labels the layout and extracts `build/kpex/tia.spice` | about 6 minutes, plus the first install |
+| `make kpex-compare` | capacitance, Rf's wiring and the signal paths of both netlists | a few seconds |
+| `make kpex-rerun` | ac and dc at the seven corners, two at a time | about 12 minutes |
+| `make kpex-rerun KPEX_BENCHES="ac dc noise"` | as above with noise | about 50 minutes |
+| `make kpex-rerun-tt` | ac, noise and dc at tt | about 11 minutes |
+
+The figures of this note come from these commands, with run S's folder in
+place of `build/signoff/tia`:
+
+    make layouts kpex
+    make kpex-compare SIGNOFF_RUN=/path/to/run_S/tia
+    make kpex-rerun SIGNOFF_RUN=/path/to/run_S/tia KPEX_BENCHES="ac dc noise"
+
+On a new layout, `signoff run signoff/tia.toml` and then the same three
+commands with the default `SIGNOFF_RUN` give the tables again. A figure that
+moves by more than 5 % is marked in `make kpex-rerun`'s output.
