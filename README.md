@@ -39,7 +39,7 @@ in its own environment, `.venv-pex`, which `make kpex` creates with the
 machine's Python 3.13 (`PEX_PYTHON`) and fills from PyPI. The technology
 description of SG13G2 comes with KLayout-PEX itself, as the kit ships none.
 The comparison of the two extractions is in `doc/extraction_comparison.md`.
-No row reads it, so `make kpex-compare kpex-rerun-tt` runs it outside CI,
+No row reads it, so `make kpex kpex-compare kpex-rerun` runs it outside CI,
 which keeps its minutes for the benches on the netlist with resistance.
 
 Signoff extracts the wiring at the kit's typical interconnect values only.
