@@ -152,7 +152,7 @@ kpex-rerun-tt: kpex
 		--benches ac noise dc --corners tt --jobs 2
 
 kpex-compare: kpex
-	$(PY) -m horizon_rx.measure.compare_extraction $(SIGNOFF_RUN)/netlists/tia.spice build/kpex/tia.spice \
+	OPENBLAS_NUM_THREADS=1 $(PY) -m horizon_rx.measure.compare_extraction $(SIGNOFF_RUN)/netlists/tia.spice build/kpex/tia.spice \
 		--labels magic klayout
 
 clean:
