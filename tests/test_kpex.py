@@ -1,8 +1,10 @@
 """Extraction comparison, the KLayout-PEX netlist conversion and the net labels, on small worked netlists."""
 
+import re
+
 import pytest
 
-from horizon_rx.measure import kpex
+from horizon_rx.measure import compare_extraction, kpex
 from horizon_rx.measure.compare_extraction import (
     ComparisonError, compare, feedback_wiring, main, path_terminals, read_extraction, resistance_to, signal_paths,
 )
@@ -169,6 +171,20 @@ def test_convert_refuses(text, message):
         convert(text)
 
 
+def test_netlist_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
+    output = tmp_path / "tia.spice"
+    assert kpex.main(["netlist", str(tmp_path / "absent.spice"), str(output)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_bytes(b"\xff\xfe\x00 not a netlist")
+    assert kpex.main(["netlist", str(garbled), str(output)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    garbled.write_text("Cext_1 g2 vss 0.25f\n")
+    assert kpex.main(["netlist", str(garbled), str(output)]) == 1
+    assert "0 subcircuits" in capsys.readouterr().err
+    assert not output.exists()
+
+
 # net labels
 
 def test_label_points():
@@ -231,6 +247,17 @@ def test_command_fails_without_the_signal_paths(cases, capsys):
     assert main([str(cases / "extraction_magic.spice"), str(cases / "extraction_klayout.spice"),
                  "--nets", "in", "out", "--resistor", "out", "in"]) == 1
     assert "has no rppd for Rf" in capsys.readouterr().err
+
+
+def test_command_prints_the_paths_in_ohms(tmp_path, monkeypatch, capsys):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(PATHS)
+    second.write_text(PATHS.replace("g2.p0.gatpoly 50", "g2.p0.gatpoly 62"))
+    monkeypatch.setattr(compare_extraction, "signal_paths", lambda extraction: signal_paths(extraction, SOME_PATHS))
+    assert main([str(first), str(second), "--nets", "in"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^g2 Cc to M2 +50\.00 +62\.00 +\+12\.00$", printed, re.MULTILINE)
+    assert re.search(r"^in pin to Rf +30\.00 +30\.00 +\+0\.00$", printed, re.MULTILINE)
 
 
 def test_signal_paths_without_resistors(magic):
@@ -362,3 +389,29 @@ def test_rerun_needs_signoffs_figures(tmp_path, limits, monkeypatch):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value\nbandwidth,tt,fast\n")
     with pytest.raises(ExtractionError, match="cannot read signoff's figures"):
         kpex.rerun(tmp_path, netlist, tmp_path / "out", limits=limits)
+
+
+def test_rerun_command_marks_a_move_just_past_5_percent(monkeypatch, capsys):
+    # 6.402 GHz against 6.096 GHz is +5.02 %, and 6.400 GHz is +4.99 %
+    rows = [("bandwidth", "ss_hot", "GHz", 6.096, 6.402), ("bandwidth", "tt", "GHz", 6.096, 6.400)]
+    monkeypatch.setattr(kpex, "rerun", lambda *arguments: (rows, {("ac", "ss_hot"): 140.0}))
+    assert kpex.main(["rerun", "run", "tia.spice", "out"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].endswith("+5.0 %  over 5 %")
+    assert printed[2].endswith("+5.0 %")
+    assert printed[3] == "run ac ss_hot: 140 s"
+
+
+def test_rerun_command_fails_on_a_missing_figure(monkeypatch, capsys):
+    rows = [("bandwidth", "ss_hot", "GHz", 6.096, None)]
+    monkeypatch.setattr(kpex, "rerun", lambda *arguments: (rows, {}))
+    assert kpex.main(["rerun", "run", "tia.spice", "out"]) == 1
+    captured = capsys.readouterr()
+    assert "missing" in captured.out
+    assert "a figure is missing on one side" in captured.err
+
+
+def test_rerun_command_fails_on_an_unreadable_run(tmp_path, limits, capsys):
+    assert kpex.main(["rerun", str(tmp_path), str(tmp_path / "absent.spice"), str(tmp_path / "out"),
+                      "--limits", str(limits)]) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
