@@ -139,10 +139,13 @@ the kit's Magic values (110 mΩ/sq on Metal1, 88 mΩ/sq on Metal2 to Metal5,
 
 ## Why the bandwidths differ
 
-Every corner differs by less than 5 %, and the difference comes from the
-capacitance. At ss_hot, with every wiring resistor shorted, the Magic netlist
-gives 6.829 GHz and the first KLayout netlist 7.086 GHz (+3.8 %), and the
-resistance costs each of them about the same (0.73 GHz and 0.78 GHz).
+Every corner differs by less than 5 %. The difference still matters,
+because tt, sf and fs pass the bandwidth row on the KLayout netlist and miss
+it on Magic's, and it comes from the capacitance. We ran run S's ac deck at
+ss_hot on 2026-12-23 on copies of both netlists with every wiring resistor
+set to 1 mΩ. The Magic netlist gives 6.830 GHz and the KLayout
+netlist 7.173 GHz (+5.0 %), and the resistance costs each of them about the
+same (0.73 GHz and 0.79 GHz).
 
 Both tools read the same coefficients. KLayout-PEX's technology file holds
 the kit's Magic values for area, fringe and side-to-side capacitance,
@@ -161,14 +164,15 @@ Magic applies the full coefficient to a pair of facing edges (with the offset
 rounded to 0.05 µm). KLayout-PEX divides it by two, because its authors read
 the coefficient as the value for both edges together. A comment in its source
 says that Magic also halves it from release 8.3.679 on, which could not be
-checked here because the machine has 8.3.629 only. Doubling every same-layer
-coupling capacitor of the KLayout netlist brings each net's total to 3 % to
-10 % above Magic's
-(`n2` to `s3` becomes 8.62 fF against Magic's 8.19 fF), and brings ss_hot to
-6.010 GHz against Magic's 6.096 GHz. So the factor of two explains the whole
-gap, and the rppd heads, the MIM plates and the via arrays play no visible
-part in it (the MIM plates are kit devices in both, and `s3` to `vss`, which
-is mostly Cs's plate, differs by 0.1 %).
+checked here because the machine has 8.3.629 only. Doubling every coupling
+capacitor of the KLayout netlist between two nets on one layer (187.8 fF in
+all) brings each net's total to 3 % to 10 % above Magic's (`n2` to `s3`
+becomes 8.65 fF against Magic's 8.19 fF), and brings ss_hot to 6.010 GHz
+against Magic's 6.096 GHz (run S's ac deck on a copy of the netlist,
+2026-12-23). So the factor of two explains the whole gap, and the rppd
+heads, the MIM plates and the via arrays play no visible part in it (the MIM
+plates are kit devices in both, and `s3` to `vss`, which is mostly Cs's
+plate, differs by 0.1 %).
 
 Neither rule is right everywhere. The last column of the table is a finite
 difference solution of the cross-section, two 0.2 µm wires 0.42 µm (Metal1) or
@@ -202,15 +206,24 @@ that holds only `.subckt tia VDD VSS` and no device, so the comparison always
 fails and the deck prints `ERROR : Netlists don't match`. KLayout-PEX then
 logs "klayout LVS succeeded" and uses only the layout side of the database.
 
-Giving it the real schematic does not remove the message. KLayout-PEX runs
-the deck with device combining and simplification turned off, so the layout
-side keeps every finger and the dummy rppd units as devices of their own.
-Run once on 2026-12-23 with `build/spice/tia.spice` as the schematic, the
-deck found no match for any of the 234 layout devices. The message is
-therefore harmless and cannot be silenced from the project. LVS is signoff's
-(netgen against the schematic), and the device comparison above shows that
-KLayout-PEX extracted the same devices as Magic. A comment in the Makefile
-says so beside `make kpex`.
+Giving it the real schematic does not remove the message either, for two
+reasons that runs of the same deck on the built layout showed on 2026-12-23.
+First, the deck's netlist reader takes a device only from an M, R or C line,
+while `build/spice/tia.spice` calls every kit device as a subcircuit
+(`XM0 y gn vss vss sg13_lv_nmos ...`). The schematic then reads as a circuit
+with no device, and none of the 234 layout devices finds a partner. Second,
+with the kit devices rewritten as M, R and C lines and device combining
+turned on, 38 of the 46 combined layout devices and 17 of the 19 nets match.
+The eight devices left over are the dummies: five rppd dummy units, two
+groups of NMOS dummy fingers and one of PMOS, each with every terminal on
+`vss` or `vdd`. The schematic lists no dummies, and signoff's LVS (netgen)
+leaves them out and matches 58 devices and 5 ports on the same layout.
+
+Silencing the message would take a second schematic with the dummies in it,
+kept only for KLayout-PEX, so we leave the message in the log. It says
+nothing about the layout, and the device count above shows that KLayout-PEX
+extracted the same devices as Magic. A comment in the Makefile says so
+beside `make kpex`.
 
 The same deck runs with 22 threads, which KLayout-PEX sets itself whatever
 `--threads` says. It runs for about 2 s.
@@ -226,23 +239,38 @@ the head's poly and add one resistor for the contact bar to the Metal1 pad.
 
 | Unit width | Head in the model, Ω | Left to the extraction, Ω | Magic's contact, Ω | KLayout's contact, Ω |
 | --- | ---: | ---: | ---: | ---: |
-| 0.5 µm (Rb, Rref) | 70.0 | 9.0 | 15.4 | 6.67 |
-| 1 µm (Rf) | 35.0 | 4.5 | 5.50 | 2.79 |
-| 2 µm (RL, Rs) | 17.5 | 2.25 | 3.18 | 1.29 |
+| 0.5 µm (Rb, Rref) | 70.0 | 9.0 | 15.08 | 6.67 |
+| 1 µm (Rf) | 35.0 | 4.5 | 5.18 | 2.79 |
+| 2 µm (RL, Rs) | 17.5 | 2.25 | 2.60 | 1.29 |
 
-KLayout prices the contact bar as 15 Ω for a 0.16 µm square cut scaled by
-area (15 Ω × 0.16/0.86 for Rf's bar). Magic's values are read from the
-resistors next to the dummy units' terminals in run S's unreduced network.
+The last two columns come from each tool's extraction of the primitive
+alone on 2026-12-23 (Rb's series array and RL's array as `make layouts`
+builds them, and one unit of Rf's size from the same generator), with
+Magic's resistance network left unreduced. Each writes exactly one resistor
+from the head's Metal1 pad to the device terminal and no poly in series with
+it. Magic counts whole cuts in the contact bar at 15 Ω each (one, three and
+six cuts for bars of 0.36 µm, 0.86 µm and 1.86 µm) and adds a fraction of an
+ohm of pad. KLayout-PEX scales the 15 Ω of one 0.16 µm square cut by the
+bar's area (15 Ω × 0.16/0.86 for Rf's bar).
 
-Magic writes `postsim=1`. KLayout-PEX writes no `postsim`, so its netlist
-counted the contact twice, once in the model's full head and once as wiring.
-For Rf at tt this gave 358.2 Ω against the model's 352.6 Ω (+1.6 %), and
-Magic gives 354.6 Ω (+0.6 %). The netlist conversion now adds `postsim=1` to
-every poly resistor, so KLayout's Rf is 349.2 Ω (−1.0 %). Rf's 5.4 Ω less
-than Magic is the −0.13 dB of transimpedance in the table above, and the
-same heads explain the paths that end at Rf, RL and Rs in the resistance
-table. Neither extractor reproduces the kit's split exactly, and the
-remaining error is 1 % of Rf on either side.
+A netlist therefore counts each head once, as the model's (35 − 4.5) Ω·µm/W
+plus its own contact, only if it calls the model with `postsim=1`. Magic's
+netlist in signoff does. KLayout-PEX writes no `postsim`, so until the
+netlist conversion added it, the KLayout netlist counted the contact twice,
+once in the model's full head and once as wiring. An operating point of the
+kit model at tt gives Rf 352.6 Ω without `postsim` and 343.6 Ω with it, the
+9.0 Ω of rqrc at its two ends. The prediction of the sizing uses the first
+value. With each tool's contacts, Rf between its pads is 358.2 Ω in the old
+KLayout netlist (+1.6 %), 354.0 Ω in Magic's (+0.4 %) and 349.2 Ω in the
+KLayout netlist now (−1.0 %).
+
+The contacts are also the whole difference in the loop from the `in` pin
+through Rf to M1's and M2's drains. Its wiring is 55.48 Ω plus 17.69 Ω in
+Magic and 53.32 Ω plus 15.46 Ω in KLayout, 4.4 Ω less, of which Rf's two
+contacts are 4.8 Ω. With Rf the loop is 416.8 Ω against 412.4 Ω (−1.1 %),
+about 0.09 dB of the 0.13 dB by which KLayout's transimpedance is lower.
+Neither extractor reproduces the kit's split exactly, and the error left is
+about 1 % of Rf on either side.
 
 ## The first layout
 
