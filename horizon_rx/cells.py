@@ -77,7 +77,7 @@ def catalogue(tech=None):
         CurrentMirror(tech, "pmos", 2000, 500, units=2, ratio=2, straps=True),
         # RL and Rs with their ends grown for via arrays
         RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),
-        RppdArray(tech, 2000, 4650, 6, "parallel", pad_length=2220),
+        RppdArray(tech, 2000, 4900, 6, "parallel", pad_length=2220),
         # the supply mesh over one small inverter and over two of the front-end's input stage
         SupplyMesh(tech, 1000, 2, 2000, 2, count=1),
         SupplyMesh(tech, 4000, 8, 3375, 8, count=2),

@@ -96,13 +96,20 @@ class Sizing:
     # Rs as six units in parallel, because each head's contact adds about
     # 3 ohm in the extracted netlist, where the model leaves its own contacts
     # out, and six heads keep gm3 times the wiring under 0.02; 4.65 um units
-    # give the 106 ohm at tt of the single 0.55 um unit that the sizing chose
-    rs: Resistor = Resistor(2000, 4650, 6, "parallel")
+    # gave the 106 ohm at tt of the single 0.55 um unit that the sizing chose.
+    # On run S's extracted netlist 4.9 um units trade 0.25 dB for 0.05 GHz at
+    # ss_hot and take 25 uW off ff_hot. A longer Rs takes ss MOS with bcs
+    # passives under 47 dBohm once in's wiring is gone
+    rs: Resistor = Resistor(2000, 4900, 6, "parallel")
     # the degeneration zero near 4 GHz lifts the follower's roll-off; 20 um
     # squares (17 um on the schematic) lift it under the extracted load, here
     # as two units of the same area in one column, so that the bank is narrow
-    # enough for Rs to sit under M3's source beside it
-    cs: Capacitor = Capacitor(14140, 14140, 2, 1)
+    # enough for Rs to sit under M3's source beside it. 13.77 um squares keep
+    # Rs times Cs, and with it the zero and the group-delay ripple, where the
+    # 4.65 um units and 14.14 um squares had them. The side stays on a 10 nm
+    # grid, because Rs sits beside the bank and the mesh snaps the rail strap
+    # over Rs's vss end to 10 nm, which must cover that end exactly
+    cs: Capacitor = Capacitor(13770, 13770, 2, 1)
 
     # follower and its sink; the sink's 22 units at L 0.5 um keep 82 mV over
     # saturation at ss_cold and 1.14 V, more than 50 mV plus 3 sigma of the
