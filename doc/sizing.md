@@ -19,15 +19,18 @@ schematic, which scored the worst bandwidth at ss_cold, ss_hot and ss_cold
 with 1.14 V against the transimpedance at every case, the power at ff_hot,
 the sink's headroom at ss_cold with 1.14 V and the peaking. That search ran
 from exploration scripts that are not part of the project, so it cannot be
-repeated from the repository. Every figure below comes from the committed
-sizing through the command named above its table, run on 2026-12-22.
+repeated from the repository. Every table of the study below was run again
+on 2026-12-23 through the command named above it, with the committed sizing,
+which carries both trades made on the extracted netlist (see the last two
+sections). Each took under 30 s on two cores. Only the first table and the
+power-down budget belong to the schematic before those trades.
 
 ## Schematic figures against the specification
 
 `signoff run signoff/tia.toml`, run on 2026-12-22 on the schematic before
 the layout was drawn, gave these worst cases over the seven corners and the
 30 mismatch samples at tt. They belong to the sizing before the trade that
-the layout forced (see the last section).
+the layout forced (see the last two sections).
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
@@ -56,96 +59,108 @@ row is missed at every corner.
 
 | Budget | Figure on the schematic | State |
 | --- | --- | --- |
-| supply current 4.6 mA at ff_hot | 4.58 mA | met, 0.02 mA left |
-| bandwidth 7.8 GHz at ss_cold, ss_hot and ss_cold with 1.14 V | 8.38, 7.89 and 7.96 GHz | met |
-| transimpedance 48 dBΩ at ff_hot and with ss MOS and bcs passives | 48.73 and 48.32 dBΩ | met |
-| noise 2.0 µA at ff_hot to its own bandwidth | 1.69 µA | met |
-| sink saturated with 50 mV after 3 sigma | 55.8 mV at ss_hot, 64.5 mV at ss_cold with 1.14 V | met with the measured sigma, missed at the row's 15 mV |
-| wake-up within 20 ns | 14.53 ns, 15.31 ns at ss_cold with 1.14 V | met |
+| supply current 4.6 mA at ff_hot | 4.593 mA | met, 0.007 mA left |
+| bandwidth 7.8 GHz at ss_cold, ss_hot and ss_cold with 1.14 V | 9.21, 8.76 and 8.76 GHz | met |
+| transimpedance 48 dBΩ at ff_hot and with ss MOS and bcs passives | 47.23 and 46.89 dBΩ | missed, spent on bandwidth after layout |
+| noise 2.0 µA at ff_hot to its own bandwidth | 1.89 µA | met |
+| sink saturated with 50 mV after 3 sigma | 80.7 mV at ss_hot, 83.8 mV at ss_cold with 1.14 V | met with the measured sigma and at the row's 15 mV |
+| wake-up within 20 ns | 14.52 ns, 15.30 ns at ss_cold with 1.14 V | met |
 | power-down current 5 µA at ff_hot | 1.86 µA | met |
+
+The schematic now misses its transimpedance budget. That budget kept 1 dB
+for the wiring, but on the extracted netlist the wiring raises the
+transimpedance instead, so the trades after layout spent that 1 dB on
+bandwidth. The rows bind on the extracted netlist, where the last section
+holds 47 dBΩ at both cases. On the schematic, ss MOS with bcs passives is
+0.89 dB above the 46 dBΩ row.
 
 ## Two input stages
 
 The self-biased inverter and the AC-coupled stage share the back end and the
 follower's bias. The self-biased stage was scaled until its supply current at
 ff_hot matched the AC-coupled stage's, and its current then falls by a
-factor of 2.9 towards ss_cold, where its bandwidth drops to 4.8 GHz. The
+factor of 2.9 towards ss_cold, where its bandwidth drops to 5.4 GHz. The
 AC-coupled stage's current moves only with the reference, by 1.5 times
 between those corners, so it keeps its bandwidth. It is the stage built.
 
-`python -m horizon_rx.sizing.study input_stages`: the self-biased inverter has M1 22 and M2 16 fingers of 4 um and 4.5 um against 8 and 6 in the AC-coupled stage, the closest of 16 scalings to its 4.581 mA at ff_hot
+`python -m horizon_rx.sizing.study input_stages`: the self-biased inverter has M1 22 and M2 22 fingers of 4 um and 3.375 um against 8 and 8 in the AC-coupled stage, the closest of 16 scalings to its 4.593 mA at ff_hot
 
 | corner | AC-coupled Zt (dBΩ) | AC-coupled bandwidth (GHz) | AC-coupled supply (mA) | self-biased Zt (dBΩ) | self-biased bandwidth (GHz) | self-biased supply (mA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 49.81 | 8.91 | 3.702 | 48.01 | 5.67 | 2.687 |
-| ss_cold | 50.76 | 8.38 | 3.011 | 46.89 | 4.82 | 1.586 |
-| ss_hot | 50.11 | 7.89 | 3.147 | 47.91 | 5.14 | 2.076 |
-| ff_cold | 49.33 | 9.92 | 4.432 | 48.22 | 6.26 | 3.750 |
-| ff_hot | 48.73 | 9.38 | 4.581 | 48.35 | 6.28 | 4.567 |
-| sf | 49.83 | 8.87 | 3.618 | 48.17 | 5.73 | 2.688 |
-| fs | 49.90 | 9.02 | 3.776 | 47.96 | 5.65 | 2.669 |
+| tt | 48.22 | 9.84 | 3.705 | 46.52 | 6.48 | 2.715 |
+| ss_cold | 49.05 | 9.21 | 3.008 | 45.31 | 5.41 | 1.596 |
+| ss_hot | 48.28 | 8.76 | 3.139 | 46.23 | 5.84 | 2.093 |
+| ff_cold | 47.99 | 10.92 | 4.452 | 46.94 | 7.23 | 3.802 |
+| ff_hot | 47.23 | 10.44 | 4.593 | 46.93 | 7.36 | 4.632 |
+| sf | 48.25 | 9.79 | 3.621 | 46.68 | 6.54 | 2.717 |
+| fs | 48.31 | 9.96 | 3.779 | 46.47 | 6.46 | 2.696 |
 
 ## Where the bandwidth is held
 
 With all the gain moved into the input stage, the post-amplifier and the
-follower alone reach 12.8 GHz or more at every case, so the input stage at
-`n1` holds the bandwidth here. The back end's excess bandwidth is what lets
-it carry a little gain, which keeps Rf at about 380 Ω.
+follower alone reach 14.2 GHz or more at every case, so the input stage at
+`n1` holds the bandwidth on the schematic. Before layout the back end's
+excess bandwidth let it carry a little gain, which kept Rf at about 380 Ω.
+The trades against the extracted wiring took that gain back, so the back end
+now loses 0.2 dB to 0.9 dB and peaks by about 2 dB, and Rf is about 350 Ω.
 
 `python -m horizon_rx.sizing.study backend`: the back end driven at n1 by an ideal source at the block's n1 level, 50 fF at out, beside n1 and out of the whole block
 
 | case | n1 DC (V) | out DC alone less in the block (mV) | back-end gain (dB) | back-end bandwidth (GHz) | back-end peaking (dB) | Zt at n1 (dBΩ) | bandwidth at n1 (GHz) | Zt at out (dBΩ) | bandwidth at out (GHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.694 | 0.00 | 0.35 | 14.65 | 0.98 | 49.47 | 8.58 | 49.81 | 8.91 |
-| ss_cold | 0.728 | 0.00 | 0.59 | 13.57 | 1.19 | 50.18 | 8.00 | 50.76 | 8.38 |
-| ss_hot | 0.703 | 0.00 | 0.18 | 12.77 | 0.98 | 49.95 | 7.68 | 50.11 | 7.89 |
-| ff_cold | 0.675 | 0.00 | 0.45 | 16.55 | 0.91 | 48.89 | 9.51 | 49.33 | 9.92 |
-| ff_hot | 0.650 | 0.00 | 0.09 | 15.58 | 0.71 | 48.65 | 9.18 | 48.73 | 9.38 |
-| sf | 0.718 | 0.00 | 0.37 | 14.44 | 0.96 | 49.46 | 8.58 | 49.83 | 8.87 |
-| fs | 0.668 | 0.00 | 0.41 | 14.96 | 1.04 | 49.50 | 8.62 | 49.90 | 9.02 |
-| ss_cold_1v14 | 0.713 | 0.00 | 0.27 | 12.84 | 1.00 | 50.03 | 7.72 | 50.29 | 7.96 |
+| tt | 0.694 | 0.00 | -0.53 | 16.25 | 1.99 | 48.77 | 8.93 | 48.22 | 9.84 |
+| ss_cold | 0.729 | 0.00 | -0.40 | 15.04 | 2.23 | 49.46 | 8.32 | 49.05 | 9.21 |
+| ss_hot | 0.704 | 0.00 | -0.91 | 14.30 | 2.08 | 49.21 | 8.00 | 48.28 | 8.76 |
+| ff_cold | 0.676 | 0.00 | -0.22 | 18.24 | 1.84 | 48.21 | 9.89 | 47.99 | 10.92 |
+| ff_hot | 0.651 | 0.00 | -0.71 | 17.40 | 1.72 | 47.95 | 9.57 | 47.23 | 10.44 |
+| sf | 0.719 | 0.00 | -0.50 | 16.02 | 1.97 | 48.76 | 8.93 | 48.25 | 9.79 |
+| fs | 0.668 | 0.00 | -0.48 | 16.60 | 2.05 | 48.80 | 8.96 | 48.31 | 9.96 |
+| ss_cold_1v14 | 0.714 | 0.00 | -0.71 | 14.24 | 2.01 | 49.31 | 8.03 | 48.59 | 8.76 |
 
 ## Degeneration at the acceptance cases
 
 A degeneration point was accepted only where the schematic reaches 7.8 GHz
 at ss_cold, ss_hot and ss_cold with 1.14 V, and 48 dBΩ at ff_hot and with ss
-MOS and bcs passives. This point meets all five. Its gm3·Rs is only 0.76 to
-0.84, so the post-amplifier's gain stays about 8 dB under RL/Rs. The plan
+MOS and bcs passives. The point chosen before layout met all five. Since
+the trades after layout it meets the bandwidth by almost 1 GHz and misses
+the transimpedance at both fast cases (see Budgets). Its gm3·Rs is only 0.78
+to 0.86, so the post-amplifier's gain stays about 8 dB under RL/Rs. The plan
 asked for gm3·Rs large enough that the gain tends to RL/Rs. That would need
-a larger Rs and more DC drop, which the sink's headroom at ss_hot does not
-allow, and the gain moves only 0.63 dB over the five cases as it is.
+a larger Rs and more DC drop, which the sink's headroom at ss_hot did not
+allow before layout, and the gain moves only 0.40 dB over the five cases as
+it is.
 
-`python -m horizon_rx.sizing.study degeneration`: Rs and RL from M3's drain current and their DC drops, the gain |v(n2)/v(n1)| at 100 MHz, which moves 0.63 dB over these cases
+`python -m horizon_rx.sizing.study degeneration`: Rs and RL from M3's drain current and their DC drops, the gain |v(n2)/v(n1)| at 100 MHz, which moves 0.40 dB over these cases
 
 | case | figure | at least | verdict | gm3 (mS) | Rs (Ω) | RL (Ω) | gm3 Rs | RL/Rs (dB) | post-amplifier gain (dB) | gain less RL/Rs (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | bandwidth 8.38 GHz | 7.8 GHz | met | 7.21 | 113.7 | 361.4 | 0.82 | 10.04 | 2.13 | -7.91 |
-| ss_hot | bandwidth 7.89 GHz | 7.8 GHz | met | 6.81 | 112.1 | 363.7 | 0.76 | 10.22 | 1.84 | -8.38 |
-| ss_cold_1v14 | bandwidth 7.96 GHz | 7.8 GHz | met | 6.79 | 113.7 | 361.4 | 0.77 | 10.04 | 1.85 | -8.19 |
-| ff_hot | Zt 48.73 dBΩ | 48 dBΩ | met | 8.57 | 97.8 | 303.6 | 0.84 | 9.84 | 1.80 | -8.05 |
-| ss_bcs | Zt 48.32 dBΩ | 48 dBΩ | met | 7.79 | 99.0 | 302.5 | 0.77 | 9.70 | 1.50 | -8.20 |
+| ss_cold | bandwidth 9.21 GHz | 7.8 GHz | met | 7.09 | 121.6 | 333.1 | 0.86 | 8.76 | 1.12 | -7.63 |
+| ss_hot | bandwidth 8.76 GHz | 7.8 GHz | met | 6.65 | 122.9 | 334.9 | 0.82 | 8.71 | 0.72 | -7.98 |
+| ss_cold_1v14 | bandwidth 8.76 GHz | 7.8 GHz | met | 6.68 | 121.6 | 333.1 | 0.81 | 8.76 | 0.85 | -7.90 |
+| ff_hot | Zt 47.23 dBΩ | 48 dBΩ | missed | 8.50 | 101.6 | 280.0 | 0.86 | 8.81 | 0.97 | -7.84 |
+| ss_bcs | Zt 46.89 dBΩ | 48 dBΩ | missed | 7.78 | 100.8 | 279.2 | 0.78 | 8.85 | 0.77 | -8.08 |
 
 ## DC stack at the output
 
 The sink must stay saturated with 50 mV to spare after three sigma of the
-output's DC spread. With the 5.87 mV sigma measured over 30 samples at tt by
-`signoff run signoff/tia.toml`, the least margin is 55.8 mV at ss_hot. At the
-stretch row's limit of 15 mV the margin would be missed at four of the
-cases, so a wider spread after layout would need more headroom.
+output's DC spread. With the 5.76 mV sigma of run S (30 samples at tt with
+R and C), the least margin is 80.7 mV at ss_hot. The shorter RL and the
+longer Rs raised `n2` and `out` by about 25 mV, so even at the stretch row's
+limit of 15 mV every case keeps 53 mV or more.
 
-`python -m horizon_rx.sizing.study dc_stack --sigma-mv 5.87`: vdsat is PSP's vdss of the sink's output device, and sigma is the output's DC spread over the mismatch samples
+`python -m horizon_rx.sizing.study dc_stack --sigma-mv 5.76`: vdsat is PSP's vdss of the sink's output device, and sigma is the output's DC spread over the mismatch samples
 
-| case | v(n1) (V) | v(n2) (V) | v(out) (V) | sink vds (V) | sink vdsat (V) | vds - vdsat (mV) | less 3 x 5.87 mV (mV) | at least 50 mV | less 3 x 15 mV, the row's limit (mV) |
+| case | v(n1) (V) | v(n2) (V) | v(out) (V) | sink vds (V) | sink vdsat (V) | vds - vdsat (mV) | less 3 x 5.76 mV (mV) | at least 50 mV | less 3 x 15 mV, the row's limit (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 0.728 | 0.953 | 0.285 | 0.285 | 0.180 | 104.8 | 87.2 | met | 59.8 |
-| ss_cold_1v14 | 0.713 | 0.915 | 0.258 | 0.258 | 0.176 | 82.1 | 64.5 | met | 37.1 |
-| tt | 0.694 | 0.922 | 0.302 | 0.302 | 0.204 | 97.7 | 80.1 | met | 52.7 |
-| ss_hot | 0.703 | 0.930 | 0.299 | 0.299 | 0.226 | 73.4 | 55.8 | met | 28.4 |
-| ff_cold | 0.675 | 0.908 | 0.311 | 0.311 | 0.200 | 111.1 | 93.5 | met | 66.1 |
-| ff_hot | 0.650 | 0.883 | 0.325 | 0.325 | 0.248 | 77.2 | 59.6 | met | 32.2 |
-| sf | 0.718 | 0.927 | 0.285 | 0.285 | 0.202 | 83.5 | 65.9 | met | 38.5 |
-| fs | 0.668 | 0.919 | 0.320 | 0.320 | 0.206 | 114.2 | 96.6 | met | 69.2 |
-| worst (ss_hot) | 0.703 | 0.930 | 0.299 | 0.299 | 0.226 | 73.4 | 55.8 | met | 28.4 |
+| ss_cold | 0.729 | 0.978 | 0.306 | 0.306 | 0.180 | 125.8 | 108.5 | met | 80.8 |
+| ss_cold_1v14 | 0.714 | 0.937 | 0.277 | 0.277 | 0.176 | 101.1 | 83.8 | met | 56.1 |
+| tt | 0.694 | 0.948 | 0.323 | 0.323 | 0.204 | 119.1 | 101.9 | met | 74.1 |
+| ss_hot | 0.704 | 0.959 | 0.324 | 0.324 | 0.226 | 98.0 | 80.7 | met | 53.0 |
+| ff_cold | 0.676 | 0.930 | 0.329 | 0.329 | 0.200 | 129.3 | 112.0 | met | 84.3 |
+| ff_hot | 0.651 | 0.911 | 0.348 | 0.348 | 0.248 | 99.9 | 82.6 | met | 54.9 |
+| sf | 0.719 | 0.952 | 0.307 | 0.307 | 0.202 | 104.7 | 87.4 | met | 59.7 |
+| fs | 0.668 | 0.945 | 0.341 | 0.341 | 0.206 | 135.9 | 118.6 | met | 90.9 |
+| worst (ss_hot) | 0.704 | 0.959 | 0.324 | 0.324 | 0.226 | 98.0 | 80.7 | met | 53.0 |
 
 ## Reference current and supply current
 
@@ -154,27 +169,27 @@ units. It moves from 0.86 times its tt value at ss_cold to 1.17 times at
 ff_hot, and from 0.79 to 1.25 times over the 1.14 V and 1.26 V crossings.
 Each branch's current below is its drain current in the operating point of
 the whole block, at its own drain voltage. The 1.26 V crossing at ff_hot
-draws 4.98 mA, or 6.28 mW, over the power row's 6 mW. That crossing is
+draws 4.99 mA, or 6.29 mW, over the power row's 6 mW. That crossing is
 outside the specification's corners, which hold the supply at 1.2 V.
 
 `python -m horizon_rx.sizing.study reference`: drain currents from the operating point of the whole block, each at its own drain voltage, with the real reference
 
 | case | Iref (uA) | Iref / tt | reference (mA) | pb branch (mA) | input stage M2 (mA) | post-amplifier M3 (mA) | follower sink (mA) | rest (uA) | total (mA) | against 4.6 mA at ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 79.85 | 1.000 | 0.080 | 0.186 | 1.792 | 0.836 | 0.809 | 0.00 | 3.702 |  |
-| ss_cold | 68.57 | 0.859 | 0.069 | 0.153 | 1.434 | 0.684 | 0.672 | 0.00 | 3.011 |  |
-| ss_hot | 69.18 | 0.866 | 0.069 | 0.157 | 1.483 | 0.743 | 0.694 | 0.00 | 3.147 |  |
-| ff_cold | 93.11 | 1.166 | 0.093 | 0.223 | 2.190 | 0.966 | 0.960 | 0.00 | 4.432 |  |
-| ff_hot | 93.20 | 1.167 | 0.093 | 0.226 | 2.243 | 1.044 | 0.975 | 0.05 | 4.581 | met, 0.019 mA left |
-| sf | 77.70 | 0.973 | 0.078 | 0.183 | 1.762 | 0.823 | 0.773 | 0.00 | 3.618 |  |
-| fs | 81.99 | 1.027 | 0.082 | 0.188 | 1.815 | 0.845 | 0.846 | 0.00 | 3.776 |  |
-| ss_cold_1v14 | 62.97 | 0.789 | 0.063 | 0.137 | 1.260 | 0.623 | 0.607 | 0.00 | 2.691 |  |
-| ff_hot_1v14 | 86.69 | 1.086 | 0.087 | 0.207 | 2.026 | 0.970 | 0.897 | 0.05 | 4.186 |  |
-| ss_cold_1v26 | 74.20 | 0.929 | 0.074 | 0.169 | 1.612 | 0.744 | 0.739 | 0.00 | 3.338 |  |
-| ff_hot_1v26 | 99.75 | 1.249 | 0.100 | 0.245 | 2.466 | 1.117 | 1.054 | 0.05 | 4.981 |  |
+| tt | 79.85 | 1.000 | 0.080 | 0.186 | 1.799 | 0.823 | 0.818 | 0.00 | 3.705 |  |
+| ss_cold | 68.57 | 0.859 | 0.069 | 0.153 | 1.439 | 0.667 | 0.680 | 0.00 | 3.008 |  |
+| ss_hot | 69.18 | 0.866 | 0.069 | 0.157 | 1.491 | 0.719 | 0.703 | 0.00 | 3.139 |  |
+| ff_cold | 93.11 | 1.166 | 0.093 | 0.223 | 2.199 | 0.968 | 0.969 | 0.00 | 4.452 |  |
+| ff_hot | 93.20 | 1.167 | 0.093 | 0.226 | 2.255 | 1.034 | 0.985 | 0.05 | 4.593 | met, 0.007 mA left |
+| sf | 77.70 | 0.973 | 0.078 | 0.183 | 1.769 | 0.810 | 0.782 | 0.00 | 3.621 |  |
+| fs | 81.99 | 1.027 | 0.082 | 0.188 | 1.822 | 0.832 | 0.855 | 0.00 | 3.779 |  |
+| ss_cold_1v14 | 62.97 | 0.789 | 0.063 | 0.137 | 1.265 | 0.608 | 0.615 | 0.00 | 2.688 |  |
+| ff_hot_1v14 | 86.69 | 1.086 | 0.087 | 0.207 | 2.036 | 0.960 | 0.907 | 0.05 | 4.197 |  |
+| ss_cold_1v26 | 74.20 | 0.929 | 0.074 | 0.169 | 1.618 | 0.725 | 0.747 | 0.00 | 3.334 |  |
+| ff_hot_1v26 | 99.75 | 1.249 | 0.100 | 0.245 | 2.478 | 1.106 | 1.065 | 0.05 | 4.993 |  |
 
 The sizing's own prediction of the supply current at ff_hot, from each
-branch simulated apart at its own drain voltage, is 4.571 mA against 4.581 mA
+branch simulated apart at its own drain voltage, is 4.581 mA against 4.593 mA
 from the operating point of the whole netlist. `tests/test_sizing_predict.py`
 fails beyond 5 % either way.
 
@@ -190,14 +205,14 @@ sink) adds about as much again in quadrature. The total stays under the
 
 | corner | bandwidth (GHz) | total (uA rms) | at most 2 uA | Rf (uA) | M1 and M2 (uA) | Rb and bias diode (uA) | Rs (uA) | M3 (uA) | RL (uA) | follower M4 (uA) | sink (uA) | reference and other mirrors (uA) | switches and logic (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 8.91 | 1.420 | met | 0.749 | 0.722 | 0.191 | 0.353 | 0.505 | 0.475 | 0.358 | 0.307 | 0.262 | 0.022 |
-| ss_cold | 8.38 | 1.245 | met | 0.668 | 0.647 | 0.160 | 0.294 | 0.442 | 0.407 | 0.301 | 0.261 | 0.233 | 0.019 |
-| ss_hot | 7.89 | 1.442 | met | 0.753 | 0.734 | 0.186 | 0.346 | 0.524 | 0.485 | 0.381 | 0.310 | 0.258 | 0.021 |
-| ff_cold | 9.92 | 1.437 | met | 0.766 | 0.717 | 0.211 | 0.377 | 0.501 | 0.486 | 0.351 | 0.309 | 0.268 | 0.023 |
-| ff_hot | 9.38 | 1.687 | met | 0.873 | 0.834 | 0.252 | 0.445 | 0.601 | 0.582 | 0.449 | 0.371 | 0.294 | 0.026 |
-| sf | 8.87 | 1.398 | met | 0.740 | 0.703 | 0.194 | 0.350 | 0.497 | 0.470 | 0.354 | 0.302 | 0.261 | 0.021 |
-| fs | 9.02 | 1.406 | met | 0.748 | 0.716 | 0.188 | 0.352 | 0.499 | 0.469 | 0.348 | 0.299 | 0.257 | 0.022 |
-| worst (ff_hot) | 9.38 | 1.687 | met | 0.873 | 0.834 | 0.252 | 0.445 | 0.601 | 0.582 | 0.449 | 0.371 | 0.294 | 0.026 |
+| tt | 9.84 | 1.598 | met | 0.826 | 0.833 | 0.208 | 0.344 | 0.582 | 0.530 | 0.416 | 0.357 | 0.310 | 0.024 |
+| ss_cold | 9.21 | 1.407 | met | 0.738 | 0.746 | 0.174 | 0.287 | 0.511 | 0.458 | 0.353 | 0.307 | 0.278 | 0.021 |
+| ss_hot | 8.76 | 1.669 | met | 0.844 | 0.873 | 0.204 | 0.341 | 0.621 | 0.560 | 0.460 | 0.375 | 0.315 | 0.024 |
+| ff_cold | 10.92 | 1.600 | met | 0.842 | 0.825 | 0.229 | 0.367 | 0.570 | 0.530 | 0.398 | 0.352 | 0.309 | 0.025 |
+| ff_hot | 10.44 | 1.890 | met | 0.962 | 0.961 | 0.275 | 0.436 | 0.690 | 0.645 | 0.515 | 0.426 | 0.346 | 0.029 |
+| sf | 9.79 | 1.602 | met | 0.827 | 0.836 | 0.212 | 0.343 | 0.583 | 0.531 | 0.419 | 0.358 | 0.309 | 0.024 |
+| fs | 9.96 | 1.581 | met | 0.824 | 0.825 | 0.205 | 0.343 | 0.575 | 0.522 | 0.403 | 0.347 | 0.304 | 0.025 |
+| worst (ff_hot) | 10.44 | 1.890 | met | 0.962 | 0.961 | 0.275 | 0.436 | 0.690 | 0.645 | 0.515 | 0.426 | 0.346 | 0.029 |
 
 ## Wake-up
 
@@ -207,7 +222,7 @@ closed wake switch with a time constant near 1 ns. The one-shot's window,
 set by Ct discharged from `vdd` by one mirror unit, must outlast that
 settling and end early enough for the switch's opening kick to recover
 within 20 ns. The kick leaves the 1 % band at every corner but recovers in
-0.13 ns to 0.23 ns, and the gate error left on Cc (E0) times the gain of
+0.12 ns to 0.23 ns, and the gate error left on Cc (E0) times the gain of
 about 1.5 to the output stays inside the band. The wake-up is therefore set
 by the window, and the prediction matches the bench within 2 %.
 
@@ -215,18 +230,18 @@ by the window, and the prediction matches the bench within 2 %.
 
 | case | start-up (ns) | g2 at 90 % (ns) | slew (ns) | g2 swing (mV) | tau (ns) | E at slew end (mV) | window (ns) | E0 1 ns before opening (mV) | kick (mV) | band (mV) | kick against band | recovery (ns) | settle (ns) | window rule | wake predicted (ns) | wake measured (ns) | predicted / measured | at most 20 ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.85 | 5.35 | 2.50 | 880 | 0.87 | 88.0 | 11.15 | 0.56 | 9.93 | 3.02 | outside | 0.16 | 8.62 | met | 11.15 | 11.31 | 0.99 | met |
-| ss_cold | 3.06 | 7.10 | 4.03 | 913 | 1.07 | 91.3 | 14.33 | 0.47 | 9.39 | 2.85 | outside | 0.20 | 11.22 | met | 14.33 | 14.53 | 0.99 | met |
-| ss_hot | 3.39 | 6.64 | 3.25 | 908 | 1.08 | 90.8 | 14.14 | 0.43 | 8.97 | 2.99 | outside | 0.20 | 10.76 | met | 14.14 | 14.34 | 0.99 | met |
-| ff_cold | 2.52 | 4.10 | 1.59 | 847 | 0.72 | 84.7 | 8.70 | 0.80 | 10.38 | 3.11 | outside | 0.13 | 6.78 | met | 8.70 | 8.83 | 0.99 | met |
-| ff_hot | 3.37 | 3.92 | 0.55 | 834 | 0.83 | 83.4 | 8.73 | 1.15 | 10.21 | 3.25 | outside | 0.13 | 6.96 | met | 8.73 | 8.86 | 0.99 | met |
-| sf | 2.90 | 5.79 | 2.89 | 837 | 0.97 | 83.7 | 11.00 | 1.26 | 9.86 | 2.85 | outside | 0.15 | 9.47 | met | 11.00 | 11.15 | 0.99 | met |
-| fs | 2.80 | 4.84 | 2.04 | 921 | 0.81 | 92.1 | 11.32 | 0.34 | 10.53 | 3.20 | outside | 0.17 | 7.88 | met | 11.32 | 11.49 | 0.99 | met |
-| ss_cold_1v14 | 3.18 | 7.90 | 4.72 | 891 | 1.34 | 89.1 | 15.08 | 1.15 | 8.61 | 2.58 | outside | 0.23 | 13.19 | met | 15.08 | 15.31 | 0.99 | met |
-| ff_hot_1v14 | 3.43 | 4.19 | 0.76 | 812 | 0.87 | 81.2 | 8.97 | 1.29 | 9.48 | 2.98 | outside | 0.14 | 7.40 | met | 8.97 | 9.12 | 0.98 | met |
-| ss_cold_1v26 | 2.95 | 6.50 | 3.55 | 935 | 0.96 | 93.5 | 13.72 | 0.33 | 10.29 | 3.13 | outside | 0.18 | 10.13 | met | 13.72 | 13.89 | 0.99 | met |
-| ff_hot_1v26 | 3.30 | 3.69 | 0.38 | 856 | 0.80 | 85.6 | 8.52 | 1.05 | 11.02 | 3.52 | outside | 0.12 | 6.58 | met | 8.52 | 8.64 | 0.99 | met |
-| worst (ss_cold_1v14) | 3.18 | 7.90 | 4.72 | 891 | 1.34 | 89.1 | 15.08 | 1.15 | 8.61 | 2.58 | outside | 0.23 | 13.19 | met | 15.08 | 15.31 | 0.99 | met |
+| tt | 2.85 | 5.34 | 2.49 | 880 | 0.86 | 88.0 | 11.14 | 0.55 | 9.59 | 3.23 | outside | 0.15 | 8.54 | met | 11.14 | 11.30 | 0.99 | met |
+| ss_cold | 3.06 | 7.09 | 4.03 | 913 | 1.06 | 91.3 | 14.32 | 0.47 | 8.75 | 3.06 | outside | 0.20 | 11.11 | met | 14.32 | 14.52 | 0.99 | met |
+| ss_hot | 3.39 | 6.63 | 3.24 | 908 | 1.07 | 90.8 | 14.13 | 0.42 | 8.72 | 3.24 | outside | 0.19 | 10.64 | met | 14.13 | 14.33 | 0.99 | met |
+| ff_cold | 2.51 | 4.10 | 1.58 | 847 | 0.72 | 84.7 | 8.69 | 0.79 | 10.47 | 3.29 | outside | 0.13 | 6.72 | met | 8.69 | 8.82 | 0.99 | met |
+| ff_hot | 3.32 | 3.91 | 0.59 | 834 | 0.83 | 83.4 | 8.73 | 1.12 | 10.15 | 3.48 | outside | 0.13 | 6.87 | met | 8.73 | 8.86 | 0.99 | met |
+| sf | 2.90 | 5.78 | 2.88 | 837 | 0.97 | 83.7 | 10.99 | 1.22 | 9.40 | 3.07 | outside | 0.15 | 9.36 | met | 10.99 | 11.14 | 0.99 | met |
+| fs | 2.80 | 4.83 | 2.03 | 921 | 0.81 | 92.1 | 11.31 | 0.34 | 10.21 | 3.41 | outside | 0.16 | 7.80 | met | 11.31 | 11.48 | 0.99 | met |
+| ss_cold_1v14 | 3.18 | 7.90 | 4.72 | 891 | 1.33 | 89.1 | 15.07 | 1.13 | 8.25 | 2.77 | outside | 0.23 | 13.05 | met | 15.07 | 15.30 | 0.99 | met |
+| ff_hot_1v14 | 3.37 | 4.18 | 0.81 | 812 | 0.86 | 81.2 | 8.97 | 1.26 | 9.05 | 3.19 | outside | 0.14 | 7.31 | met | 8.97 | 9.11 | 0.98 | met |
+| ss_cold_1v26 | 2.95 | 6.49 | 3.54 | 935 | 0.95 | 93.5 | 13.71 | 0.33 | 10.02 | 3.36 | outside | 0.17 | 10.03 | met | 13.71 | 13.88 | 0.99 | met |
+| ff_hot_1v26 | 3.26 | 3.68 | 0.42 | 856 | 0.80 | 85.6 | 8.51 | 1.03 | 11.02 | 3.77 | outside | 0.12 | 6.50 | met | 8.51 | 8.63 | 0.99 | met |
+| worst (ss_cold_1v14) | 3.18 | 7.90 | 4.72 | 891 | 1.33 | 89.1 | 15.07 | 1.13 | 8.25 | 2.77 | outside | 0.23 | 13.05 | met | 15.07 | 15.30 | 0.99 | met |
 
 The one-shot's capacitor has its other plate on `vdd`, so its node rises with
 the supply and the one-shot fires at power-up as well. A run of the wake
@@ -264,7 +279,7 @@ down by about 200 mV, and that error would leave Cc through Rb.
 ## Sizing prediction against ngspice
 
 `python -m horizon_rx.sizing.predict` prints the sizing's prediction at each
-corner. At tt it agrees with ngspice on the generated netlist within 3 % for
+corner. At tt it agrees with ngspice on the generated netlist within 4 % for
 the transimpedance, 1 % for the bandwidth, 4 % for the noise and 0.3 % for
 the power, and `tests/test_sizing_predict.py` holds each within 20 %. The
 power-down current from the equations is 1.83 µA at ff_hot against 1.86 µA
@@ -276,19 +291,19 @@ from the wake transient.
 reference current (uA)           78.71     67.71     68.21     91.88     91.81     76.62     80.84
 bias branch (uA)                 186.3     154.3     158.6     221.9     224.2     182.4       190
 input stage (mA)                 1.789     1.438     1.501     2.182      2.24     1.768     1.812
-post-amplifier (mA)             0.8363    0.6875    0.7506    0.9642     1.042    0.8254     0.846
-follower (mA)                   0.8141    0.6781     0.699    0.9616    0.9744    0.7804    0.8472
-supply, from the equations (mA)     3.705     3.026     3.177     4.421     4.572     3.633     3.777
-supply, branches (mA)            3.694     3.004     3.142     4.422     4.571      3.61     3.768
+post-amplifier (mA)             0.8219    0.6698    0.7238    0.9645     1.029    0.8111    0.8314
+follower (mA)                   0.8199    0.6837    0.7052    0.9678    0.9811    0.7865    0.8534
+supply, from the equations (mA)     3.696     3.014     3.157     4.428     4.566     3.625     3.768
+supply, branches (mA)            3.695         3     3.133      4.44     4.581     3.612      3.77
 n1 (V)                          0.6908    0.7256    0.7014     0.672    0.6471    0.7157    0.6648
-n2 (V)                          0.9222    0.9515     0.927    0.9086    0.8838    0.9258    0.9189
-out (V)                         0.3011    0.2844     0.296    0.3109    0.3242    0.2847    0.3188
+n2 (V)                          0.9482    0.9769    0.9576    0.9308    0.9118    0.9515    0.9453
+out (V)                         0.3226    0.3055    0.3212    0.3292    0.3472    0.3059    0.3405
 loop gain A                      13.16     14.76      12.8     13.26     11.47     13.67     12.91
-input resistance (ohm)           26.71     25.98     29.65     24.41      27.8     25.79     27.19
-transimpedance (dBohm)           50.12     51.07     50.49     49.57        49     50.19     50.15
-bandwidth (GHz)                  9.007     8.469     7.946        10     9.378     8.979      9.08
-noise (uA)                       1.362     1.202     1.392     1.401     1.618     1.356     1.366
-power (mW)                       4.432     3.605     3.771     5.306     5.485     4.332     4.522
+input resistance (ohm)            24.9     24.19     27.58     22.79     25.92     24.04     25.34
+transimpedance (dBohm)            48.5     49.35     48.62      48.2     47.46     48.57     48.54
+bandwidth (GHz)                  9.832     9.214     8.722     10.89     10.32     9.797     9.915
+noise (uA)                       1.535     1.354     1.587     1.557      1.83     1.528     1.539
+power (mW)                       4.434     3.599      3.76     5.328     5.497     4.334     4.524
 power-down current (uA)        0.03541  0.001064   0.09379   0.05235      1.83   0.02696   0.07069
 start-up (ns)                    2.283       2.7     2.586     1.974     1.916     2.377     2.193
 reference time constant (ns)     0.581    0.5869    0.6943    0.5166    0.6188     0.583    0.5792
@@ -305,8 +320,101 @@ corners, more than the 10 % that the front above left for it, and missed
 the bandwidth row at ss_hot. Three values were moved against the extracted
 netlist. RL went from 2.3 µm to 2.1 µm and Cs from 17 µm to 20 µm squares,
 and Rf from 1.2 µm to 1.1 µm (about 380 Ω to 350 Ω at tt). Together they
-trade 1.3 dB of transimpedance at ff_hot for 0.6 GHz at ss_hot. The study's
-tables above were made before this trade and are not repeated for it.
-`doc/tia_layout.md` gives each step with its run and the rows on both
+trade 1.3 dB of transimpedance at ff_hot for 0.6 GHz at ss_hot. The layout
+document (Layout of the receiver front-end, Attempts to meet the bandwidth
+after extraction) gives each step with its run and the rows on both
 netlists.
+
+## Trade on the extracted netlist
+
+Run S (`signoff run signoff/tia.toml` on 2026-12-23 at commit 605a82b) met
+every binding row but the bandwidth, which its wiring held to 6.10 GHz at
+ss_hot. The signal tier has since been drawn again, and the new `in` path
+leaves out most of the wiring that added 0.9 dB of transimpedance in run S.
+The floorplan alone does not reach 7 GHz, so we traded the sizing once more,
+and predicted the trade on run S's extracted netlist before building it.
+
+`python -m horizon_rx.sizing.trade` copies that netlist, edits device
+parameters in the copy (a resistor unit's drawn length, a capacitor unit's
+side, fingers left out) and runs run S's own ac and dc decks on it. The
+wiring stays that of run S's layout, so every row is a prediction. The
+columns with `in` shorted set each wiring resistor inside `in` to 1 mΩ,
+which stands for the redrawn input path. A candidate must hold these limits
+in every column.
+
+| Limit | Value | Reason |
+| --- | --- | --- |
+| transimpedance at ff_hot and with ss MOS and bcs passives (27 °C), with and without `in` shorted | at least 47 dBΩ | keeps 1 dB for mismatch over the 46 dBΩ row |
+| power at ff_hot | at most 5.5 mW | the supply budget |
+| sink headroom at ss_cold with 1.14 V | at least 67.3 mV | 50 mV plus three times the 5.76 mV output sigma of run S |
+
+`python -m horizon_rx.sizing.trade`: signoff's ac and dc decks on copies of its extracted netlist with edited device parameters; ss_bcs is ss MOS with bcs passives at 27 C, the ripple is the worst of ss_hot, ss_cold and ff_hot, and the headroom is the sink's vds less vdsat
+
+| candidate | bandwidth ss_hot (GHz) | bandwidth ss_cold (GHz) | bandwidth ss_cold, 1.14 V (GHz) | Zt ff_hot (dBΩ) | Zt ff_hot, in shorted (dBΩ) | Zt ss_bcs (dBΩ) | Zt ss_bcs, in shorted (dBΩ) | power ff_hot (mW) | worst ripple (ps) | sink headroom ss_cold, 1.14 V (mV) | limits missed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| as extracted | 6.096 | 6.436 | 6.131 | 48.67 | 47.64 | 48.33 | 47.29 | 5.519 | 48.2 | 90.0 | power 5.519 mW |
+| Rf 1.0 um | 6.218 | 6.567 | 6.252 | 47.99 | 46.89 | 47.64 | 46.52 | 5.519 | 47.7 | 90.0 | zt_ff_hot_shorted 46.886 dBΩ; zt_ss_bcs_shorted 46.520 dBΩ; power 5.519 mW |
+| RL 1.9 um | 6.256 | 6.608 | 6.292 | 48.02 | 47.00 | 47.66 | 46.63 | 5.536 | 48.6 | 104.2 | zt_ff_hot_shorted 46.996 dBΩ; zt_ss_bcs_shorted 46.626 dBΩ; power 5.536 mW |
+| Rs 5.0 um | 6.205 | 6.549 | 6.240 | 48.32 | 47.29 | 47.99 | 46.95 | 5.484 | 51.9 | 95.5 | zt_ss_bcs_shorted 46.953 dBΩ |
+| Cs 16 um | 6.194 | 6.533 | 6.228 | 48.67 | 47.65 | 48.33 | 47.30 | 5.519 | 58.1 | 90.0 | power 5.519 mW |
+| M3 6 fingers | 6.189 | 6.547 | 6.228 | 47.90 | 46.88 | 47.44 | 46.41 | 5.367 | 42.9 | 114.9 | zt_ff_hot_shorted 46.882 dBΩ; zt_ss_bcs_shorted 46.410 dBΩ |
+| sink 20 units | 6.046 | 6.388 | 6.082 | 48.70 | 47.68 | 48.37 | 47.33 | 5.419 | 47.2 | 97.6 | none |
+| Rs 4.9 um, Cs 13.77 um | 6.150 | 6.493 | 6.184 | 48.41 | 47.39 | 48.08 | 47.05 | 5.494 | 48.7 | 94.0 | none |
+| Rs 5.0 um, Cs 13.64 um | 6.171 | 6.515 | 6.206 | 48.31 | 47.29 | 47.99 | 46.95 | 5.484 | 49.0 | 95.5 | zt_ss_bcs_shorted 46.952 dBΩ |
+| Rs 5.1 um, Cs 13.5 um | 6.191 | 6.537 | 6.226 | 48.22 | 47.20 | 47.89 | 46.86 | 5.474 | 49.2 | 97.0 | zt_ss_bcs_shorted 46.857 dBΩ |
+| Rs 5.2 um, Cs 13.4 um | 6.214 | 6.560 | 6.248 | 48.12 | 47.10 | 47.80 | 46.76 | 5.464 | 49.5 | 98.4 | zt_ss_bcs_shorted 46.763 dBΩ |
+| RL 1.9 um, Rs 4.9 um, Cs 13.8 um | 6.313 | 6.668 | 6.348 | 47.76 | 46.74 | 47.41 | 46.38 | 5.510 | 49.3 | 107.8 | zt_ff_hot_shorted 46.738 dBΩ; zt_ss_bcs_shorted 46.377 dBΩ; power 5.510 mW |
+
+Transimpedance with ss MOS and bcs passives is the limit that binds. With
+`in` shorted it is 47.29 dBΩ as extracted, 0.35 dB under ff_hot, so only
+about 0.3 dB is left to trade, against the 1.4 dB that the plan counted at
+ff_hot. Rf, RL and Rs each buy 0.18 GHz to 0.31 GHz per dB, so no step
+reaches the plan's 0.4 GHz, and a shorter RL also draws more power. A larger
+Cs buys 0.1 GHz without any loss of transimpedance, but it moves the
+degeneration's zero down and adds 10 ps of group-delay ripple. M3 with six
+fingers saves 0.15 mW and costs 0.77 dB, and a smaller sink saves 0.1 mW and
+costs 0.05 GHz. Run S itself draws 5.519 mW at ff_hot, over the budget.
+
+We chose Rs units of 4.9 µm and Cs squares of 13.77 µm. Rs times Cs stays
+where it was, so the zero and the ripple hardly move, and the longer Rs
+degenerates M3 further. The step gives 0.054 GHz at ss_hot and
+0.057 GHz at ss_cold for about 0.25 dB, and M3's lower current takes 25 µW
+off the power at ff_hot, which brings it under the budget. Of the steps
+tried, it is the longest Rs that keeps ss MOS with bcs passives at 47 dBΩ
+with `in` shorted. Rs units of 5.2 µm with 13.4 µm squares would give
+0.12 GHz, but take that case to 46.76 dBΩ.
+
+The change was then built on run S's layout. `make layouts` and `signoff run
+signoff/tia.toml --only drc,lvs -j 2` passed DRC and LVS at 12,978 µm², and
+`signoff sim signoff/tia.toml ac dc --corner ss_hot,ss_cold,ff_hot --samples
+0 -j 2 --out build/sim_x` ran on its extracted netlist. The trade tool on
+that folder (`--only "as extracted"`) gave the other columns. All of these
+ran on 2026-12-23.
+
+| Figure | Predicted on run S | Built |
+| --- | --- | --- |
+| bandwidth at ss_hot | 6.150 GHz | 6.152 GHz |
+| bandwidth at ss_cold | 6.493 GHz | 6.495 GHz |
+| bandwidth at ss_cold, 1.14 V | 6.184 GHz | 6.186 GHz |
+| transimpedance at ff_hot | 48.41 dBΩ | 48.41 dBΩ |
+| transimpedance at ff_hot, `in` shorted | 47.39 dBΩ | 47.39 dBΩ |
+| transimpedance with ss MOS and bcs passives | 48.08 dBΩ | 48.08 dBΩ |
+| transimpedance with ss MOS and bcs passives, `in` shorted | 47.05 dBΩ | 47.05 dBΩ |
+| power at ff_hot | 5.494 mW | 5.494 mW |
+| worst group-delay ripple | 48.7 ps | 48.7 ps |
+| sink headroom at ss_cold, 1.14 V | 94.0 mV | 94.0 mV |
+
+The prediction holds to 2 MHz, because the layout moved only around Cs and
+Rs. The wake bench at ss_cold (`signoff sim signoff/tia.toml wake --corner
+ss_cold --samples 0 -j 2`, the same day) gave 17.94 ns against 17.95 ns in
+run S. No finger changed, so every finger stays at 10 µm or less.
+
+On the redrawn signal tier (commit 0be74d6, `signoff sim signoff/tia.toml ac
+--corner ss_hot,ff_hot --samples 0 -j 2` on 2026-12-23) the transimpedance
+at ff_hot was 47.82 dBΩ, 0.18 dB over run S with `in` shorted, so this
+change should leave about 47.6 dBΩ there. ss MOS with bcs passives was not
+run on that layout. The same tier drew 5.57 mW at ff_hot (`signoff sim
+signoff/tia.toml noise dc --corner ff_hot --samples 0 -j 2`), over the
+budget before this change, and the 25 µW that the change saves does not
+bring it under. A sink of 20 units would save 0.1 mW more for 0.05 GHz.
 
