@@ -87,7 +87,7 @@ def catalogue(tech=None):
         # Rf, RL and Rs with their ends grown for via arrays
         RppdArray(tech, 1000, 1100, 1, "parallel", pad_length=1110),
         RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),
-        RppdArray(tech, 2000, 4650, 6, "parallel", pad_length=2220),
+        RppdArray(tech, 2000, 4900, 6, "parallel", pad_length=2220),
         # the supply mesh over one small inverter and over two of the front-end's input stage
         SupplyMesh(tech, 1000, 2, 2000, 2, count=1),
         SupplyMesh(tech, 4000, 8, 3375, 8, count=2),
