@@ -86,7 +86,7 @@ def catalogue(tech=None):
         Inverter(tech, 4000, 8, 3375, 8, 130, straps=True, rail_width=1110, gate_cuts=4, drain_strap=2000),
         # Rf, RL and Rs with their ends grown for via arrays
         RppdArray(tech, 1000, 1100, 1, "parallel", pad_length=1110),
-        RppdArray(tech, 2000, 2100, 1, "parallel", pad_length=1110),
+        RppdArray(tech, 2000, 1950, 1, "parallel", pad_length=1110),
         RppdArray(tech, 2000, 4900, 6, "parallel", pad_length=2220),
         # the supply mesh over one small inverter and over two of the front-end's input stage
         SupplyMesh(tech, 1000, 2, 2000, 2, count=1),

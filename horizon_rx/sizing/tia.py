@@ -90,9 +90,11 @@ class Sizing:
     # post-amplifier with RC source degeneration; the back end alone reaches
     # 12 GHz or more, so it carries the gain that lets Rf stay small
     m3: Device = Device("nmos", 4000, 8)
-    # RL was 2.3 um on the schematic; 2.1 um moves the pole at n2 up against
-    # the extracted wiring, for 0.6 dB of gain
-    rl: Resistor = Resistor(2000, 2100, 1, "parallel")
+    # RL was 2.3 um on the schematic and 2.1 um against the first extracted
+    # wiring; 1.95 um moves the pole at n2 up again for 0.15 GHz at ss_hot and
+    # 0.48 dB of gain, predicted on run T's netlist, which leaves 1.07 dB over
+    # the row at ff_hot against a mismatch sigma of 0.2 dB
+    rl: Resistor = Resistor(2000, 1950, 1, "parallel")
     # Rs as six units in parallel, because each head's contact adds about
     # 3 ohm in the extracted netlist, where the model leaves its own contacts
     # out, and six heads keep gm3 times the wiring under 0.02; 4.65 um units
