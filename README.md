@@ -226,23 +226,23 @@ rows with the wiring's capacitance alone, and the benches that no row reads.
 ## Status
 
 The primitives of the library are built, clean in DRC and LVS and
-characterised in `signoff run signoff/primitives.toml`, 48 cells, which
-ended in `SIGNOFF PASS` on 2026-12-23. Five cells with fingers under 1 um
-were added since. All 53 cells pass DRC and LVS in `signoff run
-signoff/primitives.toml --only drc,lvs` of 2026-12-23, but the whole run has
-not been repeated with them.
+characterised in `signoff run signoff/primitives.toml`, 59 cells, which
+ended in `SIGNOFF PASS` on 2026-12-23.
 
-The front-end is drawn from these primitives with a supply mesh, clean in
-DRC and LVS, and signed off on the netlist with the wiring's resistance. In
-`signoff run signoff/tia.toml` on 2026-12-23 every binding row holds at
-every corner but the bandwidth: 5.71 GHz at ss_hot to 7.04 GHz, and 6.26 GHz
-to 6.41 GHz over the 30 samples, against 7 GHz. The supply and source
-wiring meets its own rules (IR drop, gm·R and current density), as
-`doc/tia_layout.md` records with the runs behind each figure. The
-bandwidth, the fault that needs it to hold, the stretch rows and the
-interconnect corners stand in `signoff/pending`, so the run ends in
-`SIGNOFF OPEN`. The Verilog-A model and the datasheet were fitted to the
-capacitance-only sign-off of 2026-12-22 and are not refitted yet.
+The front-end is drawn from these primitives with a supply mesh and a
+redrawn signal tier, clean in DRC and LVS, and signed off on the netlist
+with the wiring's resistance. In run U (`signoff run signoff/tia.toml` on
+2026-12-23 at commit 6316890) every binding row holds at every corner and
+under mismatch: the bandwidth is 7.11 GHz at ss_hot to 8.99 GHz, and
+7.88 GHz to 8.15 GHz over the 30 samples, and every planted fault fails its
+check. The supply, source and signal wiring, the current density and the
+interconnect corners are the project's own checks, which
+`doc/tia_layout.md` records with the runs behind each figure. What stays
+open (the bandwidth's 5 % margin, the group-delay ripple, the high
+interconnect variant at ss_hot, the signal nets' allowances and the views
+not refitted) stands in `signoff/pending` under the project's own keys. The
+Verilog-A model and the datasheet were fitted to the capacitance-only
+sign-off of 2026-12-22 and are not refitted yet.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.

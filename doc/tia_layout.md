@@ -656,6 +656,89 @@ attempt 4 the area stayed over the stretch row's 10,000 µm², because the
 three MIM banks set the height of two tiers and Ct the width of the bottom
 one.
 
+### The sizing trade and run U
+
+The last two steps changed the sizing on the redrawn layout, each predicted
+on an extracted netlist before it was built (document Sizing of the
+front-end, section on the trade, for the first).
+
+| Step | Commit | What changed | Predicted at ss_hot | ss_hot, R and C | Worst transimpedance | Area |
+| --- | --- | --- | --- | --- | --- | --- |
+| 8 | 6a61e91 | Rs units 4.9 µm long and Cs squares 13.77 µm, keeping Rs·Cs | +0.05 GHz, −0.26 dB | 6.967 GHz (run T) | 47.55 dBΩ (ff_hot) | 9,895 µm² |
+| 9 | 6316890 | RL 1.95 µm long | +0.15 GHz, −0.48 dB | 7.113 GHz (run U) | 47.07 dBΩ (ff_hot) | 9,895 µm² |
+
+Run T is `signoff run signoff/tia.toml` on 2026-12-23 at the merge of the
+redrawn layout with step 8, and run U the same run at commit 6316890. Step
+9 was predicted by editing RL's length in copies of run T's extracted
+netlist and running its ac decks again (7.113 GHz and 47.07 dBΩ), which run
+U then gave. It trades 0.48 dB for 0.15 GHz, about 0.3 GHz a dB as the
+sizing front said. The transimpedance keeps 1.07 dB over its row at ff_hot,
+against a sigma of 0.18 dB over run U's 30 samples.
+
+Run U (6 min 31 s on eight cores) meets every binding row at every corner
+and under mismatch, and every planted fault fails its check, `m2_half_width`
+among them (6.25 GHz at ss_hot). Its only failures were the open items that
+no longer had anything under them, which were then taken out of
+`signoff/pending`. The rows below come from run U, from `signoff sim
+signoff/tia.toml ac noise dc --schematic --samples 0` and from `signoff sim
+signoff/tia_c.toml ac noise dc --samples 0`, all on 2026-12-23 at commit
+6316890.
+
+| Row | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance (dBΩ) | schematic | 47.71 | 48.52 | 47.76 | 47.48 | 46.73 | 47.73 | 47.79 |
+| transimpedance (dBΩ) | C only | 47.68 | 48.49 | 47.72 | 47.46 | 46.70 | 47.70 | 47.77 |
+| transimpedance (dBΩ) | R and C | 48.02 | 48.81 | 48.05 | 47.81 | 47.07 | 48.04 | 48.10 |
+| bandwidth (GHz) | schematic | 10.046 | 9.395 | 8.938 | 11.150 | 10.666 | 9.993 | 10.163 |
+| bandwidth (GHz) | C only | 8.368 | 7.771 | 7.361 | 9.393 | 8.937 | 8.310 | 8.481 |
+| bandwidth (GHz) | R and C | 8.048 | 7.515 | 7.113 | 8.986 | 8.543 | 7.994 | 8.157 |
+| noise (µA) | schematic | 1.641 | 1.448 | 1.712 | 1.657 | 1.963 | 1.639 | 1.638 |
+| noise (µA) | C only | 1.473 | 1.292 | 1.529 | 1.494 | 1.765 | 1.468 | 1.469 |
+| noise (µA) | R and C | 1.430 | 1.260 | 1.486 | 1.446 | 1.707 | 1.425 | 1.427 |
+| power (mW) | schematic | 4.455 | 3.617 | 3.775 | 5.353 | 5.523 | 4.354 | 4.545 |
+| power (mW) | C only | 4.455 | 3.617 | 3.775 | 5.353 | 5.523 | 4.354 | 4.545 |
+| power (mW) | R and C | 4.481 | 3.640 | 3.784 | 5.402 | 5.549 | 4.382 | 4.568 |
+| wakeup (ns) | R and C | 13.46 | 17.28 | 16.81 | 10.97 | 10.72 | 13.98 | 13.47 |
+| pd_current (µA) | schematic | 0.03597 | 0.001128 | 0.09018 | 0.05609 | 1.873 | 0.02855 | 0.06801 |
+| pd_current (µA) | C only | 0.03581 | 0.001094 | 0.09011 | 0.05563 | 1.872 | 0.02838 | 0.0678 |
+| pd_current (µA) | R and C | 0.03581 | 0.001094 | 0.09011 | 0.05563 | 1.872 | 0.02838 | 0.0678 |
+
+| Bandwidth lost | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| to wiring capacitance | 16.7 % | 17.3 % | 17.6 % | 15.8 % | 16.2 % | 16.8 % | 16.6 % |
+| to wiring resistance | 3.8 % | 3.3 % | 3.4 % | 4.3 % | 4.4 % | 3.8 % | 3.8 % |
+
+Over the 30 samples at tt run U gives 7.88 GHz to 8.15 GHz and 47.67 dBΩ to
+48.42 dBΩ, a sigma of 4.95 mV on the output level and 0.18 dB on the
+transimpedance. The group-delay ripple is 34.8 ps to 46.3 ps, a stretch row
+still missed, and the eye opening 75.8 % to 82.8 %. The block's bounding box
+is 9,895 µm², under the stretch row's 10,000 µm².
+
+The transimpedance with R and C is about 0.35 dB above the schematic's,
+because the wiring of `in` and `n1` between M1's gates, the inverter's
+drains and Rf's ends (12.8 Ω and 10.8 Ω, mostly Rf's single contact bar and
+the gate contacts) adds to Rf. The loss to resistance, 3.3 % to 4.4 %,
+stays over the plan's 2 % to 2.5 %, and the loss to capacitance, 15.8 % to
+17.6 %, over its 6.5 %, so the bandwidth at ss_hot keeps only 1.6 % over
+its row where the plan wanted 5 % (`plan:goal:bandwidth_margin`).
+
+On run U's folder (2026-12-23) the project's own checks give:
+
+| Check | Figure |
+| --- | --- |
+| `make signal-nets`, resistance | `in` 7.6 Ω to M1's gates and 12.8 Ω to Rf, `n1` 7.2 Ω and 10.8 Ω, g2 9.5 Ω, `n2` 12.4 Ω and 7.2 Ω, `out` 2.1 Ω |
+| `make signal-nets`, wiring capacitance | g2 23.0 fF, `out` 24.9 fF, `n2` 10.5 fF, `in` 15.2 fF, `s3` 41.9 fF, `n1` 19.9 fF |
+| `make source-wiring ir-drop` | M3's loops 2.465 Ω through Rs and 1.290 Ω through Cs, gm·R at most 0.0194, every source within 2.5 mV |
+| `make current-density` | no item of 65,935 over its limit |
+| `make interconnect` | 6.69 GHz at ss_hot and 7.06 GHz at ss_cold at the high variant at 85 °C, 46.87 dBΩ at ff_hot at the low one |
+| `make rings`, `make capacitance` | both rings closed, every net's estimate within a factor of 1.25 |
+
+The crossing runs (`signoff sim signoff/tia_crossings.toml ac dc --samples
+0`, 2026-12-23, same commit) give 7.15 GHz and 48.34 dBΩ at ss_cold with
+1.14 V, 8.20 GHz and 46.67 dBΩ at ff_hot with 1.14 V, 7.93 GHz and
+46.72 dBΩ for ss MOS with bcs passives, and 8.21 GHz and 49.34 dBΩ for ff
+MOS with wcs passives, so every crossing holds both rows.
+
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which
