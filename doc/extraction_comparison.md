@@ -272,6 +272,36 @@ about 0.09 dB of the 0.13 dB by which KLayout's transimpedance is lower.
 Neither extractor reproduces the kit's split exactly, and the error left is
 about 1 % of Rf on either side.
 
+## On the redrawn signal tier (run U)
+
+The comparison was run again on the layout of run U (`signoff run
+signoff/tia.toml` on 2026-12-23 at commit 6316890), which has the redrawn
+signal tier, the shorter drain Metal2 of M3, M4, the sink and the input
+stage, and the sizing of steps 8 and 9 of the layout document. The commands
+were `make kpex kpex-compare kpex-rerun SIGNOFF_RUN=<run U's folder>` on the
+same day, on the same build as run U.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bandwidth, Magic (GHz) | 8.048 | 7.515 | 7.113 | 8.986 | 8.543 | 7.994 | 8.157 |
+| bandwidth, KLayout (GHz) | 8.233 | 7.693 | 7.292 | 9.173 | 8.736 | 8.179 | 8.341 |
+| change | +2.3 % | +2.4 % | +2.5 % | +2.1 % | +2.3 % | +2.3 % | +2.3 % |
+| transimpedance, change (dB) | −0.17 | −0.16 | −0.16 | −0.19 | −0.19 | −0.17 | −0.17 |
+| power, change | +0.2 % | +0.2 % | +0.2 % | +0.2 % | +0.2 % | +0.2 % | +0.2 % |
+
+No corner differs by more than 5 % in bandwidth, and the gap is about half
+of run S's, because the redraw took away much of the side-to-side coupling
+of strapped columns at the gate pitch, which is where the two tools count
+differently (section Why the bandwidths differ). The largest remaining
+differences in capacitance are still of that kind: `n1` to `vss` is
+35 % lower in KLayout's netlist, `out` to `vss` 17.5 % and `n2` to `s3`
+41.5 %. The group-delay ripple moves by at most 5.8 % (ff_hot). The signal
+paths into gates read 12 Ω to 14 Ω higher in KLayout's netlist, which is
+the gate poly that only KLayout-PEX extracts, and the paths to Rf's ends
+2.25 Ω lower each, which is the difference in the heads' contacts. As on
+run S, Magic's netlist is the pessimistic one, so signoff's 7.11 GHz at
+ss_hot stands on the safe side.
+
 ## The first layout
 
 On the first layout (2026-12-22), signoff extracted capacitance only, and the
