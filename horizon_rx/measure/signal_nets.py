@@ -32,7 +32,7 @@ from pathlib import Path
 
 from . import source_wiring
 from .capacitance import CapacitanceError, read_capacitors
-from .source_wiring import Role, SourceWiringError, matches, net_resistors, solve
+from .source_wiring import Role, SourceWiringError, net_resistors, solve
 
 
 class SignalNetError(ValueError):
@@ -104,13 +104,10 @@ PATHS = (
 
 def fingers(netlist, name):
     """Every device of the netlist that is one finger of the role `name`."""
-    role = ROLES[name]
-    found = [device for device in netlist.devices if matches(device, role)]
-    if not found:
-        gate = f" with its gate on {role.gate}" if role.gate else ""
-        raise SignalNetError(f"{netlist.name} has no {role.model} between {' and '.join(sorted(role.ends))}"
-                             f"{gate}, so {name} is not found")
-    return found
+    try:
+        return source_wiring.fingers(netlist, name, ROLES)
+    except SourceWiringError as error:
+        raise SignalNetError(str(error)) from None
 
 
 def terminals(netlist, end, net):

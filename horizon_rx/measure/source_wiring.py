@@ -182,11 +182,11 @@ def matches(device, role):
     return role.gate is None or net_of(device.nodes[1]) == role.gate
 
 
-def fingers(netlist, role):
+def fingers(netlist, role, roles=ROLES):
     """Every device of the netlist that is one finger of `role`."""
-    found = [device for device in netlist.devices if matches(device, ROLES[role])]
+    found = [device for device in netlist.devices if matches(device, roles[role])]
     if not found:
-        wanted = ROLES[role]
+        wanted = roles[role]
         gate = f" with its gate on {wanted.gate}" if wanted.gate else ""
         raise SourceWiringError(f"{netlist.name} has no {wanted.model} between "
                                 f"{' and '.join(sorted(wanted.ends))}{gate}, so {role} is not found")
