@@ -922,3 +922,21 @@ The eye and noise benches now take most of the spec stage. If the margin
 is needed, `.option klu` in the ac and dc decks gave the same figures in
 about a third of the time (run D above), and the noise bench cannot use
 it.
+
+### Two-core CI time on the final layout
+
+A clean clone of commit 31c6855 (the layout and sizing of run U), run with
+`CI=true taskset -c 0,1 bash .ci/run` and an empty HOME on 2026-12-23 (run
+C3), was green in 25 min 52 s, against the 60-minute limit, and both
+configurations ended in `SIGNOFF PASS`. The redrawn layout's netlist holds
+about 3,100 resistors against 5,209, which is most of the gain over run C2.
+The stage times below are those that signoff and the checks print.
+
+| Part of run C3 | Minutes |
+| --- | --- |
+| pytest before signoff | 2.6 |
+| `signoff run signoff/primitives.toml`, 59 cells | about 2.3 |
+| spec stage of `signoff run signoff/tia.toml` | 12.2 |
+| faults stage | 6.0 |
+| `make interconnect` | 2.4 |
+| whole run | 25.9 |
