@@ -935,7 +935,7 @@ The stage times below are those that signoff and the checks print.
 | Part of run C3 | Minutes |
 | --- | --- |
 | pytest before signoff | 2.6 |
-| `signoff run signoff/primitives.toml`, 59 cells | about 2.3 |
+| `signoff run signoff/primitives.toml`, 59 cells | about 2.6 |
 | spec stage of `signoff run signoff/tia.toml` | 12.2 |
 | faults stage | 6.0 |
 | `make interconnect` | 2.4 |
