@@ -20,9 +20,9 @@ with 1.14 V against the transimpedance at every case, the power at ff_hot,
 the sink's headroom at ss_cold with 1.14 V and the peaking. That search ran
 from exploration scripts that are not part of the project, so it cannot be
 repeated from the repository. Every table of the study below was run again
-on 2026-12-23 through the command named above it, with the committed sizing,
-which carries both trades made on the extracted netlist (see the last two
-sections). Each took under 30 s on two cores. Only the first table and the
+on 2026-12-23 through the command named above it, with the sizing of
+commit 6316890, which carries every trade made on the extracted netlist (see
+the last three sections). Each took under 30 s on two cores. Only the first table and the
 power-down budget belong to the schematic before those trades.
 
 ## Schematic figures against the specification
@@ -59,20 +59,21 @@ row is missed at every corner.
 
 | Budget | Figure on the schematic | State |
 | --- | --- | --- |
-| supply current 4.6 mA at ff_hot | 4.593 mA | met, 0.007 mA left |
-| bandwidth 7.8 GHz at ss_cold, ss_hot and ss_cold with 1.14 V | 9.21, 8.76 and 8.76 GHz | met |
-| transimpedance 48 dBΩ at ff_hot and with ss MOS and bcs passives | 47.23 and 46.89 dBΩ | missed, spent on bandwidth after layout |
-| noise 2.0 µA at ff_hot to its own bandwidth | 1.89 µA | met |
-| sink saturated with 50 mV after 3 sigma | 80.7 mV at ss_hot, 83.8 mV at ss_cold with 1.14 V | met with the measured sigma and at the row's 15 mV |
-| wake-up within 20 ns | 14.52 ns, 15.30 ns at ss_cold with 1.14 V | met |
+| supply current 4.6 mA at ff_hot | 4.603 mA | missed by 0.003 mA, and power holds at 5.55 mW with R and C (run U) |
+| bandwidth 7.8 GHz at ss_cold, ss_hot and ss_cold with 1.14 V | 9.40, 8.94 and 8.94 GHz | met |
+| transimpedance 48 dBΩ at ff_hot and with ss MOS and bcs passives | 46.73 and 46.38 dBΩ | missed, spent on bandwidth after layout |
+| noise 2.0 µA at ff_hot to its own bandwidth | 1.95 µA | met |
+| sink saturated with 50 mV after 3 sigma | 93.0 mV at ss_hot, 94.2 mV at ss_cold with 1.14 V | met with the measured sigma and at the row's 15 mV |
+| wake-up within 20 ns | 14.51 ns, 15.29 ns at ss_cold with 1.14 V | met |
 | power-down current 5 µA at ff_hot | 1.86 µA | met |
 
 The schematic now misses its transimpedance budget. That budget kept 1 dB
 for the wiring, but on the extracted netlist the wiring raises the
 transimpedance instead, so the trades after layout spent that 1 dB on
-bandwidth. The rows bind on the extracted netlist, where the last section
-holds 47 dBΩ at both cases. On the schematic, ss MOS with bcs passives is
-0.89 dB above the 46 dBΩ row.
+bandwidth. The rows bind on the extracted netlist, where run U gives
+47.07 dBΩ at ff_hot and 46.72 dBΩ with ss MOS and bcs passives (last
+section). On the schematic, ss MOS with bcs passives is 0.38 dB above the
+46 dBΩ row.
 
 ## Two input stages
 
@@ -83,17 +84,17 @@ factor of 2.9 towards ss_cold, where its bandwidth drops to 5.4 GHz. The
 AC-coupled stage's current moves only with the reference, by 1.5 times
 between those corners, so it keeps its bandwidth. It is the stage built.
 
-`python -m horizon_rx.sizing.study input_stages`: the self-biased inverter has M1 22 and M2 22 fingers of 4 um and 3.375 um against 8 and 8 in the AC-coupled stage, the closest of 16 scalings to its 4.593 mA at ff_hot
+`python -m horizon_rx.sizing.study input_stages`: the self-biased inverter has M1 22 and M2 22 fingers of 4 um and 3.375 um against 8 and 8 in the AC-coupled stage, the closest of 16 scalings to its 4.603 mA at ff_hot
 
 | corner | AC-coupled Zt (dBΩ) | AC-coupled bandwidth (GHz) | AC-coupled supply (mA) | self-biased Zt (dBΩ) | self-biased bandwidth (GHz) | self-biased supply (mA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 48.22 | 9.84 | 3.705 | 46.52 | 6.48 | 2.715 |
-| ss_cold | 49.05 | 9.21 | 3.008 | 45.31 | 5.41 | 1.596 |
-| ss_hot | 48.28 | 8.76 | 3.139 | 46.23 | 5.84 | 2.093 |
-| ff_cold | 47.99 | 10.92 | 4.452 | 46.94 | 7.23 | 3.802 |
-| ff_hot | 47.23 | 10.44 | 4.593 | 46.93 | 7.36 | 4.632 |
-| sf | 48.25 | 9.79 | 3.621 | 46.68 | 6.54 | 2.717 |
-| fs | 48.31 | 9.96 | 3.779 | 46.47 | 6.46 | 2.696 |
+| tt | 47.71 | 10.05 | 3.713 | 45.99 | 6.58 | 2.718 |
+| ss_cold | 48.52 | 9.40 | 3.014 | 44.76 | 5.47 | 1.598 |
+| ss_hot | 47.76 | 8.94 | 3.146 | 45.68 | 5.92 | 2.095 |
+| ff_cold | 47.48 | 11.16 | 4.461 | 46.41 | 7.34 | 3.806 |
+| ff_hot | 46.73 | 10.67 | 4.603 | 46.40 | 7.49 | 4.638 |
+| sf | 47.73 | 10.00 | 3.628 | 46.14 | 6.64 | 2.720 |
+| fs | 47.79 | 10.17 | 3.787 | 45.93 | 6.55 | 2.699 |
 
 ## Where the bandwidth is held
 
@@ -108,14 +109,14 @@ now loses 0.2 dB to 0.9 dB and peaks by about 2 dB, and Rf is about 350 Ω.
 
 | case | n1 DC (V) | out DC alone less in the block (mV) | back-end gain (dB) | back-end bandwidth (GHz) | back-end peaking (dB) | Zt at n1 (dBΩ) | bandwidth at n1 (GHz) | Zt at out (dBΩ) | bandwidth at out (GHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.694 | 0.00 | -0.53 | 16.25 | 1.99 | 48.77 | 8.93 | 48.22 | 9.84 |
-| ss_cold | 0.729 | 0.00 | -0.40 | 15.04 | 2.23 | 49.46 | 8.32 | 49.05 | 9.21 |
-| ss_hot | 0.704 | 0.00 | -0.91 | 14.30 | 2.08 | 49.21 | 8.00 | 48.28 | 8.76 |
-| ff_cold | 0.676 | 0.00 | -0.22 | 18.24 | 1.84 | 48.21 | 9.89 | 47.99 | 10.92 |
-| ff_hot | 0.651 | 0.00 | -0.71 | 17.40 | 1.72 | 47.95 | 9.57 | 47.23 | 10.44 |
-| sf | 0.719 | 0.00 | -0.50 | 16.02 | 1.97 | 48.76 | 8.93 | 48.25 | 9.79 |
-| fs | 0.668 | 0.00 | -0.48 | 16.60 | 2.05 | 48.80 | 8.96 | 48.31 | 9.96 |
-| ss_cold_1v14 | 0.714 | 0.00 | -0.71 | 14.24 | 2.01 | 49.31 | 8.03 | 48.59 | 8.76 |
+| tt | 0.694 | 0.00 | -1.05 | 16.92 | 2.09 | 48.77 | 9.00 | 47.71 | 10.05 |
+| ss_cold | 0.729 | 0.00 | -0.93 | 15.64 | 2.32 | 49.46 | 8.39 | 48.52 | 9.40 |
+| ss_hot | 0.704 | 0.00 | -1.44 | 14.87 | 2.17 | 49.21 | 8.06 | 47.76 | 8.94 |
+| ff_cold | 0.676 | 0.00 | -0.73 | 19.00 | 1.95 | 48.21 | 9.97 | 47.48 | 11.16 |
+| ff_hot | 0.651 | 0.00 | -1.21 | 18.12 | 1.83 | 47.95 | 9.64 | 46.73 | 10.67 |
+| sf | 0.719 | 0.00 | -1.02 | 16.67 | 2.07 | 48.76 | 9.00 | 47.73 | 10.00 |
+| fs | 0.668 | 0.00 | -1.00 | 17.28 | 2.15 | 48.80 | 9.04 | 47.79 | 10.17 |
+| ss_cold_1v14 | 0.714 | 0.00 | -1.24 | 14.81 | 2.09 | 49.31 | 8.10 | 48.06 | 8.94 |
 
 ## Degeneration at the acceptance cases
 
@@ -134,11 +135,11 @@ it is.
 
 | case | figure | at least | verdict | gm3 (mS) | Rs (Ω) | RL (Ω) | gm3 Rs | RL/Rs (dB) | post-amplifier gain (dB) | gain less RL/Rs (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | bandwidth 9.21 GHz | 7.8 GHz | met | 7.09 | 121.6 | 333.1 | 0.86 | 8.76 | 1.12 | -7.63 |
-| ss_hot | bandwidth 8.76 GHz | 7.8 GHz | met | 6.65 | 122.9 | 334.9 | 0.82 | 8.71 | 0.72 | -7.98 |
-| ss_cold_1v14 | bandwidth 8.76 GHz | 7.8 GHz | met | 6.68 | 121.6 | 333.1 | 0.81 | 8.76 | 0.85 | -7.90 |
-| ff_hot | Zt 47.23 dBΩ | 48 dBΩ | missed | 8.50 | 101.6 | 280.0 | 0.86 | 8.81 | 0.97 | -7.84 |
-| ss_bcs | Zt 46.89 dBΩ | 48 dBΩ | missed | 7.78 | 100.8 | 279.2 | 0.78 | 8.85 | 0.77 | -8.08 |
+| ss_cold | bandwidth 9.40 GHz | 7.8 GHz | met | 7.10 | 121.6 | 311.9 | 0.86 | 8.18 | 0.59 | -7.60 |
+| ss_hot | bandwidth 8.94 GHz | 7.8 GHz | met | 6.66 | 122.9 | 313.4 | 0.82 | 8.13 | 0.19 | -7.94 |
+| ss_cold_1v14 | bandwidth 8.94 GHz | 7.8 GHz | met | 6.69 | 121.6 | 311.9 | 0.81 | 8.18 | 0.32 | -7.87 |
+| ff_hot | Zt 46.73 dBΩ | 48 dBΩ | missed | 8.52 | 101.6 | 262.4 | 0.87 | 8.25 | 0.45 | -7.79 |
+| ss_bcs | Zt 46.38 dBΩ | 48 dBΩ | missed | 7.79 | 100.8 | 261.8 | 0.79 | 8.29 | 0.25 | -8.04 |
 
 ## DC stack at the output
 
@@ -152,15 +153,15 @@ limit of 15 mV every case keeps 53 mV or more.
 
 | case | v(n1) (V) | v(n2) (V) | v(out) (V) | sink vds (V) | sink vdsat (V) | vds - vdsat (mV) | less 3 x 5.76 mV (mV) | at least 50 mV | less 3 x 15 mV, the row's limit (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 0.729 | 0.978 | 0.306 | 0.306 | 0.180 | 125.8 | 108.5 | met | 80.8 |
-| ss_cold_1v14 | 0.714 | 0.937 | 0.277 | 0.277 | 0.176 | 101.1 | 83.8 | met | 56.1 |
-| tt | 0.694 | 0.948 | 0.323 | 0.323 | 0.204 | 119.1 | 101.9 | met | 74.1 |
-| ss_hot | 0.704 | 0.959 | 0.324 | 0.324 | 0.226 | 98.0 | 80.7 | met | 53.0 |
-| ff_cold | 0.676 | 0.930 | 0.329 | 0.329 | 0.200 | 129.3 | 112.0 | met | 84.3 |
-| ff_hot | 0.651 | 0.911 | 0.348 | 0.348 | 0.248 | 99.9 | 82.6 | met | 54.9 |
-| sf | 0.719 | 0.952 | 0.307 | 0.307 | 0.202 | 104.7 | 87.4 | met | 59.7 |
-| fs | 0.668 | 0.945 | 0.341 | 0.341 | 0.206 | 135.9 | 118.6 | met | 90.9 |
-| worst (ss_hot) | 0.704 | 0.959 | 0.324 | 0.324 | 0.226 | 98.0 | 80.7 | met | 53.0 |
+| ss_cold | 0.729 | 0.991 | 0.318 | 0.318 | 0.180 | 137.3 | 120.0 | met | 92.3 |
+| ss_cold_1v14 | 0.714 | 0.950 | 0.287 | 0.287 | 0.176 | 111.5 | 94.2 | met | 66.5 |
+| tt | 0.694 | 0.963 | 0.336 | 0.336 | 0.204 | 131.8 | 114.5 | met | 86.8 |
+| ss_hot | 0.704 | 0.974 | 0.336 | 0.336 | 0.226 | 110.3 | 93.0 | met | 65.3 |
+| ff_cold | 0.676 | 0.946 | 0.342 | 0.342 | 0.200 | 142.7 | 125.4 | met | 97.7 |
+| ff_hot | 0.651 | 0.928 | 0.362 | 0.362 | 0.248 | 114.2 | 96.9 | met | 69.2 |
+| sf | 0.719 | 0.967 | 0.319 | 0.319 | 0.202 | 117.2 | 99.9 | met | 72.2 |
+| fs | 0.668 | 0.961 | 0.354 | 0.354 | 0.206 | 148.7 | 131.4 | met | 103.7 |
+| worst (ss_hot) | 0.704 | 0.974 | 0.336 | 0.336 | 0.226 | 110.3 | 93.0 | met | 65.3 |
 
 ## Reference current and supply current
 
@@ -176,17 +177,17 @@ outside the specification's corners, which hold the supply at 1.2 V.
 
 | case | Iref (uA) | Iref / tt | reference (mA) | pb branch (mA) | input stage M2 (mA) | post-amplifier M3 (mA) | follower sink (mA) | rest (uA) | total (mA) | against 4.6 mA at ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 79.85 | 1.000 | 0.080 | 0.186 | 1.799 | 0.823 | 0.818 | 0.00 | 3.705 |  |
-| ss_cold | 68.57 | 0.859 | 0.069 | 0.153 | 1.439 | 0.667 | 0.680 | 0.00 | 3.008 |  |
-| ss_hot | 69.18 | 0.866 | 0.069 | 0.157 | 1.491 | 0.719 | 0.703 | 0.00 | 3.139 |  |
-| ff_cold | 93.11 | 1.166 | 0.093 | 0.223 | 2.199 | 0.968 | 0.969 | 0.00 | 4.452 |  |
-| ff_hot | 93.20 | 1.167 | 0.093 | 0.226 | 2.255 | 1.034 | 0.985 | 0.05 | 4.593 | met, 0.007 mA left |
-| sf | 77.70 | 0.973 | 0.078 | 0.183 | 1.769 | 0.810 | 0.782 | 0.00 | 3.621 |  |
-| fs | 81.99 | 1.027 | 0.082 | 0.188 | 1.822 | 0.832 | 0.855 | 0.00 | 3.779 |  |
-| ss_cold_1v14 | 62.97 | 0.789 | 0.063 | 0.137 | 1.265 | 0.608 | 0.615 | 0.00 | 2.688 |  |
-| ff_hot_1v14 | 86.69 | 1.086 | 0.087 | 0.207 | 2.036 | 0.960 | 0.907 | 0.05 | 4.197 |  |
-| ss_cold_1v26 | 74.20 | 0.929 | 0.074 | 0.169 | 1.618 | 0.725 | 0.747 | 0.00 | 3.334 |  |
-| ff_hot_1v26 | 99.75 | 1.249 | 0.100 | 0.245 | 2.478 | 1.106 | 1.065 | 0.05 | 4.993 |  |
+| tt | 79.85 | 1.000 | 0.080 | 0.186 | 1.799 | 0.825 | 0.823 | 0.00 | 3.713 |  |
+| ss_cold | 68.57 | 0.859 | 0.069 | 0.153 | 1.439 | 0.669 | 0.685 | 0.00 | 3.014 |  |
+| ss_hot | 69.18 | 0.866 | 0.069 | 0.157 | 1.491 | 0.721 | 0.707 | 0.00 | 3.146 |  |
+| ff_cold | 93.11 | 1.166 | 0.093 | 0.223 | 2.199 | 0.971 | 0.975 | 0.00 | 4.461 |  |
+| ff_hot | 93.20 | 1.167 | 0.093 | 0.226 | 2.255 | 1.037 | 0.992 | 0.05 | 4.603 | missed, -0.003 mA left |
+| sf | 77.70 | 0.973 | 0.078 | 0.183 | 1.769 | 0.812 | 0.787 | 0.00 | 3.628 |  |
+| fs | 81.99 | 1.027 | 0.082 | 0.188 | 1.822 | 0.834 | 0.860 | 0.00 | 3.787 |  |
+| ss_cold_1v14 | 62.97 | 0.789 | 0.063 | 0.137 | 1.265 | 0.610 | 0.618 | 0.00 | 2.693 |  |
+| ff_hot_1v14 | 86.69 | 1.086 | 0.087 | 0.207 | 2.036 | 0.964 | 0.913 | 0.05 | 4.206 |  |
+| ss_cold_1v26 | 74.20 | 0.929 | 0.074 | 0.169 | 1.618 | 0.727 | 0.752 | 0.00 | 3.341 |  |
+| ff_hot_1v26 | 99.75 | 1.249 | 0.100 | 0.245 | 2.478 | 1.110 | 1.071 | 0.05 | 5.004 |  |
 
 The sizing's own prediction of the supply current at ff_hot, from each
 branch simulated apart at its own drain voltage, is 4.581 mA against 4.593 mA
@@ -205,14 +206,14 @@ sink) adds about as much again in quadrature. The total stays under the
 
 | corner | bandwidth (GHz) | total (uA rms) | at most 2 uA | Rf (uA) | M1 and M2 (uA) | Rb and bias diode (uA) | Rs (uA) | M3 (uA) | RL (uA) | follower M4 (uA) | sink (uA) | reference and other mirrors (uA) | switches and logic (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 9.84 | 1.598 | met | 0.826 | 0.833 | 0.208 | 0.344 | 0.582 | 0.530 | 0.416 | 0.357 | 0.310 | 0.024 |
-| ss_cold | 9.21 | 1.407 | met | 0.738 | 0.746 | 0.174 | 0.287 | 0.511 | 0.458 | 0.353 | 0.307 | 0.278 | 0.021 |
-| ss_hot | 8.76 | 1.669 | met | 0.844 | 0.873 | 0.204 | 0.341 | 0.621 | 0.560 | 0.460 | 0.375 | 0.315 | 0.024 |
-| ff_cold | 10.92 | 1.600 | met | 0.842 | 0.825 | 0.229 | 0.367 | 0.570 | 0.530 | 0.398 | 0.352 | 0.309 | 0.025 |
-| ff_hot | 10.44 | 1.890 | met | 0.962 | 0.961 | 0.275 | 0.436 | 0.690 | 0.645 | 0.515 | 0.426 | 0.346 | 0.029 |
-| sf | 9.79 | 1.602 | met | 0.827 | 0.836 | 0.212 | 0.343 | 0.583 | 0.531 | 0.419 | 0.358 | 0.309 | 0.024 |
-| fs | 9.96 | 1.581 | met | 0.824 | 0.825 | 0.205 | 0.343 | 0.575 | 0.522 | 0.403 | 0.347 | 0.304 | 0.025 |
-| worst (ff_hot) | 10.44 | 1.890 | met | 0.962 | 0.961 | 0.275 | 0.436 | 0.690 | 0.645 | 0.515 | 0.426 | 0.346 | 0.029 |
+| tt | 10.05 | 1.645 | met | 0.837 | 0.858 | 0.209 | 0.345 | 0.593 | 0.553 | 0.442 | 0.379 | 0.328 | 0.025 |
+| ss_cold | 9.40 | 1.449 | met | 0.748 | 0.769 | 0.175 | 0.287 | 0.520 | 0.479 | 0.376 | 0.327 | 0.295 | 0.022 |
+| ss_hot | 8.94 | 1.719 | met | 0.856 | 0.900 | 0.205 | 0.342 | 0.633 | 0.585 | 0.490 | 0.399 | 0.334 | 0.024 |
+| ff_cold | 11.16 | 1.645 | met | 0.853 | 0.850 | 0.230 | 0.368 | 0.581 | 0.553 | 0.422 | 0.373 | 0.327 | 0.026 |
+| ff_hot | 10.67 | 1.945 | met | 0.974 | 0.990 | 0.276 | 0.438 | 0.703 | 0.673 | 0.547 | 0.452 | 0.367 | 0.030 |
+| sf | 10.00 | 1.649 | met | 0.838 | 0.861 | 0.213 | 0.344 | 0.594 | 0.554 | 0.446 | 0.380 | 0.328 | 0.025 |
+| fs | 10.17 | 1.627 | met | 0.835 | 0.851 | 0.206 | 0.344 | 0.586 | 0.545 | 0.428 | 0.369 | 0.322 | 0.025 |
+| worst (ff_hot) | 10.67 | 1.945 | met | 0.974 | 0.990 | 0.276 | 0.438 | 0.703 | 0.673 | 0.547 | 0.452 | 0.367 | 0.030 |
 
 ## Wake-up
 
@@ -230,18 +231,18 @@ by the window, and the prediction matches the bench within 2 %.
 
 | case | start-up (ns) | g2 at 90 % (ns) | slew (ns) | g2 swing (mV) | tau (ns) | E at slew end (mV) | window (ns) | E0 1 ns before opening (mV) | kick (mV) | band (mV) | kick against band | recovery (ns) | settle (ns) | window rule | wake predicted (ns) | wake measured (ns) | predicted / measured | at most 20 ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.85 | 5.34 | 2.49 | 880 | 0.86 | 88.0 | 11.14 | 0.55 | 9.59 | 3.23 | outside | 0.15 | 8.54 | met | 11.14 | 11.30 | 0.99 | met |
-| ss_cold | 3.06 | 7.09 | 4.03 | 913 | 1.06 | 91.3 | 14.32 | 0.47 | 8.75 | 3.06 | outside | 0.20 | 11.11 | met | 14.32 | 14.52 | 0.99 | met |
-| ss_hot | 3.39 | 6.63 | 3.24 | 908 | 1.07 | 90.8 | 14.13 | 0.42 | 8.72 | 3.24 | outside | 0.19 | 10.64 | met | 14.13 | 14.33 | 0.99 | met |
-| ff_cold | 2.51 | 4.10 | 1.58 | 847 | 0.72 | 84.7 | 8.69 | 0.79 | 10.47 | 3.29 | outside | 0.13 | 6.72 | met | 8.69 | 8.82 | 0.99 | met |
-| ff_hot | 3.32 | 3.91 | 0.59 | 834 | 0.83 | 83.4 | 8.73 | 1.12 | 10.15 | 3.48 | outside | 0.13 | 6.87 | met | 8.73 | 8.86 | 0.99 | met |
-| sf | 2.90 | 5.78 | 2.88 | 837 | 0.97 | 83.7 | 10.99 | 1.22 | 9.40 | 3.07 | outside | 0.15 | 9.36 | met | 10.99 | 11.14 | 0.99 | met |
-| fs | 2.80 | 4.83 | 2.03 | 921 | 0.81 | 92.1 | 11.31 | 0.34 | 10.21 | 3.41 | outside | 0.16 | 7.80 | met | 11.31 | 11.48 | 0.99 | met |
-| ss_cold_1v14 | 3.18 | 7.90 | 4.72 | 891 | 1.33 | 89.1 | 15.07 | 1.13 | 8.25 | 2.77 | outside | 0.23 | 13.05 | met | 15.07 | 15.30 | 0.99 | met |
-| ff_hot_1v14 | 3.37 | 4.18 | 0.81 | 812 | 0.86 | 81.2 | 8.97 | 1.26 | 9.05 | 3.19 | outside | 0.14 | 7.31 | met | 8.97 | 9.11 | 0.98 | met |
-| ss_cold_1v26 | 2.95 | 6.49 | 3.54 | 935 | 0.95 | 93.5 | 13.71 | 0.33 | 10.02 | 3.36 | outside | 0.17 | 10.03 | met | 13.71 | 13.88 | 0.99 | met |
-| ff_hot_1v26 | 3.26 | 3.68 | 0.42 | 856 | 0.80 | 85.6 | 8.51 | 1.03 | 11.02 | 3.77 | outside | 0.12 | 6.50 | met | 8.51 | 8.63 | 0.99 | met |
-| worst (ss_cold_1v14) | 3.18 | 7.90 | 4.72 | 891 | 1.33 | 89.1 | 15.07 | 1.13 | 8.25 | 2.77 | outside | 0.23 | 13.05 | met | 15.07 | 15.30 | 0.99 | met |
+| tt | 2.85 | 5.33 | 2.49 | 880 | 0.86 | 88.0 | 11.14 | 0.54 | 9.16 | 3.36 | outside | 0.15 | 8.48 | met | 11.14 | 11.29 | 0.99 | met |
+| ss_cold | 3.06 | 7.09 | 4.02 | 913 | 1.06 | 91.3 | 14.32 | 0.46 | 8.65 | 3.18 | outside | 0.19 | 11.05 | met | 14.32 | 14.51 | 0.99 | met |
+| ss_hot | 3.39 | 6.63 | 3.24 | 908 | 1.07 | 90.8 | 14.13 | 0.41 | 8.42 | 3.36 | outside | 0.19 | 10.58 | met | 14.13 | 14.32 | 0.99 | met |
+| ff_cold | 2.51 | 4.09 | 1.58 | 847 | 0.72 | 84.7 | 8.69 | 0.77 | 10.34 | 3.42 | outside | 0.12 | 6.68 | met | 8.69 | 8.81 | 0.99 | met |
+| ff_hot | 3.29 | 3.91 | 0.62 | 834 | 0.82 | 83.4 | 8.72 | 1.11 | 9.80 | 3.62 | outside | 0.13 | 6.82 | met | 8.72 | 8.85 | 0.99 | met |
+| sf | 2.90 | 5.77 | 2.88 | 837 | 0.96 | 83.7 | 10.99 | 1.20 | 8.91 | 3.19 | outside | 0.14 | 9.31 | met | 10.99 | 11.13 | 0.99 | met |
+| fs | 2.80 | 4.83 | 2.03 | 921 | 0.80 | 92.1 | 11.31 | 0.33 | 9.77 | 3.54 | outside | 0.16 | 7.76 | met | 11.31 | 11.47 | 0.99 | met |
+| ss_cold_1v14 | 3.18 | 7.89 | 4.71 | 891 | 1.32 | 89.1 | 15.07 | 1.11 | 8.08 | 2.87 | outside | 0.22 | 12.97 | met | 15.07 | 15.29 | 0.99 | met |
+| ff_hot_1v14 | 3.33 | 4.18 | 0.84 | 812 | 0.85 | 81.2 | 8.96 | 1.23 | 9.06 | 3.32 | outside | 0.14 | 7.25 | met | 8.96 | 9.10 | 0.98 | met |
+| ss_cold_1v26 | 2.95 | 6.48 | 3.54 | 935 | 0.95 | 93.5 | 13.71 | 0.32 | 9.64 | 3.49 | outside | 0.17 | 9.98 | met | 13.71 | 13.88 | 0.99 | met |
+| ff_hot_1v26 | 3.23 | 3.68 | 0.45 | 856 | 0.79 | 85.6 | 8.51 | 1.01 | 10.64 | 3.92 | outside | 0.12 | 6.44 | met | 8.51 | 8.63 | 0.99 | met |
+| worst (ss_cold_1v14) | 3.18 | 7.89 | 4.71 | 891 | 1.32 | 89.1 | 15.07 | 1.11 | 8.08 | 2.87 | outside | 0.22 | 12.97 | met | 15.07 | 15.29 | 0.99 | met |
 
 The one-shot's capacitor has its other plate on `vdd`, so its node rises with
 the supply and the one-shot fires at power-up as well. A run of the wake
@@ -291,19 +292,19 @@ from the wake transient.
 reference current (uA)           78.71     67.71     68.21     91.88     91.81     76.62     80.84
 bias branch (uA)                 186.3     154.3     158.6     221.9     224.2     182.4       190
 input stage (mA)                 1.789     1.438     1.501     2.182      2.24     1.768     1.812
-post-amplifier (mA)             0.8219    0.6698    0.7238    0.9645     1.029    0.8111    0.8314
-follower (mA)                   0.8199    0.6837    0.7052    0.9678    0.9811    0.7865    0.8534
-supply, from the equations (mA)     3.696     3.014     3.157     4.428     4.566     3.625     3.768
-supply, branches (mA)            3.695         3     3.133      4.44     4.581     3.612      3.77
+post-amplifier (mA)              0.825    0.6722    0.7268     0.968     1.033    0.8141    0.8346
+follower (mA)                   0.8233    0.6867     0.708    0.9722    0.9852      0.79    0.8569
+supply, from the equations (mA)     3.703     3.019     3.162     4.436     4.574     3.631     3.775
+supply, branches (mA)            3.703     3.006      3.14     4.449      4.59     3.619     3.778
 n1 (V)                          0.6908    0.7256    0.7014     0.672    0.6471    0.7157    0.6648
-n2 (V)                          0.9482    0.9769    0.9576    0.9308    0.9118    0.9515    0.9453
-out (V)                         0.3226    0.3055    0.3212    0.3292    0.3472    0.3059    0.3405
+n2 (V)                          0.9632    0.9903    0.9723    0.9467    0.9288    0.9664    0.9605
+out (V)                          0.335    0.3167    0.3333    0.3423    0.3611    0.3182    0.3531
 loop gain A                      13.16     14.76      12.8     13.26     11.47     13.67     12.91
 input resistance (ohm)            24.9     24.19     27.58     22.79     25.92     24.04     25.34
-transimpedance (dBohm)            48.5     49.35     48.62      48.2     47.46     48.57     48.54
-bandwidth (GHz)                  9.832     9.214     8.722     10.89     10.32     9.797     9.915
-noise (uA)                       1.535     1.354     1.587     1.557      1.83     1.528     1.539
-power (mW)                       4.434     3.599      3.76     5.328     5.497     4.334     4.524
+transimpedance (dBohm)           47.98     48.81     48.09     47.69     46.94     48.05     48.01
+bandwidth (GHz)                  10.03     9.395     8.892     11.12     10.53     9.994     10.12
+noise (uA)                       1.575      1.39      1.63     1.597     1.878     1.564     1.579
+power (mW)                       4.443     3.607     3.768     5.339     5.509     4.343     4.533
 power-down current (uA)        0.03541  0.001064   0.09379   0.05235      1.83   0.02696   0.07069
 start-up (ns)                    2.283       2.7     2.586     1.974     1.916     2.377     2.193
 reference time constant (ns)     0.581    0.5869    0.6943    0.5166    0.6188     0.583    0.5792
@@ -418,3 +419,29 @@ signoff/tia.toml noise dc --corner ff_hot --samples 0 -j 2`), over the
 budget before this change, and the 25 µW that the change saves does not
 bring it under. A sink of 20 units would save 0.1 mW more for 0.05 GHz.
 
+## The second trade, on the redrawn layout
+
+On the redrawn signal tier with the step above (run T, `signoff run
+signoff/tia.toml` on 2026-12-23 at the merge of the sizing) every row held
+but the bandwidth at ss_hot, 6.967 GHz. We edited copies of run T's
+extracted netlist and ran its ac decks again at tt, ss_cold, ss_hot and
+ff_hot (the same method as above, done with a script outside the project):
+
+| Candidate | Bandwidth at ss_hot | Bandwidth at ss_cold | Transimpedance at ff_hot |
+| --- | --- | --- | --- |
+| as extracted | 6.967 GHz | 7.359 GHz | 47.55 dBΩ |
+| Rf 1.05 µm | 7.046 GHz | 7.443 GHz | 47.19 dBΩ |
+| RL 1.95 µm | 7.113 GHz | 7.515 GHz | 47.07 dBΩ |
+| RL 1.9 µm | 7.163 GHz | 7.568 GHz | 46.90 dBΩ |
+
+RL buys about 0.3 GHz a dB where Rf buys 0.21 GHz, so we chose RL 1.95 µm,
+the shortest that keeps 47 dBΩ at ff_hot. Run U (`signoff run
+signoff/tia.toml` at commit 6316890) gave exactly the predicted 7.113 GHz
+and 47.07 dBΩ and met every binding row. With ss MOS and bcs passives the
+crossing run (`signoff sim signoff/tia_crossings.toml ac dc --samples 0`,
+same day) gives 46.72 dBΩ, so that case now keeps 0.72 dB over the row
+instead of the 1 dB that the trade's limits above asked for. We accept it
+because the measured mismatch is smaller than that budget assumed: the
+transimpedance's sigma over run U's 30 samples is 0.18 dB, so three sigma
+take 0.53 dB. The shorter RL also raises `n2` and `out` by 12 mV to 15 mV,
+which gives the sink 12 mV more headroom at ss_hot.
