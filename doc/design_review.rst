@@ -349,9 +349,12 @@ targets named in each row, run on that run's folder the same day.
      - The budget is chained at the high variant and 85 C. The mesh and the
        wide DC paths are drawn in this step, and the signal tier's wiring
        and the sizing follow.
-     - Not met yet. ``spec:bandwidth`` gives 5.71 GHz at ss_hot with R and C
-       (5.26 GHz before the mesh), and ``make interconnect`` 4.55 GHz at
-       ss_hot at the high variant. Both stand in ``signoff/pending``.
+     - Met at the typical variant in run U (``signoff run
+       signoff/tia.toml`` on 2026-12-23 at commit 6316890): 7.11 GHz at
+       ss_hot with R and C, after 5.71 GHz on the layout with the mesh.
+       ``make interconnect`` on run U's folder gives 7.06 GHz at ss_cold and
+       6.69 GHz at ss_hot at the high variant, and the second stands in
+       ``signoff/pending``.
    * - 20
      - The current-density check cannot read signoff's netlist, whose
        resistors are reduced to device terminals and carry no single wire's
@@ -387,9 +390,9 @@ targets named in each row, run on that run's folder the same day.
      - ``make source-wiring`` measures the supply and source paths (M1 0.95
        ohm, M2 1.19 ohm, the sink 1.36 ohm, M3 to Rs 2.22 ohm and to Cs 1.92
        ohm). ``make signal-nets`` measures each signal net's kept paths and
-       wiring capacitance against its allowance, and on run S (2026-12-23)
-       every net misses both, from 99.0 ohm on g2 down to 12.1 ohm on out,
-       each with its own row in ``signoff/pending``.
+       wiring capacitance against its allowance. On run U g2 (9.5 ohm) and
+       out (2.1 ohm) meet their resistance allowances, and the other nine
+       allowances stand in ``signoff/pending`` with their figures.
    * - 23
      - The supply mesh breaks the layout test that nothing crosses in or
        n1.
@@ -404,9 +407,10 @@ targets named in each row, run on that run's folder the same day.
      - The rule covers the wiring only, from M1's and M2's sources to the
        pins, from M3's sources to Rs and Cs, and from the sink's sources to
        vss.
-     - ``make ir-drop`` at tt: gm R 0.012 (M1), 0.008 (M2), 0.017 and 0.015
-       (M3 to Rs and Cs) and 0.010 (the sink), and at most 2.58 mV of drop at
-       any source.
+     - ``make source-wiring ir-drop`` at tt on run U's folder: gm R 0.0125
+       (M1), 0.0083 (M2), 0.0194 and 0.0101 (M3's loops through Rs and
+       through Cs to the vss pin) and 0.0101 (the sink), and at most 2.5 mV
+       of drop at any source.
    * - 25
      - Powered down, M1 carries only leakage and the input impedance rises
        to tens of kilohms, which a model compared only powered up never
@@ -416,3 +420,71 @@ targets named in each row, run on that run's folder the same day.
      - Not built yet. It belongs to the hand-over views' step, and the
        model in ``veriloga/tia.va`` is still the one fitted to the first
        layout.
+
+Review of the plan after the supply mesh
+----------------------------------------
+
+The layout with the supply mesh met every row but the bandwidth with R and
+C. One reader read the plan's budgets against that layout's shorting and
+removal study and found five serious faults, all taken into the plan. The
+last column gives where each is now covered, from run U (``signoff run
+signoff/tia.toml`` on 2026-12-23 at commit 6316890) and the make targets on
+its folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The budget joined its capacitance-only figure and its resistance loss
+       with "or" where the chain is a product.
+     - serious
+     - Both figures must hold, as a product, at the high variant.
+     - ``spec:bandwidth`` meets 7 GHz at every corner in run U (7.11 GHz at
+       ss_hot), and ``make interconnect`` gives 6.69 GHz at ss_hot at the
+       high variant, which stands in ``signoff/pending``. The loss to
+       resistance is 3.3 % to 4.4 % of the capacitance-only bandwidth
+       (``doc/tia_layout.md``, section The sizing trade and run U).
+   * - 27
+     - The 7.9 GHz capacitance-only figure had no measured support.
+     - serious
+     - Capacitance is held net by net to the removal study's ranking, and
+       the sizing trade is counted at about 0.4 GHz at most.
+     - ``make signal-nets`` holds each net's wiring capacitance against an
+       allowance from the study in the document Signal nets of the
+       front-end. The capacitance-only bandwidth at ss_hot is 7.36 GHz, and
+       the two sizing trades bought 0.20 GHz.
+   * - 28
+     - The transimpedance headroom was overstated, because 0.9 dB of it came
+       from the wiring of in in series with Rf.
+     - serious
+     - The headroom for the sizing trade is taken without that wiring.
+     - The trade held 47 dBOhm with in's wiring shorted. Run U gives
+       47.07 dBOhm at ff_hot and the crossing run 46.72 dBOhm with ss MOS
+       and bcs passives (``doc/sizing.md``).
+   * - 29
+     - The per-net resistance allowances came from scaling the first layout
+       and did not follow today's sensitivities, and g2 had none.
+     - serious
+     - About 4 ohm on in, 2 ohm on n1 and on each source loop, 4 ohm on n2
+       and out and 10 ohm on g2, and the source-wiring check covers the
+       whole bypass loop.
+     - ``make signal-nets`` and ``make source-wiring``, with their tests.
+       The measured slopes are in the document Signal nets of the front-end.
+   * - 30
+     - The T-coil gate named no interconnect variant and no meaning for an
+       attempt.
+     - serious
+     - An attempt is a committed change with its predicted gain and a whole
+       sign-off with resistance and the interconnect-corner check.
+     - The attempts are recorded in ``doc/tia_layout.md``, section Attempts
+       to meet the bandwidth after extraction. The typical variant holds
+       7 GHz at every corner and the high variant misses at ss_hot, so the
+       gate's second condition fires and the T-coil stays the first part of
+       the next release.
+
