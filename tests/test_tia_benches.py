@@ -167,6 +167,19 @@ def test_wake_deck_and_post_script_against_an_rc(tmp_path, deck, form):
         assert runs[run] == pytest.approx(1e9 * tau * math.log(100 * left), abs=0.01), run
 
 
+def test_wake_release_deck_and_post_script_against_an_rc(tmp_path):
+    # powered down at the start, the output is at 0 V and comes back to 0.6 V
+    # with tau = 4 kohm * 1.05 pF after pd falls at 5 ns; the run ends 65 ns later
+    _, failed, text = simulate(tmp_path, "tia_wake_release.sp", SLOW_RC)
+    assert not failed, text[-2000:]
+    time, out, pd = read_wrdata(tmp_path / "wake_release.txt")
+    assert out[0] == pytest.approx(0.0, abs=1e-3)
+    assert time[-1] == pytest.approx(70e-9, abs=1e-12)
+    assert pd[time < 5e-9].min() == pytest.approx(VDD) and pd[time > 5.1e-9].max() == pytest.approx(0, abs=1e-9)
+    tau = 4e3 * (1e-12 + C_LOAD)
+    assert run_figures(tmp_path, "release")["release"] == pytest.approx(1e9 * tau * math.log(100), abs=0.01)
+
+
 def test_wake_ramp_deck_and_post_script_against_an_rc(tmp_path):
     # the output follows vdd / 2 through the RC, so after a ramp of k for 10 ns
     # it is k tau (exp(10 ns / tau) - 1) exp(-(t - 50 ns) / tau) below 0.6 V,

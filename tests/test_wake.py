@@ -434,3 +434,55 @@ def test_post_as_a_command_exits_non_zero(tmp_path):
     assert done.returncode == 1 and "wake_ns" not in done.stdout
     done = subprocess.run([*command, str(tmp_path / "good"), "--form", "middle"], capture_output=True, text=True, timeout=60)
     assert done.returncode == 2 and "wake_ns" not in done.stdout
+
+
+# the release bench of the mismatch samples: pd high from the start, falling at 5 ns, run ended 65 ns later
+RELEASE_FALL, RELEASE_AFTER = 5e-9, 65e-9
+
+
+def write_release(folder, tau=3e-9, operating_point=FINAL, after=RELEASE_AFTER, offset=0.0):
+    """One release run whose output comes back to the operating point with tau, then sits `offset` above it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wake_op.txt").write_text(f"vout_op = {operating_point:.6e}\n")
+    time = np.arange(0, RELEASE_FALL + after + 1e-12, 20e-12)
+    pd = np.clip(1.2 * (1 - (time - RELEASE_FALL) / EDGE), 0, 1.2)
+    fall = RELEASE_FALL + EDGE / 2
+    out = np.where(time < fall, FINAL + 0.6, operating_point * (1 + offset) + 0.6 * np.exp(-(time - fall) / tau))
+    save(folder, "release", time, out, pd)
+    return folder
+
+
+def test_release_form_prints_the_release_alone(tmp_path, capsys):
+    assert runs_main([str(write_release(tmp_path)), "--form", "release"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures == {"wake_release_ns": pytest.approx(3 * math.log(100), abs=0.01),
+                       "wake_ns": pytest.approx(3 * math.log(100), abs=0.01)}
+
+
+@pytest.mark.parametrize("offset, inside", [(0.0099, True), (0.0101, False)])
+def test_release_form_settles_at_the_operating_point(tmp_path, capsys, offset, inside):
+    # the output ends 0.99 % or 1.01 % above the operating point, so the band's edge is 0.01 % of it
+    # above the end when inside, and no settling at the run's own end rescues the other case
+    assert runs_main([str(write_release(tmp_path, offset=offset)), "--form", "release"]) == 0
+    figure = printed(capsys.readouterr().out)["wake_ns"]
+    if inside:
+        assert figure == pytest.approx(3 * math.log(0.6 / (0.0001 * FINAL)), abs=0.01)
+    else:
+        assert figure == pytest.approx(1e9 * RELEASE_AFTER, abs=0.05)
+
+
+def test_release_form_fails_on_a_run_cut_short(tmp_path, capsys):
+    write_release(tmp_path, after=35e-9)
+    assert_post_fails(tmp_path, capsys, "run release: the run ends 34.9 ns after pd falls", "release")
+
+
+@pytest.mark.parametrize("name", ["wake_op.txt", "wake_release.txt"])
+def test_release_form_fails_on_a_missing_file(tmp_path, capsys, name):
+    (write_release(tmp_path) / name).unlink()
+    assert_post_fails(tmp_path, capsys, "cannot read", "release")
+
+
+def test_release_form_fails_on_a_garbled_waveform(tmp_path, capsys, cases):
+    write_release(tmp_path)
+    shutil.copy(cases / "wake_garbled.txt", tmp_path / "wake_release.txt")
+    assert_post_fails(tmp_path, capsys, "run release: cannot read", "release")

@@ -7,11 +7,13 @@ runs about 60 ns after pd falls and settles them at the operating point, and
 its run from a settled power-down at its own last value.  The same five runs
 to 300 ns (form "long") all settle at their last value, as the bench did
 before it was cut for CI time.  Either prints each run and the worst of the
-five as wake_ns.  The supply-ramp run (form "ramp") is printed on its own,
+five as wake_ns.  The release bench of the mismatch samples (form "release")
+has the run from a settled power-down alone, ended 65 ns after pd falls and
+settled at the operating point, and prints it as wake_ns too.  The supply-ramp run (form "ramp") is printed on its own,
 timed from the middle of the ramp.  Any missing or unreadable file, or any
 run that cannot be measured, fails the whole figure.
 
-    python -m horizon_rx.measure.wake_runs RUN_FOLDER [--form short|long|ramp]
+    python -m horizon_rx.measure.wake_runs RUN_FOLDER [--form short|long|release|ramp]
 """
 
 import argparse
@@ -27,10 +29,12 @@ OFF = "off"
 PULSES = ("pulse2", "pulse5", "pulse10", "pulse20")
 RUNS = (OFF, *PULSES)
 RAMP = "ramp"
+RELEASE = "release"
 # where each run of each form takes its settled value
 FORMS = {
     "short": {OFF: "end"} | dict.fromkeys(PULSES, "op"),
     "long": dict.fromkeys(RUNS, "end"),
+    "release": {RELEASE: "op"},
     "ramp": {RAMP: "end"},
 }
 LINE = re.compile(r"vout_op\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
@@ -63,8 +67,8 @@ def run_figures(folder, form="short"):
 
 
 def worst(figures):
-    """wake_ns: the slowest of the five runs of pd."""
-    return max(figures[run] for run in RUNS)
+    """wake_ns: the slowest of the runs of pd."""
+    return max(figures.values())
 
 
 def end_offsets_mv(folder):
