@@ -1,5 +1,6 @@
 import pytest
 
+from horizon_rx.views import datasheet
 from horizon_rx.views.datasheet import DatasheetError, margin, read_table, read_values, rows_table, worst
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -69,3 +70,20 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     path.write_text(TABLE.replace("| 7.2 | 9.4 | met |", "| 7.2 | met |"))
     with pytest.raises(DatasheetError, match="cells, not 8"):
         read_table(path)
+
+
+def test_mismatch_wake_sentence_gives_the_span_of_the_samples():
+    values = {"wakeup_mc": [("tt sample 1", 12.3, "ns"), ("tt sample 2", 11.5, "ns")]}
+    assert datasheet.mismatch_wake(values, 20) == ("Under mismatch the wake-up holds its row in all 2 samples "
+                                                   "at tt, which take 11.5 ns to 12.3 ns.")
+
+
+@pytest.mark.parametrize("first, second", [(20.01, 11.5), (11.5, 20.01)])
+def test_mismatch_wake_sentence_counts_a_sample_just_past_the_limit(first, second):
+    values = {"wakeup_mc": [("tt sample 1", first, "ns"), ("tt sample 2", second, "ns")]}
+    assert datasheet.mismatch_wake(values, 20).startswith("Under mismatch the wake-up fails its row in 1 of the 2")
+
+
+def test_mismatch_wake_sentence_fails_without_the_row():
+    with pytest.raises(datasheet.DatasheetError, match="wakeup_mc"):
+        datasheet.mismatch_wake({"wakeup": [("tt", 12.0, "ns")]}, 20)

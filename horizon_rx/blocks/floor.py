@@ -89,6 +89,7 @@ class Floor:
         self.channels = {}        # channel -> (bottom, top)
         self.zones = {}           # channel -> (bottom, top) of its tracks
         self.drawn = []           # (layer, box, net) of every shape the block drew itself
+        self.quiet = set()        # bias nets whose tracks keep a row away from every other signal
 
     # drawing and bookkeeping
 
@@ -348,8 +349,10 @@ class Floor:
         return chosen
 
     def pack(self, channel, risers, track_end):
-        """Track rows of one channel, bottom up: vss, the signals packed left to right, vdd.
-        Returns [(offset of the row's centre, width, [(net, x0, x1)])] and the rows' height."""
+        """Track rows of one channel, bottom up: vss, the quiet nets, the other signals, vdd,
+        each group packed left to right. An empty row lies between the two groups, so that
+        no switching net runs beside a bias net. Returns [(offset of the row's centre, width,
+        [(net, x0, x1)])] and the rows' height."""
         spans = {}
         for found in self.exits:
             if found.channel == channel:
@@ -358,19 +361,26 @@ class Floor:
         for net, x in risers.items():
             if net in spans:
                 spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
-        rows = []
-        signals = sorted((span[0], span[1], net) for net, span in spans.items() if net not in SUPPLIES)
-        for x0, x1, net in signals:
-            for row in rows:
-                if row[-1][2] + SPAN_SPACE < x0:
-                    row.append((net, x0, x1))
-                    break
-            else:
-                rows.append([(net, x0, x1)])
+        groups = []
+        for quiet in (True, False):
+            rows = []
+            signals = sorted((span[0], span[1], net) for net, span in spans.items()
+                             if net not in SUPPLIES and (net in self.quiet) == quiet)
+            for x0, x1, net in signals:
+                for row in rows:
+                    if row[-1][2] + SPAN_SPACE < x0:
+                        row.append((net, x0, x1))
+                        break
+                else:
+                    rows.append([(net, x0, x1)])
+            groups.append(rows)
         layout = []
         if "vss" in spans:
             layout.append((SUPPLY_WIDTH, [("vss", spans["vss"][0], track_end["vss"])]))
-        layout += [(SIGNAL_WIDTH, row) for row in rows]
+        layout += [(SIGNAL_WIDTH, row) for row in groups[0]]
+        if groups[0] and groups[1]:
+            layout.append((SIGNAL_WIDTH, []))
+        layout += [(SIGNAL_WIDTH, row) for row in groups[1]]
         if "vdd" in spans:
             layout.append((SUPPLY_WIDTH, [("vdd", spans["vdd"][0], track_end["vdd"])]))
         pitch = int(routing_grid(self.tech, "Metal2", "Metal3").hgrid.range[1])

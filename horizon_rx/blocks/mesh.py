@@ -116,8 +116,9 @@ def channel_straps(floor, left, right):
 
 def taps(floor, straps):
     """Via arrays from each channel strap down to its Metal3 track, wherever the layers
-    between are clear."""
+    between are clear, and none past the last instance, where the track ends under the spine."""
     count = 0
+    last = floor.channels["width"]
     for (channel, net), pieces in straps.items():
         track = floor.tracks.get((channel, net))
         if track is None:
@@ -126,7 +127,7 @@ def taps(floor, straps):
         x0, x1 = min(x0, x1) - 145, max(x0, x1) + 145
         between = ("Via3", "Metal4", "Via4") if net == "vss" else ("Via3", "Metal4", "Via4", "Metal5", "TopVia1")
         for piece in pieces:
-            lo, hi = max(x0, piece.left), min(x1, piece.right)
+            lo, hi = max(x0, piece.left), min(x1, piece.right, last)
             x = lo
             while x + TAP_LENGTH <= hi:
                 shape = box(x, y - width // 2, x + TAP_LENGTH, y + width // 2)

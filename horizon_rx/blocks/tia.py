@@ -80,10 +80,12 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 # The block is as wide as the bottom tier, so the switches and logic of the one-shot and the boost
 # fill the upper tiers out to that width, beyond the devices of each tier's own path
 TIERS = (
-    (("rb", True), ("wake_n", False), ("wake_p", True), ("cs", False), ("rs", True), ("ct", False)),
+    (("rb", True), ("wake_n", False), ("wake_p", True), ("cs", False), ("rs", True), ("ct", False),
+     ("ct_boost", False)),
     (("cc", False), ("rf", True), ("input", False), ("m3", False), ("rl", False), ("m4", True), ("gd_off", False),
-     ("precharge", False)),
-    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True), ("inv_pd", False), ("inv_wk", False)),
+     ("precharge", False), ("timer_boost", False), ("precharge_boost", False)),
+    (("nb_off", False), ("rref", False), ("enable", False), ("sink", True), ("inv_pd", False), ("inv_wk", False),
+     ("inv_bk", False)),
     (("pb_sink", False), ("diode", False), ("pb_off", False), ("boost_sink", False), ("boost_diode", False),
      ("timer", False), ("gb_on", False), ("gb_off", False), ("gd_on_n", False), ("gd_on_p", False)),
 )
@@ -112,6 +114,10 @@ FIXED_PATHS = {("cc", "top"), ("cc", "bot"), ("input", "gn"), ("input", "gp"), (
 # because a tap over an exit couples g2 to wk or wkb along the whole switch. On Metal5
 # they would split the vss strap of the channel above
 G2_TAPS = (("rb", "b", "Metal2"), ("wake_n", "s", "Metal4"), ("wake_p", "s", "Metal4"))
+# the bias nets, whose channel tracks keep a row away from the one-shots' ramps and
+# the switches' gate nets; the falling edge of wk beside nb dipped the sink's gate by
+# 7 mV and lifted the output out of its band for a nanosecond
+QUIET = {"nb", "pb", "r1"}
 # the width of the Metal4 strap that joins M4's source to the sink's output bar, over
 # twice the sink's current at the kit's limits and narrow for the supply straps it crosses
 OUT_WIDTH = 1000
@@ -222,6 +228,7 @@ def _anchored_x(built):
 
 def _draw(tech, built, heights):
     floor = Floor(tech)
+    floor.quiet = QUIET
     offsets = _signal_offsets(built)
     origins = _anchored_x(built)
     items, tiers, y = {}, [], 0

@@ -598,11 +598,15 @@ class Wake:
     slew: float
     settle: float
     window: float
+    boost_window: float
+    settle_after: float
 
     def wake(self):
-        # The timer and the boost run from the reference, and the output settles only when the
-        # wake switch opens, so the window sets the figure once it covers the slew and settling.
-        return self.start + max(self.window, self.slew + 5 * self.settle)
+        # The boost slews Cc and settles it with three diodes. When it ends, pb and the M2 gate
+        # settle again through the closed wake switch with one diode, and the output is settled
+        # three of those time constants later, before the window ends; the switch's opening then
+        # leaves a step that stays inside the band.
+        return self.start + max(self.slew + 5 * self.settle, self.boost_window + 3 * self.settle_after)
 
 
 def wake(sizing, point, devices, kit, leakage):
@@ -625,11 +629,13 @@ def wake(sizing, point, devices, kit, leakage):
     # switch halves with body effect
     switch = (devices.bias(sizing.wake_n, VDD - point.pb, 0.0, point.pb).gon
               + devices.bias(sizing.wake_p, point.pb, 0.0, VDD - point.pb).gon)
-    diode = point.devices["diode"].gm * (1 + sizing.boost)
+    diode = point.devices["diode"].gm
     # M1 is a diode at these rates, so the input follows the M2 gate back and Cc swings further.
     m1, m2 = point.devices["m1"], point.devices["m2"]
     follow = 1 + m2.gm / (m1.gm + m1.gds + m2.gds)
-    settle = (cc * follow + _gate_two(sizing, point, kit)) * (1 / switch + 1 / diode)
+    gate = cc * follow + _gate_two(sizing, point, kit)
+    settle = gate * (1 / switch + 1 / (diode * (1 + sizing.boost)))
+    settle_after = gate * (1 / switch + 1 / diode)
 
     # one-shot discharge to the trip point
     logic_n = Device("nmos", sizing.logic_n, 2)
@@ -640,7 +646,9 @@ def wake(sizing, point, devices, kit, leakage):
     threshold = _solve(trip, 0.2, VDD - 0.2)
     timer = devices.bias(unit, point.nb, (VDD + threshold) / 2).current
     window = kit.capacitance(sizing.ct) * (VDD - threshold) / timer
-    return Wake(start=start, reference=reference, slew=slew, settle=settle, window=window)
+    boost_window = kit.capacitance(sizing.ct_boost) * (VDD - threshold) / timer
+    return Wake(start=start, reference=reference, slew=slew, settle=settle, window=window,
+                boost_window=boost_window, settle_after=settle_after)
 
 
 # the whole prediction
@@ -719,6 +727,8 @@ ROWS = (
     ("reference time constant", "ns", lambda p: p.wake.reference * 1e9),
     ("slew", "ns", lambda p: p.wake.slew * 1e9),
     ("wake time constant", "ns", lambda p: p.wake.settle * 1e9),
+    ("boost window", "ns", lambda p: p.wake.boost_window * 1e9),
+    ("time constant after the boost", "ns", lambda p: p.wake.settle_after * 1e9),
     ("one-shot window", "ns", lambda p: p.wake.window * 1e9),
     ("wake-up", "ns", lambda p: p.wake.wake() * 1e9),
 )

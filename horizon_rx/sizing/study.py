@@ -590,10 +590,10 @@ def degeneration(runs, sizing=SIZING):
 def diode(runs, sizing=SIZING):
     """The bias diode's voltage with the boost held on, with and without the switched diode width."""
     block = Block(sizing)
-    held = ("wk", "wkb")
+    held = ("wk", "wkb", "bk", "bkb")
 
     def keep(without=()):
-        # the inverters whose outputs are wk and wkb give way to sources
+        # the inverters whose outputs are wk, wkb, bk and bkb give way to sources
         return lambda instance, nets: instance not in without and not any(
             port.startswith("y") and net in held for port, net in nets.items())
     variants = {"held": block.part("tia_held", PORTS + held, keep()),
@@ -603,7 +603,7 @@ def diode(runs, sizing=SIZING):
         jobs.append(Job(runs / f"{case}_settled", deck(case, block.netlist(), elements(), "op\n" + probes(
             {"pb": "v(xdut.pb)", "wk": "v(xdut.wk)"})), ("pb", "wk")))
         for kind, netlist in variants.items():
-            bench = elements("tia_held", extra=held) + "Vwk wk 0 {vdd}\nVwkb wkb 0 0\n"
+            bench = elements("tia_held", extra=held) + "Vwk wk 0 {vdd}\nVwkb wkb 0 0\nVbk bk 0 {vdd}\nVbkb bkb 0 0\n"
             jobs.append(Job(runs / f"{case}_{kind}", deck(case, netlist, bench, "op\n" + probes(
                 {"pb": "v(xdut.pb)"})), ("pb",)))
     results = iter(run_all(jobs))
@@ -625,8 +625,8 @@ def diode(runs, sizing=SIZING):
                ("v(pb) boosted (mV)", "boosted", ".2f"), ("difference (mV)", "difference", ".3f"),
                (f"within {DIODE_MV:g} mV", "verdict", ""), ("sink boosted alone (mV)", "sink_only", ".2f"),
                ("its difference (mV)", "sink_difference", ".1f")]
-    title = (f"`{COMMAND} diode`: boosted means wk at vdd and wkb at 0 from sources with pd low, so the boost "
-             "sink, the boost diode and the wake switch are on")
+    title = (f"`{COMMAND} diode`: boosted means wk and bk at vdd and wkb and bkb at 0 from sources with pd low, "
+             "so the boost sink, the boost diode and the wake switch are on")
     return title, columns, rows
 
 

@@ -143,6 +143,16 @@ class Sizing:
     # their gates, so the diode voltage is unchanged while Cc charges and
     # Cc's 1.1 V swing is slewed in 0.4 ns to 4 ns
     boost: int = 2
+    # The boost has a one-shot of its own, Ct_boost discharged by a mirror unit
+    # like Ct, so it ends at 0.52 to 0.54 of the window at every corner. Over the
+    # rest of the window pb settles with the diode alone, and g2 follows it
+    # through the closed wake switch, so what the switch leaves on g2 does not
+    # hang on how the boost copies match pb_sink and the diode. Ended with the
+    # window, the boost moved pb by up to 17 mV under mismatch, which Rb and Cc
+    # then held on g2 for some 40 ns
+    ct_boost: Capacitor = Capacitor(10550, 10550, 2, 1)
+    # recharges Ct_boost as fast as the precharge device recharges Ct
+    precharge_boost: Device = Device("pmos", 2000, 2)
     # wake switch across Rb, a transmission gate; four 1 um fingers bring
     # the output into its band 9.3 ns after pd falls at ss_cold. In runs of
     # an earlier sizing, twice the width took 1.2 % off the bandwidth at
@@ -151,9 +161,12 @@ class Sizing:
     wake_n: Device = Device("nmos", 1000, 4)
     wake_p: Device = Device("pmos", 1000, 4)
     # one-shot: a full mirror unit discharges Ct from vdd, so the window
-    # scales as the reference does, 14.3 ns at ss_cold and 8.7 ns at ff_hot,
-    # past each corner's settling and under 20 ns
-    ct: Capacitor = Capacitor(10550, 10550, 2, 2)
+    # scales as the reference does, 14.9 ns at tt, 19.3 ns at ss_cold and
+    # 11.6 ns at ff_hot. After the boost, g2 settles with a time constant of
+    # about 2 ns at tt, and 12 um squares leave it three of them before the
+    # switch opens; 10.55 um squares left sf's output out of its band until
+    # 20.2 ns after pd fell
+    ct: Capacitor = Capacitor(12000, 12000, 2, 2)
     # the gate selectors and the rail switches on gate nodes carry no DC
     # current, so they are small
     pulldown: Device = Device("nmos", 1000, 2)
@@ -163,7 +176,7 @@ class Sizing:
     # recharges Ct within a 2 ns pd pulse, so even that pulse gets the whole
     # window; two 1 um fingers left the window at 7 ns at ss_cold
     precharge: Device = Device("pmos", 4000, 2)
-    # inverters for pdb, the one-shot and wkb
+    # inverters for pdb, the one-shots, wkb and bkb
     logic_n: int = 1000
     logic_p: int = 2000
 
@@ -291,14 +304,14 @@ class Sizing:
         mos("pb_off", self.pullup, "pb", "pdb")
         resistor("rb", self.rb, "pb", "g2")
 
-        # boost, switched at the gates
+        # boost, switched at the gates while bk is high
         mos("boost_sink", units(self.pb_units * self.boost), "pb", "gb")
         mos("boost_diode", replace(diode, fingers=diode.fingers * self.boost), "pb", "gd")
-        mos("gb_on", self.selector_n, "nb", "wk", "gb")
-        mos("gb_off", self.pulldown, "gb", "wkb")
-        mos("gd_on_n", self.selector_n, "pb", "wk", "gd")
-        mos("gd_on_p", self.selector_p, "pb", "wkb", "gd")
-        mos("gd_off", self.pullup, "gd", "wk")
+        mos("gb_on", self.selector_n, "nb", "bk", "gb")
+        mos("gb_off", self.pulldown, "gb", "bkb")
+        mos("gd_on_n", self.selector_n, "pb", "bk", "gd")
+        mos("gd_on_p", self.selector_p, "pb", "bkb", "gd")
+        mos("gd_off", self.pullup, "gd", "bk")
 
         # wake switch across Rb
         mos("wake_n", self.wake_n, "pb", "wk", "g2")
@@ -314,6 +327,13 @@ class Sizing:
         rows.append(("inv_pd", "inverters", logic, {"a": "pd", "b": "t", "ya": "pdb", "yb": "tb",
                                                      "vdd": "vdd", "vss": "vss"}))
         rows.append(("inv_wk", "inverters", logic, {"a": "tb", "b": "wk", "ya": "wk", "yb": "wkb",
+                                                     "vdd": "vdd", "vss": "vss"}))
+
+        # the boost's one-shot, built as the window's
+        mos("timer_boost", unit, "tk", "nb")
+        mos("precharge_boost", self.precharge_boost, "tk", "pdb")
+        capacitor("ct_boost", self.ct_boost, "tk", "vdd")
+        rows.append(("inv_bk", "inverters", logic, {"a": "tk", "b": "bkb", "ya": "bkb", "yb": "bk",
                                                      "vdd": "vdd", "vss": "vss"}))
         return rows
 

@@ -194,6 +194,19 @@ def plot_wake(run_folder, corners, output):
     plt.close(figure)
 
 
+def mismatch_wake(values, limit_ns):
+    """The sentence on the wake-up over the mismatch samples of the row wakeup_mc."""
+    found = [value for _, value, _ in values.get("wakeup_mc", [])]
+    if not found:
+        raise DatasheetError("the run has no wake-up under mismatch (row wakeup_mc)")
+    over = sum(value > limit_ns for value in found)
+    span = f"{min(found):.1f} ns to {max(found):.1f} ns"
+    if over:
+        return (f"Under mismatch the wake-up fails its row in {over} of the {len(found)} samples at tt, "
+                f"which take {span}.")
+    return f"Under mismatch the wake-up holds its row in all {len(found)} samples at tt, which take {span}."
+
+
 # the document
 
 def generate(run_folder, limits, output, name, work, plots=True):
@@ -211,6 +224,7 @@ def generate(run_folder, limits, output, name, work, plots=True):
         plot_noise(run_folder, pictures / "noise.png", work)
         plot_wake(run_folder, sorted({"tt", slowest}), pictures / "wake.png")
     spread = {row: values[row][0][1] for row in ("vout_dc_spread", "transimpedance_spread") if row in values}
+    wake_samples = mismatch_wake(values, wake_spec["max"])
     eyes = "".join(f"![Eye at 10 Gb/s, {path.stem[4:]}](datasheet/{path.name})\n\n"
                    for path in sorted(pictures.glob("eye_*.png")))
     if eyes:
@@ -225,10 +239,8 @@ optical link, in the 1.2 V CMOS devices of IHP SG13G2. It is a shunt-feedback
 inverter with an AC-coupled PMOS gate, a degenerated post-amplifier and an
 NMOS follower, with a power-down pin and a bias path that wakes within the
 wake-up row. Every figure below is measured on the netlist extracted from
-the layout, with 100 fF from `in` and 50 fF from `out` to `vss`. That
-extraction holds the wiring's capacitance but not its resistance, which
-lowers the bandwidth further, as the extraction comparison of the front-end
-shows.
+the layout with the wiring's resistance and capacitance, with 100 fF from
+`in` and 50 fF from `out` to `vss`.
 
 ## Ports
 
@@ -244,7 +256,7 @@ where the row holds. Stretch rows gate nothing.
 {rows}
 Over 30 mismatch samples at tt, the output DC level has a sigma of
 {spread.get('vout_dc_spread', math.nan):.3g} mV and the transimpedance a sigma of
-{spread.get('transimpedance_spread', math.nan):.3g} dB.
+{spread.get('transimpedance_spread', math.nan):.3g} dB. {wake_samples}
 
 ## Response
 
