@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = ["rf_halved", "m2_half_width", "enable_switch_minimum", "wake_switch_minimum", "rf_contact_open",
-          "guard_ring_removed", "input_supply_single_cut"]
+FAULTS = ["rf_halved", "m2_half_width", "enable_switch_minimum", "wake_switch_minimum", "boost_ends_with_window",
+          "rf_contact_open", "guard_ring_removed", "input_supply_single_cut"]
 
 
 @pytest.mark.parametrize("fault", FAULTS)

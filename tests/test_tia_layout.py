@@ -123,3 +123,27 @@ def test_cuts_coincide_or_keep_apart(tech):
     floor.add("Via1", 0, 0, 190, 190, "a")
     assert floor.clear("Via1", box(0, 0, 190, 190), "a", 220)
     assert not floor.clear("Via1", box(20, 0, 210, 190), "a", 220)
+
+
+def test_bias_nets_keep_an_empty_track_row_from_every_other_signal(floor):
+    # neighbouring rows are one pitch apart, so a row between two tracks puts them two pitches apart
+    pitch = floor_module.SIGNAL_WIDTH + floor_module.TRACK_SPACE
+    tracks = [(channel, net, y, min(x0, x1), max(x0, x1)) for (channel, net), (y, _, x0, x1) in floor.tracks.items()
+              if net not in floor_module.SUPPLIES]
+    quiet = [track for track in tracks if track[1] in tia.QUIET]
+    others = [track for track in tracks if track[1] not in tia.QUIET]
+    assert {track[1] for track in quiet} == tia.QUIET
+    near = [(q[1], o[1], q[0]) for q in quiet for o in others
+            if q[0] == o[0] and q[3] <= o[4] and o[3] <= q[4] and abs(q[2] - o[2]) < 2 * pitch]
+    assert not near
+
+
+def test_pack_puts_quiet_nets_next_to_vss_and_a_row_before_the_rest(tech):
+    floor = Floor(tech)
+    floor.quiet = {"nb"}
+    floor.exits = [floor_module.Exit(net, x, 0, 0, True, 1) for net, x in
+                   (("wk", 1000), ("wk", 9000), ("nb", 2000), ("nb", 8000), ("t", 20000), ("t", 30000),
+                    ("vss", 500), ("vdd", 500))]
+    rows, _ = floor.pack(1, {}, {"vss": 40000, "vdd": 40000})
+    nets = [[member[0] for member in members] for _, _, members in rows]
+    assert nets == [["vss"], ["nb"], [], ["wk", "t"], ["vdd"]]

@@ -85,6 +85,14 @@ def test_high_pass_corner_just_past_its_limit(squares, holds):
     assert (not broken) == holds
 
 
+@pytest.mark.parametrize("side, holds", [(16970, True), (16980, False)])
+def test_boost_one_shot_just_past_half_the_window(side, holds):
+    # Ct is four 12 um squares, 576 um2; one square of Ct_boost reaches half of it at 16.97 um
+    sizing = replace(SIZING, ct=Capacitor(12000, 12000, 2, 2), ct_boost=Capacitor(side, side, 1, 1))
+    broken = [line for line in sizing.check() if "Ct_boost" in line]
+    assert (not broken) == holds
+
+
 def test_unknown_primitive_fails(tech):
     with pytest.raises(BlockError, match="unknown primitive"):
         primitive(tech, "nokit", {})

@@ -22,6 +22,8 @@ CLOAD = 50e-15
 HIGH_PASS_HZ = 10e6
 # rppd sheet resistance at bcs, its lowest corner (kit model, ohm per square)
 RPPD_SHEET_BCS = 234.0
+# the most of Ct's area that Ct_boost may have
+BOOST_SHARE = 0.5
 # cap_cmim per area at bcs, its lowest corner, in F/um2
 CMIM_BCS = 1.5e-15 * 0.9
 
@@ -213,6 +215,11 @@ class Sizing:
         least = 1e9 / (2 * math.pi * HIGH_PASS_HZ)
         if self.rb_cc_ns() < least:
             broken.append(f"Rb Cc is {self.rb_cc_ns():.1f} ns at bcs, under {least:.1f} ns for a corner below 10 MHz")
+        # the parasitics of tk add more to Ct_boost than those of t to Ct, so half the area ends the boost
+        # at about 0.53 of the window
+        if self.ct_boost.area_um2() > BOOST_SHARE * self.ct.area_um2():
+            broken.append(f"Ct_boost is {self.ct_boost.area_um2():.1f} um2, over {BOOST_SHARE:g} of Ct's "
+                          f"{self.ct.area_um2():.1f} um2, so the boost would end too late for g2 to settle")
         if self.sink_units % self.ref_units:
             broken.append(f"{self.sink_units} sink units are no whole multiple of {self.ref_units} reference units")
         if self.m1.length != self.m2.length:

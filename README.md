@@ -179,10 +179,12 @@ inverter M1 and M2 with the feedback resistor Rf, a common-source
 post-amplifier M3 with RC source degeneration, and an NMOS follower M4 with a
 mirror sink. M2's gate is AC-coupled to the input and biased from an on-chip
 rppd reference, so its current does not follow the inverter's trip point. A
-high `pd` opens the reference branch, and when `pd` falls a one-shot closes
-a wake switch across M2's gate resistor and boosts the bias branch, with the
-bias diode's width switched in step, so M2's gate is back at its bias within
-the wake-up row.
+high `pd` opens the reference branch. When `pd` falls, a one-shot closes a
+wake switch across M2's gate resistor, and a second one-shot of about half
+its length boosts the bias branch, with the bias diode's width switched in
+step. The boost ends first, so M2's gate settles to the bias diode's own
+voltage through the closed switch, whatever the match of the boost copies,
+and is back at its bias within the wake-up row.
 
 | Part | Code |
 | --- | --- |
@@ -205,19 +207,21 @@ the wake-up row.
 | datasheet from a signoff run | `horizon_rx/views/datasheet.py` (`make datasheet`), committed as `doc/tia_datasheet.md` |
 | the sizing study's tables | `horizon_rx/sizing/study.py`, results in `doc/sizing.md` |
 | extraction with R and C by KLayout-PEX, signoff's benches run again on it, and the two extractions compared | `horizon_rx/measure/kpex_label.py`, `kpex.py`, `compare_extraction.py` (`make kpex`, `kpex-rerun`, `kpex-rerun-tt`, `kpex-compare`) |
-| benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp`, and `tia_eye.sp`, written by `horizon_rx/measure/eye.py` |
+| benches | `benches/tia_ac.sp`, `tia_noise.sp`, `tia_dc.sp`, `tia_wake.sp`, `tia_wake_release.sp` (the release from power-down alone, for the mismatch samples), and `tia_eye.sp`, written by `horizon_rx/measure/eye.py` |
 | benches that no row reads, run outside CI from `signoff/tia_extra.toml`: the wake bench with every run to 300 ns, and the supply ramp | `benches/tia_wake_long.sp`, `tia_wake_ramp.sp` |
 | wake-up measurement | `horizon_rx/measure/wake.py`, `wake_runs.py` |
 | eye opening at 10 Gb/s, and its pictures at tt and the slowest corner | `horizon_rx/measure/eye.py`, `horizon_rx/views/eye.py` (`make eye`), committed as `doc/datasheet/eye_*.png` |
 
 `signoff/tia.toml` runs DRC and LVS of the layout, extracts it with the
 wiring's resistance and capacitance (`parasitics = "rc"`), and runs the
-benches on that netlist at the seven corners and 30 mismatch samples. It
+benches on that netlist at the seven corners and 30 mismatch samples,
+the wake-up's release from power-down among them. It
 judges the committed LEF against the layout and compares the committed LEF
-and symbol with the ones that `make layouts` writes. It plants seven faults:
+and symbol with the ones that `make layouts` writes. It plants eight faults:
 Rf halved, M2 at half width, the enable and wake switches at the narrowest
-device the library draws, every contact cut at one end of Rf removed from
-the layout, the substrate ring around the input pair left out, which the
+device the library draws, the boost ended with the window instead of on its
+own one-shot, which the wake-up under mismatch must catch, every contact cut
+at one end of Rf removed from the layout, the substrate ring around the input pair left out, which the
 ring continuity check must catch, and the input stage's rails joined to the
 mesh by a single cut, which the current-density check must catch.
 `signoff/tia_c.toml` and `signoff/tia_extra.toml` hold runs outside CI: the
