@@ -102,7 +102,7 @@ veriloga:
 	$(PY) -m horizon_rx.views.veriloga build/signoff/tia veriloga --name "$(RUN)"
 
 datasheet:
-	$(PY) -m horizon_rx.views.datasheet build/signoff/tia signoff/tia.limits.toml doc/tia_datasheet.md --name "$(RUN)"
+	$(PY) -m horizon_rx.views.datasheet build/signoff/tia signoff/tia.toml doc/tia_datasheet.md --name "$(RUN)"
 
 # the eye at tt and at the corner of the least bandwidth, from the same run,
 # or at the corner that SLOWEST names for a run without the ac bench

@@ -417,9 +417,9 @@ targets named in each row, run on that run's folder the same day.
        checks.
      - moderate
      - The model is compared in both modes, with 100 fF and 200 fF at in.
-     - Not built yet. It belongs to the hand-over views' step, and the
-       model in ``veriloga/tia.va`` is still the one fitted to the first
-       layout.
+     - Not built yet. It belongs to the hand-over views' step. The model in
+       ``veriloga/tia.va`` is fitted to run W of 2026-12-24 and compared
+       powered up only.
 
 Review of the plan after the supply mesh
 ----------------------------------------
@@ -488,3 +488,22 @@ its folder.
        gate's second condition fires and the T-coil stays the first part of
        the next release.
 
+
+Wake-up under mismatch
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - Under mismatch the boost copies moved pb as the window closed,
+       leaving M2's gate off for up to 45 ns at tt.
+     - serious
+     - The boost ends on its own one-shot, half way.
+     - Row ``wakeup_mc``; fault ``boost_ends_with_window``.

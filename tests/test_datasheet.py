@@ -4,8 +4,8 @@ from horizon_rx.views import datasheet
 from horizon_rx.views.datasheet import DatasheetError, margin, read_table, read_values, rows_table, worst
 
 HEADER = "row,where,value,unit,netlist\n"
-MIN_ROW = {"name": "bandwidth", "min": 7, "unit": "GHz"}
-MAX_ROW = {"name": "power", "max": 6, "unit": "mW"}
+MIN_ROW = {"name": "bandwidth", "min": 7, "unit": "GHz", "about": "first -3 dB point above 100 MHz"}
+MAX_ROW = {"name": "power", "max": 6, "unit": "mW", "about": "supply power"}
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first -3 dB point above 100 MHz | at least 7 | 7.2 | GHz | ss_hot | 7.2 | 9.4 | met |
@@ -43,6 +43,25 @@ def test_rows_table_names_the_worst_corner_and_the_run(tmp_path):
     text = rows_table([MIN_ROW, MAX_ROW], found, read_table(path), "the run")
     assert "| bandwidth | first -3 dB point above 100 MHz | at least 7 GHz | 7.2 GHz | ss_hot |" in text
     assert "Figures from the run." in text
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rows_table_pairs_each_row_with_its_words_in_either_order(tmp_path, order):
+    found = values(tmp_path, "bandwidth,ss_hot,7.2,GHz,layout\npower,ff_hot,5.5,mW,layout\n")
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    specs = [[MIN_ROW, MAX_ROW][k] for k in order]
+    text = rows_table(specs, found, read_table(path), "the run")
+    assert "| bandwidth | first -3 dB point above 100 MHz | at least 7 GHz | 7.2 GHz | ss_hot |" in text
+    assert "| power | supply power | at most 6 mW | 5.5 mW | ff_hot |" in text
+
+
+def test_a_row_whose_words_are_not_in_the_table_fails(tmp_path):
+    found = values(tmp_path, "bandwidth,ss_hot,7.2,GHz,layout\npower,ff_hot,5.5,mW,layout\n")
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    with pytest.raises(DatasheetError, match="0 rows that read as the row power"):
+        rows_table([MIN_ROW, dict(MAX_ROW, about="supply power, powered up")], found, read_table(path), "the run")
 
 
 def test_a_row_missing_from_the_values_fails(tmp_path):
@@ -87,3 +106,20 @@ def test_mismatch_wake_sentence_counts_a_sample_just_past_the_limit(first, secon
 def test_mismatch_wake_sentence_fails_without_the_row():
     with pytest.raises(datasheet.DatasheetError, match="wakeup_mc"):
         datasheet.mismatch_wake({"wakeup": [("tt", 12.0, "ns")]}, 20)
+
+
+def test_limits_follow_the_include_from_the_project_root(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "a.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\n\n[[spec]]\nname = "power"\nmax = 6\n')
+    (tmp_path / "signoff" / "a.toml").write_text(
+        'include = "signoff/a.limits.toml"\n\n[[spec]]\nname = "wakeup_mc"\nmax = 20\n')
+    corners, specs = datasheet.read_limits(tmp_path / "signoff" / "a.toml", root=tmp_path)
+    assert corners == ["tt"]
+    assert [spec["name"] for spec in specs] == ["power", "wakeup_mc"]
+
+
+def test_limits_fail_on_a_missing_include(tmp_path):
+    (tmp_path / "a.toml").write_text('include = "signoff/nokit.limits.toml"\n')
+    with pytest.raises(DatasheetError, match="does not exist"):
+        datasheet.read_limits(tmp_path / "a.toml", root=tmp_path)

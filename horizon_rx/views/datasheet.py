@@ -1,12 +1,12 @@
 """Datasheet of the front-end, generated from one signoff run on the extracted netlist.
 
 The rows come from the run's spec/values.csv (every corner and sample) and
-its spec/table.md (each row's wording and status), the limits from the
-specification's limits file. The plots are made by running the run's own
+its spec/table.md (each row's wording and status), the rows and limits from
+the signoff configuration and the limits file that it includes. The plots are made by running the run's own
 decks again at each corner with a finer sweep (ac), with the spectrum
 written out (noise), or from the waveforms the run left (wake).
 
-    python -m horizon_rx.views.datasheet SIGNOFF_RUN LIMITS OUTPUT.md --name RUN_NAME
+    python -m horizon_rx.views.datasheet SIGNOFF_RUN CONFIGURATION OUTPUT.md --name RUN_NAME
 """
 
 import argparse
@@ -33,13 +33,25 @@ class DatasheetError(ValueError):
     pass
 
 
-def read_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} does not exist")
-    data = tomllib.loads(path.read_text())
-    corners = [corner["name"] for corner in data.get("corner", [])]
-    specs = data.get("spec", [])
+def read_limits(path, root="."):
+    """Corners and rows of a signoff configuration, those of the files it includes first,
+    as signoff lists them; an included path is taken from the project's root."""
+    corners, specs, seen = [], [], set()
+
+    def load(path):
+        if not path.is_file():
+            raise DatasheetError(f"{path} does not exist")
+        if path.resolve() in seen:
+            return
+        seen.add(path.resolve())
+        data = tomllib.loads(path.read_text())
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            load(Path(root) / name)
+        corners.extend(corner["name"] for corner in data.get("corner", []))
+        specs.extend(data.get("spec", []))
+
+    load(Path(path))
     if not corners or not specs:
         raise DatasheetError(f"{path} lists no corner or no row")
     return corners, specs
@@ -96,7 +108,12 @@ def rows_table(specs, values, table, name):
     if len(table) != len(specs):
         raise DatasheetError(f"the run's table has {len(table)} rows and the specification {len(specs)}")
     lines = ["| Row | Figure | Limit | Worst | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
-    for spec, (about, status) in zip(specs, table):
+    for spec in specs:
+        # the table names a row by its words, which signoff escapes where they hold a bar
+        found = [(about, status) for about, status in table if about.replace("\\|", "|") == spec.get("about")]
+        if len(found) != 1:
+            raise DatasheetError(f"the run's table has {len(found)} rows that read as the row {spec['name']}")
+        about, status = found[0]
         limit = " ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}" for key in ("min", "max") if key in spec)
         unit = spec.get("unit", "")
         if spec["name"] not in values:

@@ -235,18 +235,20 @@ ended in `SIGNOFF PASS` on 2026-12-23.
 
 The front-end is drawn from these primitives with a supply mesh and a
 redrawn signal tier, clean in DRC and LVS, and signed off on the netlist
-with the wiring's resistance. In run U (`signoff run signoff/tia.toml` on
-2026-12-23 at commit 6316890) every binding row holds at every corner and
-under mismatch: the bandwidth is 7.11 GHz at ss_hot to 8.99 GHz, and
-7.88 GHz to 8.15 GHz over the 30 samples, and every planted fault fails its
-check. The supply, source and signal wiring, the current density and the
-interconnect corners are the project's own checks, which
-`doc/tia_layout.md` records with the runs behind each figure. What stays
-open (the bandwidth's 5 % margin, the group-delay ripple, the high
-interconnect variant at ss_hot, the signal nets' allowances and the views
-not refitted) stands in `signoff/pending` under the project's own keys. The
-Verilog-A model and the datasheet were fitted to the capacitance-only
-sign-off of 2026-12-22 and are not refitted yet.
+with the wiring's resistance. In run W (`signoff run signoff/tia.toml` on
+2026-12-24 at commit 0781d50) every binding row holds at every corner, and
+the transimpedance, the bandwidth and the wake-up hold over the 30 mismatch
+samples at tt: the bandwidth is 7.11 GHz at ss_hot to 8.98 GHz, and
+7.84 GHz to 8.13 GHz over the samples, and the wake-up from a settled
+power-down 11.5 ns to 12.2 ns over the samples and at most 14.7 ns at the
+corners. Every planted fault fails its check. The supply, source and signal
+wiring, the current density and the interconnect corners are the project's
+own checks, which `doc/tia_layout.md` records with the runs behind each
+figure. What stays open (the bandwidth's 5 % margin, the group-delay
+ripple, the area, the high interconnect variant at ss_hot, the signal nets'
+allowances and the Verilog-A model's powered-down comparison) stands in
+`signoff/pending` under the project's own keys. The Verilog-A model and the
+datasheet are made from run W.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.

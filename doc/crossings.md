@@ -2,8 +2,10 @@
 
 The specification closes its corners only once the crossings of the supply
 range (1.14 V to 1.26 V), the temperature range (0 °C to 85 °C) and the
-passive corners against the MOS corners have been run. Each crossing below
-ran once on 2026-12-22 on the extracted netlists of the committed layout,
+passive corners against the MOS corners have been run. Each crossing of the
+front-end below ran on 2026-12-24 on the extracted netlist with R and C of
+the layout of run W (commit 0781d50), and each of the primitives on
+2026-12-22, on the extracted netlists of the committed layout,
 through `signoff sim signoff/tia_crossings.toml BENCH --corner NAME
 --samples 0` for the front-end and `signoff sim
 signoff/primitives_crossings.toml BENCH --corner NAME --samples 0` for the
@@ -23,23 +25,20 @@ Every bench of the block ran at every crossing, not only the shortest one.
 
 | Row | Limit | `ss_cold_1v14` | `ff_hot_1v14` | `ss_bcs` | `ff_wcs` |
 | --- | --- | --- | --- | --- | --- |
-| transimpedance | at least 46 dBΩ | 48.87 | 46.97 | 46.93 | 49.93 |
-| bandwidth | at least 7 GHz | 7.28 | 8.47 | 8.23 | 8.36 |
-| noise | at most 2.5 µA | 1.28 | 1.75 | 1.63 | 1.29 |
-| power | at most 6 mW | 3.08 | 4.79 | 4.19 | 4.71 |
-| wake-up | at most 20 ns | 19.00 | 11.82 | 13.97 | 14.71 |
-| power-down current | at most 5 µA | 0.0010 | 1.79 | 0.0052 | 0.19 |
-| group-delay ripple (stretch) | at most 10 ps | 41.4 | 35.6 | 35.7 | 43.5 |
+| transimpedance | at least 46 dBΩ | 48.35 | 46.68 | 46.72 | 49.34 |
+| bandwidth | at least 7 GHz | 7.15 | 8.19 | 7.93 | 8.20 |
+| noise | at most 2.5 µA | 1.27 | 1.72 | 1.59 | 1.29 |
+| power | at most 6 mW | 3.09 | 4.81 | 4.21 | 4.74 |
+| wake-up | at most 20 ns | 16.07 | 10.14 | 11.87 | 11.66 |
+| power-down current | at most 5 µA | 0.0011 | 1.85 | 0.0054 | 0.20 |
+| group-delay ripple (stretch) | at most 10 ps | 45.3 | 36.5 | 36.8 | 47.8 |
 
 Every binding row holds at every crossing. Three are close to their limits.
-The wake-up at ss_cold with 1.14 V leaves 1.0 ns, because the reference
-current and with it the boost follow the supply. The transimpedance at
-ff_hot with 1.14 V and with ss MOS and bcs passives leaves about 0.9 dB,
+The bandwidth at ss_cold with 1.14 V leaves 0.15 GHz. The transimpedance at
+ff_hot with 1.14 V and with ss MOS and bcs passives leaves about 0.7 dB,
 because the low sheet resistance of bcs shortens Rf and RL together. The
-bandwidth at ss_cold with 1.14 V leaves 0.28 GHz. At ss_cold with 1.14 V
-signoff printed the power-down current of 1.0 nA as not measured, because a
-figure that small looked to it like a missing unit prefix. The bench prints
-microamperes, so the figure is 0.0010 µA, and the row holds.
+wake-up at ss_cold with 1.14 V leaves 3.9 ns, because the reference current
+and with it both one-shots and the boost follow the supply.
 
 ## Primitives
 

@@ -6,8 +6,9 @@ and an NMOS source follower (M4) with a mirror sink. M2's gate is AC-coupled
 to the input through Cc and biased through Rb from a diode-connected PMOS, so
 the stage current is set by an on-chip reference instead of the inverter's
 own trip point. A power-down pin opens the reference branch, and a one-shot
-closes a wake switch across Rb and boosts the bias branch for a window after
-`pd` falls, so Cc charges through the switch instead of through Rb.
+closes a wake switch across Rb for a window after `pd` falls, so Cc charges
+through the switch instead of through Rb. A second one-shot boosts the bias
+branch over about the first half of that window.
 
 The sizing lives in `horizon_rx/sizing/tia.py`, with the reason for each
 number beside it. The equations of `horizon_rx/sizing/predict.py` (the
@@ -22,8 +23,10 @@ from exploration scripts that are not part of the project, so it cannot be
 repeated from the repository. Every table of the study below was run again
 on 2026-12-23 through the command named above it, with the sizing of
 commit 6316890, which carries every trade made on the extracted netlist (see
-the last three sections). Each took under 30 s on two cores. Only the first table and the
-power-down budget belong to the schematic before those trades.
+the last three sections), except the wake-up, switched diode and prediction
+tables, which were run again on 2026-12-24 with the boost's own one-shot of
+commit 4d56a35. Each took under 30 s on two cores. Only the first table and
+the power-down budget belong to the schematic before those trades.
 
 ## Schematic figures against the specification
 
@@ -64,7 +67,7 @@ row is missed at every corner.
 | transimpedance 48 dBΩ at ff_hot and with ss MOS and bcs passives | 46.73 and 46.38 dBΩ | missed, spent on bandwidth after layout |
 | noise 2.0 µA at ff_hot to its own bandwidth | 1.95 µA | met |
 | sink saturated with 50 mV after 3 sigma | 93.0 mV at ss_hot, 94.2 mV at ss_cold with 1.14 V | met with the measured sigma and at the row's 15 mV |
-| wake-up within 20 ns | 14.51 ns, 15.29 ns at ss_cold with 1.14 V | met |
+| wake-up within 20 ns | 17.88 ns, 18.79 ns at ss_cold with 1.14 V (the window, which the opening's kick sets on the schematic) | met |
 | power-down current 5 µA at ff_hot | 1.86 µA | met |
 
 The schematic now misses its transimpedance budget. That budget kept 1 dB
@@ -218,39 +221,51 @@ sink) adds about as much again in quadrature. The total stays under the
 ## Wake-up
 
 When `pd` falls the reference starts (start-up), the boosted bias branch
-pulls the M2 gate down across Cc (slew) and the gate then settles through the
-closed wake switch with a time constant near 1 ns. The one-shot's window,
-set by Ct discharged from `vdd` by one mirror unit, must outlast that
-settling and end early enough for the switch's opening kick to recover
-within 20 ns. The kick leaves the 1 % band at every corner but recovers in
-0.12 ns to 0.23 ns, and the gate error left on Cc (E0) times the gain of
-about 1.5 to the output stays inside the band. The wake-up is therefore set
-by the window, and the prediction matches the bench within 2 %.
+pulls the M2 gate down across Cc (slew), and the gate then settles through
+the closed wake switch. The boost has its own one-shot, Ct_boost discharged
+from `vdd` by one mirror unit like the window's Ct, and ends at about half
+of the window at every corner. From then on the diode alone holds pb, with a
+time constant of 1.3 ns to 1.8 ns on the gate (tau below), and the gate
+follows pb through the switch to the diode's own voltage. What the switch
+leaves on the gate when it opens is therefore the settled bias, whatever the
+match of the boost copies to pb_sink and the diode. When the boost ended
+with the window, the boost copies' mismatch moved pb by up to 17 mV at the
+switch's opening, and Rb and Cc held that error on the gate for some 40 ns.
+
+On the schematic the switch's opening kicks the output out of the 1 % band
+for 0.1 ns to 0.2 ns at every corner, so the wake-up there is the window.
+On the extracted netlist of run V the kick stays inside the band at every
+corner (at sf by 0.02 mV, 3.09 mV against 3.11 mV) and over the 30 samples
+at tt and at ss_cold, and the wake-up is the gate's settling, 9.5 ns to
+15.0 ns from the release bench at the seven corners against windows of
+11.6 ns to 19.3 ns. Were the kick to leave the band, the wake-up would be
+the window, 19.3 ns at ss_cold.
 
 `python -m horizon_rx.sizing.study wake`: pd high 50 ns then a 100 ps fall, 100 fF at in, 50 fF at out. Slew runs from the end of start-up to the M2 gate's 90 % point and is negative where the gate gets there first. Settle is start-up + slew + tau ln(1.49 |E at slew end| / band), the window rule is settle < window <= 20 ns - recovery, and the predicted wake is the larger of window and settle where the kick leaves the band
 
 | case | start-up (ns) | g2 at 90 % (ns) | slew (ns) | g2 swing (mV) | tau (ns) | E at slew end (mV) | window (ns) | E0 1 ns before opening (mV) | kick (mV) | band (mV) | kick against band | recovery (ns) | settle (ns) | window rule | wake predicted (ns) | wake measured (ns) | predicted / measured | at most 20 ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.85 | 5.33 | 2.49 | 880 | 0.86 | 88.0 | 11.14 | 0.54 | 9.16 | 3.36 | outside | 0.15 | 8.48 | met | 11.14 | 11.29 | 0.99 | met |
-| ss_cold | 3.06 | 7.09 | 4.02 | 913 | 1.06 | 91.3 | 14.32 | 0.46 | 8.65 | 3.18 | outside | 0.19 | 11.05 | met | 14.32 | 14.51 | 0.99 | met |
-| ss_hot | 3.39 | 6.63 | 3.24 | 908 | 1.07 | 90.8 | 14.13 | 0.41 | 8.42 | 3.36 | outside | 0.19 | 10.58 | met | 14.13 | 14.32 | 0.99 | met |
-| ff_cold | 2.51 | 4.09 | 1.58 | 847 | 0.72 | 84.7 | 8.69 | 0.77 | 10.34 | 3.42 | outside | 0.12 | 6.68 | met | 8.69 | 8.81 | 0.99 | met |
-| ff_hot | 3.29 | 3.91 | 0.62 | 834 | 0.82 | 83.4 | 8.72 | 1.11 | 9.80 | 3.62 | outside | 0.13 | 6.82 | met | 8.72 | 8.85 | 0.99 | met |
-| sf | 2.90 | 5.77 | 2.88 | 837 | 0.96 | 83.7 | 10.99 | 1.20 | 8.91 | 3.19 | outside | 0.14 | 9.31 | met | 10.99 | 11.13 | 0.99 | met |
-| fs | 2.80 | 4.83 | 2.03 | 921 | 0.80 | 92.1 | 11.31 | 0.33 | 9.77 | 3.54 | outside | 0.16 | 7.76 | met | 11.31 | 11.47 | 0.99 | met |
-| ss_cold_1v14 | 3.18 | 7.89 | 4.71 | 891 | 1.32 | 89.1 | 15.07 | 1.11 | 8.08 | 2.87 | outside | 0.22 | 12.97 | met | 15.07 | 15.29 | 0.99 | met |
-| ff_hot_1v14 | 3.33 | 4.18 | 0.84 | 812 | 0.85 | 81.2 | 8.96 | 1.23 | 9.06 | 3.32 | outside | 0.14 | 7.25 | met | 8.96 | 9.10 | 0.98 | met |
-| ss_cold_1v26 | 2.95 | 6.48 | 3.54 | 935 | 0.95 | 93.5 | 13.71 | 0.32 | 9.64 | 3.49 | outside | 0.17 | 9.98 | met | 13.71 | 13.88 | 0.99 | met |
-| ff_hot_1v26 | 3.23 | 3.68 | 0.45 | 856 | 0.79 | 85.6 | 8.51 | 1.01 | 10.64 | 3.92 | outside | 0.12 | 6.44 | met | 8.51 | 8.63 | 0.99 | met |
-| worst (ss_cold_1v14) | 3.18 | 7.89 | 4.71 | 891 | 1.32 | 89.1 | 15.07 | 1.11 | 8.08 | 2.87 | outside | 0.22 | 12.97 | met | 15.07 | 15.29 | 0.99 | met |
+| tt | 2.92 | 5.37 | 2.45 | 880 | 1.48 | 88.0 | 13.76 | 1.14 | 5.04 | 3.36 | outside | 0.12 | 10.80 | met | 13.76 | 13.87 | 0.99 | met |
+| ss_cold | 3.13 | 7.13 | 3.99 | 913 | 1.69 | 91.3 | 17.73 | 0.81 | 4.48 | 3.18 | outside | 0.15 | 13.46 | met | 17.73 | 17.88 | 0.99 | met |
+| ss_hot | 3.47 | 6.67 | 3.20 | 908 | 1.76 | 90.8 | 17.51 | 0.89 | 4.03 | 3.36 | outside | 0.14 | 13.17 | met | 17.51 | 17.65 | 0.99 | met |
+| ff_cold | 2.60 | 4.12 | 1.53 | 847 | 1.27 | 84.7 | 10.69 | 1.43 | 6.14 | 3.42 | outside | 0.15 | 8.70 | met | 10.69 | 10.84 | 0.99 | met |
+| ff_hot | 3.38 | 3.94 | 0.56 | 834 | 1.46 | 83.4 | 10.74 | 1.66 | 5.62 | 3.62 | outside | 0.09 | 9.12 | met | 10.74 | 10.84 | 0.99 | met |
+| sf | 2.97 | 5.81 | 2.84 | 837 | 1.60 | 83.7 | 13.55 | 1.54 | 5.57 | 3.19 | outside | 0.11 | 11.69 | met | 13.55 | 13.66 | 0.99 | met |
+| fs | 2.87 | 4.86 | 1.99 | 921 | 1.46 | 92.1 | 13.99 | 0.93 | 4.89 | 3.54 | outside | 0.12 | 10.19 | met | 13.99 | 14.11 | 0.99 | met |
+| ss_cold_1v14 | 3.25 | 7.93 | 4.68 | 891 | 1.79 | 89.1 | 18.62 | 0.81 | 3.44 | 2.87 | outside | 0.17 | 14.79 | met | 18.62 | 18.79 | 0.99 | met |
+| ff_hot_1v14 | 3.43 | 4.21 | 0.78 | 812 | 1.44 | 81.2 | 11.03 | 1.61 | 4.75 | 3.32 | outside | 0.10 | 9.38 | met | 11.03 | 11.12 | 0.99 | met |
+| ss_cold_1v26 | 3.02 | 6.53 | 3.51 | 935 | 1.62 | 93.5 | 16.99 | 0.83 | 5.76 | 3.49 | outside | 0.21 | 12.51 | met | 16.99 | 17.21 | 0.99 | met |
+| ff_hot_1v26 | 5.26 | 3.71 | -1.55 | 856 | 1.51 | 85.6 | 10.50 | 1.74 | 6.13 | 3.92 | outside | 0.09 | 8.96 | met | 10.50 | 10.59 | 0.99 | met |
+| worst (ss_cold_1v14) | 3.25 | 7.93 | 4.68 | 891 | 1.79 | 89.1 | 18.62 | 0.81 | 3.44 | 2.87 | outside | 0.17 | 14.79 | met | 18.62 | 18.79 | 0.99 | met |
 
-The one-shot's capacitor has its other plate on `vdd`, so its node rises with
-the supply and the one-shot fires at power-up as well. A run of the wake
+Both one-shots' capacitors have their other plate on `vdd`, so their nodes
+rise with the supply and both fire at power-up as well. A run of the wake
 bench ramped the supply up in 10 ns with `pd` low and printed the time from
-the middle of the ramp to the settled output as `wake_ramp_ns`, 9.5 ns at
-ff_hot to 15.6 ns at ss_cold in `signoff run signoff/tia.toml`. No row reads
-it, so it now runs outside CI as the bench `wake_ramp` of
-`signoff/tia_extra.toml`. On a ramp of 100 ns
+the middle of the ramp to the settled output as `wake_ramp_ns`. No row
+reads it, so it runs outside CI as the bench `wake_ramp` of
+`signoff/tia_extra.toml`, which gave 9.4 ns at ff_cold to 14.2 ns at
+ss_cold on the extracted netlist of run W's layout (`signoff sim
+signoff/tia_extra.toml wake_ramp --samples 0`, 2026-12-24). On a ramp of 100 ns
 or longer the window expires during the ramp and the bias settles through
 Rb, 9 ns to 50 ns after the ramp ends (exploration runs at tt, ss_cold and
 ff_hot with 100 ns and 1 µs ramps, not kept). A system that needs the 20 ns
@@ -264,7 +279,7 @@ is the same as when settled. The boosted voltage stays within 0.2 mV of the
 settled one at every corner. Boosting the sink alone would pull the diode
 down by about 200 mV, and that error would leave Cc through Rb.
 
-`python -m horizon_rx.sizing.study diode`: boosted means wk at vdd and wkb at 0 from sources with pd low, so the boost sink, the boost diode and the wake switch are on
+`python -m horizon_rx.sizing.study diode`: boosted means wk and bk at vdd and wkb and bkb at 0 from sources with pd low, so the boost sink, the boost diode and the wake switch are on
 
 | corner | v(pb) settled (mV) | v(pb) boosted (mV) | difference (mV) | within 0.5 mV | sink boosted alone (mV) | its difference (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -284,8 +299,12 @@ corner. At tt it agrees with ngspice on the generated netlist within 4 % for
 the transimpedance, 1 % for the bandwidth, 4 % for the noise and 0.3 % for
 the power, and `tests/test_sizing_predict.py` holds each within 20 %. The
 power-down current from the equations is 1.83 µA at ff_hot against 1.86 µA
-from the dc bench, and the predicted wake-up is 11.2 ns at tt against 11.3 ns
-from the wake transient.
+from the dc bench. The predicted wake-up is the boost's window and three
+time constants after it, 11.1 ns at tt, against 11.7 ns from the release
+bench on the extracted netlist of run V and 13.9 ns from the schematic's
+transient, where the switch's opening kicks the output out of the band. The
+predicted windows run about 20 % short of the simulated ones (11.5 ns
+against 13.8 ns at tt on the schematic).
 
 ```
                                     tt   ss_cold    ss_hot   ff_cold    ff_hot        sf        fs
@@ -310,8 +329,10 @@ start-up (ns)                    2.283       2.7     2.586     1.974     1.916  
 reference time constant (ns)     0.581    0.5869    0.6943    0.5166    0.6188     0.583    0.5792
 slew (ns)                        1.383     1.897     1.826     1.001    0.9644     1.321     1.398
 wake time constant (ns)         0.6776    0.7835    0.8588    0.5459    0.6039    0.7624    0.6266
-one-shot window (ns)             8.925     11.63     11.59     6.792     6.864     8.709     9.142
-wake-up (ns)                     11.21     14.33     14.18     8.767      8.78     11.09     11.33
+boost window (ns)                4.463     5.813     5.796     3.396     3.432     4.354     4.571
+time constant after the boost (ns)     1.455     1.713     1.894     1.133     1.249     1.523     1.414
+one-shot window (ns)             11.53     15.02     14.98     8.776     8.868     11.25     11.81
+wake-up (ns)                     11.11     13.65     14.06     8.769     9.096      11.3        11
 ```
 
 ## After layout

@@ -259,13 +259,16 @@ an extraction at each corner's own variant.
 | Tier | Instances, left to right | Why there |
 | --- | --- | --- |
 | 3 (top) | bias sink, bias diode, its pull-up, boost sink and diode, timer, then the selector and pull switches of the boost | the bias branch and its boost, beside the reference, far from `in` |
-| 2 | pull-down of nb, Rref, enable switch, output sink, the two logic inverter pairs | the reference, with the sink over the follower so that `out` stays short, and the one-shot's logic beyond it |
-| 1 (signal) | Cc, Rf, input inverter, M3, RL, M4, then the pull-up of gd and the precharge switch | the signal path from `in` at the left to `out`, and two switches of the one-shot and the boost beyond it |
-| 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct | Rb and the wake switch under Cc's bottom plate, at the top of the tier, Cs and Rs under M3 |
+| 2 | pull-down of nb, Rref, enable switch, output sink, the three logic inverter pairs | the reference, with the sink over the follower so that `out` stays short, and the one-shots' logic beyond it |
+| 1 (signal) | Cc, Rf, input inverter, M3, RL, M4, then the pull-up of gd, the precharge switch, and the boost's timer and precharge switch | the signal path from `in` at the left to `out`, and the switches of the one-shots and the boost beyond it |
+| 0 (bottom) | Rb, wake switch (NMOS and PMOS), Cs, Rs, Ct, Ct_boost | Rb and the wake switch under Cc's bottom plate, at the top of the tier, Cs and Rs under M3 |
 
-The bottom tier, which Ct sets, and the reference's tier are about equally
-wide (86.9 µm and 87.8 µm), so the switches and logic of the one-shot and the
-boost fill the upper tiers out to that width instead of a tier of their own.
+The bottom tier, which Ct and Ct_boost end, is the widest (101.5 µm), and
+the switches and logic of the one-shots and the boost fill the upper tiers
+out to about that width instead of a tier of their own. In every channel the
+tracks of the bias nets `nb`, `pb` and `r1` lie next to the vss track, and
+one empty track row separates them from every other signal, so that no
+switching net runs beside a bias net.
 The wake switches face down, so that their gates and drains leave upward
 like every other pin of the bottom tier.
 
@@ -294,18 +297,21 @@ tier that holds `in` and `n1`, and no other routed shape crosses their
 Metal2 wires (tests/test_tia_layout.py). The tiers' substrate rings are
 joined by Metal1 bridges wherever their sides face with nothing between.
 
-The block's bounding box is 9,966 µm² (95.8 µm by 104.1 µm) at commit
-ce8c405, from `signoff run signoff/tia.toml --only drc,lvs,pex -j 2` on
-2026-12-23, under the 10,000 µm² of the stretch row (`tia.area_um2`). It was
-11,319 µm² after the first round of the signal-path redraw, 13,101 µm² in
-runs R and S and 10,802 µm² for the first layout. The MIM banks set most of
-what is left: Cs (two 14.14 µm squares in a column) the height of the bottom
-tier, Cc that of the signal tier and Ct the width of the bottom tier. The
-four channels take 28 % of the height, because every net gets its own track
-in each channel it reaches. The supply tracks end under the spine at the
-right edge, with no Metal4 straps beside it, and a channel widens beside a
-MIM bank's TopMetal1 exit only by what the tier leaves free beyond the bank,
-so Ct's exit runs in the room over Ct.
+The block's bounding box is 12,116 µm² (112.4 µm by 107.8 µm) in run V
+(`signoff run signoff/tia.toml` on 2026-12-24 at commit 4d56a35), over the
+10,000 µm² of the stretch row (`tia.area_um2`), which stands in
+`signoff/pending`. It was 9,895 µm² in run U, before the boost had its own
+one-shot. Ct_boost and the larger squares of Ct widened the bottom tier,
+which sets the block's width, and the empty track row beside the bias nets
+added about 0.4 µm to every channel. It was 13,101 µm² in runs R and S and 10,802 µm² for the first
+layout. The MIM banks set most of the block: Cs (two 13.77 µm squares in a
+column) the height of the bottom tier, Cc that of the signal tier, and Ct
+with Ct_boost the width of the bottom tier. The four channels take about
+30 % of the height, because every net gets its own track in each channel it
+reaches. The supply tracks end under the spine at the right edge, with no
+Metal4 beside it, and a channel widens beside a MIM bank's TopMetal1 exit
+only by what the tier leaves free beyond the bank, so Ct's exit runs in the
+room over Ct.
 
 A whole `.ci/run` on a clean clone, limited to two cores with `taskset -c
 0,1` and an empty HOME, took 11 min 55 s on 2026-12-22 at the commit that
@@ -739,24 +745,73 @@ The crossing runs (`signoff sim signoff/tia_crossings.toml ac dc --samples
 46.72 dBΩ for ss MOS with bcs passives, and 8.21 GHz and 49.34 dBΩ for ff
 MOS with wcs passives, so every crossing holds both rows.
 
+### The boost's own one-shot and runs V and W
+
+Under mismatch the wake-up missed its row at tt, because the boost ended
+with the window and the boost copies' mismatch moved pb at the switch's
+opening (the document Sizing of the front-end, section Wake-up). The boost
+now ends on its own one-shot at about half the window, Ct has 12 µm squares
+so that g2 settles for three time constants after the boost, and the
+channel router keeps the bias nets a track row away from every other
+signal. Run V is `signoff run signoff/tia.toml` on 2026-12-24 on the layout
+of commit 4d56a35, and run W the same run at commit 0781d50, with the same
+layout and its figures. The rows with R and C in run W:
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| transimpedance (dBΩ) | 48.02 | 48.81 | 48.05 | 47.81 | 47.07 | 48.04 | 48.11 |
+| bandwidth (GHz) | 8.042 | 7.509 | 7.107 | 8.978 | 8.534 | 7.987 | 8.150 |
+| noise (µA) | 1.426 | 1.259 | 1.485 | 1.445 | 1.704 | 1.422 | 1.426 |
+| power (mW) | 4.481 | 3.639 | 3.784 | 5.401 | 5.549 | 4.382 | 4.568 |
+| wakeup (ns) | 11.72 | 14.69 | 14.31 | 9.54 | 9.73 | 12.41 | 11.25 |
+| pd_current (µA) | 0.037 | 0.0012 | 0.093 | 0.058 | 1.928 | 0.029 | 0.070 |
+
+Over the 30 samples at tt, run W gives 47.89 dBΩ to 48.46 dBΩ, 7.84 GHz to
+8.13 GHz and a wake-up of 11.50 ns to 12.17 ns from a settled power-down
+(row `wakeup_mc`), a sigma of 6.09 mV on the output level and 0.16 dB on
+the transimpedance. The release bench at the seven corners gives 9.5 ns
+(ff_cold) to 15.0 ns (sf), and 14.4 ns to 15.3 ns over 30 samples at
+ss_cold (`signoff sim signoff/tia.toml wake_release --samples 30 --corner
+ss_cold`). The wake bench at the crossings (`signoff sim
+signoff/tia_crossings.toml wake --samples 0`) gives 16.07 ns at ss_cold with
+1.14 V, 10.14 ns at ff_hot with 1.14 V, 11.87 ns for ss MOS with bcs
+passives and 11.66 ns for ff MOS with wcs passives. All of these ran on
+2026-12-24. The signal path is unchanged, and the bandwidth at ss_hot moved
+from 7.113 GHz to 7.107 GHz with the rerouted channels.
+
+On run V's folder the project's own checks give M3's loops 2.478 Ω through
+Rs and 1.301 Ω through Cs (gm·R at most 0.0195), every source within
+2.5 mV, no item of 74,121 over its current limit, both rings closed, every
+net's capacitance estimate within a factor of 1.25, and at the interconnect
+variants 6.68 GHz at ss_hot and 7.05 GHz at ss_cold (high, 85 °C) and
+46.87 dBΩ at ff_hot (low). The signal nets' figures moved by at most
+0.4 fF from run U's.
+
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which
 it then builds with `make layouts` and judges on the netlist it extracts
 with R and C, or by the command named. The figures are from the fault
-stage of run R. `tests/test_fault_layouts.py` checks that every fault's
+stage of run W. `tests/test_fault_layouts.py` checks that every fault's
 copy still draws, so that a fault is judged by its check and not lost in a
 failed build.
 
-| Fault | Must fail | Result in run R |
+| Fault | Must fail | Result in run W |
 | --- | --- | --- |
-| Rf halved (two units in parallel) | transimpedance | fails, 42.27 dBΩ at ff_hot |
-| M2 at half width (four fingers of 3.375 µm) | bandwidth | not judged, because the bandwidth misses without it; it stands in `signoff/pending` |
-| reference enable switch at two 300 nm fingers | wake-up | fails, 22.80 ns at ss_cold |
-| wake switch at two 300 nm fingers | wake-up | fails, 249.95 ns at ss_cold |
-| every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 20 nets in the layout against 19 |
+| Rf halved (two units in parallel) | transimpedance | fails, 39.53 dBΩ at ff_hot |
+| M2 at half width (four fingers of 3.375 µm) | bandwidth | fails, 6.25 GHz at ss_hot |
+| reference enable switch at two 300 nm fingers | bandwidth | fails, 6.63 GHz at ss_hot |
+| wake switch at two 300 nm fingers | wake-up | fails, 181.66 ns at ss_cold |
+| the boost's selectors on wk and wkb, so the boost ends with the window | wake-up under mismatch | fails, 32.67 ns in sample 20 at tt, 9 of 30 samples over 20 ns |
+| every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 23 nets in the layout against 22 |
 | the substrate ring around the input pair left out | ring continuity check | fails, `substrate missing` |
 | the input stage's rails joined to the mesh by one cut at each level | current-density check | fails, 2.25 mA on one cut (564 %) |
+
+The narrow enable switch was judged by the wake-up row until the boost had
+its own one-shot. It adds to Rref and starves every bias, which slowed the
+wake-up to 22.80 ns at ss_cold in run R, but with the faster wake-up it
+takes 17.71 ns there (fault stage of run V), under the row, so the
+bandwidth row now judges it.
 
 ## Rings around the input pair
 
