@@ -77,7 +77,7 @@ def subckt(tech, sizing=SIZING, name="tia", ports=PORTS, keep=None):
 # layout
 
 # tiers bottom up, each instance with its mirror about the x axis; the signal tier is aligned on n1 and n2.
-# The block is as wide as the bottom tier, so the switches and logic of the one-shot and the boost
+# The block is as wide as the bottom tier, so the switches and logic of the one-shots and the boost
 # fill the upper tiers out to that width, beyond the devices of each tier's own path
 TIERS = (
     (("rb", True), ("wake_n", False), ("wake_p", True), ("cs", False), ("rs", True), ("ct", False),

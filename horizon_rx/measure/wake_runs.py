@@ -9,9 +9,10 @@ to 300 ns (form "long") all settle at their last value, as the bench did
 before it was cut for CI time.  Either prints each run and the worst of the
 five as wake_ns.  The release bench of the mismatch samples (form "release")
 has the run from a settled power-down alone, ended 65 ns after pd falls and
-settled at the operating point, and prints it as wake_ns too.  The supply-ramp run (form "ramp") is printed on its own,
-timed from the middle of the ramp.  Any missing or unreadable file, or any
-run that cannot be measured, fails the whole figure.
+settled at the operating point, and prints it as wake_ns too.  The
+supply-ramp run (form "ramp") is printed on its own, timed from the middle
+of the ramp.  Any missing or unreadable file, or any run that cannot be
+measured, fails the whole figure.
 
     python -m horizon_rx.measure.wake_runs RUN_FOLDER [--form short|long|release|ramp]
 """

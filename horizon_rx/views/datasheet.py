@@ -2,9 +2,10 @@
 
 The rows come from the run's spec/values.csv (every corner and sample) and
 its spec/table.md (each row's wording and status), the rows and limits from
-the signoff configuration and the limits file that it includes. The plots are made by running the run's own
-decks again at each corner with a finer sweep (ac), with the spectrum
-written out (noise), or from the waveforms the run left (wake).
+the signoff configuration and the limits file that it includes. The plots
+are made by running the run's own decks again at each corner with a finer
+sweep (ac), with the spectrum written out (noise), or from the waveforms the
+run left (wake).
 
     python -m horizon_rx.views.datasheet SIGNOFF_RUN CONFIGURATION OUTPUT.md --name RUN_NAME
 """
@@ -241,7 +242,10 @@ def generate(run_folder, limits, output, name, work, plots=True):
         plot_noise(run_folder, pictures / "noise.png", work)
         plot_wake(run_folder, sorted({"tt", slowest}), pictures / "wake.png")
     spread = {row: values[row][0][1] for row in ("vout_dc_spread", "transimpedance_spread") if row in values}
-    wake_samples = mismatch_wake(values, wake_spec["max"])
+    mismatch_spec = next((spec for spec in specs if spec["name"] == "wakeup_mc"), None)
+    if mismatch_spec is None:
+        raise DatasheetError(f"{limits} has no row wakeup_mc, the wake-up under mismatch")
+    wake_samples = mismatch_wake(values, mismatch_spec["max"])
     eyes = "".join(f"![Eye at 10 Gb/s, {path.stem[4:]}](datasheet/{path.name})\n\n"
                    for path in sorted(pictures.glob("eye_*.png")))
     if eyes:
