@@ -995,3 +995,17 @@ The stage times below are those that signoff and the checks print.
 | faults stage | 6.0 |
 | `make interconnect` | 2.4 |
 | whole run | 25.9 |
+
+With the boost's own one-shot, the release bench's 30 samples and the eighth
+fault, a clean clone of commit 62449ab (the layout of runs V and W), run the
+same way on 2026-12-24 (run C4) while a six-core run of the same commit
+shared the machine's other cores, was green in 29 min 25 s, and both
+configurations ended in `SIGNOFF PASS`.
+
+| Part of run C4 | Minutes |
+| --- | --- |
+| pytest before signoff | 2.8 |
+| spec stage of `signoff run signoff/tia.toml` | 14.4 |
+| faults stage | 6.6 |
+| `make interconnect` | 2.9 |
+| whole run | 29.4 |
