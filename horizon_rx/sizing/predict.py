@@ -611,7 +611,7 @@ class Wake:
 
 def wake(sizing, point, devices, kit, leakage):
     """Start-up of the reference node and its time constant, slew of Cc on the boost, its time
-    constant, and the one-shot window."""
+    constant, the boost's window, the time constant after it, and the one-shot window."""
     unit = sizing.unit
     rref = _reference_resistance(sizing, devices, kit)
     c_nb = _reference_capacitance(sizing, point)

@@ -153,11 +153,11 @@ class Sizing:
     # window, the boost moved pb by up to 17 mV under mismatch, which Rb and Cc
     # then held on g2 for some 40 ns
     ct_boost: Capacitor = Capacitor(10550, 10550, 2, 1)
-    # recharges Ct_boost as fast as the precharge device recharges Ct
+    # half the precharge device's width for less than half of Ct, so Ct_boost
+    # recharges at least as fast as Ct
     precharge_boost: Device = Device("pmos", 2000, 2)
-    # wake switch across Rb, a transmission gate; four 1 um fingers bring
-    # the output into its band 9.3 ns after pd falls at ss_cold. In runs of
-    # an earlier sizing, twice the width took 1.2 % off the bandwidth at
+    # wake switch across Rb, a transmission gate of four 1 um fingers. In runs
+    # of an earlier sizing, twice the width took 1.2 % off the bandwidth at
     # ss_hot through its capacitance on the M2 gate, and half of it left sf
     # unsettled when the window ended
     wake_n: Device = Device("nmos", 1000, 4)
@@ -175,8 +175,9 @@ class Sizing:
     pullup: Device = Device("pmos", 1000, 2)
     selector_n: Device = Device("nmos", 1000, 2)
     selector_p: Device = Device("pmos", 1000, 2)
-    # recharges Ct within a 2 ns pd pulse, so even that pulse gets the whole
-    # window; two 1 um fingers left the window at 7 ns at ss_cold
+    # recharges Ct to within 35 mV of vdd in a 2 ns pd pulse at ss_cold, so
+    # even that pulse gets nearly the whole window; two 1 um fingers left the
+    # window at 7 ns at ss_cold in an earlier sizing
     precharge: Device = Device("pmos", 4000, 2)
     # inverters for pdb, the one-shots, wkb and bkb
     logic_n: int = 1000
@@ -215,8 +216,9 @@ class Sizing:
         least = 1e9 / (2 * math.pi * HIGH_PASS_HZ)
         if self.rb_cc_ns() < least:
             broken.append(f"Rb Cc is {self.rb_cc_ns():.1f} ns at bcs, under {least:.1f} ns for a corner below 10 MHz")
-        # the parasitics of tk add more to Ct_boost than those of t to Ct, so half the area ends the boost
-        # at about 0.53 of the window
+        # Ct_boost has 0.39 of Ct's area and ends the boost at 0.53 of the window, because tk's own
+        # parasitics weigh more on the smaller capacitor; over half of Ct's area would leave g2 too
+        # little of the window to settle
         if self.ct_boost.area_um2() > BOOST_SHARE * self.ct.area_um2():
             broken.append(f"Ct_boost is {self.ct_boost.area_um2():.1f} um2, over {BOOST_SHARE:g} of Ct's "
                           f"{self.ct.area_um2():.1f} um2, so the boost would end too late for g2 to settle")

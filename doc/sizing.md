@@ -234,12 +234,15 @@ switch's opening, and Rb and Cc held that error on the gate for some 40 ns.
 
 On the schematic the switch's opening kicks the output out of the 1 % band
 for 0.1 ns to 0.2 ns at every corner, so the wake-up there is the window.
-On the extracted netlist of run V the kick stays inside the band at every
-corner (at sf by 0.02 mV, 3.09 mV against 3.11 mV) and over the 30 samples
-at tt and at ss_cold, and the wake-up is the gate's settling, 9.5 ns to
-15.0 ns from the release bench at the seven corners against windows of
-11.6 ns to 19.3 ns. Were the kick to leave the band, the wake-up would be
-the window, 19.3 ns at ss_cold.
+On the extracted netlist the kick stays inside the band at every corner of
+run V's wake bench (at sf by 0.02 mV, 3.09 mV against 3.11 mV), and the
+wake-up is the gate's settling. The release bench (`signoff sim
+signoff/tia.toml wake_release --samples 0`, 2026-12-24, on run V's layout)
+gives 9.5 ns to 15.0 ns at the seven corners, against windows of 11.6 ns to
+19.3 ns read from wk in the same decks run again with wk probed, and its 30
+samples at tt (run W) and at ss_cold (`--samples 30 --corner ss_cold`, the
+same day) all end before their windows. Were the kick to leave the band,
+the wake-up would be the window, 19.3 ns at ss_cold.
 
 `python -m horizon_rx.sizing.study wake`: pd high 50 ns then a 100 ps fall, 100 fF at in, 50 fF at out. Slew runs from the end of start-up to the M2 gate's 90 % point and is negative where the gate gets there first. Settle is start-up + slew + tau ln(1.49 |E at slew end| / band), the window rule is settle < window <= 20 ns - recovery, and the predicted wake is the larger of window and settle where the kick leaves the band
 

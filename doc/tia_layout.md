@@ -769,15 +769,16 @@ layout and its figures. The rows with R and C in run W:
 Over the 30 samples at tt, run W gives 47.89 dBΩ to 48.46 dBΩ, 7.84 GHz to
 8.13 GHz and a wake-up of 11.50 ns to 12.17 ns from a settled power-down
 (row `wakeup_mc`), a sigma of 6.09 mV on the output level and 0.16 dB on
-the transimpedance. The release bench at the seven corners gives 9.5 ns
-(ff_cold) to 15.0 ns (sf), and 14.4 ns to 15.3 ns over 30 samples at
+the transimpedance. The release bench at the seven corners (`signoff sim
+signoff/tia.toml wake_release --samples 0`) gives 9.5 ns (ff_cold) to
+15.0 ns (sf), and 14.4 ns to 15.3 ns over 30 samples at
 ss_cold (`signoff sim signoff/tia.toml wake_release --samples 30 --corner
 ss_cold`). The wake bench at the crossings (`signoff sim
 signoff/tia_crossings.toml wake --samples 0`) gives 16.07 ns at ss_cold with
 1.14 V, 10.14 ns at ff_hot with 1.14 V, 11.87 ns for ss MOS with bcs
 passives and 11.66 ns for ff MOS with wcs passives. All of these ran on
 2026-12-24. The signal path is unchanged, and the bandwidth at ss_hot moved
-from 7.113 GHz to 7.107 GHz with the rerouted channels.
+from 7.113 GHz in run U to 7.107 GHz in run W with the rerouted channels.
 
 On run V's folder the project's own checks give M3's loops 2.478 Ω through
 Rs and 1.301 Ω through Cs (gm·R at most 0.0195), every source within
