@@ -131,12 +131,14 @@ First review
      - Both faults are planted against ``spec:wakeup``. If the enable-switch
        fault does not fail on the honest design, it stays as a listed miss,
        and the design is not weakened to catch it.
-     - Built. Both faults are planted against ``spec:wakeup`` in
-       ``signoff/tia.toml``. On the extracted netlist in ``signoff run
-       signoff/tia.toml`` on 2026-12-22 the wake-switch fault fails the row
-       (249.95 ns at ss_cold) and so does the enable-switch fault (22.90 ns
-       at ss_hot). On the schematic the enable-switch fault had passed at
-       18.44 ns and stood as a listed miss.
+     - Both faults are planted against ``spec:wakeup`` in
+       ``signoff/tia.toml``. The wake-switch fault fails it (181.66 ns at
+       ss_cold in run W, ``signoff run signoff/tia.toml`` on 2026-12-24). The
+       enable-switch fault is not caught: the wake-up holds with it
+       (17.71 ns at ss_cold in the fault stage of run V, the same run on the
+       same layout that day), and it stands in ``signoff/pending`` as
+       ``tia:faults:enable_switch_minimum``. A second entry with the same
+       patch fails ``spec:bandwidth`` (6.63 GHz at ss_hot, run W).
    * - 8
      - One missing contact in an rppd head adds about 17 ohm and keeps Rf
        connected, and LVS does not compare resistor bodies, so that fault

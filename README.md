@@ -219,7 +219,9 @@ the wake-up's release from power-down among them. It
 judges the committed LEF against the layout and compares the committed LEF
 and symbol with the ones that `make layouts` writes. It plants eight faults:
 Rf halved, M2 at half width, the enable and wake switches at the narrowest
-device the library draws, the boost ended with the window instead of on its
+device the library draws (the enable switch's copy judged by the wake-up,
+which the specification names, and by the bandwidth), the boost ended with
+the window instead of on its
 own one-shot, which the wake-up under mismatch must catch, every contact cut
 at one end of Rf removed from the layout, the substrate ring around the input pair left out, which the
 ring continuity check must catch, and the input stage's rails joined to the
@@ -234,21 +236,33 @@ characterised in `signoff run signoff/primitives.toml`, 59 cells, which
 ended in `SIGNOFF PASS` on 2026-12-23.
 
 The front-end is drawn from these primitives with a supply mesh and a
-redrawn signal tier, clean in DRC and LVS, and signed off on the netlist
-with the wiring's resistance. In run W (`signoff run signoff/tia.toml` on
+redrawn signal tier, clean in DRC and LVS, and judged on the netlist with
+the wiring's resistance. In run W (`signoff run signoff/tia.toml` on
 2026-12-24 at commit 0781d50) every binding row holds at every corner, and
 the transimpedance, the bandwidth and the wake-up hold over the 30 mismatch
 samples at tt: the bandwidth is 7.11 GHz at ss_hot to 8.98 GHz, and
 7.84 GHz to 8.13 GHz over the samples, and the wake-up from a settled
 power-down 11.5 ns to 12.2 ns over the samples and at most 14.7 ns at the
-corners. Every planted fault fails its check. The supply, source and signal
-wiring, the current density and the interconnect corners are the project's
-own checks, which `doc/tia_layout.md` records with the runs behind each
-figure. What stays open (the bandwidth's 5 % margin, the group-delay
+corners.
+
+Every planted fault fails its check but one. The copy with the narrowest
+enable switch still wakes within the wake-up row, the row that the
+specification names for it (17.71 ns at ss_cold against 20 ns, in the
+fault stage of run V, the same run on the same layout one commit earlier),
+because the boost's own one-shot settles the biases in time even with the
+starved reference. It fails the bandwidth row instead (6.63 GHz at ss_hot
+in run W). It stands in `signoff/pending` as not caught, so `signoff run
+signoff/tia.toml` ends in `SIGNOFF OPEN` and the front-end is not signed
+off.
+
+The supply, source and signal wiring, the current density and the
+interconnect corners are the project's own checks, which
+`doc/tia_layout.md` records with the runs behind each figure. What stays
+open (the enable-switch fault, the bandwidth's 5 % margin, the group-delay
 ripple, the area, the high interconnect variant at ss_hot, the signal nets'
 allowances and the Verilog-A model's powered-down comparison) stands in
-`signoff/pending` under the project's own keys. The Verilog-A model and the
-datasheet are made from run W.
+`signoff/pending`. The Verilog-A model and the datasheet are made from run
+W.
 
 `doc/design_review.rst` holds the design review findings and the test or run
 that covers each.

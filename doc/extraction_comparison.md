@@ -1,7 +1,8 @@
 # Extraction of the front-end by Magic and by KLayout-PEX
 
-The front-end `tia` is signed off on the netlist that Magic extracts from its
-layout with the wiring's resistance and capacitance (`parasitics = "rc"`).
+The front-end `tia` is judged by signoff on the netlist that Magic extracts
+from its layout with the wiring's resistance and capacitance (`parasitics =
+"rc"`).
 KLayout-PEX extracts the same layout a second time, with its own engine and
 its own copy of the kit's layer stack, and signoff's benches are run again on
 that second netlist. This note compares the two on the layout with the supply

@@ -801,18 +801,18 @@ failed build.
 | --- | --- | --- |
 | Rf halved (two units in parallel) | transimpedance | fails, 39.53 dBΩ at ff_hot |
 | M2 at half width (four fingers of 3.375 µm) | bandwidth | fails, 6.25 GHz at ss_hot |
-| reference enable switch at two 300 nm fingers | bandwidth | fails, 6.63 GHz at ss_hot |
+| reference enable switch at two 300 nm fingers | wake-up, the row the specification names | not caught, 17.71 ns at ss_cold (fault stage of run V); stands in `signoff/pending` |
+| the same patch, a second entry | bandwidth | fails, 6.63 GHz at ss_hot |
 | wake switch at two 300 nm fingers | wake-up | fails, 181.66 ns at ss_cold |
 | the boost's selectors on wk and wkb, so the boost ends with the window | wake-up under mismatch | fails, 32.67 ns in sample 20 at tt, 9 of 30 samples over 20 ns |
 | every contact cut at Rf's `n1` end removed | LVS of `tia` | fails, 23 nets in the layout against 22 |
 | the substrate ring around the input pair left out | ring continuity check | fails, `substrate missing` |
 | the input stage's rails joined to the mesh by one cut at each level | current-density check | fails, 2.25 mA on one cut (564 %) |
 
-The narrow enable switch was judged by the wake-up row until the boost had
-its own one-shot. It adds to Rref and starves every bias, which slowed the
-wake-up to 22.80 ns at ss_cold in run R, but with the faster wake-up it
-takes 17.71 ns there (fault stage of run V), under the row, so the
-bandwidth row now judges it.
+The narrow enable switch adds to Rref and starves every bias. The
+wake-up row does not catch it: the boost's own one-shot settles the biases
+within the row even so, and the design is not weakened to catch it. The
+entry against the bandwidth, with the same patch, fails.
 
 ## Rings around the input pair
 
