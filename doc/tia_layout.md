@@ -809,10 +809,9 @@ failed build.
 | the substrate ring around the input pair left out | ring continuity check | fails, `substrate missing` |
 | the input stage's rails joined to the mesh by one cut at each level | current-density check | fails, 2.25 mA on one cut (564 %) |
 
-The narrow enable switch adds to Rref and starves every bias. The
-wake-up row does not catch it: the boost's own one-shot settles the biases
-within the row even so, and the design is not weakened to catch it. The
-entry against the bandwidth, with the same patch, fails.
+The narrow enable switch adds to Rref and starves every bias, but the
+boost's own one-shot settles the biases within the wake-up row even so. The
+design is not weakened to catch it.
 
 ## Rings around the input pair
 
